@@ -1,0 +1,25 @@
+* pulse: a 2 ns pulse through the whole chain at the top code
+
+.include ../circuit/vga.spice
+.include drive.inc
+xdut inp inn outp outn b0 b1 b2 b3 b4 ibias vdd 0 vga
+
+.param code=31 cc_scale=1
+.param cc_used={cc_scale}
+
+* 4 mV differential pulse at 10 ns, 0.3 ns edges, 2 ns at half height
+vsp sp 0 pwl(0 1.1 10n 1.1 10.3n 1.102 12n 1.102 12.3n 1.1)
+vsn sn 0 pwl(0 1.1 10n 1.1 10.3n 1.098 12n 1.098 12.3n 1.1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 80n
+* Cc of the first cell, to show in the log which scale ran
+print @c.xdut.xcore.xc1.xcca.c1[capacitance]
+linearize v(sp) v(sn) v(outp) v(outn)
+let vsrc = v(sp) - v(sn)
+let vout = v(outp) - v(outn)
+wrdata pulse vsrc vout
+.endc
+.end

@@ -1,0 +1,106 @@
+* stability: loop gain of each cell's CMFB over the codes, and of the offset loop at the top code
+
+.include ../circuit/vga.spice
+.include drive.inc
+xdut inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n senp senn cm1o cm1i cm2o cm2i cm3o cm3i vdd 0 vga_core
+
+.param code=31 cc_scale=1
+
+vsp sp 0 dc 1.1
+vsn sn 0 dc 1.1
+
+* loop breaks: a source in series, and a current into the side that the break drives
+vb1 cm1i cm1o dc 0 ac 0
+ib1 0 cm1i dc 0 ac 0
+vb2 cm2i cm2o dc 0 ac 0
+ib2 0 cm2i dc 0 ac 0
+vb3 cm3i cm3o dc 0 ac 0
+ib3 0 cm3i dc 0 ac 0
+vbsp senp s3n dc 0 ac 0
+vbsn senn s3p dc 0 ac 0
+ibsp 0 senp dc 0 ac 0
+ibsn 0 senn dc 0 ac 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+
+* saturation margin of the DDA and OTA devices, |vds| - |vdsat|
+let sat_margin_mv = 1e9
+foreach device xc1.xmda1 xc1.xmda2 xc1.xmdb1 xc1.xmdb2 xc1.xmtda xc1.xmtdb xc2.xmda1 xc2.xmda2 xc2.xmdb1 xc2.xmdb2 xc2.xmtda xc2.xmtdb xc3.xmda1 xc3.xmda2 xc3.xmdb1 xc3.xmdb2 xc3.xmtda xc3.xmtdb xoc.xm1 xoc.xm2 xoc.xmit
+  let margin = 1000 * (abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+  end
+end
+foreach device xc1.xmdl1 xc1.xmdl2 xc2.xmdl1 xc2.xmdl2 xc3.xmdl1 xc3.xmdl2 xoc.xmp1 xoc.xmp2
+  let margin = 1000 * (abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+  end
+end
+print sat_margin_mv
+
+setplot const
+let supply = op1.v(vdd)
+foreach code 31 30 15 0
+  let value = $code
+  let level = (value - 2*floor(value/2)) * supply
+  alter vc0 dc = $&level
+  let level = (floor(value/2) - 2*floor(value/4)) * supply
+  alter vc1 dc = $&level
+  let level = (floor(value/4) - 2*floor(value/8)) * supply
+  alter vc2 dc = $&level
+  let level = (floor(value/8) - 2*floor(value/16)) * supply
+  alter vc3 dc = $&level
+  let level = (floor(value/16) - 2*floor(value/32)) * supply
+  alter vc4 dc = $&level
+
+  foreach cell 1 2 3
+    set name = cmfb_k{$code}_c{$cell}
+    alter vb{$cell} ac = 1
+    ac dec 20 100 20g
+    let vxr = real(v(cm{$cell}i))
+    let vxi = imag(v(cm{$cell}i))
+    let vyr = real(v(cm{$cell}o))
+    let vyi = imag(v(cm{$cell}o))
+    wrdata tv_$name vxr vxi vyr vyi
+    destroy all
+    alter vb{$cell} ac = 0
+    alter ib{$cell} ac = 1
+    ac dec 20 100 20g
+    let ir = real(i(vb{$cell}))
+    let ii = imag(i(vb{$cell}))
+    wrdata ti_$name ir ii
+    destroy all
+    alter ib{$cell} ac = 0
+  end
+end
+
+* offset loop at the top code, opened differentially at the sense point
+let level = supply
+alter vc0 dc = $&level
+alter vc1 dc = $&level
+alter vc2 dc = $&level
+alter vc3 dc = $&level
+alter vc4 dc = $&level
+alter vbsp ac = 0.5
+alter vbsn ac = -0.5
+ac dec 20 100 20g
+let vxr = real(v(senp) - v(senn))
+let vxi = imag(v(senp) - v(senn))
+let vyr = real(v(s3n) - v(s3p))
+let vyi = imag(v(s3n) - v(s3p))
+wrdata tv_dcoc_k31 vxr vxi vyr vyi
+destroy all
+alter vbsp ac = 0
+alter vbsn ac = 0
+alter ibsp ac = 0.5
+alter ibsn ac = -0.5
+ac dec 20 100 20g
+let ir = real(i(vbsp) - i(vbsn))
+let ii = imag(i(vbsp) - i(vbsn))
+wrdata ti_dcoc_k31 ir ii
+.endc
+.end

@@ -1,0 +1,24 @@
+* startup: supply ramp from zero with the bias core and the integrator at their power-up state
+
+.include ../circuit/vga.spice
+.include drive.inc
+xdut inp inn outp outn b0 b1 b2 b3 b4 ibias vdd 0 vga
+
+.param code=31 cc_scale=1 ramp=1 tramp=1u
+
+vsp sp 0 pwl(0 0 1u 1.1)
+vsn sn 0 pwl(0 0 1u 1.1)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5n 16u uic
+linearize v(outp) v(outn) v(xdut.xcore.s1p) v(xdut.xcore.s1n) v(xdut.xcore.s2p) v(xdut.xcore.s2n) v(xdut.s3p) v(xdut.s3n)
+let outp = v(outp)
+let outn = v(outn)
+let cm1 = (v(xdut.xcore.s1p) + v(xdut.xcore.s1n)) / 2
+let cm2 = (v(xdut.xcore.s2p) + v(xdut.xcore.s2n)) / 2
+let cm3 = (v(xdut.s3p) + v(xdut.s3n)) / 2
+wrdata startup outp outn cm1 cm2 cm3
+.endc
+.end

@@ -1,0 +1,47 @@
+* vga: meiro-gain receive-channel VGA, top level
+
+.include input_stage.spice
+.include gain_cell.spice
+.include gain_dac.spice
+.include offset_loop.spice
+.include output_buffer.spice
+.include bias_gen.spice
+
+.subckt vga inp inn outp outn b0 b1 b2 b3 b4 ibias vdd vss
+* The offset loop senses the third cell crossed, since the cells are inverting by name.
+xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n s3n s3p cm1 cm1 cm2 cm2 cm3 cm3 vdd vss vga_core
+.ends vga
+
+* The whole chain with its feedback loops brought out open, for the stability bench.
+* sense: third cell output (s3p s3n) and offset loop input (senp senn)
+* cmKo, cmKi: CMFB amplifier output and PMOS source gates of cell K
+.subckt vga_core inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n senp senn
++ cm1o cm1i cm2o cm2i cm3o cm3i vdd vss
+
+* signal path
+* The buffer takes the third cell crossed, so a positive input gives a positive output.
+xin inp inn s0p s0n ib_in vdd vss input_stage
+xc1 s0p s0n s1p s1n vctrl cm1o cm1i ib_c1 vdd vss gain_cell
+xc2 s1p s1n s2p s2n vctrl cm2o cm2i ib_c2 vdd vss gain_cell
+xc3 s2p s2n s3p s3n vctrl cm3o cm3i ib_c3 vdd vss gain_cell
+xout s3n s3p outp outn ib_out vdd vss output_buffer
+
+* offset loop
+xoc senp senn s0p s0n ib_oc iota vdd vss offset_loop
+
+* gain control and bias
+xdac b0 b1 b2 b3 b4 vcm vctrl ib_dac vdd vss gain_dac
+xbias ibias ib_in ib_c1 ib_c2 ib_c3 ib_out ib_dac ib_oc iota vcm vdd vss bias_gen
+
+* wire loads
+CWS0P s0p vss 8f
+CWS0N s0n vss 8f
+CWS1P s1p vss 5f
+CWS1N s1n vss 5f
+CWS2P s2p vss 5f
+CWS2N s2n vss 5f
+CWS3P s3p vss 12f
+CWS3N s3n vss 12f
+CWCTL vctrl vss 40f
+CWVCM vcm vss 10f
+.ends vga_core

@@ -1,0 +1,271 @@
+"""Known answers, worst-case picks in both orders, and bad input for bench/measure.py."""
+
+import cmath
+import math
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import measure  # noqa: E402
+
+
+def write(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def sweep(start=1e3, stop=2e10, per_decade=40):
+    count = int(round(math.log10(stop / start) * per_decade))
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+def band(gain_db, low, high, q=None):
+    """A first-order high-pass at low and a low-pass at high (second order with quality q)."""
+    frequency = sweep()
+    values = []
+    for f in frequency:
+        s = 1j * f
+        h = (s / low) / (1 + s / low)
+        h *= 1 / (1 + s / (q * high) + (s / high) ** 2) if q else 1 / (1 + s / high)
+        values.append(gain_db + 20 * math.log10(abs(h)))
+    return frequency, values
+
+
+class Tables(unittest.TestCase):
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.Unusable):
+            measure.read_table("/nonexistent/table")
+
+    def test_garbled_rows_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "t")
+            for text in ("time v\n0 1\n1 x\n", "time v\n0 1\n1\n", "time v\n0 nan\n1 2\n", "time v\n0 1\n"):
+                path.write_text(text)
+                with self.assertRaises(measure.Unusable, msg=text):
+                    measure.read_table(path)
+
+    def test_main_fails_on_missing_input(self):
+        self.assertEqual(measure.main(["pulse", "/nonexistent", "--start", "1e-8", "--width", "2e-9"]), 1)
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(measure.main(["ac", folder]), 1)
+            self.assertEqual(measure.main(["loops", folder]), 1)
+
+
+class Ac(unittest.TestCase):
+    def test_band_edges_gain_and_range(self):
+        gains = {0: band(-10, 1e6, 1e9), 1: band(30, 1e6, 1e9)}
+        figures = measure.ac_figures(gains)
+        self.assertAlmostEqual(figures["gain_top_db"], 30, delta=0.1)
+        self.assertAlmostEqual(figures["range_db"], 40, delta=0.1)
+        self.assertAlmostEqual(figures["f_low_mhz"], 1.0, delta=0.03)
+        self.assertAlmostEqual(figures["f_high_mhz"], 1000, delta=30)
+        self.assertLess(figures["peaking_db"], 0.05)
+
+    def test_worst_peaking_either_order(self):
+        peaked = band(0, 1e6, 3e9, q=1.0)  # 1.25 dB above its low-frequency gain
+        flat = band(10, 1e6, 3e9, q=0.5)
+        for gains in ({0: peaked, 1: flat}, {0: flat, 1: peaked}):
+            self.assertAlmostEqual(measure.ac_figures(gains)["peaking_db"], 1.25, delta=0.05)
+
+    def test_smallest_step_either_order(self):
+        for levels, smallest in (([0, 5, 3, 8], -2), ([0, 3, 5, 8], 2), ([8, 5, 3, 0], -3)):
+            gains = {code: band(level, 1e6, 1e9) for code, level in enumerate(levels)}
+            self.assertAlmostEqual(measure.ac_figures(gains)["min_step_db"], smallest, delta=0.01)
+
+    def test_gap_in_codes_fails(self):
+        with self.assertRaises(measure.Unusable):
+            measure.ac_figures({0: band(0, 1e6, 1e9), 2: band(5, 1e6, 1e9)})
+
+    def test_edge_outside_sweep_fails(self):
+        with self.assertRaises(measure.Unusable):
+            measure.ac_figures({0: band(0, 1e6, 1e9), 1: band(5, 1e6, 1e12)})
+
+    def test_folder_with_x_out_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for code, level in enumerate([-5, 20]):
+                frequency, gain = band(level, 1e6, 1e9)
+                write(Path(folder, f"ac_c{code}"), ["frequency", "gdb"], zip(frequency, gain))
+            write(Path(folder, "x_out_c0"), ["dxo_c1a", "dxo_c1b"], [[0.002, -0.003]])
+            write(Path(folder, "x_out_c1"), ["dxo_c1a", "dxo_c1b"], [[0.001, -0.007]])
+            figures = measure.ac(folder)
+            self.assertAlmostEqual(figures["x_out_mv"], 7, delta=1e-6)
+            self.assertAlmostEqual(figures["range_db"], 25, delta=0.1)
+
+
+def trapezoid(t, start, width, edge, height):
+    if t < start or t > start + width + edge:
+        return 0.0
+    if t < start + edge:
+        return height * (t - start) / edge
+    if t > start + width:
+        return height * (1 - (t - start - width) / edge)
+    return height
+
+
+def pulse_record(gain, tau, delay, height=0.004, ring=0.0):
+    time, source, output, y = [], [], [], 0.0
+    step, start, width = 5e-12, 10e-9, 2e-9
+    for k in range(int(80e-9 / step)):
+        t = k * step
+        x = trapezoid(t - delay, start, width, 0.3e-9, height)
+        y += (gain * x - y) * step / tau
+        tail = ring * gain * height * math.sin(2 * math.pi * 50e6 * t) if t > start + 25e-9 else 0.0
+        time.append(t)
+        source.append(1.1 + trapezoid(t, start, width, 0.3e-9, height))
+        output.append(0.05 + y + tail)
+    return time, source, output
+
+
+class Pulse(unittest.TestCase):
+    def test_gain_of_a_settled_pulse(self):
+        figures = measure.pulse_figures(*pulse_record(30, 50e-12, 200e-12), 10e-9, 2e-9)
+        self.assertAlmostEqual(figures["gain_db"], 20 * math.log10(30), delta=0.1)
+        self.assertAlmostEqual(figures["delay_ps"], 250, delta=30)
+        self.assertLess(figures["ring_pct"], 0.1)
+
+    def test_ringing_share(self):
+        figures = measure.pulse_figures(*pulse_record(30, 50e-12, 200e-12, ring=0.03), 10e-9, 2e-9)
+        self.assertAlmostEqual(figures["ring_pct"], 3, delta=0.1)
+
+    def test_inverted_pulse_fails(self):
+        with self.assertRaises(measure.Unusable):
+            measure.pulse_figures(*pulse_record(-30, 50e-12, 200e-12), 10e-9, 2e-9)
+
+    def test_short_run_fails(self):
+        time, source, output = pulse_record(30, 50e-12, 200e-12)
+        cut = [i for i, t in enumerate(time) if t < 40e-9]
+        with self.assertRaises(measure.Unusable):
+            measure.pulse_figures([time[i] for i in cut], [source[i] for i in cut], [output[i] for i in cut], 10e-9, 2e-9)
+
+
+def cubic_record(gain, a3, frequency, segment, amplitudes, step=50e-12):
+    time, source, output = [], [], []
+    for k in range(int(len(amplitudes) * segment / step) + 1):
+        t = k * step
+        amplitude = amplitudes[min(int(t / segment), len(amplitudes) - 1)]
+        x = amplitude * math.sin(2 * math.pi * frequency * t)
+        time.append(t)
+        source.append(x)
+        output.append(gain * (x - a3 * x ** 3))
+    return time, source, output
+
+
+class Compression(unittest.TestCase):
+    def test_cubic_limiter(self):
+        gain, a3, frequency, segment = 40, 400.0, 100e6, 50e-9
+        amplitudes = [0.002 * 1.15 ** k for k in range(18)]
+        figures = measure.p1db_figures(*cubic_record(gain, a3, frequency, segment, amplitudes), frequency, segment, 18, 20e-9)
+        drop = 10 ** (-1 / 20)
+        at_input = math.sqrt((1 - drop) * 4 / (3 * a3))
+        self.assertAlmostEqual(figures["vout_ppd"], 2 * gain * at_input * drop, delta=0.03 * 2 * gain * at_input)
+        self.assertAlmostEqual(figures["gain_small_db"], 20 * math.log10(gain), delta=0.05)
+
+    def test_no_compression_fails(self):
+        amplitudes = [0.001 * 1.1 ** k for k in range(6)]
+        record = cubic_record(10, 1.0, 100e6, 50e-9, amplitudes)
+        with self.assertRaises(measure.Unusable):
+            measure.p1db_figures(*record, 100e6, 50e-9, 6, 20e-9)
+
+
+def injections(loop, load=0.5):
+    """The two runs' readings for a loop gain T = A/(1+r), driver to load impedance ratio r."""
+    a = loop * (1 + load)
+    tv, ti = a + load, (1 + a) / load
+    vx = 1.0 + 0j
+    vy = -tv * vx
+    drive = ti / (1 + ti)
+    return vx, vy, drive
+
+
+class Loops(unittest.TestCase):
+    def one_pole(self, frequency):
+        return 100 / (1 + 1j * frequency / 1e6)
+
+    def integrator(self, frequency):
+        unity = 1e6
+        return (unity / (1j * frequency)) / (1 + 1j * frequency / unity)
+
+    def margin(self, shape):
+        frequency = sweep(1e3, 1e10, 200)
+        gains = [measure.loop_gain(*injections(shape(f))) for f in frequency]
+        return measure.phase_margin(frequency, gains)
+
+    def test_one_pole_loop(self):
+        margin, crossing = self.margin(self.one_pole)
+        self.assertAlmostEqual(margin, 180 - math.degrees(math.atan(math.sqrt(100 ** 2 - 1))), delta=0.3)
+        self.assertAlmostEqual(crossing, 1e6 * math.sqrt(100 ** 2 - 1), delta=2e6)
+
+    def test_integrator_with_pole_at_unity(self):
+        margin, crossing = self.margin(self.integrator)
+        ratio = math.sqrt((math.sqrt(5) - 1) / 2)
+        self.assertAlmostEqual(margin, 90 - math.degrees(math.atan(ratio)), delta=0.3)
+        self.assertAlmostEqual(crossing, 1e6 * ratio, delta=0.01e6)
+
+    def test_positive_feedback_has_no_margin(self):
+        frequency = sweep(1e3, 1e10, 200)
+        gains = [measure.loop_gain(*injections(-self.one_pole(f))) for f in frequency]
+        margin, _ = measure.phase_margin(frequency, gains)
+        self.assertAlmostEqual(margin, -math.degrees(math.atan(math.sqrt(100 ** 2 - 1))), delta=0.5)
+
+    def test_loop_below_one_fails(self):
+        frequency = sweep(1e3, 1e10, 50)
+        with self.assertRaises(measure.Unusable):
+            measure.phase_margin(frequency, [0.5 / (1 + 1j * f / 1e6) for f in frequency])
+
+    def test_worst_of_a_group_either_order(self):
+        for order in ((self.one_pole, self.integrator), (self.integrator, self.one_pole)):
+            with tempfile.TemporaryDirectory() as folder:
+                frequency = sweep(1e3, 1e10, 100)
+                for name, shape in zip(("cmfb_a", "cmfb_b"), order):
+                    rows_v, rows_i = [], []
+                    for f in frequency:
+                        vx, vy, drive = injections(shape(f))
+                        rows_v.append([f, vx.real, vx.imag, vy.real, vy.imag])
+                        rows_i.append([f, drive.real, drive.imag])
+                    write(Path(folder, f"tv_{name}"), ["frequency", "vxr", "vxi", "vyr", "vyi"], rows_v)
+                    write(Path(folder, f"ti_{name}"), ["frequency", "ir", "ii"], rows_i)
+                figures = measure.loops(folder)
+                self.assertAlmostEqual(figures["cmfb_pm_deg"], 90 - math.degrees(math.atan(math.sqrt((math.sqrt(5) - 1) / 2))), delta=0.5)
+
+    def test_a_loop_without_gain_spoils_only_its_group(self):
+        with tempfile.TemporaryDirectory() as folder:
+            frequency = sweep(1e3, 1e10, 100)
+            shapes = {"cmfb_a": lambda f: 0.5 / (1 + 1j * f / 1e6), "cmfb_b": self.integrator, "dcoc_a": self.one_pole}
+            for name, shape in shapes.items():
+                rows_v, rows_i = [], []
+                for f in frequency:
+                    vx, vy, drive = injections(shape(f))
+                    rows_v.append([f, vx.real, vx.imag, vy.real, vy.imag])
+                    rows_i.append([f, drive.real, drive.imag])
+                write(Path(folder, f"tv_{name}"), ["frequency", "vxr", "vxi", "vyr", "vyi"], rows_v)
+                write(Path(folder, f"ti_{name}"), ["frequency", "ir", "ii"], rows_i)
+            figures = measure.loops(folder)
+            self.assertTrue(math.isnan(figures["cmfb_pm_deg"]))
+            self.assertAlmostEqual(figures["dcoc_pm_deg"], 180 - math.degrees(math.atan(math.sqrt(100 ** 2 - 1))), delta=0.5)
+            self.assertEqual(measure.main(["loops", folder]), 0)
+
+
+class Startup(unittest.TestCase):
+    def record(self, tau_out, tau_cm):
+        time = [k * 10e-9 for k in range(2001)]
+        out = [0.6 + 0.1 * math.exp(-t / tau_out) for t in time]
+        cm = [1.4 - 0.5 * math.exp(-t / tau_cm) for t in time]
+        return time, out, cm
+
+    def test_slowest_signal_sets_the_time(self):
+        for tau_out, tau_cm in ((2e-6, 0.5e-6), (0.5e-6, 2e-6)):
+            time, out, cm = self.record(tau_out, tau_cm)
+            figures = measure.settle_figures(time, {"outp": (out, 0.01), "cm1": (cm, 0.05)}, 0.0)
+            expected = max(tau_out * math.log(0.1 / 0.01), tau_cm * math.log(0.5 / 0.05))
+            self.assertAlmostEqual(figures["settle_us"], expected * 1e6, delta=0.02)
+
+    def test_unsettled_record_fails(self):
+        time, out, cm = self.record(8e-6, 0.5e-6)
+        with self.assertRaises(measure.Unusable):
+            measure.settle_figures(time, {"outp": (out, 0.01), "cm1": (cm, 0.05)}, 0.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
