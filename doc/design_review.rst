@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reviewers who had only the
-specification and the plan, and again later by reading the plan and the
-specification alone. Each finding below is a case that failed on paper, with the
-fix that the design took and the test or run that now covers it. Severity is the
-reviewers' own. A row that names a part not built yet keeps its case on the
-pending list in ``signoff/pending``.
+The plan was reviewed before any circuit existed, with only the specification
+and the plan in hand, and a second time later from the same two documents. Each
+finding below is a case that failed on paper, with the fix that the design took
+and the test or run that now covers it. Severity is as the review gave it. A
+finding on a part not built yet keeps its case on the pending list in
+``signoff/pending``.
 
 First review
 ------------
@@ -121,6 +121,9 @@ Second review
        leave the buffer and the cells with least headroom; the plan budgeted
        headroom at ss_cold only.
      - serious
-     - Cell load drop and buffer follower sized for the crossing.
+     - Buffer followers twice as wide and sinks mirrored from a wider diode,
+       which lifted the output from 0.29 to 0.36 V there and lowered the sinks'
+       saturation voltage; the cells' tail mirrors were widened the same way.
+       The cells' load drop stays, since the cold corners need its swing.
      - Own rows ``function_ff_low_supply`` and ``compression_ff_low_supply``
        (ff_hot at 1.62 V).

@@ -83,15 +83,16 @@ class Ac(unittest.TestCase):
             measure.ac_figures({0: band(0, 1e6, 1e9), 1: band(5, 1e6, 1e12)})
 
     def test_folder_with_x_out_table(self):
-        with tempfile.TemporaryDirectory() as folder:
-            for code, level in enumerate([-5, 20]):
-                frequency, gain = band(level, 1e6, 1e9)
-                write(Path(folder, f"ac_c{code}"), ["frequency", "gdb"], zip(frequency, gain))
-            write(Path(folder, "x_out_c0"), ["dxo_c1a", "dxo_c1b"], [[0.002, -0.003]])
-            write(Path(folder, "x_out_c1"), ["dxo_c1a", "dxo_c1b"], [[0.001, -0.007]])
-            figures = measure.ac(folder)
-            self.assertAlmostEqual(figures["x_out_mv"], 7, delta=1e-6)
-            self.assertAlmostEqual(figures["range_db"], 25, delta=0.1)
+        for bottom, top in (([0.002, -0.003], [0.001, -0.007]), ([0.001, -0.007], [0.002, -0.003])):
+            with tempfile.TemporaryDirectory() as folder:
+                for code, level in enumerate([-5, 20]):
+                    frequency, gain = band(level, 1e6, 1e9)
+                    write(Path(folder, f"ac_c{code}"), ["frequency", "gdb"], zip(frequency, gain))
+                write(Path(folder, "x_out_c0"), ["dxo_c1", "dxo_c2"], [bottom])
+                write(Path(folder, "x_out_c1"), ["dxo_c1", "dxo_c2"], [top])
+                figures = measure.ac(folder)
+                self.assertAlmostEqual(figures["x_out_mv"], 7, delta=1e-6)
+                self.assertAlmostEqual(figures["range_db"], 25, delta=0.1)
 
 
 def trapezoid(t, start, width, edge, height):
@@ -179,6 +180,18 @@ def injections(loop, load=0.5):
     return vx, vy, drive
 
 
+def write_loops(folder, shapes, frequency):
+    """The two runs' tables of each named loop gain shape, as the stability deck writes them."""
+    for name, shape in shapes.items():
+        rows_v, rows_i = [], []
+        for f in frequency:
+            vx, vy, drive = injections(shape(f))
+            rows_v.append([f, vx.real, vx.imag, vy.real, vy.imag])
+            rows_i.append([f, drive.real, drive.imag])
+        write(Path(folder, f"tv_{name}"), ["frequency", "vxr", "vxi", "vyr", "vyi"], rows_v)
+        write(Path(folder, f"ti_{name}"), ["frequency", "ir", "ii"], rows_i)
+
+
 class Loops(unittest.TestCase):
     def one_pole(self, frequency):
         return 100 / (1 + 1j * frequency / 1e6)
@@ -217,30 +230,14 @@ class Loops(unittest.TestCase):
     def test_worst_of_a_group_either_order(self):
         for order in ((self.one_pole, self.integrator), (self.integrator, self.one_pole)):
             with tempfile.TemporaryDirectory() as folder:
-                frequency = sweep(1e3, 1e10, 100)
-                for name, shape in zip(("cmfb_a", "cmfb_b"), order):
-                    rows_v, rows_i = [], []
-                    for f in frequency:
-                        vx, vy, drive = injections(shape(f))
-                        rows_v.append([f, vx.real, vx.imag, vy.real, vy.imag])
-                        rows_i.append([f, drive.real, drive.imag])
-                    write(Path(folder, f"tv_{name}"), ["frequency", "vxr", "vxi", "vyr", "vyi"], rows_v)
-                    write(Path(folder, f"ti_{name}"), ["frequency", "ir", "ii"], rows_i)
+                write_loops(folder, dict(zip(("cmfb_a", "cmfb_b"), order)), sweep(1e3, 1e10, 100))
                 figures = measure.loops(folder)
                 self.assertAlmostEqual(figures["cmfb_pm_deg"], 90 - math.degrees(math.atan(math.sqrt((math.sqrt(5) - 1) / 2))), delta=0.5)
 
     def test_a_loop_without_gain_spoils_only_its_group(self):
         with tempfile.TemporaryDirectory() as folder:
-            frequency = sweep(1e3, 1e10, 100)
             shapes = {"cmfb_a": lambda f: 0.5 / (1 + 1j * f / 1e6), "cmfb_b": self.integrator, "dcoc_a": self.one_pole}
-            for name, shape in shapes.items():
-                rows_v, rows_i = [], []
-                for f in frequency:
-                    vx, vy, drive = injections(shape(f))
-                    rows_v.append([f, vx.real, vx.imag, vy.real, vy.imag])
-                    rows_i.append([f, drive.real, drive.imag])
-                write(Path(folder, f"tv_{name}"), ["frequency", "vxr", "vxi", "vyr", "vyi"], rows_v)
-                write(Path(folder, f"ti_{name}"), ["frequency", "ir", "ii"], rows_i)
+            write_loops(folder, shapes, sweep(1e3, 1e10, 100))
             figures = measure.loops(folder)
             self.assertTrue(math.isnan(figures["cmfb_pm_deg"]))
             self.assertAlmostEqual(figures["dcoc_pm_deg"], 180 - math.degrees(math.atan(math.sqrt(100 ** 2 - 1))), delta=0.5)
