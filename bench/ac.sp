@@ -14,6 +14,8 @@ vsn sn 0 dc 1.1 ac -0.5
 set wr_singlescale
 set wr_vecnames
 op
+* Cc of the first cell, to show in the log which scale ran
+print @c.xdut.xcore.xc1.xcca.c1[capacitance]
 setplot const
 let supply = op1.v(vdd)
 let code = 31

@@ -140,3 +140,20 @@ Gain under mismatch
    two devices moves every current in the chain. The row ``gain_mismatch``
    holds with 5 dB of margin. A larger drop across the core resistor is the
    next step.
+
+Rules for the parts still to come
+---------------------------------
+
+Time-gain sequencer
+   Its idle and reset code is 31. At a low idle code the offset loop holds the
+   OTA's offset divided by a small chain gain at the input stage, and a ramp
+   to the top code then amplifies that stored error faster than the loop can
+   remove it. Its d_cosim bench also runs with 3 mV of offset at the OTA input
+   and checks the output baseline at each step.
+
+Drawn gain cell
+   Its configuration of kind analog runs the ``ac`` bench with the extracted
+   cell in all three chain positions, with the same passband and peaking limits
+   at every corner, since the specification binds those rows on the extracted
+   cell. Until then the ``band_high`` and ``peaking`` figures above are the
+   schematic's.
