@@ -3,7 +3,7 @@
 .subckt gain_cell inp inn outp outn vctrl cmo cmi ib vdd vss
 
 * bias mirror, 25 uA reference
-XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a wider diode lowers every tail's saturation voltage
 XMT1 t1 ib vss vss sky130_fd_pr__nfet_01v8 W=144 L=0.5 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5 ; 0.9 mA, 36x
 XMT2 t2 ib vss vss sky130_fd_pr__nfet_01v8 W=280 L=0.5 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2 ; 1.75 mA sets the output 1 dB point
 XMTFA fa ib vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 75 uA follower sink
@@ -40,14 +40,14 @@ XMFA xa vctrl outn vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.
 XMFB xb vctrl outp vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * neutralization followers and Cc
-XMSA vdd outn fa vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSA vdd outn fa vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; small, so the follower adds little load to the output
 XMSB vdd outp fb vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCCA fa inp sky130_fd_pr__cap_mim_m3_1 w={2.3*sqrt(cc_scale)} l={2.3*sqrt(cc_scale)} ; 12 fF, peaking under 1.5 dB at the slow corners
 XCCB fb inn sky130_fd_pr__cap_mim_m3_1 w={2.3*sqrt(cc_scale)} l={2.3*sqrt(cc_scale)}
 
 * DDA CMFB, X common mode as reference
 * Its output cmo reaches the PMOS gates cmi outside the cell, where the stability bench opens the loop.
-XMDA1 d1 outp ta vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDA1 d1 outp ta vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; L=1 for DDA gain, so the CMFB loop gain stays above one at code 0
 XMDA2 cmo xa ta vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDB1 d1 outn tb vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDB2 cmo xb tb vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -132,6 +132,29 @@ Peaking at the slow corners
    Fix: Cc of 12 fF, which gives 1.13 dB at worst (ss_hot) and 1.71 dB with Cc
    scaled to 1.3 at ss_cold. The bandwidth stays above 3 GHz.
 
+Bias core tracking at ff_cold
+   Cause: in this kit the gm/I of an L=0.15 nfet at ff_cold depends on the finger
+   width. A bias core built from a 1.2 um finger ran 30% high at ff_cold, and
+   one without a cascode on its resistor side 24% high, through its supply
+   dependence.
+   Fix: a core device of one 7 um finger like the gain devices, with a cascode
+   held by the ``ibias`` diode. In the block's own runs gm R of a Gm1 device
+   stays within -4.7 to +5.3% of tt over the five corners. It still falls 12%
+   at ff, 125 C and 1.62 V, since the core's outputs move about 19% per volt
+   of supply.
+
+DAC settling
+   Cause: in the block's own runs, with six gain cells on ``vctrl`` (twice the
+   chain's load), the tree's switches and the string's tap resistance gave a
+   time constant of 1.9 ns at mid codes at tt and 2.2 ns at ff_hot, against the
+   plan's 2 ns. A step from code 0 to 30 also draws about 0.3 pC through the
+   replica, so ``vcmb`` dips 150 mV and recovers with the buffer in 3 to 4 ns.
+   Fix so far: lvt switches, wider upper tree levels and a 37.5 uA buffer tail.
+   Wider switches or more string current each gained under 10%. No bench of the
+   chain measures the settling yet. The string's taper was computed against an
+   earlier gain cell. At tt the steps now run from 1.43 to 1.81 dB, the largest
+   from code 30 to 31, and the smallest over the corners is 0.64 dB (ss_hot).
+
 Gain under mismatch
    The top gain of 30 mismatch samples at tt spreads from 33.0 to 41.5 dB. In
    the worst sample every cell's common mode sat about 100 mV above nominal,
