@@ -2,7 +2,7 @@
 CONFIG := signoff/vga.toml
 CORNER ?= tt
 
-.PHONY: tt test unit signoff sim clean
+.PHONY: tt test unit signoff sim crossings clean
 
 # main job: the whole chain's pulse and small-signal results at one corner
 tt:
@@ -25,6 +25,12 @@ signoff:
 # one bench at one corner while designing: make sim BENCH=noise CORNER=ss_hot
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's own bench at the crossings of the ranges, outside CI; results in doc/crossings.rst
+CROSSING_BENCHES := pulse ac offset startup
+crossings:
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold,ss_hot_rlow,ff_cold_rhigh --out build/crossings/corners
+	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --out build/crossings/ff_hot_low_supply
 
 clean:
 	rm -rf build

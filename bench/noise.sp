@@ -16,5 +16,14 @@ setplot noise2
 * rms average density over the band, from the integrated input-referred noise
 let vn_avg_nv = inoise_total / sqrt(400e6 - 10e6) * 1e9
 print vn_avg_nv
+
+* Output noise over 1 MHz to 10 GHz, referred by the 100 MHz gain. An input-referred
+* integral would grow without bound above the band edge.
+noise v(outp, outn) vsig dec 20 1meg 10g
+setplot const
+let out_total = noise4.onoise_total
+ac lin 1 100meg 100meg
+let vn_out_uv = out_total / abs(v(outp) - v(outn)) * 1e6
+print vn_out_uv
 .endc
 .end
