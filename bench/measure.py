@@ -88,8 +88,9 @@ def ac_figures(gains, reference=100e6):
         frequency, gain = gains[code]
         ascending(frequency, f"the frequency of code {code}")
         at_reference[code] = interpolate(frequency, gain, reference, log_x=True)
-        above = [g for f, g in zip(frequency, gain) if f >= reference]
-        peaking[code] = max(above + [at_reference[code]]) - at_reference[code]
+        # The whole sweep counts, so that the offset loop's bump near 1 MHz is
+        # judged as well as the cells' peaking above the band.
+        peaking[code] = max(gain + [at_reference[code]]) - at_reference[code]
     top = codes[-1]
     frequency, gain = gains[top]
     start = min(range(len(frequency)), key=lambda i: abs(math.log10(frequency[i] / reference)))
@@ -299,7 +300,16 @@ def loops(folder):
     return figures
 
 
-# start-up: time until every watched signal stays inside its band
+# start-up: time until every watched signal stays inside its band, and where it ends
+
+# The outputs and the cells' common modes keep the start-up row's bands. A latched
+# integrator or an unstarted bias core ends hundreds of millivolts from the operating
+# point, so 50 mV and 20 mV tell them apart from a settled run.
+OUTPUT_BAND = 0.010
+CELL_BAND = 0.050
+INTEGRATOR_BAND = 0.050
+GATE_BAND = 0.020
+
 
 def settle_figures(time, signals, ramp_end):
     """signals: {name: (values, tolerance in V)}; final value taken at the last point."""
@@ -320,15 +330,42 @@ def settle_figures(time, signals, ramp_end):
     return {"settle_us": (last - ramp_end) * 1e6}
 
 
-def startup(path, ramp_end):
+def landing_figures(final, point, tolerances):
+    """final, point: {name: V} at the end of the run and at the operating point of the same deck.
+    A chain that never started, or latched, sits still and passes the settling test; here it
+    fails, because it ends away from the operating point."""
+    share = 0.0
+    for name, tolerance in tolerances.items():
+        if name not in final or name not in point:
+            raise Unusable(f"{name} is missing from the {'run' if name not in final else 'operating point'}")
+        error = abs(final[name] - point[name])
+        if error > tolerance:
+            raise Unusable(f"{name} ends at {final[name]:.4g} V, {1000 * error:.3g} mV from its operating point "
+                           f"{point[name]:.4g} V (at most {1000 * tolerance:g} mV)")
+        share = max(share, error / tolerance)
+    return {"landing_pct": 100 * share}
+
+
+def startup(path, point_path, ramp_end):
     table = read_table(path)
+    point = read_table(point_path, least=1)
     time = column(table, "time", path)
-    signals = {name: (column(table, name, path), 0.010) for name in ("outp", "outn")}
-    cells = [name for name in table if name.startswith("cm")]
+    outp, outn = column(table, "outp", path), column(table, "outn", path)
+    cells = sorted(name for name in table if name.startswith("cm"))
     if not cells:
         raise Unusable(f"{path}: no cm columns")
-    signals |= {name: (table[name], 0.050) for name in cells}
-    return settle_figures(time, signals, ramp_end)
+    signals = {"outp": (outp, OUTPUT_BAND), "outn": (outn, OUTPUT_BAND)}
+    signals |= {name: (table[name], CELL_BAND) for name in cells}
+    figures = settle_figures(time, signals, ramp_end)
+
+    final = {"output": outp[-1] - outn[-1], "int": column(table, "int", path)[-1], "gate": column(table, "gate", path)[-1]}
+    final |= {name: table[name][-1] for name in cells}
+    at_point = {"output": column(point, "outp", point_path)[0] - column(point, "outn", point_path)[0],
+                "int": column(point, "int", point_path)[0], "gate": column(point, "gate", point_path)[0]}
+    at_point |= {name: column(point, name, point_path)[0] for name in cells}
+    tolerances = {"output": OUTPUT_BAND, "int": INTEGRATOR_BAND, "gate": GATE_BAND}
+    tolerances |= {name: CELL_BAND for name in cells}
+    return figures | landing_figures(final, at_point, tolerances)
 
 
 def main(arguments=None):
@@ -349,6 +386,7 @@ def main(arguments=None):
     sub.add_parser("loops").add_argument("folder")
     one = sub.add_parser("startup")
     one.add_argument("table")
+    one.add_argument("--operating-point", required=True)
     one.add_argument("--ramp-end", type=float, required=True)
     args = parser.parse_args(arguments)
     try:
@@ -362,7 +400,7 @@ def main(arguments=None):
         elif args.bench == "loops":
             figures = loops(args.folder)
         else:
-            figures = startup(args.table, args.ramp_end)
+            figures = startup(args.table, args.operating_point, args.ramp_end)
     except Unusable as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1

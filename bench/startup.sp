@@ -6,19 +6,34 @@ xdut inp inn outp outn b0 b1 b2 b3 b4 ibias vdd 0 vga
 
 .param code=31 cc_scale=1 ramp=1 tramp=1u
 
-vsp sp 0 pwl(0 0 1u 1.1)
-vsn sn 0 pwl(0 0 1u 1.1)
+vsp sp 0 dc 1.1 pwl(0 0 1u 1.1)
+vsn sn 0 dc 1.1 pwl(0 0 1u 1.1)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5n 16u uic
-linearize v(outp) v(outn) v(xdut.xcore.s1p) v(xdut.xcore.s1n) v(xdut.xcore.s2p) v(xdut.xcore.s2n) v(xdut.s3p) v(xdut.s3n)
+
+* operating point that the transient must reach
+op
 let outp = v(outp)
 let outn = v(outn)
 let cm1 = (v(xdut.xcore.s1p) + v(xdut.xcore.s1n)) / 2
 let cm2 = (v(xdut.xcore.s2p) + v(xdut.xcore.s2n)) / 2
 let cm3 = (v(xdut.s3p) + v(xdut.s3n)) / 2
-wrdata startup outp outn cm1 cm2 cm3
+let int = v(xdut.xcore.xoc.int)
+let gate = v(xdut.xcore.xbias.gate_p)
+wrdata startup_op outp outn cm1 cm2 cm3 int gate
+
+* power-up from zero
+tran 5n 16u uic
+linearize v(outp) v(outn) v(xdut.xcore.s1p) v(xdut.xcore.s1n) v(xdut.xcore.s2p) v(xdut.xcore.s2n) v(xdut.s3p) v(xdut.s3n) v(xdut.xcore.xoc.int) v(xdut.xcore.xbias.gate_p)
+let outp = v(outp)
+let outn = v(outn)
+let cm1 = (v(xdut.xcore.s1p) + v(xdut.xcore.s1n)) / 2
+let cm2 = (v(xdut.xcore.s2p) + v(xdut.xcore.s2n)) / 2
+let cm3 = (v(xdut.s3p) + v(xdut.s3n)) / 2
+let int = v(xdut.xcore.xoc.int)
+let gate = v(xdut.xcore.xbias.gate_p)
+wrdata startup outp outn cm1 cm2 cm3 int gate
 .endc
 .end

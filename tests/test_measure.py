@@ -33,6 +33,12 @@ def band(gain_db, low, high, q=None):
     return frequency, values
 
 
+def with_bump(curve, centre, height, width=0.25):
+    """The curve with a bump of height dB and width decades added around centre."""
+    frequency, gain = curve
+    return frequency, [g + height * math.exp(-((math.log10(f / centre)) / width) ** 2) for f, g in zip(frequency, gain)]
+
+
 class Tables(unittest.TestCase):
     def test_missing_file_fails(self):
         with self.assertRaises(measure.Unusable):
@@ -68,6 +74,27 @@ class Ac(unittest.TestCase):
         flat = band(10, 1e6, 3e9, q=0.5)
         for gains in ({0: peaked, 1: flat}, {0: flat, 1: peaked}):
             self.assertAlmostEqual(measure.ac_figures(gains)["peaking_db"], 1.25, delta=0.05)
+
+    def test_offset_loop_bump_counts_as_peaking(self):
+        frequency, gain = with_bump(band(20, 1e5, 3e9), 1.4e6, 0.9)
+        figures = measure.ac_figures({0: band(0, 1e5, 3e9), 1: (frequency, gain)})
+        self.assertAlmostEqual(figures["peaking_code_01"], 0.9, delta=0.05)
+        self.assertAlmostEqual(figures["peaking_db"], 0.9, delta=0.05)
+        self.assertAlmostEqual(figures["gain_top_db"], 20, delta=0.05)
+
+    def test_worst_bump_either_order(self):
+        large = with_bump(band(0, 1e5, 3e9), 1.4e6, 0.9)
+        small = with_bump(band(10, 1e5, 3e9), 1.4e6, 0.3)
+        for gains in ({0: large, 1: small}, {0: small, 1: large}):
+            self.assertAlmostEqual(measure.ac_figures(gains)["peaking_db"], 0.9, delta=0.05)
+
+    def test_bump_against_peaking_above_the_band(self):
+        bump = with_bump(band(0, 1e5, 3e9, q=0.5), 1.4e6, 0.6)
+        peaked = band(10, 1e5, 3e9, q=1.0)  # 1.25 dB near 2 GHz
+        for gains in ({0: bump, 1: peaked}, {0: peaked, 1: bump}):
+            figures = measure.ac_figures(gains)
+            self.assertAlmostEqual(figures["peaking_db"], 1.25, delta=0.05)
+            self.assertAlmostEqual(min(figures["peaking_code_00"], figures["peaking_code_01"]), 0.6, delta=0.05)
 
     def test_smallest_step_either_order(self):
         for levels, smallest in (([0, 5, 3, 8], -2), ([0, 3, 5, 8], 2), ([8, 5, 3, 0], -3)):
@@ -244,6 +271,33 @@ class Loops(unittest.TestCase):
             self.assertEqual(measure.main(["loops", folder]), 0)
 
 
+POINT = {"outp": 0.56, "outn": 0.56, "cm1": 1.33, "cm2": 1.33, "cm3": 1.33, "int": 1.18, "gate": 0.89}
+
+
+def power_up(point=POINT, tau=1e-6, ramp_end=1e-6, stop=16e-6, step=10e-9):
+    """A record that rises with the supply ramp and then settles on point with time constant tau,
+    each signal starting from its own distance."""
+    start = {"outp": 0.9, "outn": 0.2, "cm1": 1.8, "cm2": 1.8, "cm3": 1.8, "int": 1.8, "gate": 0.3}
+    time = [k * step for k in range(int(round(stop / step)) + 1)]
+    signals = {}
+    for name, final in point.items():
+        values = []
+        for t in time:
+            if t < ramp_end:
+                values.append(start[name] * t / ramp_end)
+            else:
+                values.append(final + (start[name] - final) * math.exp(-(t - ramp_end) / tau))
+        signals[name] = values
+    return time, signals
+
+
+def write_startup(folder, time, signals, point=POINT):
+    names = list(signals)
+    write(Path(folder, "startup"), ["time"] + names, zip(time, *(signals[name] for name in names)))
+    write(Path(folder, "startup_op"), ["vdd"] + list(point), [[1.8] + list(point.values())])
+    return Path(folder, "startup"), Path(folder, "startup_op")
+
+
 class Startup(unittest.TestCase):
     def record(self, tau_out, tau_cm):
         time = [k * 10e-9 for k in range(2001)]
@@ -262,6 +316,70 @@ class Startup(unittest.TestCase):
         time, out, cm = self.record(8e-6, 0.5e-6)
         with self.assertRaises(measure.Unusable):
             measure.settle_figures(time, {"outp": (out, 0.01), "cm1": (cm, 0.05)}, 0.0)
+
+    def test_run_that_lands_on_the_operating_point(self):
+        with tempfile.TemporaryDirectory() as folder:
+            table, point = write_startup(folder, *power_up())
+            figures = measure.startup(table, point, 1e-6)
+            # outn starts 0.36 V away and is the last to come within 10 mV
+            self.assertAlmostEqual(figures["settle_us"], math.log(0.36 / 0.01), delta=0.02)
+            self.assertLess(figures["landing_pct"], 1)
+            self.assertEqual(measure.main(["startup", str(table), "--operating-point", str(point), "--ramp-end", "1e-6"]), 0)
+
+    def test_still_record_at_the_rails_fails(self):
+        rails = {"outp": 1.8, "outn": 0.0, "cm1": 1.8, "cm2": 1.8, "cm3": 1.8, "int": 0.0, "gate": 1.8}
+        with tempfile.TemporaryDirectory() as folder:
+            time, signals = power_up(point=rails)
+            table, point = write_startup(folder, time, signals)
+            self.assertLess(measure.settle_figures(time, {name: (signals[name], 0.01) for name in rails}, 1e-6)["settle_us"], 10)
+            with self.assertRaises(measure.Unusable):
+                measure.startup(table, point, 1e-6)
+            self.assertEqual(measure.main(["startup", str(table), "--operating-point", str(point), "--ramp-end", "1e-6"]), 1)
+
+    def test_latched_offset_loop_fails(self):
+        latched = dict(POINT, outp=0.78, outn=0.34, int=1.75)
+        with tempfile.TemporaryDirectory() as folder:
+            table, point = write_startup(folder, *power_up(point=latched))
+            with self.assertRaises(measure.Unusable):
+                measure.startup(table, point, 1e-6)
+
+    def test_each_signal_is_held_to_its_own_band(self):
+        for name, step, fails in (("outp", 0.008, False), ("outp", 0.012, True), ("cm2", 0.04, False), ("cm2", 0.06, True),
+                                  ("int", 0.04, False), ("int", 0.06, True), ("gate", 0.015, False), ("gate", 0.025, True)):
+            with tempfile.TemporaryDirectory() as folder:
+                table, point = write_startup(folder, *power_up(point=dict(POINT, **{name: POINT[name] + step})))
+                if fails:
+                    with self.assertRaises(measure.Unusable, msg=f"{name} {step}"):
+                        measure.startup(table, point, 1e-6)
+                else:
+                    measure.startup(table, point, 1e-6)
+
+    def test_largest_share_either_order(self):
+        for int_step, gate_step, share in ((0.020, 0.004, 40), (0.004, 0.012, 60)):
+            shifted = dict(POINT, int=POINT["int"] + int_step, gate=POINT["gate"] + gate_step)
+            with tempfile.TemporaryDirectory() as folder:
+                table, point = write_startup(folder, *power_up(point=shifted))
+                self.assertAlmostEqual(measure.startup(table, point, 1e-6)["landing_pct"], share, delta=0.5)
+
+    def test_missing_or_garbled_operating_point_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            table, point = write_startup(folder, *power_up())
+            arguments = ["startup", str(table), "--operating-point", str(Path(folder, "none")), "--ramp-end", "1e-6"]
+            self.assertEqual(measure.main(arguments), 1)
+            point.write_text("outp outn cm1 cm2 cm3 int gate\n0.56 0.56 1.33 x 1.33 1.18 0.89\n")
+            with self.assertRaises(measure.Unusable):
+                measure.startup(table, point, 1e-6)
+            point.write_text("outp outn cm1 cm2 cm3 gate\n0.56 0.56 1.33 1.33 1.33 0.89\n")
+            with self.assertRaises(measure.Unusable):
+                measure.startup(table, point, 1e-6)
+
+    def test_record_without_the_integrator_fails(self):
+        time, signals = power_up()
+        del signals["int"]
+        with tempfile.TemporaryDirectory() as folder:
+            table, point = write_startup(folder, time, signals)
+            with self.assertRaises(measure.Unusable):
+                measure.startup(table, point, 1e-6)
 
 
 if __name__ == "__main__":
