@@ -3,7 +3,7 @@
 .subckt offset_loop senp senn corp corn ib iota vdd vss
 
 * ib mirror, split correction tails
-XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; the tails' current density
 XMTA tailp ib vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 ; 100 uA per side, wide for 50 mV of margin at ss_cold
 XMTB tailn ib vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 
@@ -27,7 +27,7 @@ XMP2 int mir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=3 nf=2 ad=0.87 as=1.74 pd
 * A copy of the mirror diode at the same current, so the integrator rests
 * where the mirror node sits and the OTA has no systematic offset.
 XMR ref ref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=3 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XCR ref vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29 ; holds ref against corn kick through XMCB
+XCR ref vdd sky130_fd_pr__cap_mim_m3_1 w=29 l=29 ; 1.7 pF holds ref against corn kick and against XMCB's pull towards vss at 100 MHz
 
 * integrator
 * Both correction gates are held to vdd alone, by the diode and the
