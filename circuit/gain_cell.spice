@@ -1,49 +1,76 @@
-* gain_cell: Cherry-Hooper cell, triode PMOS feedback, follower-buffered neutralization, DDA CMFB
+* gain_cell: Cherry-Hooper cell, degenerated Gm1, triode PMOS feedback with a MIM across Rf, follower-buffered neutralization, DDA CMFB
 
 .subckt gain_cell inp inn outp outn vctrl cmo cmi ib vdd vss
 
 * bias mirror, 25 uA reference
-XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; a wider diode lowers every tail's saturation voltage
-XMT1 t1 ib vss vss sky130_fd_pr__nfet_01v8 W=144 L=0.5 nf=24 ad=20.88 as=22.62 pd=151 ps=163.5 ; 0.9 mA, 36x
-XMT2 t2 ib vss vss sky130_fd_pr__nfet_01v8 W=280 L=0.5 nf=40 ad=40.6 as=42.63 pd=291.6 ps=306.2 ; 1.75 mA sets the output 1 dB point
-XMTFA fa ib vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; 75 uA follower sink
-XMTFB fb ib vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMTDA ta ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 25 uA per DDA pair
-XMTDB tb ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Every tail and sink is a multiple of the W=8 diode at L=0.5, 8 um per 25 uA.
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; a wide diode keeps every tail's saturation voltage low at ss_hot_rlow
+XMT1 t1 ib vss vss sky130_fd_pr__nfet_01v8 W=192 L=0.5 nf=24 ad=27.84 as=30.16 pd=199 ps=215.5 ; Gm1 tail, 0.6 mA, 24x
+XMT2 t2 ib vss vss sky130_fd_pr__nfet_01v8 W=640 L=0.5 nf=80 ad=92.8 as=95.12 pd=663.2 ps=679.8 ; Gm2 tail, 2 mA, 80x
+XMTFA fa ib vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16 ; follower sink, 75 uA
+XMTFB fb ib vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMTDA ta ib vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; DDA tail, 25 uA per pair
+XMTDB tb ib vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Gm1 pair into X
-XM1A xa inp t1 vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 19 uA/um, the bias core's density, so gm tracks 1/R
-XM1B xb inn t1 vss sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XR1A vdd xa vss sky130_fd_pr__res_high_po w=1.41 l=3.2 ; one unit at 0.45 mA, as the vcm replica
-XR1B vdd xb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+* Gm1 pair into X, degenerated
+* Half a unit in each source leg to a common tail: the pair steers fully only at about
+* 0.3 V of differential input, and its gm falls to 1/(1/gm + 0.5 unit), so the cell gain
+* leans on resistor ratios. The tail's noise stays common mode, which split tails with
+* a resistor between them would not: their two tails' noise is differential and made
+* cell 1 half the chain's noise. The legs cost 0.14 V of tail headroom, which the lvt pair
+* gives back.
+XM1A xa inp s1a vss sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XM1B xb inn s1b vss sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XRSA1 s1a t1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2 ; two units in parallel per leg
+XRSA2 s1a t1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRSB1 s1b t1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRSB2 s1b t1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+* R1 is 1.5 units, two strings of three; 0.3 mA drops 0.45 units-mA, as the vcm replica
+XR1A1 vdd r1a1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR1A2 r1a1 r1a2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR1A3 r1a2 xa vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR1A4 vdd r1a3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR1A5 r1a3 r1a4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR1A6 r1a4 xa vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR1B1 vdd r1b1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR1B2 r1b1 r1b2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR1B3 r1b2 xb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR1B4 vdd r1b3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR1B5 r1b3 r1b4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR1B6 r1b4 xb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * Gm2 pair, physical output of the inp half is outn
-XM2A outn xa t2 vss sky130_fd_pr__nfet_01v8 W=44 L=0.15 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9 ; 20 uA/um, as Gm1
-XM2B outp xb t2 vss sky130_fd_pr__nfet_01v8 W=44 L=0.15 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9
-XR2A1 vdd ra1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2 ; R2 is three strings of two units, 680 Ohm
-XR2A2 ra1 outn vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XR2A3 vdd ra2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XR2A4 ra2 outn vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XR2A5 vdd ra3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XR2A6 ra3 outn vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XR2B1 vdd rb1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XR2B2 rb1 outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XR2B3 vdd rb2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XR2B4 rb2 outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XR2B5 vdd rb3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XR2B6 rb3 outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+* Wide and at L=0.25 for loop gain (gm2 against the output's conductances) and a low Vgs,
+* which keeps the 2 mA tail saturated at ss_hot_rlow.
+XM2A outn xa t2 vss sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+XM2B outp xb t2 vss sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+XR2A vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=3.2 ; R2 is one unit; the PMOS sources carry the rest of the Gm2 current
+XR2B vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
-* feedback Rf0 parallel to the triode PMOS
-XRFA outn xa vss sky130_fd_pr__res_high_po w=1.41 l=3.2 ; Rf0 of one unit sets the top gain
-XRFB outp xb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XMFA xa vctrl outn vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; code 0 must keep Gf below gm2, or the gain passes through zero
-XMFB xb vctrl outp vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* feedback: Rf0 of three units parallel to the triode PMOS, and a MIM across each
+* The MIM (11.5 fF) puts the cell's dominant pole at 1/(2 pi Rf Cf) at the top code, so the
+* band edge is a kit R times a kit C; at the lower codes the PMOS lowers Rf and the loop
+* stays damped (peaking under 1.2 dB at every code).
+XRFA1 outn rfa1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFA2 rfa1 rfa2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFA3 rfa2 xa vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB1 outp rfb1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB2 rfb1 rfb2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB3 rfb2 xb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XMFA xa vctrl outn vdd sky130_fd_pr__pfet_01v8_lvt W=13.6 L=0.35 nf=4 ad=1.972 as=2.958 pd=14.76 ps=22.14 ; 2/3 of the first cut's W=20, since Rf0 is three units; range stays above 33 dB
+XMFB xb vctrl outp vdd sky130_fd_pr__pfet_01v8_lvt W=13.6 L=0.35 nf=4 ad=1.972 as=2.958 pd=14.76 ps=22.14
+XCFA outn xa sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+XCFB outp xb sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
 
 * neutralization followers and Cc
-XMSA vdd outn fa vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; small, so the follower adds little load to the output
-XMSB vdd outp fb vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCCA fa inp sky130_fd_pr__cap_mim_m3_1 w={2.3*sqrt(cc_scale)} l={2.3*sqrt(cc_scale)} ; 12 fF, peaking under 1.5 dB at the slow corners
-XCCB fb inn sky130_fd_pr__cap_mim_m3_1 w={2.3*sqrt(cc_scale)} l={2.3*sqrt(cc_scale)}
+* Cc = Cgd(1+|Ad|)/(|Av Asf|-1) at the top code and tt: Cgd of a Gm1 device 10.7 fF,
+* Ad = 0.39 (input to X), Av = 2.75, Asf = 0.87, so Cc = 10.7 fF.
+* One side is scaled with the kit's widening (sw_cap_mim_dw) taken out, so that cc_scale
+* scales the capacitance exactly: C = Ca (w+dw)(l+dw).
+XMSA vdd outn fa vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; lvt, so its sink keeps 150 mV of margin at ss_hot_rlow
+XMSB vdd outp fb vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCCA fa inp sky130_fd_pr__cap_mim_m3_1 w={(2.17+sw_cap_mim_dw*1e6)*cc_scale-sw_cap_mim_dw*1e6} l=2.17
+XCCB fb inn sky130_fd_pr__cap_mim_m3_1 w={(2.17+sw_cap_mim_dw*1e6)*cc_scale-sw_cap_mim_dw*1e6} l=2.17
 
 * DDA CMFB, X common mode as reference
 * Its output cmo reaches the PMOS gates cmi outside the cell, where the stability bench opens the loop.
@@ -51,10 +78,12 @@ XMDA1 d1 outp ta vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.5
 XMDA2 cmo xa ta vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDB1 d1 outn tb vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDB2 cmo xb tb vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDL1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; lvt keeps the DDA pairs saturated, sized near the sources' current density
+XMDL1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; lvt keeps the DDA pairs saturated
 XMDL2 cmo d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XMPA outn cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 ; 0.2 mA, wide for a small Vdsat under the output's upward swing
-XMPB outp cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+* PMOS sources: about 0.7 mA each at tt, so that R2 can be one unit and the Gm2 tail 2 mA;
+* L=0.5 for output resistance, which sets the loop gain of the feedback stage.
+XMPA outn cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+XMPB outp cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 * wire loads
 CWXA xa vss 3f
