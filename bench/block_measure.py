@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import Unusable, fundamental, read_table  # noqa: E402
+from measure import Unusable, column, fundamental, read_table  # noqa: E402
 
 FREQUENCY = 100e6
 SEGMENT = 40e-9
@@ -28,26 +28,34 @@ def segments(table, count):
 
 
 def crossing(levels, drops, limit=1.0):
-    """Interpolated level (log) where the drop first reaches the limit, and whether it did:
-    a stage that never loses 1 dB gives the largest level of the sweep, a bound from below."""
+    """Interpolated level (log) where the drop first reaches the limit, or None where the
+    stage never loses that much within the sweep."""
     for (l0, d0), (l1, d1) in zip(zip(levels, drops), zip(levels[1:], drops[1:])):
         if d1 >= limit > d0:
             share = (limit - d0) / (d1 - d0)
-            return math.exp(math.log(l0) + share * (math.log(l1) - math.log(l0))), True
-    return max(levels), False
+            return math.exp(math.log(l0) + share * (math.log(l1) - math.log(l0)))
+    return None
 
 
 def cell3(path):
     table = read_table(path)
-    time = table["time"]
+    time = column(table, "time", path)
+    for name in ("i_in", "i_c3", "i_bf", "o_bf"):
+        column(table, name, path)
     count = int(round(time[-1] / SEGMENT))
+    if count < 2:
+        raise Unusable(f"{path}: fewer than two segments")
     devices = [name for name in table if name.startswith(("c2_", "c3_"))]
+    if not devices:
+        raise Unusable(f"{path}: no device currents")
     rest = {}
     rows = []
     for k, start, stop, picked in segments(table, count):
         amplitude = {name: fundamental(time, table[name], FREQUENCY, start, stop) for name in ("i_in", "i_c3", "i_bf", "o_bf")}
         if k == 0:
             rest = {name: abs(sum(table[name][i] for i in picked) / len(picked)) for name in devices}
+            if not all(rest.values()):
+                raise Unusable(f"{path}: a device carries no current at rest")
         swing = {}
         for name in devices:
             values = [abs(table[name][i]) for i in picked]
@@ -65,9 +73,11 @@ def cell3(path):
     figures = {}
 
     def point(name, levels, gains):
-        value, reached = crossing(levels, [gains[0] - g for g in gains])
-        figures[name] = 2e3 * value
-        figures[name.replace("_mvppd", "_above")] = 0 if reached else 1
+        value = crossing(levels, [gains[0] - g for g in gains])
+        if value is None:
+            print(f"block_measure: {name}: the stage loses under 1 dB up to {2e3 * max(levels):.1f} mVppd", file=sys.stderr)
+        else:
+            figures[name] = 2e3 * value
 
     g2 = [20 * math.log10(a["i_c3"] / a["i_in"]) for a, _ in rows]
     g3 = [20 * math.log10(a["i_bf"] / a["i_c3"]) for a, _ in rows]
