@@ -331,6 +331,61 @@ def startup(path, ramp_end):
     return settle_figures(time, signals, ramp_end)
 
 
+
+# codestep: a pulse 10 ns after a code step, against the same pulse at the settled code
+
+def codestep_figures(runs, start, width, step):
+    """runs: {code: {"step": table, "base": table, "held": table}}, each table with time, vsrc, vout
+    and vctrl on one grid. The base run (stepped, no pulse) is taken from the stepped one, so the
+    step's own glitch drops out. A missing run or a pulse of the wrong sign is an error."""
+    if not runs:
+        raise Unusable("no code steps to judge")
+    figures, errors, settling = {}, [], []
+    for code in sorted(runs):
+        tables = runs[code]
+        missing = {"step", "base", "held"} - set(tables)
+        if missing:
+            raise Unusable(f"code {code}: no {' or '.join(sorted(missing))} run")
+        time = tables["step"]["time"]
+        if tables["base"]["time"] != time:
+            raise Unusable(f"code {code}: the stepped runs have different time grids")
+        ascending(time, f"the time of code {code}")
+        if not time[0] < step < start:
+            raise Unusable(f"code {code}: the step at {step:g} s is not between the start of the run and the pulse")
+        output = [a - b for a, b in zip(tables["step"]["vout"], tables["base"]["vout"])]
+        stepped = pulse_figures(time, tables["step"]["vsrc"], output, start, width, ring_from=0.5e-9, ring_to=2e-9)
+        held = tables["held"]
+        settled = pulse_figures(held["time"], held["vsrc"], held["vout"], start, width, ring_from=0.5e-9, ring_to=2e-9)
+        error = stepped["gain_db"] - settled["gain_db"]
+        before = interpolate(time, tables["step"]["vctrl"], step - 1e-9)
+        final = interpolate(held["time"], held["vctrl"], start)
+        if before == final:
+            raise Unusable(f"code {code}: vctrl does not move in the step")
+        late = interpolate(time, tables["step"]["vctrl"], start)
+        figures[f"gain_db_c{code}"] = stepped["gain_db"]
+        figures[f"settled_db_c{code}"] = settled["gain_db"]
+        figures[f"error_db_c{code}"] = error
+        figures[f"vctrl_error_pct_c{code}"] = 100 * abs(late - final) / abs(before - final)
+        errors.append(abs(error))
+        settling.append(figures[f"vctrl_error_pct_c{code}"])
+    figures["error_db"] = max(errors)
+    figures["vctrl_error_pct"] = max(settling)
+    return figures
+
+
+def codestep(folder, start, width, step):
+    folder = Path(folder)
+    runs = {}
+    for path in sorted(folder.glob("codestep_*_c*")):
+        run, _, code = path.name[len("codestep_"):].rpartition("_c")
+        if run not in ("step", "base", "held") or not code.isdigit():
+            raise Unusable(f"{path}: not a table of one run and code")
+        table = read_table(path)
+        runs.setdefault(int(code), {})[run] = {name: column(table, name, path) for name in ("time", "vsrc", "vout", "vctrl")}
+    if not runs:
+        raise Unusable(f"{folder}: no codestep_* tables")
+    return codestep_figures(runs, start, width, step)
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -350,6 +405,11 @@ def main(arguments=None):
     one = sub.add_parser("startup")
     one.add_argument("table")
     one.add_argument("--ramp-end", type=float, required=True)
+    one = sub.add_parser("codestep")
+    one.add_argument("folder")
+    one.add_argument("--start", type=float, required=True)
+    one.add_argument("--width", type=float, required=True)
+    one.add_argument("--step", type=float, required=True)
     args = parser.parse_args(arguments)
     try:
         if args.bench == "ac":
@@ -361,6 +421,8 @@ def main(arguments=None):
             figures = {name + args.suffix: value for name, value in figures.items()}
         elif args.bench == "loops":
             figures = loops(args.folder)
+        elif args.bench == "codestep":
+            figures = codestep(args.folder, args.start, args.width, args.step)
         else:
             figures = startup(args.table, args.ramp_end)
     except Unusable as error:

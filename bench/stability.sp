@@ -1,8 +1,9 @@
-* stability: loop gain of each cell's CMFB over the codes, and of the offset loop at the top code
+* stability: loop gain of each cell's CMFB over the codes, of the offset loop at the top code, and of the DAC's three loops
 
 .include ../circuit/vga.spice
 .include drive.inc
-xdut inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n senp senn cm1o cm1i cm2o cm2i cm3o cm3i vdd 0 vga_core
+xdut inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n senp senn cm1o cm1i cm2o cm2i cm3o cm3i
++ vcmb vcmfb hold follow mirror sink vdd 0 vga_core
 
 .param code=31 cc_scale=1
 
@@ -20,6 +21,12 @@ vbsp senp s3n dc 0 ac 0
 vbsn senn s3p dc 0 ac 0
 ibsp 0 senp dc 0 ac 0
 ibsn 0 senn dc 0 ac 0
+vbdacbuf vcmfb vcmb dc 0 ac 0
+ibdacbuf 0 vcmfb dc 0 ac 0
+vbservo follow hold dc 0 ac 0
+ibservo 0 follow dc 0 ac 0
+vbvlowdrv sink mirror dc 0 ac 0
+ibvlowdrv 0 sink dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -102,5 +109,94 @@ ac dec 20 100 20g
 let ir = real(i(vbsp) - i(vbsn))
 let ii = imag(i(vbsp) - i(vbsn))
 wrdata ti_dcoc_k31 ir ii
+destroy all
+alter ibsp ac = 0
+alter ibsn ac = 0
+
+* DAC headroom, vlow above vss and the servo's compared drop, at the top code
+setplot const
+op
+let vlow_margin_mv = 1000 * v(xdut.xdac.vlow)
+let dac_buffer_offset_mv = 1000 * (v(vcmb) - v(xdut.vcm))
+let servo_drop_mv = 1000 * (v(vcmb) - v(xdut.xdac.na))
+let overdrive = 0
+foreach device xms1 xms5
+  let overdrive = overdrive + (abs(@m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth])) / 2
+end
+let servo_overdrive_ratio = overdrive / (servo_drop_mv / 1000)
+* resistance of the replica stack against the reference's, each from its own sink current
+let current_a = @m.xdut.xdac.xmsa.msky130_fd_pr__nfet_01v8[id]
+let current_b = @m.xdut.xdac.xmsb.msky130_fd_pr__nfet_01v8[id]
+let servo_error_pct = 100 * ((v(vcmb) - v(xdut.xdac.na)) * current_b / ((v(vcmb) - v(xdut.xdac.nb)) * current_a) - 1)
+let dac_sat_margin_mv = 1e9
+foreach device xm1 xm2 xmt xma1 xma2 xmts xmth xmsa xmsb xmk xmtp xmtc
+  let margin = 1000 * (abs(@m.xdut.xdac.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xdac.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+  if margin < dac_sat_margin_mv
+    let dac_sat_margin_mv = margin
+  end
+end
+foreach device xml1 xml2 xmo xmla1 xmla2 xmh xmc
+  let margin = 1000 * (abs(@m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  if margin < dac_sat_margin_mv
+    let dac_sat_margin_mv = margin
+  end
+end
+let margin = 1000 * (abs(@m.xdut.xdac.xmip.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmip.msky130_fd_pr__pfet_01v8[vdsat]))
+if margin < dac_sat_margin_mv
+  let dac_sat_margin_mv = margin
+end
+let margin = 1000 * (abs(@m.xdut.xdac.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdac.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+if margin < dac_sat_margin_mv
+  let dac_sat_margin_mv = margin
+end
+print vlow_margin_mv dac_buffer_offset_mv servo_drop_mv servo_overdrive_ratio servo_error_pct dac_sat_margin_mv
+
+* DAC loops: vcm buffer, code-0 servo and vlow driver, each opened at the gate it drives
+setplot const
+foreach code 31 15 0
+  let value = $code
+  let level = (value - 2*floor(value/2)) * supply
+  alter vc0 dc = $&level
+  let level = (floor(value/2) - 2*floor(value/4)) * supply
+  alter vc1 dc = $&level
+  let level = (floor(value/4) - 2*floor(value/8)) * supply
+  alter vc2 dc = $&level
+  let level = (floor(value/8) - 2*floor(value/16)) * supply
+  alter vc3 dc = $&level
+  let level = (floor(value/16) - 2*floor(value/32)) * supply
+  alter vc4 dc = $&level
+
+  foreach loop dacbuf servo vlowdrv
+    set near = vcmfb
+    set far = vcmb
+    strcmp other $loop servo
+    if $other = 0
+      set near = follow
+      set far = hold
+    end
+    strcmp other $loop vlowdrv
+    if $other = 0
+      set near = sink
+      set far = mirror
+    end
+    set name = {$loop}_k{$code}
+    alter vb{$loop} ac = 1
+    ac dec 20 100 20g
+    let vxr = real(v($near))
+    let vxi = imag(v($near))
+    let vyr = real(v($far))
+    let vyi = imag(v($far))
+    wrdata tv_$name vxr vxi vyr vyi
+    destroy all
+    alter vb{$loop} ac = 0
+    alter ib{$loop} ac = 1
+    ac dec 20 100 20g
+    let ir = real(i(vb{$loop}))
+    let ii = imag(i(vb{$loop}))
+    wrdata ti_$name ir ii
+    destroy all
+    alter ib{$loop} ac = 0
+  end
+end
 .endc
 .end

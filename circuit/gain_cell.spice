@@ -36,8 +36,8 @@ XR2B6 rb3 outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 * feedback Rf0 parallel to the triode PMOS
 XRFA outn xa vss sky130_fd_pr__res_high_po w=1.41 l=3.2 ; Rf0 of one unit sets the top gain
 XRFB outp xb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XMFA xa vctrl outn vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; code 0 must keep Gf below gm2, or the gain passes through zero
-XMFB xb vctrl outp vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMFA xa vctrl outn vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; wide enough that the servo holds vlow 0.2 V above vss at the slow, hot, low-resistance crossing
+XMFB xb vctrl outp vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * neutralization followers and Cc
 XMSA vdd outn fa vss sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; small, so the follower adds little load to the output

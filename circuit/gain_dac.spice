@@ -1,57 +1,142 @@
-* gain_dac: 5-bit resistor-string DAC for the gain cells' vctrl, string top follows the Rf PMOS threshold
+* gain_dac: 5-bit resistor-string DAC for the gain cells' vctrl, from a threshold replica down to a servoed vlow
 
-.subckt gain_dac b0 b1 b2 b3 b4 vcm vctrl ib vdd vss
+* Three loops are brought out open and closed by wiring in vga: vcmb to feedback (vcm buffer),
+* hold to follow (code-0 servo) and mirror to sink (vlow driver).
+.subckt gain_dac b0 b1 b2 b3 b4 vcm vctrl ib vcmb feedback hold follow mirror sink vdd vss
 
-* bias mirror
-XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMT tail ib vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 37.5 uA, slews the output gate fast enough for a step to code 30
+* bias mirror, 25 uA reference
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=48 L=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; long, so the servo's two sinks match
+XMT tail ib vss vss sky130_fd_pr__nfet_01v8 W=72 L=6 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 ; 37.5 uA
+XMTS tails ib vss vss sky130_fd_pr__nfet_01v8 W=12 L=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 6 uA
+XMTP pbias ib vss vss sky130_fd_pr__nfet_01v8 W=48 L=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+XMTC casc ib vss vss sky130_fd_pr__nfet_01v8 W=24 L=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMCB casc casc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak diode, sets the fold about 0.4 V below vdd
 
 * vcm buffer, two stages
-XM1 first vcm tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds vcmb within 3 mV of vcm at tt
-XM2 mirror vcmb tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt leaves the pair 0.3 V at ss_cold
-XML2 first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMO vcmb first vdd vdd sky130_fd_pr__pfet_01v8_lvt W=48 L=0.35 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 ; wide, stays saturated with 0.2 V across it
-
-* Miller compensation
-XCC first zero sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 0.13 pF, 56 to 66 degrees of phase margin with the string load
-XRZ zero vcmb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XM1 first vcm tail vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; large pair and load, about 2 mV offset sigma
+XM2 mirror_b feedback tail vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XML1 mirror_b mirror_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lvt leaves the pair 0.3 V at ss_cold
+XML2 first mirror_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMO vcmb first vdd vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=0.35 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; carries the string and servo currents with 0.3 V across it
+XCC first zero sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF
+XRZ zero vcmb vss sky130_fd_pr__res_high_po w=0.35 l=8.2 ; 9 kOhm puts the zero near the output pole, 60 degrees or more
 
 * threshold replica
-XMR vrep vrep vcmb vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=0.35 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2 ; 150 uA string current, 0.37 uA/um sits just below threshold
+* Its gate taps the string one segment down, so code 30 sits that segment above the replica voltage.
+XMR vrep t29 vcmb vdd sky130_fd_pr__pfet_01v8_lvt W=2400 L=0.35 nf=240 ad=348 as=350.9 pd=2470 ps=2490 ; 0.1 uA/um, just below the Rf threshold
+
+* code-0 servo: replica Rf stack against the reference, equal sinks
+* At code 0 each Rf device conducts N P / S unit conductances, with N stack devices and P strings
+* of S units (5 x 3 / 5 here).
+XMS1 rep1 vlow vcmb vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; each exactly one Rf device
+XMS2 rep2 vlow rep1 vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMS3 rep3 vlow rep2 vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMS4 rep4 vlow rep3 vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMS5 na vlow rep4 vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XRFA1 vcmb refa1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFA2 refa1 refa2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFA3 refa2 refa3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFA4 refa3 refa4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFA5 refa4 nb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB1 vcmb refb1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB2 refb1 refb2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB3 refb2 refb3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB4 refb3 refb4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB5 refb4 nb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC1 vcmb refc1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC2 refc1 refc2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC3 refc2 refc3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC4 refc3 refc4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC5 refc4 nb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XMSA na ib vss vss sky130_fd_pr__nfet_01v8 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 ; 29 uA, 336 um2 for 0.3% current mismatch sigma
+XMSB nb ib vss vss sky130_fd_pr__nfet_01v8 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+
+* servo amplifier, two stages
+XMA1 amp na tails vss sky130_fd_pr__nfet_01v8 W=160 L=5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 ; 800 um2 in weak inversion, 0.17 mV offset sigma
+XMA2 load nb tails vss sky130_fd_pr__nfet_01v8 W=160 L=5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+XMLA1 amp load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; long, low gm against the pair's
+XMLA2 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMH hold amp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; load's current density, no systematic offset
+XMTH hold ib vss vss sky130_fd_pr__nfet_01v8 W=24 L=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* The hold capacitor closes the second stage as an integrator, so hold is a stiff node for the
+* driver while the servo crosses over below 1 MHz.
+XCH1 hold amp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH2 hold amp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH3 hold amp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* vlow driver, a flipped voltage follower folded into a 1:10 mirror
+XMIP fold pbias vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 62 uA
+XMF fold follow vlow vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMC mirror casc fold vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMD mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMK vlow sink vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; sinks the string current and the charge of a step to code 0
+* 3.6 pF takes the Rf gates' charge on a step to code 0 until the driver has sunk it.
+XCD1 vlow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD2 vlow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * resistor string
-* Segments are tapered so that every code moves the chain gain by the same dB step at tt.
-XRS0 t1 vss vss sky130_fd_pr__res_high_po w=5.73 l=4.44
-XRS1 t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=4.11
-XRS2 t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=3.84
-XRS3 t4 t3 vss sky130_fd_pr__res_high_po w=5.73 l=3.62
-XRS4 t5 t4 vss sky130_fd_pr__res_high_po w=5.73 l=3.43
-XRS5 t6 t5 vss sky130_fd_pr__res_high_po w=5.73 l=3.26
-XRS6 t7 t6 vss sky130_fd_pr__res_high_po w=5.73 l=3.12
-XRS7 t8 t7 vss sky130_fd_pr__res_high_po w=5.73 l=3.00
-XRS8 t9 t8 vss sky130_fd_pr__res_high_po w=5.73 l=2.89
-XRS9 t10 t9 vss sky130_fd_pr__res_high_po w=5.73 l=2.79
-XRS10 t11 t10 vss sky130_fd_pr__res_high_po w=5.73 l=2.71
-XRS11 t12 t11 vss sky130_fd_pr__res_high_po w=5.73 l=2.63
-XRS12 t13 t12 vss sky130_fd_pr__res_high_po w=5.73 l=2.56
-XRS13 t14 t13 vss sky130_fd_pr__res_high_po w=5.73 l=2.49
-XRS14 t15 t14 vss sky130_fd_pr__res_high_po w=5.73 l=2.44
-XRS15 t16 t15 vss sky130_fd_pr__res_high_po w=5.73 l=2.39
-XRS16 t17 t16 vss sky130_fd_pr__res_high_po w=5.73 l=2.34
-XRS17 t18 t17 vss sky130_fd_pr__res_high_po w=5.73 l=2.30
-XRS18 t19 t18 vss sky130_fd_pr__res_high_po w=5.73 l=2.27
-XRS19 t20 t19 vss sky130_fd_pr__res_high_po w=5.73 l=2.24
-XRS20 t21 t20 vss sky130_fd_pr__res_high_po w=5.73 l=2.22
-XRS21 t22 t21 vss sky130_fd_pr__res_high_po w=5.73 l=2.21
-XRS22 t23 t22 vss sky130_fd_pr__res_high_po w=5.73 l=2.22
-XRS23 t24 t23 vss sky130_fd_pr__res_high_po w=5.73 l=2.25
-XRS24 t25 t24 vss sky130_fd_pr__res_high_po w=5.73 l=2.31
-XRS25 t26 t25 vss sky130_fd_pr__res_high_po w=5.73 l=2.42
-XRS26 t27 t26 vss sky130_fd_pr__res_high_po w=5.73 l=2.62
-XRS27 t28 t27 vss sky130_fd_pr__res_high_po w=5.73 l=2.98
-XRS28 t29 t28 vss sky130_fd_pr__res_high_po w=5.73 l=3.76
-XRS29 vrep t29 vss sky130_fd_pr__res_high_po w=5.73 l=5.93
+* Two strings share every tap for a fast tap, tapered towards equal dB steps at tt.
+XRS0A t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=0.53
+XRS0B t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=0.53
+XRS1A t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
+XRS1B t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
+XRS2A t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS2B t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS3A t4 t3 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS3B t4 t3 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS4A t5 t4 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS4B t5 t4 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS5A t6 t5 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS5B t6 t5 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS6A t7 t6 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS6B t7 t6 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS7A t8 t7 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS7B t8 t7 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS8A t9 t8 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
+XRS8B t9 t8 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
+XRS9A t10 t9 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
+XRS9B t10 t9 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
+XRS10A t11 t10 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRS10B t11 t10 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRS11A t12 t11 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRS11B t12 t11 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRS12A t13 t12 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS12B t13 t12 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS13A t14 t13 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS13B t14 t13 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS14A t15 t14 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRS14B t15 t14 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRS15A t16 t15 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRS15B t16 t15 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRS16A t17 t16 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRS16B t17 t16 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
+XRS17A t18 t17 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS17B t18 t17 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
+XRS18A t19 t18 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRS18B t19 t18 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
+XRS19A t20 t19 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
+XRS19B t20 t19 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
+XRS20A t21 t20 vss sky130_fd_pr__res_high_po w=5.73 l=0.56
+XRS20B t21 t20 vss sky130_fd_pr__res_high_po w=5.73 l=0.56
+XRS21A t22 t21 vss sky130_fd_pr__res_high_po w=5.73 l=0.60
+XRS21B t22 t21 vss sky130_fd_pr__res_high_po w=5.73 l=0.60
+XRS22A t23 t22 vss sky130_fd_pr__res_high_po w=5.73 l=0.65
+XRS22B t23 t22 vss sky130_fd_pr__res_high_po w=5.73 l=0.65
+XRS23A t24 t23 vss sky130_fd_pr__res_high_po w=5.73 l=0.73
+XRS23B t24 t23 vss sky130_fd_pr__res_high_po w=5.73 l=0.73
+XRS24A t25 t24 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
+XRS24B t25 t24 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
+XRS25A t26 t25 vss sky130_fd_pr__res_high_po w=5.73 l=1.00
+XRS25B t26 t25 vss sky130_fd_pr__res_high_po w=5.73 l=1.00
+XRS26A t27 t26 vss sky130_fd_pr__res_high_po w=5.73 l=1.26
+XRS26B t27 t26 vss sky130_fd_pr__res_high_po w=5.73 l=1.26
+XRS27A t28 t27 vss sky130_fd_pr__res_high_po w=5.73 l=1.66
+XRS27B t28 t27 vss sky130_fd_pr__res_high_po w=5.73 l=1.66
+XRS28A t29 t28 vss sky130_fd_pr__res_high_po w=5.73 l=2.41
+XRS28B t29 t28 vss sky130_fd_pr__res_high_po w=5.73 l=2.41
+XRS29A vrep t29 vss sky130_fd_pr__res_high_po w=5.73 l=4.12
+XRS29B vrep t29 vss sky130_fd_pr__res_high_po w=5.73 l=4.12
 
 * complementary bits
 XIN0N b0n b0 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -96,139 +181,140 @@ XEIP upper upper_n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.
 XPU vctrl top_n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds every Rf PMOS off at code 31
 
 * tree level 1, bit b0, taps
-XL1_0N s1_0 b0n vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_0P s1_0 b0t vss vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_0N s1_0 b0t t1 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_0P s1_0 b0n t1 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_1N s1_1 b0n t2 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_1P s1_1 b0t t2 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_1N s1_1 b0t t3 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_1P s1_1 b0n t3 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_2N s1_2 b0n t4 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_2P s1_2 b0t t4 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_2N s1_2 b0t t5 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_2P s1_2 b0n t5 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_3N s1_3 b0n t6 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_3P s1_3 b0t t6 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_3N s1_3 b0t t7 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_3P s1_3 b0n t7 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_4N s1_4 b0n t8 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_4P s1_4 b0t t8 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_4N s1_4 b0t t9 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_4P s1_4 b0n t9 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_5N s1_5 b0n t10 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_5P s1_5 b0t t10 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_5N s1_5 b0t t11 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_5P s1_5 b0n t11 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_6N s1_6 b0n t12 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_6P s1_6 b0t t12 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_6N s1_6 b0t t13 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_6P s1_6 b0n t13 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_7N s1_7 b0n t14 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_7P s1_7 b0t t14 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_7N s1_7 b0t t15 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_7P s1_7 b0n t15 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_8N s1_8 b0n t16 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_8P s1_8 b0t t16 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_8N s1_8 b0t t17 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_8P s1_8 b0n t17 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_9N s1_9 b0n t18 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_9P s1_9 b0t t18 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_9N s1_9 b0t t19 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_9P s1_9 b0n t19 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_10N s1_10 b0n t20 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_10P s1_10 b0t t20 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_10N s1_10 b0t t21 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_10P s1_10 b0n t21 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_11N s1_11 b0n t22 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_11P s1_11 b0t t22 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_11N s1_11 b0t t23 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_11P s1_11 b0n t23 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_12N s1_12 b0n t24 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_12P s1_12 b0t t24 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_12N s1_12 b0t t25 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_12P s1_12 b0n t25 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_13N s1_13 b0n t26 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_13P s1_13 b0t t26 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_13N s1_13 b0t t27 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_13P s1_13 b0n t27 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL1_14N s1_14 b0n t28 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XL1_14P s1_14 b0t t28 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH1_14N s1_14 b0t t29 vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XH1_14P s1_14 b0n t29 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XL1_0N s1_0 b0n vlow vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_0P s1_0 b0t vlow vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_0N s1_0 b0t t1 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_0P s1_0 b0n t1 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_1N s1_1 b0n t2 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_1P s1_1 b0t t2 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_1N s1_1 b0t t3 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_1P s1_1 b0n t3 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_2N s1_2 b0n t4 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_2P s1_2 b0t t4 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_2N s1_2 b0t t5 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_2P s1_2 b0n t5 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_3N s1_3 b0n t6 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_3P s1_3 b0t t6 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_3N s1_3 b0t t7 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_3P s1_3 b0n t7 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_4N s1_4 b0n t8 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_4P s1_4 b0t t8 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_4N s1_4 b0t t9 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_4P s1_4 b0n t9 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_5N s1_5 b0n t10 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_5P s1_5 b0t t10 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_5N s1_5 b0t t11 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_5P s1_5 b0n t11 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_6N s1_6 b0n t12 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_6P s1_6 b0t t12 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_6N s1_6 b0t t13 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_6P s1_6 b0n t13 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_7N s1_7 b0n t14 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_7P s1_7 b0t t14 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_7N s1_7 b0t t15 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_7P s1_7 b0n t15 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_8N s1_8 b0n t16 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_8P s1_8 b0t t16 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_8N s1_8 b0t t17 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_8P s1_8 b0n t17 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_9N s1_9 b0n t18 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_9P s1_9 b0t t18 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_9N s1_9 b0t t19 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_9P s1_9 b0n t19 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_10N s1_10 b0n t20 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_10P s1_10 b0t t20 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_10N s1_10 b0t t21 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_10P s1_10 b0n t21 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_11N s1_11 b0n t22 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_11P s1_11 b0t t22 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_11N s1_11 b0t t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_11P s1_11 b0n t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_12N s1_12 b0n t24 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_12P s1_12 b0t t24 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_12N s1_12 b0t t25 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_12P s1_12 b0n t25 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_13N s1_13 b0n t26 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_13P s1_13 b0t t26 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_13N s1_13 b0t t27 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_13P s1_13 b0n t27 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_14N s1_14 b0n t28 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_14P s1_14 b0t t28 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_14N s1_14 b0t t29 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_14P s1_14 b0n t29 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * tree level 2, bit b1
-XL2_0N s2_0 b1n s1_0 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2_0P s2_0 b1t s1_0 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XH2_0N s2_0 b1t s1_1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XH2_0P s2_0 b1n s1_1 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL2_1N s2_1 b1n s1_2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2_1P s2_1 b1t s1_2 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XH2_1N s2_1 b1t s1_3 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XH2_1P s2_1 b1n s1_3 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL2_2N s2_2 b1n s1_4 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2_2P s2_2 b1t s1_4 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XH2_2N s2_2 b1t s1_5 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XH2_2P s2_2 b1n s1_5 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL2_3N s2_3 b1n s1_6 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2_3P s2_3 b1t s1_6 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XH2_3N s2_3 b1t s1_7 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XH2_3P s2_3 b1n s1_7 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL2_4N s2_4 b1n s1_8 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2_4P s2_4 b1t s1_8 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XH2_4N s2_4 b1t s1_9 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XH2_4P s2_4 b1n s1_9 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL2_5N s2_5 b1n s1_10 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2_5P s2_5 b1t s1_10 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XH2_5N s2_5 b1t s1_11 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XH2_5P s2_5 b1n s1_11 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL2_6N s2_6 b1n s1_12 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2_6P s2_6 b1t s1_12 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XH2_6N s2_6 b1t s1_13 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XH2_6P s2_6 b1n s1_13 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL2_7N s2_7 b1n s1_14 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XL2_7P s2_7 b1t s1_14 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XH2_7N s2_7 b1t vrep vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XH2_7P s2_7 b1n vrep vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XL2_0N s2_0 b1n s1_0 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XL2_0P s2_0 b1t s1_0 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XH2_0N s2_0 b1t s1_1 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XH2_0P s2_0 b1n s1_1 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XL2_1N s2_1 b1n s1_2 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XL2_1P s2_1 b1t s1_2 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XH2_1N s2_1 b1t s1_3 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XH2_1P s2_1 b1n s1_3 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XL2_2N s2_2 b1n s1_4 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XL2_2P s2_2 b1t s1_4 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XH2_2N s2_2 b1t s1_5 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XH2_2P s2_2 b1n s1_5 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XL2_3N s2_3 b1n s1_6 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XL2_3P s2_3 b1t s1_6 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XH2_3N s2_3 b1t s1_7 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XH2_3P s2_3 b1n s1_7 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XL2_4N s2_4 b1n s1_8 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XL2_4P s2_4 b1t s1_8 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XH2_4N s2_4 b1t s1_9 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XH2_4P s2_4 b1n s1_9 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XL2_5N s2_5 b1n s1_10 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XL2_5P s2_5 b1t s1_10 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XH2_5N s2_5 b1t s1_11 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XH2_5P s2_5 b1n s1_11 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XL2_6N s2_6 b1n s1_12 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XL2_6P s2_6 b1t s1_12 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XH2_6N s2_6 b1t s1_13 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XH2_6P s2_6 b1n s1_13 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XL2_7N s2_7 b1n s1_14 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XL2_7P s2_7 b1t s1_14 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XH2_7N s2_7 b1t vrep vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XH2_7P s2_7 b1n vrep vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * tree level 3, bit b2
-XL3_0N s3_0 b2n s2_0 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL3_0P s3_0 b2t s2_0 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XH3_0N s3_0 b2t s2_1 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH3_0P s3_0 b2n s2_1 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XL3_1N s3_1 b2n s2_2 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL3_1P s3_1 b2t s2_2 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XH3_1N s3_1 b2t s2_3 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH3_1P s3_1 b2n s2_3 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XL3_2N s3_2 b2n s2_4 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL3_2P s3_2 b2t s2_4 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XH3_2N s3_2 b2t s2_5 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH3_2P s3_2 b2n s2_5 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XL3_3N s3_3 b2n s2_6 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XL3_3P s3_3 b2t s2_6 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XH3_3N s3_3 b2t s2_7 vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XH3_3P s3_3 b2n s2_7 vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XL3_0N s3_0 b2n s2_0 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XL3_0P s3_0 b2t s2_0 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XH3_0N s3_0 b2t s2_1 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XH3_0P s3_0 b2n s2_1 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XL3_1N s3_1 b2n s2_2 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XL3_1P s3_1 b2t s2_2 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XH3_1N s3_1 b2t s2_3 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XH3_1P s3_1 b2n s2_3 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XL3_2N s3_2 b2n s2_4 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XL3_2P s3_2 b2t s2_4 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XH3_2N s3_2 b2t s2_5 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XH3_2P s3_2 b2n s2_5 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XL3_3N s3_3 b2n s2_6 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XL3_3P s3_3 b2t s2_6 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XH3_3N s3_3 b2t s2_7 vss sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XH3_3P s3_3 b2n s2_7 vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * tree level 4, bit b3
-XL4_0N s4_0 b3n s3_0 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL4_0P s4_0 b3t s3_0 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XH4_0N s4_0 b3t s3_1 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XH4_0P s4_0 b3n s3_1 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XL4_1N s4_1 b3n s3_2 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XL4_1P s4_1 b3t s3_2 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XH4_1N s4_1 b3t s3_3 vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XH4_1P s4_1 b3n s3_3 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XL4_0N s4_0 b3n s3_0 vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+XL4_0P s4_0 b3t s3_0 vdd sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XH4_0N s4_0 b3t s3_1 vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+XH4_0P s4_0 b3n s3_1 vdd sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XL4_1N s4_1 b3n s3_2 vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+XL4_1P s4_1 b3t s3_2 vdd sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
+XH4_1N s4_1 b3t s3_3 vss sky130_fd_pr__nfet_01v8_lvt W=14 L=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+XH4_1P s4_1 b3n s3_3 vdd sky130_fd_pr__pfet_01v8_lvt W=28 L=0.35 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
 
 * tree level 5, bit b4
 * The upper root switch opens at code 31, so vdd never reaches the tree nodes.
-XL5_0N vctrl b4n s4_0 vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XL5_0P vctrl b4t s4_0 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XH5_0N vctrl upper s4_1 vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XH5_0P vctrl upper_n s4_1 vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=0.35 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XL5_0N vctrl b4n s4_0 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=3 ad=3.867 as=3.867 pd=27.83 ps=27.83
+XL5_0P vctrl b4t s4_0 vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+XH5_0N vctrl upper s4_1 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=3 ad=3.867 as=3.867 pd=27.83 ps=27.83
+XH5_0P vctrl upper_n s4_1 vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 
 * wire loads
 CWV vctrl vss 10f
 CWB vcmb vss 5f
 CWR vrep vss 5f
 CWF first vss 2f
+CWL vlow vss 10f
 .ends gain_dac

@@ -9,14 +9,18 @@
 
 .subckt vga inp inn outp outn b0 b1 b2 b3 b4 ibias vdd vss
 * The offset loop senses the third cell crossed, since the cells are inverting by name.
-xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n s3n s3p cm1 cm1 cm2 cm2 cm3 cm3 vdd vss vga_core
+xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n s3n s3p cm1 cm1 cm2 cm2 cm3 cm3
++ vcmb vcmb hold hold mirror mirror vdd vss vga_core
 .ends vga
 
 * The whole chain with its feedback loops brought out open, for the stability bench.
 * sense: third cell output (s3p s3n) and offset loop input (senp senn)
 * cmKo, cmKi: CMFB amplifier output and PMOS source gates of cell K
+* vcmb, vcmfb: DAC vcm buffer output and its feedback gate
+* hold, follow: DAC servo output on the hold capacitor and the vlow driver's input gate
+* mirror, sink: vlow driver's diode node and its sink gate
 .subckt vga_core inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n senp senn
-+ cm1o cm1i cm2o cm2i cm3o cm3i vdd vss
++ cm1o cm1i cm2o cm2i cm3o cm3i vcmb vcmfb hold follow mirror sink vdd vss
 
 * signal path
 * The buffer takes the third cell crossed, so a positive input gives a positive output.
@@ -30,7 +34,7 @@ xout s3n s3p outp outn ib_out vdd vss output_buffer
 xoc senp senn s0p s0n ib_oc iota vdd vss offset_loop
 
 * gain control and bias
-xdac b0 b1 b2 b3 b4 vcm vctrl ib_dac vdd vss gain_dac
+xdac b0 b1 b2 b3 b4 vcm vctrl ib_dac vcmb vcmfb hold follow mirror sink vdd vss gain_dac
 xbias ibias ib_in ib_c1 ib_c2 ib_c3 ib_out ib_dac ib_oc iota vcm vdd vss bias_gen
 
 * wire loads

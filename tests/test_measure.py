@@ -264,5 +264,65 @@ class Startup(unittest.TestCase):
             measure.settle_figures(time, {"outp": (out, 0.01), "cm1": (cm, 0.05)}, 0.0)
 
 
+
+def codestep_run(gain, glitch=0.0, pulse=True, inverted=False, step=5e-9, tau_ctrl=2e-9):
+    """One run of the code-step bench: a 1 mV pulse at 15 ns through a first-order chain of the
+    given gain, an output glitch decaying from the step, and vctrl falling from 1.8 V to 0.5 V."""
+    table = {"time": [], "vsrc": [], "vout": [], "vctrl": []}
+    y, dt, start, width = 0.0, 5e-12, 15e-9, 2e-9
+    for k in range(int(25e-9 / dt) + 1):
+        t = k * dt
+        x = trapezoid(t, start, width, 0.3e-9, 0.001) if pulse else 0.0
+        y += (gain * (-x if inverted else x) - y) * dt / 50e-12
+        bump = glitch * math.exp(-(t - step) / 2e-9) if t > step else 0.0
+        table["time"].append(t)
+        table["vsrc"].append(x)
+        table["vout"].append(0.02 + y + bump)
+        table["vctrl"].append(0.5 + 1.3 * math.exp(-(t - step) / tau_ctrl) if t > step else 1.8)
+    return table
+
+
+def codestep_runs(stepped, held, glitch=0.2):
+    return {"step": codestep_run(stepped, glitch), "base": codestep_run(stepped, glitch, pulse=False), "held": codestep_run(held, 0.0, step=-1.0)}
+
+
+class Codestep(unittest.TestCase):
+    def test_error_against_the_held_code_with_the_glitch_removed(self):
+        figures = measure.codestep_figures({0: codestep_runs(20, 10)}, 15e-9, 2e-9, 5e-9)
+        self.assertAlmostEqual(figures["error_db_c0"], 20 * math.log10(2), delta=0.02)
+        self.assertAlmostEqual(figures["settled_db_c0"], 20, delta=0.05)
+        self.assertAlmostEqual(figures["vctrl_error_pct_c0"], 100 * math.exp(-5), delta=0.02)
+
+    def test_worst_code_either_order(self):
+        low, high = 10 * 10 ** (0.3 / 20), 10 * 10 ** (-0.6 / 20)
+        for gains in ((low, high), (high, low)):
+            runs = {0: codestep_runs(gains[0], 10), 15: codestep_runs(gains[1], 10)}
+            figures = measure.codestep_figures(runs, 15e-9, 2e-9, 5e-9)
+            self.assertAlmostEqual(figures["error_db"], 0.6, delta=0.02)
+
+    def test_inverted_pulse_after_the_step_fails(self):
+        runs = codestep_runs(10, 10)
+        runs["step"] = codestep_run(10, 0.2, inverted=True)
+        with self.assertRaises(measure.Unusable):
+            measure.codestep_figures({0: runs}, 15e-9, 2e-9, 5e-9)
+
+    def test_missing_run_or_late_step_fails(self):
+        runs = codestep_runs(10, 10)
+        del runs["base"]
+        with self.assertRaises(measure.Unusable):
+            measure.codestep_figures({0: runs}, 15e-9, 2e-9, 5e-9)
+        with self.assertRaises(measure.Unusable):
+            measure.codestep_figures({0: codestep_runs(10, 10)}, 15e-9, 2e-9, 16e-9)
+
+    def test_folder_of_tables(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for run, table in codestep_runs(10, 10).items():
+                write(Path(folder, f"codestep_{run}_c0"), list(table), zip(*table.values()))
+            self.assertEqual(measure.main(["codestep", folder, "--start", "15e-9", "--width", "2e-9", "--step", "5e-9"]), 0)
+            Path(folder, "codestep_held_c0").write_text("time vsrc vout vctrl\n0 0 0\n")
+            self.assertEqual(measure.main(["codestep", folder, "--start", "15e-9", "--width", "2e-9", "--step", "5e-9"]), 1)
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(measure.main(["codestep", folder, "--start", "15e-9", "--width", "2e-9", "--step", "5e-9"]), 1)
+
 if __name__ == "__main__":
     unittest.main()
