@@ -15,7 +15,6 @@ set wr_vecnames
 op
 setplot const
 let supply = op1.v(vdd)
-let low = 0
 
 * The step leaves code 31 at 5 ns with 100 ps edges at the sources, and the pulse starts
 * rising at 15 ns. Each target code runs three times: stepped with the pulse, stepped
