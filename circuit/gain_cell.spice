@@ -57,8 +57,8 @@ XRFA3 rfa2 xa vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFB1 outp rfb1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFB2 rfb1 rfb2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFB3 rfb2 xb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XMFA xa vctrl outn vdd sky130_fd_pr__pfet_01v8_lvt W=13.6 L=0.35 nf=4 ad=1.972 as=2.958 pd=14.76 ps=22.14 ; 2/3 of the first cut's W=20, since Rf0 is three units; range stays above 33 dB
-XMFB xb vctrl outp vdd sky130_fd_pr__pfet_01v8_lvt W=13.6 L=0.35 nf=4 ad=1.972 as=2.958 pd=14.76 ps=22.14
+XMFA xa vctrl outn vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; equal to each servo replica device, and wide enough that the servo holds vlow well above vss at ss_hot_rlow
+XMFB xb vctrl outp vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XCFA outn xa sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
 XCFB outp xb sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
 
