@@ -33,15 +33,16 @@ set wr_singlescale
 set wr_vecnames
 op
 
-* saturation margin of the DDA and OTA devices, |vds| - |vdsat|
+* saturation margin |vds| - |vdsat| of every amplifier device, tail, sink and current source
+* of the chain; the DAC's own devices follow below as dac_sat_margin_mv
 let sat_margin_mv = 1e9
-foreach device xc1.xmda1 xc1.xmda2 xc1.xmdb1 xc1.xmdb2 xc1.xmtda xc1.xmtdb xc2.xmda1 xc2.xmda2 xc2.xmdb1 xc2.xmdb2 xc2.xmtda xc2.xmtdb xc3.xmda1 xc3.xmda2 xc3.xmdb1 xc3.xmdb2 xc3.xmtda xc3.xmtdb xoc.xm1 xoc.xm2 xoc.xmit
+foreach device xc1.xmda1 xc1.xmda2 xc1.xmdb1 xc1.xmdb2 xc1.xmtda xc1.xmtdb xc1.xmt1 xc1.xmt2 xc1.xmtfa xc1.xmtfb xc2.xmda1 xc2.xmda2 xc2.xmdb1 xc2.xmdb2 xc2.xmtda xc2.xmtdb xc2.xmt1 xc2.xmt2 xc2.xmtfa xc2.xmtfb xc3.xmda1 xc3.xmda2 xc3.xmdb1 xc3.xmdb2 xc3.xmtda xc3.xmtdb xc3.xmt1 xc3.xmt2 xc3.xmtfa xc3.xmtfb xin.xmt xout.xmta xout.xmtb xbias.xmvs xoc.xm1 xoc.xm2 xoc.xmit xoc.xmir xoc.xmta xoc.xmtb
   let margin = 1000 * (abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
   end
 end
-foreach device xc1.xmdl1 xc1.xmdl2 xc2.xmdl1 xc2.xmdl2 xc3.xmdl1 xc3.xmdl2 xoc.xmp1 xoc.xmp2
+foreach device xc1.xmdl1 xc1.xmdl2 xc1.xmpa xc1.xmpb xc2.xmdl1 xc2.xmdl2 xc2.xmpa xc2.xmpb xc3.xmdl1 xc3.xmdl2 xc3.xmpa xc3.xmpb xoc.xmp1 xoc.xmp2 xbias.xmo1 xbias.xmo2 xbias.xmo3 xbias.xmo4 xbias.xmo5 xbias.xmo6 xbias.xmo7 xbias.xmo8 xbias.xmpi
   let margin = 1000 * (abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
@@ -120,7 +121,7 @@ let vlow_margin_mv = 1000 * v(xdut.xdac.vlow)
 let dac_buffer_offset_mv = 1000 * (v(vcmb) - v(xdut.vcm))
 let servo_drop_mv = 1000 * (v(vcmb) - v(xdut.xdac.na))
 let overdrive = 0
-foreach device xms1 xms5
+foreach device xms1 xms2
   let overdrive = overdrive + (abs(@m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth])) / 2
 end
 let servo_overdrive_ratio = overdrive / (servo_drop_mv / 1000)

@@ -57,8 +57,8 @@ XRFA3 rfa2 xa vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFB1 outp rfb1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFB2 rfb1 rfb2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFB3 rfb2 xb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XMFA xa vctrl outn vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; equal to each servo replica device, and wide enough that the servo holds vlow well above vss at ss_hot_rlow
-XMFB xb vctrl outp vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMFA xa vctrl outn vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49 ; equal to each servo replica device; wider holds vlow higher at ss_hot_rlow, narrower peaks less at the low codes
+XMFB xb vctrl outp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49
 XCFA outn xa sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
 XCFB outp xb sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
 

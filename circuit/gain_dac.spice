@@ -18,39 +18,24 @@ XM1 first vcm tail vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=4 ad=3.48 as=5.22 pd=
 XM2 mirror_b feedback tail vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XML1 mirror_b mirror_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lvt leaves the pair 0.3 V at ss_cold
 XML2 first mirror_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XMO vcmb first vdd vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=0.35 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; carries the string and servo currents with 0.3 V across it
+XMO vcmb first vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; carries the string and servo currents; narrow enough that its gate leaves the first stage 50 mV at ff_hot
 XCC first zero sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF
 XRZ zero vcmb vss sky130_fd_pr__res_high_po w=0.35 l=8.2 ; 9 kOhm puts the zero near the output pole, 60 degrees or more
 
 * threshold replica
 * Its gate taps the string one segment down, so code 30 sits that segment above the replica voltage.
-XMR vrep t29 vcmb vdd sky130_fd_pr__pfet_01v8_lvt W=2400 L=0.35 nf=240 ad=348 as=350.9 pd=2470 ps=2490 ; 0.1 uA/um, just below the Rf threshold
+XMR vrep t29 vcmb vdd sky130_fd_pr__pfet_01v8_lvt W=640 L=0.35 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 ; 40 Rf devices wide, so the string current holds it just below the Rf threshold
 
 * code-0 servo: replica Rf stack against the reference, equal sinks
 * At code 0 each Rf device conducts N P / S unit conductances, with N stack devices and P strings
-* of S units (5 x 3 / 5 here).
-XMS1 rep1 vlow vcmb vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; each exactly one Rf device
-XMS2 rep2 vlow rep1 vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-XMS3 rep3 vlow rep2 vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-XMS4 rep4 vlow rep3 vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-XMS5 na vlow rep4 vdd sky130_fd_pr__pfet_01v8_lvt W=60 L=0.35 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+* of S units, here 2 x 1 / 2. This ratio is the knob for the code-0 gain (about -0.3 dB per +1%
+* of conductance), and the stack devices' width sets how far vlow sits above vss at ss_hot_rlow.
+XMS1 rep1 vlow vcmb vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49 ; each exactly one Rf device
+XMS2 na vlow rep1 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49
 XRFA1 vcmb refa1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFA2 refa1 refa2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFA3 refa2 refa3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFA4 refa3 refa4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFA5 refa4 nb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFB1 vcmb refb1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFB2 refb1 refb2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFB3 refb2 refb3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFB4 refb3 refb4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFB5 refb4 nb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFC1 vcmb refc1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFC2 refc1 refc2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFC3 refc2 refc3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFC4 refc3 refc4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFC5 refc4 nb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XMSA na ib vss vss sky130_fd_pr__nfet_01v8 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 ; 29 uA, 336 um2 for 0.3% current mismatch sigma
-XMSB nb ib vss vss sky130_fd_pr__nfet_01v8 W=56 L=6 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
+XRFA2 refa1 nb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XMSA na ib vss vss sky130_fd_pr__nfet_01v8 W=40 L=6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 21 uA, a 42 mV drop at tt; 240 um2 for about 0.35% current mismatch sigma
+XMSB nb ib vss vss sky130_fd_pr__nfet_01v8 W=40 L=6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * servo amplifier, two stages
 XMA1 amp na tails vss sky130_fd_pr__nfet_01v8 W=160 L=5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 ; 800 um2 in weak inversion, 0.17 mV offset sigma
@@ -76,67 +61,37 @@ XCD1 vlow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD2 vlow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * resistor string
-* Two strings share every tap for a fast tap, tapered towards equal dB steps at tt.
+* Tapered towards equal dB steps at tt.
 XRS0A t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRS0B t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=0.53
 XRS1A t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRS1B t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
 XRS2A t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
-XRS2B t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
 XRS3A t4 t3 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
-XRS3B t4 t3 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
 XRS4A t5 t4 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
-XRS4B t5 t4 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
 XRS5A t6 t5 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
-XRS5B t6 t5 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
 XRS6A t7 t6 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
-XRS6B t7 t6 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
 XRS7A t8 t7 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
-XRS7B t8 t7 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
 XRS8A t9 t8 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRS8B t9 t8 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
 XRS9A t10 t9 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRS9B t10 t9 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
 XRS10A t11 t10 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
-XRS10B t11 t10 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 XRS11A t12 t11 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
-XRS11B t12 t11 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 XRS12A t13 t12 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRS12B t13 t12 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRS13A t14 t13 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRS13B t14 t13 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRS14A t15 t14 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
-XRS14B t15 t14 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
 XRS15A t16 t15 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
-XRS15B t16 t15 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
 XRS16A t17 t16 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
-XRS16B t17 t16 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
 XRS17A t18 t17 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRS17B t18 t17 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 XRS18A t19 t18 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
-XRS18B t19 t18 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
 XRS19A t20 t19 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRS19B t20 t19 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
 XRS20A t21 t20 vss sky130_fd_pr__res_high_po w=5.73 l=0.56
-XRS20B t21 t20 vss sky130_fd_pr__res_high_po w=5.73 l=0.56
 XRS21A t22 t21 vss sky130_fd_pr__res_high_po w=5.73 l=0.60
-XRS21B t22 t21 vss sky130_fd_pr__res_high_po w=5.73 l=0.60
 XRS22A t23 t22 vss sky130_fd_pr__res_high_po w=5.73 l=0.65
-XRS22B t23 t22 vss sky130_fd_pr__res_high_po w=5.73 l=0.65
 XRS23A t24 t23 vss sky130_fd_pr__res_high_po w=5.73 l=0.73
-XRS23B t24 t23 vss sky130_fd_pr__res_high_po w=5.73 l=0.73
 XRS24A t25 t24 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-XRS24B t25 t24 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
 XRS25A t26 t25 vss sky130_fd_pr__res_high_po w=5.73 l=1.00
-XRS25B t26 t25 vss sky130_fd_pr__res_high_po w=5.73 l=1.00
 XRS26A t27 t26 vss sky130_fd_pr__res_high_po w=5.73 l=1.26
-XRS26B t27 t26 vss sky130_fd_pr__res_high_po w=5.73 l=1.26
 XRS27A t28 t27 vss sky130_fd_pr__res_high_po w=5.73 l=1.66
-XRS27B t28 t27 vss sky130_fd_pr__res_high_po w=5.73 l=1.66
 XRS28A t29 t28 vss sky130_fd_pr__res_high_po w=5.73 l=2.41
-XRS28B t29 t28 vss sky130_fd_pr__res_high_po w=5.73 l=2.41
 XRS29A vrep t29 vss sky130_fd_pr__res_high_po w=5.73 l=4.12
-XRS29B vrep t29 vss sky130_fd_pr__res_high_po w=5.73 l=4.12
 
 * complementary bits
 XIN0N b0n b0 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
