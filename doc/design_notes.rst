@@ -2,9 +2,10 @@ Design notes
 ============
 
 These notes record where the circuit departs from the plan, and each failure met
-while the first cut of the chain was built, with its cause and fix. Figures are
-from runs of the schematic at the corner named, with ``signoff sim`` while the
-design moved and from the last ``signoff run`` for the values it ended at.
+while the chain was built and its corners closed, with its cause and fix.
+Figures are from runs of the schematic at the corner named, with ``signoff sim``
+while the design moved and from the last ``signoff run`` for the values it ended
+at.
 
 Schematic conventions
 ---------------------
@@ -27,59 +28,99 @@ CMFB reference at X
    own X nodes instead of with ``vcm``. The Rf PMOS sits between X and the
    output, so this holds it at zero DC current whatever the replica's error,
    and the cells need no ``vcm`` at all. ``vcm`` now feeds only the DAC's
-   buffer gate. The extra DDA gates add about 10 fF to each X node, which the
-   cell's bandwidth absorbs easily. At code 0 the Rf PMOS ties X to the
-   output, which lowers the CMFB loop gain there. The ``stability`` bench
-   covers that code.
+   buffer gate. At code 0 the Rf PMOS ties X to the output, which lowers the
+   CMFB loop gain there. The ``stability`` bench covers that code.
 
 Loop-break pins
    The DDA output (``cmo``) and the gate of the PMOS sources (``cmi``) are
-   separate ports of ``gain_cell``, and ``vga.spice`` holds the whole chain as
-   ``vga_core`` with those pins and the offset loop's sense inputs brought
-   out. ``vga`` closes every loop by wiring alone. The ``stability`` bench
-   instantiates ``vga_core`` and opens one loop at a time with a series
-   voltage and a shunt current injection, so no loop is measured on a copy of
-   the circuit.
+   separate ports of ``gain_cell``, and ``gain_dac`` brings out its three loops
+   the same way (``vcmb`` and ``feedback`` for the vcm buffer, ``hold`` and
+   ``follow`` for the code-0 servo, ``mirror`` and ``sink`` for the vlow
+   driver). ``vga.spice`` holds the whole chain as ``vga_core`` with these pins
+   and the offset loop's sense inputs brought out, and ``vga`` closes every
+   loop by wiring alone. The ``stability`` bench opens one loop at a time with
+   a series voltage and a shunt current injection, so no loop is measured on a
+   copy of the circuit.
 
-Larger load drop
-   The cells' loads drop 0.50 V at tt instead of 0.30 V. With 0.30 V the
-   PMOS sources of the CMFB ran out of drain voltage on the upward swing, and
-   the output 1 dB point was 0.58 Vppd at tt, too little to survive the cold
-   corners. R1 is one unit at 0.45 mA (Gm1 tail 36 times the reference),
-   the vcm replica carries the same 0.45 mA, and the Gm2 tail is 1.75 mA.
+Degenerated gain cell
+   Gm1 is an lvt pair (W=48, L=0.15) with half a unit in each source leg to a
+   common tail. The pair steers fully only at about 0.3 V of differential
+   input, and its transconductance falls to 1/(1/gm + 0.5 unit), so the cell
+   gain leans on resistor ratios and loop gain rather than on the bias. The
+   plan named split tails with a resistor between them. We tried them first,
+   but the two tails' noise is differential there, and cell 1 became 64% of the
+   chain's noise. With a common tail its noise stays common mode.
 
-Gain devices at the core's current density
-   Gm1 and Gm2 run at about 20 uA/um, the density of the bias core's device,
-   so that their gm follows the core's 1/R. Running them at 35 to 47 uA/um
-   lost 2.6 dB per cell at ff_hot.
+Cell loads and currents
+   R1 is 1.5 units at 0.3 mA, R2 one unit, Rf0 three units, and the Gm2 pair
+   (W=96, L=0.25) runs on a 2 mA tail. The CMFB's PMOS sources carry about half
+   the Gm2 current, against the quarter the plan gives, because the feedback
+   stage needs their output resistance for loop gain once R2 is one unit. A
+   cell draws about 2.8 mA at tt, against the plan's 4.2 mA.
 
-Input pair
-   The input pair is nfet_01v8_lvt, which leaves the tail about 0.3 V at ss_cold
-   with the 1.1 V input common mode.
+Band limit
+   An 11.5 fF MIM across each Rf puts each cell's dominant pole at
+   1/(2 pi Rf Cf) at the top code, so the chain's band edge is a kit resistor
+   times a kit capacitor and tracks over the corners (687 to 1033 MHz). At the
+   lower codes the PMOS lowers Rf and the loop stays damped. Neutralization
+   still sets the input capacitance, but the chain's peaking now depends little
+   on Cc (0.69 to 1.09 dB with Cc at 0.7 and 1.3).
+
+Bias core
+   The core runs in strong inversion with a density ratio of 16 (M1 two units
+   and M2 eight units of W=4, L=1.5, as repeated instances), and its resistor
+   of eleven units carries 0.21 to 0.36 V over the corners. M2 sits in its own
+   p-well with its bulk on its source, since body effect took 20 to 40 mV off
+   the resistor at the slow corners. A drawn core therefore needs a deep
+   n-well under M2. Its current follows 1/R more than gm, which suits cells
+   whose gain comes from ratios and whose load drop I R must vary little.
+
+Input stage
+   The lvt pair is W=120 on a 3.2 mA tail with loads of four units, about
+   13 dB of gain. The gm keeps the pair's own noise near 2 nV/rtHz, so the
+   first cell adds little behind it.
+
+Offset loop
+   The integrator (13.6 pF) and the reference capacitor (1.7 pF) both return to
+   vdd, like the reference diode, so a ripple on vdd moves both correction
+   gates together and reaches the input loads as common mode only. The
+   integrator therefore starts at vdd at power-up, not at vss. The OTA runs at
+   4 uA with a W=6 L=3 mirror, whose pole near 15 MHz lies far above the
+   crossover. With the plan's W=20 L=10 mirror the loop lagged by 20 to 30
+   degrees near 2 MHz and lifted the passband by 0.9 dB there.
+
+Code-0 servo
+   Two Rf-sized PMOS devices in series (the replica, gate on ``vlow``) and two
+   load units in series (the reference) each take 21 uA from ``vcmb``. A
+   two-stage amplifier with an 800 um^2 input pair compares their lower ends
+   and integrates on a 5.4 pF hold capacitor, and a flipped-voltage follower
+   folded into a 1:10 mirror drives ``vlow``, the string bottom, with 3.6 pF
+   on it. Each Rf device's code-0 conductance is then N P / S unit
+   conductances (N replica devices, P reference strings of S units), here one
+   unit. The ratio is the knob for the code-0 gain, and the Rf width sets how
+   far ``vlow`` sits above vss at ``ss_hot_rlow``. The compared drop is 42 mV
+   at tt, and the replica's overdrive is more than nine times it. The DAC
+   draws about 0.5 mA, against the plan's 0.4 mA.
 
 DAC replica and code 31
    Codes 30 and 31 share the replica's leaf of the transmission-gate tree, and
    a decoded code 31 pulls ``vctrl`` to vdd through its own PMOS while the top
    switch of the tree opens. Tying a leaf to vdd instead let the upper tree
-   nodes sit at vdd and kicked ``vctrl`` by 140 mV on the 15 to 16 step.
+   nodes sit at vdd and kicked ``vctrl`` by 140 mV on the 15 to 16 step. The
+   replica (40 Rf devices wide) has its gate one segment down the string, so
+   code 30 sits just below the Rf threshold.
 
-Failures met on the way
------------------------
+Failures met on the first cut
+-----------------------------
 
 Output compression at the top code
    Cause: the cell output swung up until the CMFB PMOS sources had 0.1 V left,
    so both halves of the third cell limited at about 0.24 V each.
    Fix: 0.5 V load drop, wider PMOS sources (W=48, L=0.35) and a 1.75 mA Gm2
    tail. The output 1 dB point went from 0.58 to 0.65 Vppd at tt.
-   Still open: at ff_cold (0.32 Vppd) and ss_cold (0.48 Vppd). At ff_cold the
-   third cell's gain fell from 2.2 to 1.6 with 0.29 Vpp at its input, while its
-   outputs swung a symmetric 0.12 V each way, well inside the rails, and
-   PMOS sources of twice the width changed nothing. The likely cause is the Gm1
-   pair, which sees the cell's whole input outside the feedback loop and has
-   the least linear range where the currents are lowest; no run has isolated
-   it yet. Source degeneration of Gm1 with a unit resistor is the next attempt.
-   It would also make the cell gain closer to a resistor ratio and narrow the
-   gain spread over corners.
+   At ff_cold (0.32 Vppd) and ss_cold (0.48 Vppd) it stayed short. The cause
+   and the fix that closed it are under "Compression at the cold corners"
+   below.
 
 Gain spread over corners
    Cause: the gain devices ran at a higher current density than the bias core's
@@ -127,7 +168,7 @@ CMFB loop gain below one at code 0
 
 Peaking at the slow corners
    Cause: Cc was first sized at tt (15 fF). At ss_hot and ss_cold the cell gain,
-   and with it |Av Asf|, is highest, and the cell over-neutralized to 1.66 dB of
+   and with it \|Av Asf\|, is highest, and the cell over-neutralized to 1.66 dB of
    peaking.
    Fix: Cc of 12 fF, which gives 1.13 dB at worst (ss_hot) and 1.71 dB with Cc
    scaled to 1.3 at ss_cold. The bandwidth stays above 3 GHz.
@@ -163,6 +204,115 @@ Gain under mismatch
    two devices moves every current in the chain. The row ``gain_mismatch``
    holds with 5 dB of margin. A larger drop across the core resistor is the
    next step.
+
+Failures met while closing the corners
+--------------------------------------
+
+Compression at the cold corners
+   Cause: a block run of the third cell between its real neighbours at ff_cold
+   (``block_cell3``) showed its Gm1 pair limiting first. At 232 mVppd into the
+   cell Gm1 swung 72% of its rest current and Gm2 58%, while the CMFB sources
+   swung 25% and the followers under 5%. The rest currents at ff_cold were 28%
+   under tt.
+   Fix: the degenerated Gm1 above. The output 1 dB point is 1.01 to 1.66 Vppd
+   over the corners, and 0.55 to 0.63 Vppd at code 30.
+
+Gain tracking at ff_cold
+   Cause: the first cut's core ran in weak or moderate inversion with 43 to
+   115 mV across its resistor. Its gm/I (16 to 21 per volt) was far from the
+   gain devices' (8 to 16 per volt), so the currents fell about 33% at -40 C,
+   and the short-channel output resistances took another 2.2 dB a cell.
+   Fix: the strong-inversion core and the degenerated cells. The top gain is
+   33.1 to 38.1 dB over the corners and crossings, and 37.3 to 38.3 dB over 30
+   samples at tt.
+
+Tails and sinks at the slow, hot, low-resistance crossing
+   Cause: the constant-gm currents rise where the resistors are low, and the
+   vcm replica's sink (-53 mV), the CMFB amplifiers' tails (-12 mV) and the
+   offset loop's correction tails (-46 mV) left saturation there.
+   Fix: wider reference diodes (W=8 in the cells, W=4 in the input stage), lvt
+   followers, a vcm replica built as a scaled Gm1 half circuit, and correction
+   tails four times wider. The smallest margin of every tail, sink and source
+   is 67 mV (ss_cold).
+
+Offset loop bump
+   Cause: the OTA's W=20 L=10 mirror put a pole near 1.1 MHz, and the L=10 pair
+   lagged too. Together they cost about 28 degrees near 2 MHz.
+   Fix: a W=6 L=3 mirror and an L=5 pair. Twice the OTA current and twice the
+   integrator hold the output offset near 10 mV at worst over 30 samples.
+
+Start-up row blind to a chain that never starts
+   Cause: a still record passed the settling test.
+   Fix: the landing check against the operating point of the same deck.
+
+Servo amplifier at a rail
+   Cause: with a pfet_01v8 load (about 1.05 V of threshold at long L) the
+   pair went into triode and the servo pulled ``vlow`` to 0.06 V.
+   Fix: an lvt load and a second stage.
+
+Range of the vlow driver
+   Cause: a plain flipped-voltage follower cannot serve ``vlow`` over 0.2 to
+   1.0 V, because the sink's gate voltage caps its input device's drain.
+   Fix: the follower folded through a PMOS cascode into a 1:10 mirror.
+
+Peaking at the middle codes
+   Cause: the servo was first sized with W=60 Rf devices for the first cut's
+   cell. In the degenerated cell their gate capacitance at X and at the output
+   peaked the chain by up to 5.8 dB near 2 GHz at codes 15 to 22.
+   Fix: W=16 Rf devices and a code-0 target of one unit conductance. Peaking is
+   1.11 dB at worst over every code and corner. At a target of 1.2 units,
+   W=13.6 peaked 0.91 dB but left ``vlow`` at 99 mV at ``ss_hot_rlow``, and W=18
+   peaked 1.34 dB.
+
+Headroom of the vlow driver's sink
+   Cause: with W=15 Rf devices ``vlow`` sat at 134 mV at ``ss_hot_rlow``, and
+   the sink that takes the string current (W=40) was 2 mV out of saturation.
+   A wider sink cost the driver's phase margin (22 degrees at ff_cold_rhigh
+   with W=80).
+   Fix: one string instead of two, which halves its current now that the six
+   Rf gates load ``vctrl`` four times less, and W=16 Rf devices, which lift
+   ``vlow`` to 170 mV. The margin is 57 mV and the driver's phase margin 51
+   degrees at worst.
+
+First stage of the vcm buffer at ff_hot
+   Cause: with half the string current the buffer's output device (W=64) needed
+   less gate drive, which left the first stage's load 45 mV at ff_hot.
+   Fix: a W=40 output device.
+
+Code-0 step
+   Cause: the Rf inversion charge on a step to code 0 dips the cells' common
+   mode, which the CMFB recovers in a few nanoseconds.
+   Fix: none needed. The pulse 10 ns after a step reads 0.17 dB from the held
+   code's gain at ss_cold, against 0.5 dB.
+
+Aims that are not met
+---------------------
+
+These are the plan's budgets, not rows, and nothing judges them in CI.
+
+Stage gains over the corners
+   The plan budgets each stage within 1 dB of its tt gain. The cells (7.8 to
+   8.9 dB against 8.7) and the buffer hold it, but the input stage, which is
+   not degenerated, falls 1.3 dB at ff_hot and 1.9 dB at ff_hot with 1.62 V.
+   Degenerating it would fix this, but the integrated noise (113 uV against
+   120 at that crossing) has no room for it. The top gain still holds 33.1 dB
+   there.
+
+Code-0 gain within 3 dB of tt
+   The code-0 gain is 2.2 dB at tt and -1.4 to 2.7 dB elsewhere, so
+   ``ss_hot_rlow`` lies 3.6 dB below tt. The servo holds the range within
+   34.9 to 35.6 dB at every corner and crossing, and the code-0 gain follows
+   the top gain, which is 3.8 dB under tt there. Three attempts on the first
+   cut's cells (sinks at 25 uA, resistor sinks, and 29 uA sinks with a larger
+   pair) gave spreads of 18, 21 and 17 dB before the cells were degenerated.
+
+Correction range of the offset loop
+   The plan asks for plus or minus 60 mV at the input stage output. A swept
+   input offset, run with the first cut's cells, found the loop holding the
+   output up to about plus or minus 40 mV there at tt and 27 to 37 mV at
+   ss_cold. The four-unit input loads since make that range about 1.5 times
+   smaller referred to the input. No sweep has been run on the present cells. The worst of 30 samples still ends at 10.1 mV of
+   output offset at the top code.
 
 Rules for the parts still to come
 ---------------------------------

@@ -9,8 +9,11 @@ The gain is set by a 5-bit code over more than 30 dB, with a top gain of at leas
 
 Each gain cell is a Cherry-Hooper stage whose input capacitance is cancelled by a
 cross-coupled capacitor Cc driven from the cell's in-phase output through a source
-follower. The capacitor sees the cell gain, so it is several times the gate-drain
-capacitance it cancels and layout parasitics disturb it little.
+follower. The capacitor works against the cell gain rather than the small gain to the
+input device's drain, so it need not equal the gate-drain capacitance it cancels, and
+it is a MIM that layout parasitics disturb little. The first gain pair of each cell is
+degenerated, so the gain rests on resistor ratios, and a MIM across each feedback
+resistor sets the band, so that the chain's noise bandwidth stays near its passband.
 
 ```
              +-----------+   +------+   +------+   +------+   +---------------+
@@ -31,33 +34,44 @@ capacitance it cancels and layout parasitics disturb it little.
 ## Results
 
 The whole chain on transistors, from the schematics with junction areas and estimated
-wire loads, from one run of `signoff run signoff/vga.toml` at five corners (`tt`, `ss_hot`,
-`ff_cold`, `ss_cold`, `ff_hot`). No block is drawn yet, so no figure is from an
-extracted layout. Each figure is the worst over the corners named.
+wire loads, from one run of `signoff run signoff/vga.toml` on the circuits of this
+commit, at the five corners of the specification (`tt`, `ss_hot`, `ff_cold`, `ss_cold`,
+`ff_hot`) and at the two crossings of our own (`ss_hot_rlow`: ss, 1.62 V, 125 C, low
+passives; `ff_cold_rhigh`: ff, 1.98 V, -40 C, high passives). No block is drawn yet, so
+no figure is from an extracted layout. Each figure is the worst over the corners named.
 
 | figure | limit | result | bench, corner, netlist |
 | --- | --- | --- | --- |
-| pulse gain, top code, tt | at least 28 dB | 37.0 dB | `pulse`, tt, schematic |
-| pulse gain, top code | at least 28 dB | 29.2 dB | `pulse`, ff_cold (worst of 5), schematic |
-| gain at 100 MHz, top code | at least 28 dB | 29.9 dB | `ac`, ff_cold (worst of 5), schematic |
-| gain range | at least 30 dB | 33.0 dB | `ac`, ss_hot (worst of 5), schematic |
-| smallest step between codes | at least 0 dB | 0.64 dB | `ac`, ss_hot (worst of 5), schematic |
-| upper -3 dB edge, top code | at least 400 MHz | 3140 MHz | `ac`, ss_hot (worst of 5), schematic |
-| lower -3 dB edge, top code | at most 2 MHz | 0.53 MHz | `ac`, ss_cold (worst of 5), schematic |
-| peaking, every code | at most 1.5 dB | 1.13 dB | `ac`, ss_hot (worst of 5), schematic |
-| peaking with Cc at 0.7 and 1.3 | at most 2.5 dB | 1.71 dB | `ac_cc`, ss_cold (worst of ff_hot, ss_cold), schematic |
-| input-referred noise, 10 to 400 MHz | at most 6 nV/rtHz | 3.14 nV/rtHz | `noise`, ss_hot, schematic |
-| output 1 dB compression, 100 MHz | at least 0.5 Vppd | 0.32 Vppd, **unmet** (0.65 at tt) | `p1db`, ff_cold (worst of 5), schematic |
-| power | at most 40 mW | 28.8 mW | `power`, tt, schematic |
-| CMFB phase margin | at least 45 deg | 73 deg | `stability`, ss_cold (worst of 5), schematic |
-| offset loop phase margin | at least 45 deg | 73 deg | `stability`, ss_hot (worst of 5), schematic |
-| start-up | at most 10 us | 4.3 us | `startup`, ss_hot (worst of 5), schematic |
-| output offset, 30 mismatch samples (stretch) | at most 15 mV | 5.1 mV | `offset`, tt, schematic |
-| top gain, 30 mismatch samples | at least 28 dB | 33.0 dB | `offset`, tt, schematic |
+| pulse gain, top code, tt | at least 28 dB | 37.7 dB | `pulse`, tt, schematic |
+| pulse gain, top code | at least 28 dB | 33.9 dB | `pulse`, ss_hot_rlow (worst of 7), schematic |
+| gain at 100 MHz, top code | at least 28 dB | 33.9 dB (38.1 at most) | `ac`, ss_hot_rlow (worst of 7), schematic |
+| gain range | at least 30 dB | 35.0 dB | `ac`, ff_hot (worst of 7), schematic |
+| smallest step between codes | at least 0 dB | 0.57 dB | `ac`, ss_cold (worst of 7), schematic |
+| upper -3 dB edge, top code | at least 400 MHz (600 stretch) | 687 MHz (1033 at most) | `ac`, ss_hot (worst of 7), schematic |
+| lower -3 dB edge, top code | at most 2 MHz | 0.51 MHz | `ac`, ff_cold (worst of 7), schematic |
+| peaking over the whole sweep, every code | at most 1.5 dB | 1.11 dB | `ac`, ff_cold (worst of 7), schematic |
+| peaking with Cc at 0.7 and 1.3 | at most 2.5 dB | 1.09 dB | `ac_cc`, ff_hot (worst of ff_hot, ss_cold), schematic |
+| input-referred noise, 10 to 400 MHz | at most 6 nV/rtHz | 3.37 nV/rtHz | `noise`, ss_hot, schematic |
+| output 1 dB compression, 100 MHz | at least 0.5 Vppd | 1.01 Vppd (0.55 at code 30) | `p1db`, ss_cold (worst of 7), schematic |
+| power | at most 40 mW | 28.4 mW | `power`, tt, schematic |
+| CMFB phase margin | at least 45 deg | 63 deg | `stability`, ff_cold_rhigh (worst of 7), schematic |
+| offset loop phase margin | at least 45 deg | 89 deg | `stability`, ff_cold (worst of 7), schematic |
+| start-up, landing on the operating point | at most 10 us | 3.6 us | `startup`, ss_cold (worst of 7), schematic |
+| output offset, 30 mismatch samples (stretch) | at most 15 mV | 9.1 mV | `offset`, tt, schematic |
+| top gain, 30 mismatch samples | at least 28 dB | 37.3 dB | `offset`, tt, schematic |
+| own: top gain, 30 mismatch samples | at least 28 dB | 37.2 dB | `offset`, ff_cold, schematic |
+| own: range, 30 mismatch samples | at least 30 dB | 32.9 dB | `offset`, ss_cold (worst of ss_cold, ss_hot_rlow), schematic |
+| own: supply rejection, 1 to 100 MHz | at least 50 dB | 67.0 dB | `supply`, ss_hot_rlow (worst of 7 and ff_hot at 1.62 V), schematic |
+| own: output noise, 1 MHz to 10 GHz, over the gain | at most 120 uV rms | 113 uV | `noise`, ff_hot at 1.62 V (worst of 7 and that), schematic |
+| own: gain 10 ns after a step from code 31 | within 0.5 dB | 0.17 dB | `codestep`, ss_cold, schematic |
+| own: phase margin of the DAC's buffer, servo and vlow driver | at least 45 deg | 78, 67 and 51 deg | `stability`, worst of 7, schematic |
+| own: vlow above vss | at least 100 mV | 168 mV | `stability`, ss_hot_rlow (worst of 7), schematic |
+| own: saturation margin of every tail, sink and source | at least 50 mV | 67 mV | `stability`, ss_cold (worst of 6), schematic |
 
-Open items, each with its reason, are listed in `signoff/pending`: the compression row
-at the cold corners, the plain-neutralization comparison, the real-number model, the
-time-gain sequencer with its logic bench and flow, and the drawn gain cell.
+Open items, each with its reason, are listed in `signoff/pending`: the plain-neutralization
+comparison, the real-number model, the time-gain sequencer with its logic bench and flow,
+and the drawn gain cell. The crossings outside CI are in `doc/crossings.rst` (`make
+crossings`), and the plan's budgets that are not met are in `doc/design_notes.rst`.
 
 ## Running it
 
@@ -71,14 +85,15 @@ make tt      # main job: the chain's pulse and AC results at the typical corner
 make test    # the measurement scripts' tests, then signoff run on every configuration
 ```
 
-`make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner while designing.
+`make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner while designing, and
+`make crossings` runs each block's own bench at the crossings of the ranges.
 
 ## Files
 
 | folder | contents |
 | --- | --- |
 | `circuit/` | one SPICE subcircuit per block; `vga.spice` only connects them |
-| `bench/` | ngspice decks, the shared drive circuit and `measure.py`, which reduces their tables to figures |
+| `bench/` | ngspice decks, the shared drive circuit, `measure.py`, which reduces their tables to figures, and the block decks `block_*.sp` with `block_measure.py` |
 | `signoff/` | the configuration, the locked limits (an unchanged copy) and the pending list |
-| `tests/` | tests of `measure.py`, and the planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement scripts, and the planted faults in `tests/faults/` |
 | `doc/` | design review findings and design notes |
