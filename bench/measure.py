@@ -423,6 +423,7 @@ def codestep(folder, start, width, step):
         raise Unusable(f"{folder}: no codestep_* tables")
     return codestep_figures(runs, start, width, step)
 
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="bench", required=True)

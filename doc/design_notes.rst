@@ -191,10 +191,9 @@ DAC settling
    plan's 2 ns. A step from code 0 to 30 also draws about 0.3 pC through the
    replica, so ``vcmb`` dips 150 mV and recovers with the buffer in 3 to 4 ns.
    Fix so far: lvt switches, wider upper tree levels and a 37.5 uA buffer tail.
-   Wider switches or more string current each gained under 10%. No bench of the
-   chain measures the settling yet. The string's taper was computed against an
-   earlier gain cell. At tt the steps now run from 1.43 to 1.81 dB, the largest
-   from code 30 to 31, and the smallest over the corners is 0.64 dB (ss_hot).
+   Wider switches or more string current each gained under 10%. The
+   ``codestep`` bench now measures the settling in the chain (row
+   ``dac_settling``, 0.12% of the step 10 ns after it at worst).
 
 Gain under mismatch
    The top gain of 30 mismatch samples at tt spreads from 33.0 to 41.5 dB. In
@@ -202,8 +201,9 @@ Gain under mismatch
    which points at a reference current some 20% low. The bias core's resistor
    carries only 75 mV, so a few millivolts of threshold mismatch between its
    two devices moves every current in the chain. The row ``gain_mismatch``
-   holds with 5 dB of margin. A larger drop across the core resistor is the
-   next step.
+   holds with 5 dB of margin. The strong-inversion core with 0.21 to 0.36 V
+   across its resistor (see "Gain tracking at ff_cold" below) brought the
+   spread to 37.3 to 38.3 dB.
 
 Failures met while closing the corners
 --------------------------------------
