@@ -28,13 +28,14 @@ XMR vrep t29 vcmb vdd sky130_fd_pr__pfet_01v8_lvt W=640 L=0.35 nf=64 ad=92.8 as=
 
 * code-0 servo: replica Rf stack against the reference, equal sinks
 * At code 0 each Rf device conducts N P / S unit conductances, with N stack devices and P strings
-* of S units, here 2 x 1 / 2. This ratio is the knob for the code-0 gain (about -0.3 dB per +1%
-* of conductance), and the stack devices' width sets how far vlow sits above vss at ss_hot_rlow.
+* of S units, here 2 x 1 / 2. This ratio is the knob for the code-0 gain: 0.8, 1.0 and 1.2 units
+* gave +6.4, +2.3 and -1.8 dB at tt. The stack devices' width sets how far vlow sits above vss
+* at ss_hot_rlow.
 XMS1 rep1 vlow vcmb vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49 ; each exactly one Rf device
 XMS2 na vlow rep1 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49
 XRFA1 vcmb refa1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFA2 refa1 nb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XMSA na ib vss vss sky130_fd_pr__nfet_01v8 W=40 L=6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 21 uA, a 42 mV drop at tt; 240 um2 for about 0.35% current mismatch sigma
+XMSA na ib vss vss sky130_fd_pr__nfet_01v8 W=40 L=6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 21 uA, a 42 mV drop at tt; 240 um2 each, long for matching
 XMSB nb ib vss vss sky130_fd_pr__nfet_01v8 W=40 L=6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * servo amplifier, two stages
@@ -61,7 +62,7 @@ XCD1 vlow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD2 vlow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * resistor string
-* Tapered towards equal dB steps at tt.
+* Tapered towards equal dB steps at tt; with the present cells the steps run 0.95 to 1.26 dB there.
 XRS0A t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=0.53
 XRS1A t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
 XRS2A t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
@@ -136,6 +137,8 @@ XEIP upper upper_n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.
 XPU vctrl top_n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds every Rf PMOS off at code 31
 
 * tree level 1, bit b0, taps
+* Switches widen towards the root, which carries the six Rf gates, so that vctrl settles to
+* 1% within 10 ns of a step.
 XL1_0N s1_0 b0n vlow vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XL1_0P s1_0 b0t vlow vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XH1_0N s1_0 b0t t1 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -29,7 +29,11 @@ CMFB reference at X
    output, so this holds it at zero DC current whatever the replica's error,
    and the cells need no ``vcm`` at all. ``vcm`` now feeds only the DAC's
    buffer gate. At code 0 the Rf PMOS ties X to the output, which lowers the
-   CMFB loop gain there. The ``stability`` bench covers that code.
+   CMFB loop gain there. The ``stability`` bench covers that code. Under
+   mismatch the common mode across the Rf PMOS stays within 8.7 mV over 30
+   samples at ``ss_hot_rlow`` (``ac`` with 30 samples, run outside CI; the row
+   ``x_out_dc`` holds it at 10 mV on the nominal circuit). The first cut's cells
+   reached 18 mV there.
 
 Loop-break pins
    The DDA output (``cmo``) and the gate of the PMOS sources (``cmi``) are
@@ -254,6 +258,30 @@ Range of the vlow driver
    Cause: a plain flipped-voltage follower cannot serve ``vlow`` over 0.2 to
    1.0 V, because the sink's gate voltage caps its input device's drain.
    Fix: the follower folded through a PMOS cascode into a 1:10 mirror.
+
+Servo error at the fast, cold, high-resistance crossing
+   Cause: the compared drop is smallest there (25 mV in an early sizing), and
+   the first servo amplifier and sinks gave 1.24% of error per sigma.
+   Fix: an 800 um^2 input pair and sinks at L=6. The error is 0.67% sigma over
+   30 samples (row ``servo_error``).
+
+Code-15 settling
+   Cause: a 3.9 kOhm string with three times today's gate load on ``vctrl``
+   left the 31 to 15 step 0.57 dB off 10 ns later (a time constant near 2 ns).
+   Fix: wider upper tree levels, and for a while two strings in parallel. With
+   today's W=16 Rf devices one string settles to 0.12% at worst.
+
+Code 30 too low
+   Cause: with wider Rf devices the replica voltage let them conduct, so the
+   top step was 2.3 dB and the code-30 compression point 0.34 Vppd.
+   Fix: the replica's gate taps the string one segment down, and the replica
+   is 40 Rf devices wide. Code 30 now compresses at 0.55 Vppd or more.
+
+Phase margin of the vcm buffer
+   Cause: the larger replica and input pair brought the buffer down to 44
+   degrees.
+   Fix: a 0.4 pF compensation capacitor with a 9 kOhm zero resistor. The
+   margin is 78 degrees at worst.
 
 Peaking at the middle codes
    Cause: the servo was first sized with W=60 Rf devices for the first cut's
