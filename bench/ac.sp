@@ -5,7 +5,6 @@
 xdut inp inn outp outn b0 b1 b2 b3 b4 ibias vdd 0 vga
 
 .param code=31 cc_scale=1
-.param cc_used={cc_scale}
 
 vsp sp 0 dc 1.1 ac 0.5
 vsn sn 0 dc 1.1 ac -0.5
@@ -14,8 +13,6 @@ vsn sn 0 dc 1.1 ac -0.5
 set wr_singlescale
 set wr_vecnames
 op
-* Cc of the first cell, to show in the log which scale ran
-print @c.xdut.xcore.xc1.xcca.c1[capacitance]
 setplot const
 let supply = op1.v(vdd)
 let code = 31
@@ -39,9 +36,9 @@ while code >= 0
   * common mode of X against that of the output, across the Rf PMOS
   if (code = 31) | (code = 0)
     op
-    let dxo_c1 = (v(xdut.xcore.xc1.xa) + v(xdut.xcore.xc1.xb) - v(xdut.xcore.s1n) - v(xdut.xcore.s1p)) / 2
-    let dxo_c2 = (v(xdut.xcore.xc2.xa) + v(xdut.xcore.xc2.xb) - v(xdut.xcore.s2n) - v(xdut.xcore.s2p)) / 2
-    let dxo_c3 = (v(xdut.xcore.xc3.xa) + v(xdut.xcore.xc3.xb) - v(xdut.s3n) - v(xdut.s3p)) / 2
+    let dxo_c1 = (v(xdut.xc1.xa) + v(xdut.xc1.xb) - v(xdut.s1n) - v(xdut.s1p)) / 2
+    let dxo_c2 = (v(xdut.xc2.xa) + v(xdut.xc2.xb) - v(xdut.s2n) - v(xdut.s2p)) / 2
+    let dxo_c3 = (v(xdut.xc3.xa) + v(xdut.xc3.xb) - v(xdut.s3n) - v(xdut.s3p)) / 2
     wrdata x_out_c$&code dxo_c1 dxo_c2 dxo_c3
   end
 

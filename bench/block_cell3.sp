@@ -33,8 +33,8 @@ bsp in2p 0 v = v(vcm) + 0.5*pwl(time, 0,2m, 40n,2m, 40n,2.7m, 80n,2.7m, 80n,3.64
 bsn in2n 0 v = 2*v(vcm) - v(in2p)
 rs2p in2p s1p 100
 rs2n in2n s1n 100
-xc2 s1p s1n s2p s2n vctrl cm2 cm2 ib_c2 vdd 0 gain_cell
-xc3 s2p s2n s3p s3n vctrl cm3 cm3 ib_c3 vdd 0 gain_cell
+xc2 s1p s1n s2p s2n vctrl cm2 cm2 ib_c2 vdd 0 gain_cell_schematic
+xc3 s2p s2n s3p s3n vctrl cm3 cm3 ib_c3 vdd 0 gain_cell_schematic
 xout s3n s3p outp outn ib_out vdd 0 output_buffer
 xcsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -49,18 +49,18 @@ set wr_singlescale
 set wr_vecnames
 save v(s1p) v(s1n) v(s2p) v(s2n) v(s3p) v(s3n) v(outp) v(outn) v(vcm)
 foreach cell xc2 xc3
-  save @m.{$cell}.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] @m.{$cell}.xm1b.msky130_fd_pr__nfet_01v8_lvt[id]
-  save @m.{$cell}.xm2a.msky130_fd_pr__nfet_01v8[id] @m.{$cell}.xm2b.msky130_fd_pr__nfet_01v8[id]
-  save @m.{$cell}.xmsa.msky130_fd_pr__nfet_01v8_lvt[id] @m.{$cell}.xmsb.msky130_fd_pr__nfet_01v8_lvt[id]
-  save @m.{$cell}.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.{$cell}.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
+  save @m.{$cell}.xcell.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] @m.{$cell}.xcell.xm1b.msky130_fd_pr__nfet_01v8_lvt[id]
+  save @m.{$cell}.xcell.xm2a.msky130_fd_pr__nfet_01v8[id] @m.{$cell}.xcell.xm2b.msky130_fd_pr__nfet_01v8[id]
+  save @m.{$cell}.xcell.xmsa.msky130_fd_pr__nfet_01v8_lvt[id] @m.{$cell}.xcell.xmsb.msky130_fd_pr__nfet_01v8_lvt[id]
+  save @m.{$cell}.xcell.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.{$cell}.xcell.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
 end
 op
 print v(vcm) v(s2p) v(s3p) v(outp)
 foreach cell xc2 xc3
-  print @m.{$cell}.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] @m.{$cell}.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.{$cell}.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds]
-  print @m.{$cell}.xm2a.msky130_fd_pr__nfet_01v8[id] @m.{$cell}.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.{$cell}.xm2a.msky130_fd_pr__nfet_01v8[vds]
-  print @m.{$cell}.xmsa.msky130_fd_pr__nfet_01v8_lvt[id] @m.{$cell}.xmsa.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.{$cell}.xmsa.msky130_fd_pr__nfet_01v8_lvt[vds]
-  print @m.{$cell}.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.{$cell}.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.{$cell}.xmpa.msky130_fd_pr__pfet_01v8_lvt[vds]
+  print @m.{$cell}.xcell.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] @m.{$cell}.xcell.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.{$cell}.xcell.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds]
+  print @m.{$cell}.xcell.xm2a.msky130_fd_pr__nfet_01v8[id] @m.{$cell}.xcell.xm2a.msky130_fd_pr__nfet_01v8[vdsat] @m.{$cell}.xcell.xm2a.msky130_fd_pr__nfet_01v8[vds]
+  print @m.{$cell}.xcell.xmsa.msky130_fd_pr__nfet_01v8_lvt[id] @m.{$cell}.xcell.xmsa.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.{$cell}.xcell.xmsa.msky130_fd_pr__nfet_01v8_lvt[vds]
+  print @m.{$cell}.xcell.xmpa.msky130_fd_pr__pfet_01v8_lvt[id] @m.{$cell}.xcell.xmpa.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.{$cell}.xcell.xmpa.msky130_fd_pr__pfet_01v8_lvt[vds]
 end
 tran 20p 600n
 linearize
@@ -69,22 +69,22 @@ let i_in = v(s1p) - v(s1n)
 let i_c3 = v(s2p) - v(s2n)
 let i_bf = v(s3n) - v(s3p)
 let o_bf = v(outp) - v(outn)
-let c2_m1 = @m.xc2.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
-let c2_m1b = @m.xc2.xm1b.msky130_fd_pr__nfet_01v8_lvt[id]
-let c2_m2 = @m.xc2.xm2a.msky130_fd_pr__nfet_01v8[id]
-let c2_m2b = @m.xc2.xm2b.msky130_fd_pr__nfet_01v8[id]
-let c2_fol = @m.xc2.xmsa.msky130_fd_pr__nfet_01v8_lvt[id]
-let c2_folb = @m.xc2.xmsb.msky130_fd_pr__nfet_01v8_lvt[id]
-let c2_pmos = @m.xc2.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
-let c2_pmosb = @m.xc2.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
-let c3_m1 = @m.xc3.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
-let c3_m1b = @m.xc3.xm1b.msky130_fd_pr__nfet_01v8_lvt[id]
-let c3_m2 = @m.xc3.xm2a.msky130_fd_pr__nfet_01v8[id]
-let c3_m2b = @m.xc3.xm2b.msky130_fd_pr__nfet_01v8[id]
-let c3_fol = @m.xc3.xmsa.msky130_fd_pr__nfet_01v8_lvt[id]
-let c3_folb = @m.xc3.xmsb.msky130_fd_pr__nfet_01v8_lvt[id]
-let c3_pmos = @m.xc3.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
-let c3_pmosb = @m.xc3.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
+let c2_m1 = @m.xc2.xcell.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
+let c2_m1b = @m.xc2.xcell.xm1b.msky130_fd_pr__nfet_01v8_lvt[id]
+let c2_m2 = @m.xc2.xcell.xm2a.msky130_fd_pr__nfet_01v8[id]
+let c2_m2b = @m.xc2.xcell.xm2b.msky130_fd_pr__nfet_01v8[id]
+let c2_fol = @m.xc2.xcell.xmsa.msky130_fd_pr__nfet_01v8_lvt[id]
+let c2_folb = @m.xc2.xcell.xmsb.msky130_fd_pr__nfet_01v8_lvt[id]
+let c2_pmos = @m.xc2.xcell.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
+let c2_pmosb = @m.xc2.xcell.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
+let c3_m1 = @m.xc3.xcell.xm1a.msky130_fd_pr__nfet_01v8_lvt[id]
+let c3_m1b = @m.xc3.xcell.xm1b.msky130_fd_pr__nfet_01v8_lvt[id]
+let c3_m2 = @m.xc3.xcell.xm2a.msky130_fd_pr__nfet_01v8[id]
+let c3_m2b = @m.xc3.xcell.xm2b.msky130_fd_pr__nfet_01v8[id]
+let c3_fol = @m.xc3.xcell.xmsa.msky130_fd_pr__nfet_01v8_lvt[id]
+let c3_folb = @m.xc3.xcell.xmsb.msky130_fd_pr__nfet_01v8_lvt[id]
+let c3_pmos = @m.xc3.xcell.xmpa.msky130_fd_pr__pfet_01v8_lvt[id]
+let c3_pmosb = @m.xc3.xcell.xmpb.msky130_fd_pr__pfet_01v8_lvt[id]
 wrdata block_cell3 i_in i_c3 i_bf o_bf c2_m1 c2_m1b c2_m2 c2_m2b c2_fol c2_folb c2_pmos c2_pmosb c3_m1 c3_m1b c3_m2 c3_m2b c3_fol c3_folb c3_pmos c3_pmosb
 .endc
 .end

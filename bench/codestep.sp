@@ -51,10 +51,10 @@ foreach code 0 15
       alter @vsn[pwl] = [ 0 1.1 15n 1.1 15.3n 1.0995 17n 1.0995 17.3n 1.1 ]
     end
     tran 5p 25n
-    linearize v(sp) v(sn) v(outp) v(outn) v(xdut.xcore.vctrl)
+    linearize v(sp) v(sn) v(outp) v(outn) v(xdut.vctrl)
     let vsrc = v(sp) - v(sn)
     let vout = v(outp) - v(outn)
-    let vctrl = v(xdut.xcore.vctrl)
+    let vctrl = v(xdut.vctrl)
     wrdata codestep_{$run}_c{$code} vsrc vout vctrl
     destroy all
     setplot const

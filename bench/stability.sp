@@ -2,8 +2,16 @@
 
 .include ../circuit/vga.spice
 .include drive.inc
-xdut inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n senp senn cm1o cm1i cm2o cm2i cm3o cm3i
+* The cells are the schematic's, whose devices the saturation margins name.
+xdut inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n senp senn vctrl ib_c1 ib_c2 ib_c3
 + vcmb vcmfb hold follow mirror sink vdd 0 vga_core
+xc1 s0p s0n s1p s1n vctrl cm1o cm1i ib_c1 vdd 0 gain_cell_schematic
+xc2 s1p s1n s2p s2n vctrl cm2o cm2i ib_c2 vdd 0 gain_cell_schematic
+xc3 s2p s2n s3p s3n vctrl cm3o cm3i ib_c3 vdd 0 gain_cell_schematic
+cws1p s1p 0 5f
+cws1n s1n 0 5f
+cws2p s2p 0 5f
+cws2n s2n 0 5f
 
 .param code=31 cc_scale=1
 
@@ -36,14 +44,14 @@ op
 * saturation margin |vds| - |vdsat| of every amplifier device, tail, sink and current source
 * of the chain; the DAC's own devices follow below as dac_sat_margin_mv
 let sat_margin_mv = 1e9
-foreach device xc1.xmda1 xc1.xmda2 xc1.xmdb1 xc1.xmdb2 xc1.xmtda xc1.xmtdb xc1.xmt1 xc1.xmt2 xc1.xmtfa xc1.xmtfb xc2.xmda1 xc2.xmda2 xc2.xmdb1 xc2.xmdb2 xc2.xmtda xc2.xmtdb xc2.xmt1 xc2.xmt2 xc2.xmtfa xc2.xmtfb xc3.xmda1 xc3.xmda2 xc3.xmdb1 xc3.xmdb2 xc3.xmtda xc3.xmtdb xc3.xmt1 xc3.xmt2 xc3.xmtfa xc3.xmtfb xin.xmt xout.xmta xout.xmtb xbias.xmvs xoc.xm1 xoc.xm2 xoc.xmit xoc.xmir xoc.xmta xoc.xmtb
-  let margin = 1000 * (abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+foreach device xc1.xcell.xmda1 xc1.xcell.xmda2 xc1.xcell.xmdb1 xc1.xcell.xmdb2 xc1.xcell.xmtda xc1.xcell.xmtdb xc1.xcell.xmt1 xc1.xcell.xmt2 xc1.xcell.xmtfa xc1.xcell.xmtfb xc2.xcell.xmda1 xc2.xcell.xmda2 xc2.xcell.xmdb1 xc2.xcell.xmdb2 xc2.xcell.xmtda xc2.xcell.xmtdb xc2.xcell.xmt1 xc2.xcell.xmt2 xc2.xcell.xmtfa xc2.xcell.xmtfb xc3.xcell.xmda1 xc3.xcell.xmda2 xc3.xcell.xmdb1 xc3.xcell.xmdb2 xc3.xcell.xmtda xc3.xcell.xmtdb xc3.xcell.xmt1 xc3.xcell.xmt2 xc3.xcell.xmtfa xc3.xcell.xmtfb xdut.xin.xmt xdut.xout.xmta xdut.xout.xmtb xdut.xbias.xmvs xdut.xoc.xm1 xdut.xoc.xm2 xdut.xoc.xmit xdut.xoc.xmir xdut.xoc.xmta xdut.xoc.xmtb
+  let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
   end
 end
-foreach device xc1.xmdl1 xc1.xmdl2 xc1.xmpa xc1.xmpb xc2.xmdl1 xc2.xmdl2 xc2.xmpa xc2.xmpb xc3.xmdl1 xc3.xmdl2 xc3.xmpa xc3.xmpb xoc.xmp1 xoc.xmp2 xbias.xmo1 xbias.xmo2 xbias.xmo3 xbias.xmo4 xbias.xmo5 xbias.xmo6 xbias.xmo7 xbias.xmo8 xbias.xmpi
-  let margin = 1000 * (abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+foreach device xc1.xcell.xmdl1 xc1.xcell.xmdl2 xc1.xcell.xmpa xc1.xcell.xmpb xc2.xcell.xmdl1 xc2.xcell.xmdl2 xc2.xcell.xmpa xc2.xcell.xmpb xc3.xcell.xmdl1 xc3.xcell.xmdl2 xc3.xcell.xmpa xc3.xcell.xmpb xdut.xoc.xmp1 xdut.xoc.xmp2 xdut.xbias.xmo1 xdut.xbias.xmo2 xdut.xbias.xmo3 xdut.xbias.xmo4 xdut.xbias.xmo5 xdut.xbias.xmo6 xdut.xbias.xmo7 xdut.xbias.xmo8 xdut.xbias.xmpi
+  let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
   end

@@ -2,6 +2,7 @@
 
 .include input_stage.spice
 .include gain_cell.spice
+.include gain_cell_schematic.spice
 .include gain_dac.spice
 .include offset_loop.spice
 .include output_buffer.spice
@@ -9,25 +10,43 @@
 
 .subckt vga inp inn outp outn b0 b1 b2 b3 b4 ibias vdd vss
 * The offset loop senses the third cell crossed, since the cells are inverting by name.
-xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n s3n s3p cm1 cm1 cm2 cm2 cm3 cm3
+xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n s3n s3p vctrl ib_c1 ib_c2 ib_c3
 + vcmb vcmb hold hold mirror mirror vdd vss vga_core
+xc1 s0p s0n s1p s1n vctrl cm1 cm1 ib_c1 vdd vss gain_cell
+xc2 s1p s1n s2p s2n vctrl cm2 cm2 ib_c2 vdd vss gain_cell
+xc3 s2p s2n s3p s3n vctrl cm3 cm3 ib_c3 vdd vss gain_cell
+CWS1P s1p vss 5f
+CWS1N s1n vss 5f
+CWS2P s2p vss 5f
+CWS2N s2n vss 5f
 .ends vga
 
-* The whole chain with its feedback loops brought out open, for the stability bench.
-* sense: third cell output (s3p s3n) and offset loop input (senp senn)
-* cmKo, cmKi: CMFB amplifier output and PMOS source gates of cell K
+* The same chain on the cell's schematic, for the rows that scale Cc.
+.subckt vga_schematic inp inn outp outn b0 b1 b2 b3 b4 ibias vdd vss
+xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n s3n s3p vctrl ib_c1 ib_c2 ib_c3
++ vcmb vcmb hold hold mirror mirror vdd vss vga_core
+xc1 s0p s0n s1p s1n vctrl cm1 cm1 ib_c1 vdd vss gain_cell_schematic
+xc2 s1p s1n s2p s2n vctrl cm2 cm2 ib_c2 vdd vss gain_cell_schematic
+xc3 s2p s2n s3p s3n vctrl cm3 cm3 ib_c3 vdd vss gain_cell_schematic
+CWS1P s1p vss 5f
+CWS1N s1n vss 5f
+CWS2P s2p vss 5f
+CWS2N s2n vss 5f
+.ends vga_schematic
+
+* Every block but the gain cells, with the DAC's loops brought out open for the stability bench.
+* s0p s0n: input stage output, into the first cell
+* s3p s3n: third cell output, into the buffer; senp senn: offset loop input
+* vctrl, ib_c1 to ib_c3: the cells' control gate and bias currents
 * vcmb, vcmfb: DAC vcm buffer output and its feedback gate
 * hold, follow: DAC servo output on the hold capacitor and the vlow driver's input gate
 * mirror, sink: vlow driver's diode node and its sink gate
-.subckt vga_core inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n senp senn
-+ cm1o cm1i cm2o cm2i cm3o cm3i vcmb vcmfb hold follow mirror sink vdd vss
+.subckt vga_core inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n senp senn vctrl ib_c1 ib_c2 ib_c3
++ vcmb vcmfb hold follow mirror sink vdd vss
 
 * signal path
 * The buffer takes the third cell crossed, so a positive input gives a positive output.
 xin inp inn s0p s0n ib_in vdd vss input_stage
-xc1 s0p s0n s1p s1n vctrl cm1o cm1i ib_c1 vdd vss gain_cell
-xc2 s1p s1n s2p s2n vctrl cm2o cm2i ib_c2 vdd vss gain_cell
-xc3 s2p s2n s3p s3n vctrl cm3o cm3i ib_c3 vdd vss gain_cell
 xout s3n s3p outp outn ib_out vdd vss output_buffer
 
 * offset loop
@@ -40,10 +59,6 @@ xbias ibias ib_in ib_c1 ib_c2 ib_c3 ib_out ib_dac ib_oc iota vcm vdd vss bias_ge
 * wire loads
 CWS0P s0p vss 8f
 CWS0N s0n vss 8f
-CWS1P s1p vss 5f
-CWS1N s1n vss 5f
-CWS2P s2p vss 5f
-CWS2N s2n vss 5f
 CWS3P s3p vss 12f
 CWS3N s3n vss 12f
 CWCTL vctrl vss 40f
