@@ -5,5 +5,5 @@
 * they instantiate this wrapper, which holds its own local copy of the schematic.
 .subckt gain_cell_schematic inp inn outp outn vctrl cmo cmi ib vdd vss
 .include gain_cell.spice
-xcell inp inn outp outn vctrl cmo cmi ib vdd vss gain_cell
+xcell inp inn outp outn vctrl cmo cmi ib vdd vss gain_cell cc_scale={cc_scale} widening={sw_cap_mim_dw*1e6}
 .ends gain_cell_schematic

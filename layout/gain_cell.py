@@ -1,0 +1,471 @@
+"""Draws the gain cell in sky130A layers and writes build/gds/gain_cell.gds."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "lvtn": (125, 44), "met3_label": (70, 5), "met3_pin": (70, 16),
+}
+
+# Devices: one island is a row of fingers on one diffusion. strips holds the net of each
+# source or drain strip from left to right and gates the net of each finger between them.
+# Gates leave downwards to the channel below the row, strips upwards to the channel above.
+GAP = 0.08  # licon to gate
+LICON = 0.17
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+class Cell:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("gain_cell")
+        self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.top.shapes(self.index[layer]).insert(
+            db.Box(round(grid(x1) * 1000), round(grid(y1) * 1000), round(grid(x2) * 1000), round(grid(y2) * 1000)))
+
+    def text(self, layer, name, x, y):
+        self.top.shapes(self.index[layer]).insert(db.Text(name, db.Trans(round(x * 1000), round(y * 1000))))
+
+
+class Row:
+    """Shapes and terminals of one row, in coordinates relative to the row's bottom."""
+
+    def __init__(self, name):
+        self.name = name
+        self.shapes = []
+        self.terminals = []  # (net, x, y, direction, width)
+        self.cursor = 0.0
+        self.top = 0.0
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.shapes.append((layer, x1, y1, x2, y2))
+        self.top = max(self.top, y1, y2)
+
+    def terminal(self, net, x, y, direction, width):
+        self.terminals.append((net, x, y, direction, width))
+
+
+def contacts(start, stop, size, pitch, margin):
+    """Centres of a column of square cuts between start and stop with the given end margin."""
+    count = int((stop - start - 2 * margin - size) / pitch + 1e-9) + 1
+    span = (count - 1) * pitch
+    first = (start + stop) / 2 - span / 2
+    return [grid(first + k * pitch) for k in range(count)]
+
+
+def island(row, kind, width, length, strips, gates, base=0.6):
+    """Fingers on one diffusion at the row's cursor; kind is n, nlvt or plvt."""
+    x0 = row.cursor
+    pitch = length + LICON + 2 * GAP
+    count = len(gates)
+    assert len(strips) == count + 1
+    right = x0 + 0.29 + count * pitch
+    top = base + width
+    row.add("diff", x0, base, right, top)
+    row.add("psdm" if kind == "plvt" else "nsdm", x0 - 0.125, base - 0.125, right + 0.125, top + 0.125)
+
+    rows = contacts(base, top, LICON, 0.34, 0.06)
+    cuts = contacts(rows[0] - 0.165, rows[-1] + 0.165, LICON, 0.36, 0.0)
+    for index, net in enumerate(strips):
+        centre = x0 + 0.145 + index * pitch
+        for y in rows:
+            row.add("licon", centre - 0.085, y - 0.085, centre + 0.085, y + 0.085)
+        row.add("li", centre - 0.085, rows[0] - 0.165, centre + 0.085, rows[-1] + 0.165)
+        for y in cuts:
+            row.add("mcon", centre - 0.085, y - 0.085, centre + 0.085, y + 0.085)
+        row.add("met1", centre - 0.115, cuts[0] - 0.145, centre + 0.115, cuts[-1] + 0.145)
+        row.terminal(net, centre, cuts[0] - 0.145, "up", 0.23)
+
+    # gate fingers and one bar for each run of fingers on the same net
+    left_edges = [x0 + 0.23 + GAP + k * pitch for k in range(count)]
+    for left in left_edges:
+        row.add("poly", left, base - 0.19, left + length, top + 0.13)
+    start = 0
+    while start < count:
+        stop = start
+        while stop + 1 < count and gates[stop + 1] == gates[start]:
+            stop += 1
+        bar_left = left_edges[start]
+        bar_right = left_edges[stop] + length
+        centres = [left + length / 2 for left in left_edges[start:stop + 1]]
+        bar_left = min(bar_left, centres[0] - 0.135)
+        bar_right = max(bar_right, centres[-1] + 0.135)
+        if bar_right - bar_left < 0.33:
+            middle = (bar_left + bar_right) / 2
+            bar_left, bar_right = middle - 0.165, middle + 0.165
+        row.add("poly", bar_left, base - 0.52, bar_right, base - 0.19)
+        for x in centres:
+            row.add("licon", x - 0.085, base - 0.44, x + 0.085, base - 0.27)
+        row.add("li", centres[0] - 0.165, base - 0.44, centres[-1] + 0.165, base - 0.27)
+        middle = centres[len(centres) // 2]
+        row.add("mcon", middle - 0.085, base - 0.44, middle + 0.085, base - 0.27)
+        row.add("met1", middle - 0.145, base - 0.47, middle + 0.145, base - 0.24)
+        row.terminal(gates[start], middle, base - 0.24, "down", 0.29)
+        start = stop + 1
+
+    # one npc over every gate contact of the island, since separate ones would sit too close
+    first = left_edges[0] + length / 2
+    last = left_edges[-1] + length / 2
+    row.add("npc", first - 0.185, base - 0.54, last + 0.185, base - 0.17)
+    if kind in ("nlvt", "plvt"):
+        row.add("lvtn", left_edges[0] - 0.18, base - 0.18, left_edges[-1] + length + 0.18, top + 0.18)
+    row.cursor = right + 0.7
+    return x0, right
+
+
+def dummy(row, kind, width, length, net):
+    island(row, kind, width, length, [net, net], [net])
+
+
+def tap_stripes(row, kind, net, base=0.6):
+    """Tap stripes along the row above its diffusions and below its gate bars, so that every
+    diffusion lies within the latch-up distance of a tap; kind p ties the substrate, n the
+    n-well. Each stripe is tied to net at both ends, above the row for the upper stripe and
+    below it for the lower."""
+    diffs = [shape for shape in row.shapes if shape[0] == "diff"]
+    left = min(shape[1] for shape in diffs) - 1.0
+    right = max(shape[3] for shape in diffs) + 1.0
+    top = max(shape[4] for shape in diffs)
+    implant = "nsdm" if kind == "n" else "psdm"
+    for bottom, direction in ((top + 0.4, "up"), (base - 1.3, "down")):
+        row.add("tap", left, bottom, right, bottom + 0.41)
+        row.add(implant, left - 0.125, bottom - 0.125, right + 0.125, bottom + 0.535)
+        middle = bottom + 0.205
+        for x in contacts(left, right, LICON, 0.34, 0.12):
+            row.add("licon", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
+        row.add("li", left + 0.04, middle - 0.085, right - 0.04, middle + 0.085)
+        for x in (left + 0.205, right - 0.205):
+            row.add("mcon", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
+            row.add("met1", x - 0.145, middle - 0.115, x + 0.145, middle + 0.115)
+            y = middle + 0.115 if direction == "up" else middle - 0.115
+            row.terminal(net, x, y, direction, 0.29)
+
+
+def resistor(row, bottom, top, length=3.2):
+    """One res_high_po unit, w=1.41, standing upright; its ends leave down and up."""
+    x0 = row.cursor
+    head = 2.08
+    total = length + 2 * head
+    row.add("poly", x0, 0, x0 + 1.41, total)
+    row.add("polyres", x0, head, x0 + 1.41, head + length)
+    for y1, y2 in ((0.08, head), (head + length, total - 0.08)):
+        for x in (0.255, 0.965):
+            row.add("licon", x0 + x, y1, x0 + x + 0.19, y2)
+    for y1, y2 in ((0, head + 0.08), (head + length - 0.08, total)):
+        row.add("li", x0, y1, x0 + 1.41, y2)
+        for y in contacts(y1, y2, LICON, 0.36, 0.0):
+            for x in (0.08, 0.44, 0.8, 1.16):
+                row.add("mcon", x0 + x, y - 0.085, x0 + x + 0.17, y + 0.085)
+        row.add("met1", x0 + 0.05, y1 + 0.03, x0 + 1.36, y2 - 0.03)
+    row.terminal(bottom, x0 + 0.705, 0.03, "down", 0.6)
+    row.terminal(top, x0 + 0.705, total - 0.03, "up", 0.6)
+    row.cursor = x0 + 2.2
+    return x0
+
+
+def resistor_markers(row, first, last, length=3.2):
+    """Implant, resistor and npc markers over a group of units from first to last (left edges)."""
+    total = length + 4.16
+    row.add("psdm", first - 0.11, -0.11, last + 1.52, total + 0.11)
+    row.add("rpm", first - 0.2, -0.2, last + 1.61, total + 0.2)
+    row.add("npc", first - 0.095, -0.095, last + 1.505, total + 0.095)
+
+
+def capacitor(cell, x0, y0, size, top_net, side):
+    """A cap_mim_m3_1 with its bottom plate at (x0, y0). The top plate's met4 runs out on side
+    (-1 left, +1 right) to a via3 on the top net's spine; returns that spine's x."""
+    cell.box("capm", x0, y0, x0 + size, y0 + size)
+    cell.box("met3", x0 - 0.14, y0 - 0.14, x0 + size + 0.14, y0 + size + 0.14)
+    centres = contacts(x0, x0 + size, 0.2, 0.4, 0.34)
+    for x in centres:
+        for y in contacts(y0, y0 + size, 0.2, 0.4, 0.34):
+            cell.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cell.box("met4", x0 + 0.195, y0 + 0.195, x0 + size - 0.195, y0 + size - 0.195)
+    # the top net's spine keeps 1.2 um from the bottom plate
+    edge = x0 + size + 0.14 if side > 0 else x0 - 0.14
+    spine = edge + side * 1.6
+    middle = y0 + size / 2
+    inner = x0 + size / 2
+    cell.box("met4", inner, middle - 0.25, spine + side * 0.25, middle + 0.25)
+    cell.box("via3", spine - 0.1, middle - 0.1, spine + 0.1, middle + 0.1)
+    return spine, middle
+
+
+def build():
+    rows = []
+
+    # rows A1 and A2: every tail and sink, gate ib, in 8 um fingers like the diode, so that the
+    # mirror ratios are the schematic's; each large tail is split over the two rows
+    tails = ["t2", "vss"] * 20 + ["t1", "vss"] * 6
+    row = Row("tails1")
+    row.cursor = 1.5
+    dummy(row, "n", 8, 0.5, "vss")
+    island(row, "n", 8, 0.5, ["vss"] + tails, ["ib"] * len(tails))
+    dummy(row, "n", 8, 0.5, "vss")
+    tap_stripes(row, "p", "vss")
+    rows.append(row)
+
+    row = Row("tails2")
+    row.cursor = 1.5
+    dummy(row, "n", 8, 0.5, "vss")
+    island(row, "n", 8, 0.5, ["ta", "vss", "ib"], ["ib"] * 2)
+    strips = ["fa", "vss", "fa", "vss"] + tails + ["fb", "vss", "fb"]
+    island(row, "n", 8, 0.5, strips, ["ib"] * (len(strips) - 1))
+    island(row, "n", 8, 0.5, ["vss", "tb"], ["ib"])
+    dummy(row, "n", 8, 0.5, "vss")
+    tap_stripes(row, "p", "vss")
+    rows.append(row)
+
+    # row B: Gm2 pair, common centroid ABBA ABBA ABBA on one shared tail strip
+    row = Row("gm2")
+    row.cursor = 1.5
+    dummy(row, "n", 8, 0.25, "vss")
+    strips, gates = ["t2"], []
+    for side in "ABBAABBAABBA":
+        drain, gate = ("outn", "xa") if side == "A" else ("outp", "xb")
+        strips += [drain, "t2"]
+        gates += [gate, gate]
+    island(row, "n", 8, 0.25, strips, gates)
+    dummy(row, "n", 8, 0.25, "vss")
+    tap_stripes(row, "p", "vss")
+    rows.append(row)
+
+    # row C: Gm1 pair, lvt, A BB AA BB A; the two sides have their own source legs
+    row = Row("gm1")
+    row.cursor = 1.5
+    dummy(row, "nlvt", 6, 0.15, "vss")
+    for side, units in (("A", 1), ("B", 2), ("A", 2), ("B", 2), ("A", 1)):
+        source, drain, gate = ("s1a", "xa", "inp") if side == "A" else ("s1b", "xb", "inn")
+        island(row, "nlvt", 6, 0.15, [source] + [drain, source] * units, [gate] * (2 * units))
+    dummy(row, "nlvt", 6, 0.15, "vss")
+    tap_stripes(row, "p", "vss")
+    rows.append(row)
+
+    # row D: followers outside, DDA pairs inside, each pair ABBA about its own tail
+    row = Row("dda")
+    row.cursor = 1.5
+    dummy(row, "nlvt", 3, 0.15, "vss")
+    island(row, "nlvt", 3, 0.15, ["fa", "vdd"], ["outn"])
+    dummy(row, "n", 2, 1.0, "vss")
+    island(row, "n", 2, 1.0, ["d1", "ta", "cmo", "ta", "d1"], ["outp", "xa", "xa", "outp"])
+    island(row, "n", 2, 1.0, ["d1", "tb", "cmo", "tb", "d1"], ["outn", "xb", "xb", "outn"])
+    dummy(row, "n", 2, 1.0, "vss")
+    island(row, "nlvt", 3, 0.15, ["vdd", "fb"], ["outp"])
+    dummy(row, "nlvt", 3, 0.15, "vss")
+    tap_stripes(row, "p", "vss")
+    rows.append(row)
+
+    # row E: resistors, R1 and R2 interdigitated, the A and B halves mirrored
+    row = Row("resistors")
+    row.cursor = 1.0
+    units = [
+        ("t1", "s1a"), ("t1", "s1a"),
+        ("rfa1", "outn"), ("rfa1", "rfa2"), ("xa", "rfa2"),
+        ("r1a1", "vdd"), ("r1a1", "r1a2"), ("xa", "r1a2"),
+        ("r1b1", "vdd"), ("r1b1", "r1b2"), ("xb", "r1b2"),
+        ("outn", "vdd"), ("outp", "vdd"),
+        ("xb", "r1b4"), ("r1b3", "r1b4"), ("r1b3", "vdd"),
+        ("xa", "r1a4"), ("r1a3", "r1a4"), ("r1a3", "vdd"),
+        ("xb", "rfb2"), ("rfb1", "rfb2"), ("rfb1", "outp"),
+        ("t1", "s1b"), ("t1", "s1b"),
+    ]
+    first = row.cursor
+    for bottom, top in units:
+        last = resistor(row, bottom, top)
+    resistor_markers(row, first, last)
+    row.cursor += 0.5
+    rows.append(row)
+
+    # row F: PMOS in one n-well; sources ABBA ABBA, DDA loads ABBA, Rf devices outside
+    row = Row("pmos")
+    row.cursor = 1.5
+    dummy(row, "plvt", 5.335, 0.35, "vdd")
+    island(row, "plvt", 5.335, 0.35, ["xa", "outn", "xa", "outn"], ["vctrl"] * 3)
+    island(row, "plvt", 5, 1.0, ["vdd", "d1", "vdd", "cmo", "vdd", "cmo", "vdd", "d1", "vdd"], ["d1"] * 8)
+    strips = ["vdd"]
+    for side in "ABBAABBA":
+        strips += ["outn" if side == "A" else "outp", "vdd"]
+    island(row, "plvt", 12, 0.5, strips, ["cmi"] * 16)
+    island(row, "plvt", 5.335, 0.35, ["outp", "xb", "outp", "xb"], ["vctrl"] * 3)
+    dummy(row, "plvt", 5.335, 0.35, "vdd")
+    tap_stripes(row, "n", "vdd")
+    rows.append(row)
+    return rows
+
+
+TRACK_WIDTH = {"vss": 0.6, "vdd": 0.6, "t1": 0.5, "t2": 0.5}
+SPINE_WIDTH = {"vss": 1.6, "vdd": 1.6, "t2": 0.8, "t1": 0.6}
+PORTS = ["inp", "inn", "outp", "outn", "vctrl", "cmo", "cmi", "ib", "vdd", "vss"]
+CAPACITORS = [  # name, top plate, bottom plate, size, side of the top net's spine
+    ("xcca", "fa", "inp", 2.17, -1), ("xcfa", "outn", "xa", 2.0, -1),
+    ("xcfb", "outp", "xb", 2.0, 1), ("xccb", "fb", "inn", 2.17, 1),
+]
+
+
+def track_heights(nets):
+    """Offsets of the tracks of one zone, bottom up, and the zone's height."""
+    offsets, y = {}, 0.0
+    for net in nets:
+        width = TRACK_WIDTH.get(net, 0.32)
+        offsets[net] = y + width / 2
+        y += width + 0.2
+    return offsets, y
+
+
+def assemble(cell, rows):
+    """Stacks the rows over channels of met2 tracks and returns the tracks and met1 stubs."""
+    extents = {row.name: (min(shape[1] for shape in row.shapes), max(shape[3] for shape in row.shapes)) for row in rows}
+    width = max(right - left for left, right in extents.values()) + 2.0
+    for row in rows:
+        left, right = extents[row.name]
+        shift = (width - (right - left)) / 2 - left
+        row.shapes = [(layer, x1 + shift, y1, x2 + shift, y2) for layer, x1, y1, x2, y2 in row.shapes]
+        row.terminals = [(net, x + shift, y, d, w) for net, x, y, d, w in row.terminals]
+
+    # Each channel's lower zone takes the strips from the row below, its upper zone the gates
+    # from the row above, so that their stubs never cross.
+    placed = []  # (net, y, row, direction)
+    y = 0.0
+    for index in range(len(rows) + 1):
+        below = rows[index - 1] if index > 0 else None
+        above = rows[index] if index < len(rows) else None
+        for row, direction in ((below, "up"), (above, "down")):
+            nets = sorted({t[0] for t in row.terminals if t[3] == direction}) if row else []
+            offsets, height = track_heights(nets)
+            y += 0.4
+            placed += [(net, y + offsets[net], row, direction) for net in nets]
+            y += height
+        y += 0.4
+        if above:
+            above.y = y - min(shape[2] for shape in above.shapes)
+            y = above.y + max(shape[4] for shape in above.shapes)
+
+    for row in rows:
+        for layer, x1, y1, x2, y2 in row.shapes:
+            cell.box(layer, x1, y1 + row.y, x2, y2 + row.y)
+    tracks, stubs = [], []
+    for net, level, row, direction in placed:
+        ends = [t for t in row.terminals if t[0] == net and t[3] == direction]
+        tracks.append([net, level, min(t[1] for t in ends), max(t[1] for t in ends)])
+        stubs += [(net, t[1], t[2] + row.y, level, t[4]) for t in ends]
+    return width, y, tracks, stubs
+
+
+def place_spines(width, tracks, fixed):
+    """One met3 spine for each net that has more than one track, a port or a capacitor plate.
+    fixed holds the spines that the capacitors set: net -> (x, top). The others take the free
+    place nearest their tracks' middle; returns net -> (x, bottom, top)."""
+    levels = {}
+    for net, level, x1, x2 in tracks:
+        levels.setdefault(net, []).append((level, x1, x2))
+    wanted = [net for net in levels if len(levels[net]) > 1 or net in PORTS or net in fixed]
+    spines = {}
+
+    def clear(x, bottom, top, net):
+        half = SPINE_WIDTH.get(net, 0.4) / 2
+        for other, (ox, obottom, otop) in spines.items():
+            ohalf = SPINE_WIDTH.get(other, 0.4) / 2
+            if abs(x - ox) < half + ohalf + 0.3 and bottom < otop + 0.3 and obottom < top + 0.3:
+                return False
+        return 0.5 + half <= x <= width - 0.5 - half
+
+    order = sorted(wanted, key=lambda net: (net not in fixed, -len(levels[net])))
+    for net in order:
+        bottom = min(level for level, _, _ in levels[net]) - 0.3
+        top = max(level for level, _, _ in levels[net]) + 0.3
+        if net in fixed:
+            x, reach = fixed[net]
+            top = max(top, reach)
+            if not clear(x, bottom, top, net):
+                raise SystemExit(f"spine of {net} at x={x:.2f} collides with another")
+            spines[net] = (x, bottom, top)
+            continue
+        middle = sum((x1 + x2) / 2 for _, x1, x2 in levels[net]) / len(levels[net])
+        for step in range(int(width / 0.05)):
+            candidates = [middle + step * 0.05, middle - step * 0.05]
+            found = [x for x in candidates if clear(grid(x), bottom, top, net)]
+            if found:
+                spines[net] = (grid(found[0]), bottom, top)
+                break
+        else:
+            raise SystemExit(f"no place for the spine of {net}")
+    return spines
+
+
+def draw(cell, width, height, tracks, stubs, rows):
+    # capacitors above the channels, mirrored about the middle; each bottom plate's net
+    # rises to it on its own spine
+    y0 = height + 2.0
+    fixed = {}
+    sizes = [size + 0.28 for _, _, _, size, _ in CAPACITORS]
+    gaps = [3.4, 1.6, 3.4]
+    span = sum(sizes) + sum(gaps)
+    x = (width - span) / 2
+    for (name, top_net, bottom_net, size, side), gap in zip(CAPACITORS, gaps + [0]):
+        x0 = x + 0.14
+        spine, middle = capacitor(cell, x0, y0, size, top_net, side)
+        fixed[top_net] = (spine, middle + 0.3)
+        fixed[bottom_net] = (x0 + size / 2, y0)
+        x += size + 0.28 + gap
+    spines = place_spines(width, tracks, fixed)
+
+    # spines, tracks, stubs and their vias
+    for net, (x, bottom, top) in spines.items():
+        half = SPINE_WIDTH.get(net, 0.4) / 2
+        cell.box("met3", x - half, bottom, x + half, top)
+    for net, level, x1, x2 in tracks:
+        half = TRACK_WIDTH.get(net, 0.32) / 2
+        if net in spines:
+            x = spines[net][0]
+            x1, x2 = min(x1, x), max(x2, x)
+            cell.box("via2", x - 0.1, level - 0.1, x + 0.1, level + 0.1)
+        cell.box("met2", x1 - 0.2, level - half, x2 + 0.2, level + half)
+    for net, x, start, level, stub in stubs:
+        cell.box("met1", x - stub / 2, min(start, level - 0.16), x + stub / 2, max(start, level + 0.16))
+        cell.box("met1", x - 0.16, level - 0.16, x + 0.16, level + 0.16)
+        cell.box("via1", x - 0.075, level - 0.075, x + 0.075, level + 0.075)
+
+    # n-well over the PMOS row
+    for row in rows:
+        active = [s for s in row.shapes if s[0] in ("diff", "tap")] if row.name == "pmos" else []
+        if active:
+            cell.box("nwell", min(s[1] for s in active) - 0.3, min(s[2] for s in active) + row.y - 0.3,
+                     max(s[3] for s in active) + 0.3, max(s[4] for s in active) + row.y + 0.3)
+
+    # port labels on their spines
+    for net in PORTS:
+        x, bottom, top = spines[net]
+        y = (bottom + top) / 2
+        cell.box("met3_pin", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        cell.text("met3_label", net, x, y)
+        cell.text("met3_pin", net, x, y)
+
+
+def main(arguments):
+    out = Path(arguments[0] if arguments else "build/gds/gain_cell.gds")
+    cell = Cell()
+    rows = build()
+    width, height, tracks, stubs = assemble(cell, rows)
+    draw(cell, width, height, tracks, stubs, rows)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    cell.layout.write(str(out))
+    box = cell.top.bbox()
+    print(f"{out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
