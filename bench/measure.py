@@ -424,6 +424,58 @@ def codestep(folder, start, width, step):
     return codestep_figures(runs, start, width, step)
 
 
+# neutral: the mended and the plain chain at each Cc scale and a few codes
+
+def peaking_above(frequency, gain, reference=100e6):
+    """Largest gain above the reference frequency less the gain there, in dB (zero for a falling curve).
+    Only the points above it count, so that the offset loop's bump near 1 MHz does not."""
+    ascending(frequency, "frequency")
+    at_reference = interpolate(frequency, gain, reference, log_x=True)
+    above = [g for f, g in zip(frequency, gain) if f > reference]
+    if not above:
+        raise Unusable(f"no point above {reference:g} Hz")
+    return max(above + [at_reference]) - at_reference
+
+
+def neutral_figures(runs, cells=("mended", "plain")):
+    """runs: {scale tag: {code: (frequency, {cell: gain in dB})}}. Each cell's peaking at a scale is
+    its worst over the codes, and its spread the largest less the smallest peaking over the scales."""
+    if len(runs) < 2:
+        raise Unusable(f"{len(runs)} Cc scale(s), a spread needs at least two")
+    codes = {tag: sorted(tables) for tag, tables in runs.items()}
+    first = next(iter(codes.values()))
+    if not first or any(found != first for found in codes.values()):
+        raise Unusable(f"the scales ran different codes: {codes}")
+    figures = {}
+    for cell in cells:
+        worst = {}
+        for tag in sorted(runs):
+            for code in first:
+                frequency, gains = runs[tag][code]
+                if cell not in gains:
+                    raise Unusable(f"scale {tag}, code {code}: no gain of the {cell} chain")
+                peaking = peaking_above(frequency, gains[cell])
+                figures[f"{cell}_peaking_cc{tag}_c{code:02d}_db"] = peaking
+                worst[tag] = max(worst.get(tag, peaking), peaking)
+            figures[f"{cell}_peaking_cc{tag}_db"] = worst[tag]
+        figures[f"{cell}_spread_db"] = max(worst.values()) - min(worst.values())
+    return figures
+
+
+def neutral(folder, cells=("mended", "plain")):
+    runs = {}
+    for path in sorted(Path(folder).glob("neutral_cc*")):
+        tag, _, code = path.name[len("neutral_cc"):].partition("_c")
+        if not tag.isdigit() or not code.isdigit():
+            raise Unusable(f"{path}: not a table of one scale and code")
+        table = read_table(path)
+        gains = {cell: column(table, cell, path) for cell in cells}
+        runs.setdefault(tag, {})[int(code)] = (column(table, "frequency", path), gains)
+    if not runs:
+        raise Unusable(f"{folder}: no neutral_cc* tables")
+    return neutral_figures(runs, cells)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -449,6 +501,7 @@ def main(arguments=None):
     one.add_argument("--start", type=float, required=True)
     one.add_argument("--width", type=float, required=True)
     one.add_argument("--step", type=float, required=True)
+    sub.add_parser("neutral").add_argument("folder")
     args = parser.parse_args(arguments)
     try:
         if args.bench == "ac":
@@ -462,6 +515,8 @@ def main(arguments=None):
             figures = loops(args.folder)
         elif args.bench == "codestep":
             figures = codestep(args.folder, args.start, args.width, args.step)
+        elif args.bench == "neutral":
+            figures = neutral(args.folder)
         else:
             figures = startup(args.table, args.operating_point, args.ramp_end)
     except Unusable as error:

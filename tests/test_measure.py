@@ -442,5 +442,82 @@ class Codestep(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             self.assertEqual(measure.main(["codestep", folder, "--start", "15e-9", "--width", "2e-9", "--step", "5e-9"]), 1)
 
+
+def neutral_run(mended, plain):
+    """One table of the neutral bench: each chain's curve on the common sweep."""
+    frequency = mended[0]
+    return frequency, {"mended": mended[1], "plain": plain[1]}
+
+
+class Neutral(unittest.TestCase):
+    # q=1 peaks 1.25 dB, q=0.8 0.21 dB, q=1.5 4.03 dB and q=0.5 not at all
+    def test_spread_of_known_peakings(self):
+        runs = {"070": {31: neutral_run(band(30, 1e6, 3e9, q=0.5), band(30, 1e6, 3e9, q=1.5))},
+                "100": {31: neutral_run(band(30, 1e6, 3e9, q=0.8), band(30, 1e6, 3e9, q=0.8))},
+                "130": {31: neutral_run(band(30, 1e6, 3e9, q=1.0), band(30, 1e6, 3e9, q=0.5))}}
+        figures = measure.neutral_figures(runs)
+        self.assertAlmostEqual(figures["mended_peaking_cc070_db"], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["mended_peaking_cc100_db"], 0.21, delta=0.03)
+        self.assertAlmostEqual(figures["mended_peaking_cc130_db"], 1.25, delta=0.03)
+        self.assertAlmostEqual(figures["mended_spread_db"], 1.25, delta=0.03)
+        self.assertAlmostEqual(figures["plain_spread_db"], 4.03, delta=0.05)
+
+    def test_bump_below_the_reference_does_not_count(self):
+        bumped = with_bump(band(30, 1e5, 3e9, q=0.5), 1.4e6, 2.0)
+        runs = {"070": {31: neutral_run(bumped, bumped)}, "130": {31: neutral_run(band(30, 1e5, 3e9, q=1.0), bumped)}}
+        figures = measure.neutral_figures(runs)
+        self.assertAlmostEqual(figures["mended_peaking_cc070_db"], 0.0, delta=0.01)
+        self.assertAlmostEqual(figures["mended_spread_db"], 1.25, delta=0.03)
+        self.assertAlmostEqual(figures["plain_spread_db"], 0.0, delta=0.01)
+
+    def test_worst_code_either_order(self):
+        peaked, flat = band(10, 1e6, 3e9, q=1.0), band(30, 1e6, 3e9, q=0.5)
+        for first, second in ((peaked, flat), (flat, peaked)):
+            runs = {tag: {0: neutral_run(first, flat), 31: neutral_run(second, flat)} for tag in ("070", "100")}
+            figures = measure.neutral_figures(runs)
+            self.assertAlmostEqual(figures["mended_peaking_cc070_db"], 1.25, delta=0.03)
+            self.assertAlmostEqual(figures["mended_spread_db"], 0.0, delta=1e-9)
+
+    def test_spread_either_order(self):
+        low, high = band(30, 1e6, 3e9, q=0.8), band(30, 1e6, 3e9, q=1.5)
+        for ends in ((low, high), (high, low)):
+            runs = {"070": {31: neutral_run(ends[0], low)}, "100": {31: neutral_run(low, low)},
+                    "130": {31: neutral_run(ends[1], low)}}
+            self.assertAlmostEqual(measure.neutral_figures(runs)["mended_spread_db"], 4.03 - 0.21, delta=0.05)
+
+    def test_uneven_runs_fail(self):
+        curve = band(30, 1e6, 3e9)
+        with self.assertRaises(measure.Unusable):
+            measure.neutral_figures({"100": {31: neutral_run(curve, curve)}})
+        with self.assertRaises(measure.Unusable):
+            measure.neutral_figures({"070": {31: neutral_run(curve, curve)},
+                                     "130": {31: neutral_run(curve, curve), 0: neutral_run(curve, curve)}})
+        with self.assertRaises(measure.Unusable):
+            measure.neutral_figures({"070": {31: (curve[0], {"mended": curve[1]})}, "130": {31: neutral_run(curve, curve)}})
+        high = [f for f in curve[0] if f > 2e8]
+        with self.assertRaises(measure.Unusable):
+            measure.peaking_above(high, [0.0] * len(high))
+
+    def test_folder_of_tables(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for tag, q in (("070", 0.5), ("100", 1.0), ("130", 1.5)):
+                for code in (0, 31):
+                    frequency, mended = band(20, 1e6, 3e9, q=q)
+                    plain = band(20, 1e6, 3e9, q=0.5)[1]
+                    write(Path(folder, f"neutral_cc{tag}_c{code}"), ["frequency", "mended", "plain"], zip(frequency, mended, plain))
+            figures = measure.neutral(folder)
+            self.assertAlmostEqual(figures["mended_spread_db"], 4.03, delta=0.05)
+            self.assertAlmostEqual(figures["plain_spread_db"], 0.0, delta=1e-9)
+            self.assertEqual(measure.main(["neutral", folder]), 0)
+            Path(folder, "neutral_cc100_c31").write_text("frequency mended plain\n1e6 20 20\n1e9 nan 20\n")
+            self.assertEqual(measure.main(["neutral", folder]), 1)
+            Path(folder, "neutral_cc100_c31").write_text("frequency mended\n1e6 20\n1e9 20\n1e10 10\n")
+            self.assertEqual(measure.main(["neutral", folder]), 1)
+            Path(folder, "neutral_cc100_c31").unlink()
+            self.assertEqual(measure.main(["neutral", folder]), 1)
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(measure.main(["neutral", folder]), 1)
+
+
 if __name__ == "__main__":
     unittest.main()
