@@ -114,6 +114,72 @@ DAC replica and code 31
    replica (40 Rf devices wide) has its gate one segment down the string, so
    code 30 sits just below the Rf threshold.
 
+Plain-neutralization comparison
+-------------------------------
+
+``gain_cell_plain`` is the gain cell without the followers and their sinks,
+with a MIM from each input gate to the opposite X node (``inp`` to ``xb`` and
+``inn`` to ``xa``). Its Cc follows ``cc_scale`` in the same way as the mended
+cell's. It serves only the ``neutral`` bench, which runs two chains side by
+side, each on its own ``vga_core`` with its own 100 Ohm sources, bias current
+and 0.5 pF load: three ``gain_cell_schematic`` in one and three
+``gain_cell_plain`` in the other. Both chains run at codes 31, 30, 15 and 0
+with Cc scaled to 0.7, 1.0 and 1.3, and the log prints the first cell's Cc of
+each chain at each scale. Peaking here is the largest gain above 100 MHz less
+the gain at 100 MHz, worst over the four codes, so that the offset loop's bump
+near 1 MHz does not count. A chain's spread is its largest less its smallest
+peaking over the three scales.
+
+We started from Cgd of a Gm1 device (10.7 fF) and meant to size the plain Cc at
+tt and the top code for the mended chain's peaking. At the top code neither
+chain peaks above 100 MHz, and the plain chain stays flat for any Cc from 0.25
+to 133 fF. That sweep, and the one at code 0 below, were run by hand in ngspice
+at tt on a copy of the ``neutral`` deck with the MIM's side as a parameter, and
+the copy was not kept. The top code therefore leaves Cc free, and it stays at
+Cgd, which is the same MIM as the mended cell's (w = l = 2.17, 10.76 fF at tt).
+Both chains peak most at code 0. There the plain chain peaks 0.62 dB at tt
+against the mended chain's 0.98 dB, and its peaking is least near Cgd. It
+reaches 0.98 dB only with about 35 fF, over three times Cgd, on the
+over-neutralized side where the peaking climbs about 0.3 dB per 10 fF, so we
+did not take that value.
+
+.. list-table:: Peaking above 100 MHz, worst of codes 31, 30, 15 and 0 (dB)
+   :header-rows: 1
+
+   * - Corner
+     - Mended at Cc 0.7 / 1.0 / 1.3
+     - Mended spread
+     - Plain at Cc 0.7 / 1.0 / 1.3
+     - Plain spread
+   * - ff_hot
+     - 0.972 / 1.030 / 1.082
+     - 0.110
+     - 0.682 / 0.658 / 0.643
+     - 0.039
+   * - ss_cold
+     - 0.691 / 0.751 / 0.801
+     - 0.110
+     - 0.440 / 0.444 / 0.463
+     - 0.023
+   * - tt
+     - 0.917 / 0.985 / 1.043
+     - 0.126
+     - 0.630 / 0.619 / 0.622
+     - 0.011
+
+The figures are from ``signoff sim signoff/vga.toml neutral --corner ff_hot
+--samples 0 --out build/neutral_ffhot -j 1``, and the same at ss_cold
+(``build/neutral_sscold``) and tt (``build/neutral_tt``). Codes 30 and 31 do not
+peak in either chain at any scale, so code 0 sets every figure.
+
+The plain cell is the less sensitive to Cc. To first order the mended Cc enters
+a cell's input capacitance times \|Av Asf\| - 1 (about 1.4 at tt) and with a
+negative sign, the plain one times 1 - Ad (about 0.6). The plain Cc also sits
+near the value of least peaking. In exchange the mended chain has the wider
+band. At the top code and nominal Cc its upper edge is 851, 950 and 743 MHz at
+tt, ff_hot and ss_cold, against 768, 872 and 662 MHz for the plain chain, from
+the same runs' tables.
+
 Failures met on the first cut
 -----------------------------
 

@@ -299,5 +299,9 @@ Review of the plan's changes
      - Whole-sweep peaking would hide the cells' Cc spread in ``neutral``
        behind the offset loop's bump.
      - moderate
-     - The ``neutral`` spreads take the largest gain above 100 MHz.
-     - Pending: ``neutral`` and ``gain_cell_plain``, with the drawn cell.
+     - The ``neutral`` spreads take the largest gain above 100 MHz, less
+       the gain at 100 MHz.
+     - Bench ``neutral``, stretch rows ``spread_mended`` (0.110 dB at ff_hot
+       and ss_cold) and ``spread_plain`` (0.039 dB at ff_hot, 0.023 dB at
+       ss_cold), from the ``signoff sim`` runs that the design notes name
+       under "Plain-neutralization comparison".
