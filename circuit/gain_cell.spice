@@ -48,9 +48,10 @@ XR2A vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=3.2 ; R2 is one unit; the P
 XR2B vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * feedback: Rf0 of three units parallel to the triode PMOS, and a MIM across each
-* The MIM (11.5 fF) puts the cell's dominant pole at 1/(2 pi Rf Cf) at the top code, so the
-* band edge is a kit R times a kit C; at the lower codes the PMOS lowers Rf and the loop
-* stays damped (peaking under 1.2 dB at every code).
+* The MIM (9.2 fF) and about 8 fF of drawn coupling between the output and X put the cell's
+* dominant pole at 1/(2 pi Rf Cf) at the top code. The MIM was 11.5 fF before the cell was
+* drawn; the drawn node capacitances cost band at the top code, and a smaller MIM gives it
+* back, but below 2.0 um the low codes peak by more than 1.5 dB at ff_cold.
 XRFA1 outn rfa1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFA2 rfa1 rfa2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFA3 rfa2 xa vss sky130_fd_pr__res_high_po w=1.41 l=3.2

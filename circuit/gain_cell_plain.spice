@@ -57,8 +57,8 @@ XRFB2 rfb1 rfb2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFB3 rfb2 xb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XMFA xa vctrl outn vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49 ; equal to each servo replica device; wider holds vlow higher at ss_hot_rlow, narrower peaks less at the low codes
 XMFB xb vctrl outp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49
-XCFA outn xa sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
-XCFB outp xb sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25
+XCFA outn xa sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XCFB outp xb sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
 * plain neutralization, Cc from each input gate to the opposite X
 * Cc = Cgd of a Gm1 device, 10.7 fF, the same MIM as gain_cell's. It was to be sized at tt
@@ -71,10 +71,10 @@ XCCB inn xa sky130_fd_pr__cap_mim_m3_1 w={(2.17+sw_cap_mim_dw*1e6)*cc_scale-sw_c
 
 * DDA CMFB, X common mode as reference
 * Its output cmo reaches the PMOS gates cmi outside the cell, where the stability bench opens the loop.
-XMDA1 d1 outp ta vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; L=1 for DDA gain, so the CMFB loop gain stays above one at code 0
-XMDA2 cmo xa ta vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDB1 d1 outn tb vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMDB2 cmo xb tb vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDA1 d1 outp ta vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58 ; L=1 for DDA gain, so the CMFB loop gain stays above one at code 0
+XMDA2 cmo xa ta vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
+XMDB1 d1 outn tb vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
+XMDB2 cmo xb tb vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
 XMDL1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; lvt keeps the DDA pairs saturated
 XMDL2 cmo d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * PMOS sources: about 0.7 mA each at tt, so that R2 can be one unit and the Gm2 tail 2 mA;
@@ -82,9 +82,4 @@ XMDL2 cmo d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=2.9 as=4.35 pd
 XMPA outn cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 XMPB outp cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
-* wire loads
-CWXA xa vss 3f
-CWXB xb vss 3f
-CWOA outn vss 6f
-CWOB outp vss 6f
 .ends gain_cell_plain
