@@ -2,7 +2,9 @@
 CONFIG := signoff/vga.toml
 CORNER ?= tt
 
-.PHONY: tt test unit signoff sim crossings clean
+PYTHON_EXE ?= python3
+
+.PHONY: tt test unit gds layout layout-picture signoff sim crossings clean
 
 # main job: the whole chain's pulse and small-signal results at one corner
 tt:
@@ -10,12 +12,25 @@ tt:
 	signoff sim $(CONFIG) ac --corner $(CORNER)
 
 # the project's tests, then sign-off of every configuration
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	python3 -m unittest discover -s tests -v
 
-signoff:
+# the drawn gain cell (GDS and netlists, never committed): Magic's extraction through
+# signoff, with each transistor's fingers merged for the chain's simulations
+gds:
+	$(PYTHON_EXE) layout/gain_cell.py build/gds/gain_cell.gds
+
+layout: gds
+	signoff extract signoff/gain_cell.toml gain_cell
+	mkdir -p build/merged
+	python3 layout/merge_fingers.py build/extracted/gain_cell.spice build/merged/gain_cell.spice
+
+layout-picture: gds
+	$(PYTHON_EXE) layout/picture.py build/gds/gain_cell.gds doc/gain_cell_layout.png
+
+signoff: layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
