@@ -3,9 +3,10 @@ Design notes
 
 These notes record where the circuit departs from the plan, and each failure met
 while the chain was built and its corners closed, with its cause and fix.
-Figures are from runs of the schematic at the corner named, with ``signoff sim``
-while the design moved and from the last ``signoff run`` for the values it ended
-at.
+Figures are from runs at the corner named, with ``signoff sim`` while the design
+moved and from the last ``signoff run`` for the values it ended at. Until the gain
+cell was drawn they are the schematic's; since then every chain bench except the
+scaled-Cc rows, ``neutral`` and ``stability`` runs the extracted cell.
 
 Schematic conventions
 ---------------------
@@ -18,7 +19,9 @@ second channel can share the bias generator. Junction areas follow the finger
 count: with nf fingers of width W/nf and 0.29 um diffusions, the drain has
 floor((nf+1)/2) strips and the source floor((nf+2)/2), and ad, as, pd and ps are
 those strips' areas and perimeters. Small capacitors under ``* wire loads`` stand
-for the routing until the layout replaces them.
+for the routing of the blocks that are not drawn. The gain cell has none, since
+its extracted netlist carries its own wiring (see "Failures met in the drawn
+cell").
 
 Departures from the plan
 ------------------------
@@ -379,6 +382,88 @@ Code-0 step
    Fix: none needed. The pulse 10 ns after a step reads 0.17 dB from the held
    code's gain at ss_cold, against 0.5 dB.
 
+Failures met in the drawn cell
+------------------------------
+
+The drawn cell is judged by ``signoff run signoff/gain_cell.toml`` (DRC, LVS and
+its own row ``cell_band``), and the chain's benches run its extracted netlist in
+all three places. Magic writes each finger as a device of its own, 207 in the
+cell, and a pulse run at tt took 165 s on that netlist against 40 s merged,
+both beside other runs. ``make layout`` therefore merges the parallel fingers of the
+netlist that ``signoff extract`` writes into one device each with nf fingers
+(``layout/merge_fingers.py``), and ``signoff/vga.toml`` names that netlist as
+the cell's ``extracted``. signoff holds it to the schematic in LVS and to Magic's
+capacitance. On a pulse at tt the two netlists gave 37.693 and 37.692 dB.
+
+Mirror ratios of the first drawing
+   Cause: the first drawing put the large tails in 16 um fingers and the diode
+   ``XMB`` in 4 um fingers, against 8 um for all of them in the schematic. LVS
+   passed, since the widths add up, but the narrow diode needed more gate
+   voltage for its 25 uA and every tail ran about 11% high. The cell's common
+   mode fell 48 mV, the Rf PMOS at code 0 lost overdrive against the servo's
+   replica, the code-0 gain rose from 2.2 to 6.5 dB at tt, and the range fell
+   to 28.5 dB at ss_cold.
+   Fix: every tail and sink in 8 um fingers like the diode, over two rows. The
+   DDA pairs are drawn in 2 um fingers, so their schematic devices now say
+   nf=2. The range is 34.8 to 35.9 dB extracted.
+
+Band and peaking with the drawn node capacitances
+   Cause: the extraction gives the loop's nodes far more capacitance than the
+   schematic's estimated wires (3 fF at X, 6 fF at the output). The cell's
+   wiring is 699 fF in all (``gain_cell.wiring_fF``). The feedback nodes carry
+   57 fF on ``xa``, 69 fF on ``outn`` and 8 fF from ``outn`` to ``xa``, which
+   lies across Rf like the MIM. About 3.5 fF of the last is the Rf devices' own
+   source and drain strips, most of the rest sits in the large devices' strips
+   and in the tracks and spines that join them. With the schematic's 11.5 fF
+   MIM the upper edge fell from 687 to 558 MHz at ss_hot, under the 600 MHz
+   stretch row, while the peaking rose from 1.11 to 1.18 dB at ff_cold.
+   Narrower tracks and spines took only 2% off the node capacitances.
+   The MIM is the knob. Each step below is a run of ``ac`` at ss_hot and
+   ff_cold (and for 2.0 um at every corner) on the extracted cell:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - MIM side
+        - Upper edge at ss_hot
+        - Peaking at ff_cold
+      * - 2.25 um (11.5 fF)
+        - 558 MHz
+        - 1.18 dB
+      * - 2.0 um (9.2 fF)
+        - 593 MHz
+        - 1.36 dB
+      * - 1.8 um
+        - 621 MHz
+        - 1.51 dB
+      * - 1.6 um
+        - 637 MHz
+        - 1.58 dB
+      * - 1.2 um
+        - 684 MHz
+        - 1.79 dB
+
+   The peaking that rises is that of the low codes, where Rf is small and the
+   MIM's zero lies far out, so the smaller MIM buys band at the top code only
+   by damping the low codes less. Fix: the MIM at 2.0 um, which keeps the
+   binding peaking row with 0.14 dB to spare and gives back 35 MHz of band.
+   The 600 MHz stretch row stays missed at ss_hot by the extracted cell (590 MHz
+   in the last ``signoff run``) and is on the pending list with that figure.
+
+Scaled Cc in LVS
+   Cause: the schematic scaled Cc with the kit's widening parameter, which LVS
+   cannot evaluate.
+   Fix: ``gain_cell`` takes ``cc_scale`` and ``widening`` as its own parameters,
+   1 and 0 by default, so the schematic draws 2.17 um for LVS. The wrapper
+   ``gain_cell_schematic``, which the scaled-Cc rows, ``neutral`` and
+   ``stability`` use, passes the corner's ``cc_scale`` and the kit's widening
+   to a local copy of the schematic, and their logs print the first cell's Cc.
+
+Latch-up distance
+   Cause: taps at the ends of rows 50 um long left diffusions up to 25 um from
+   a tap, which Magic's rules refuse beyond 15 um.
+   Fix: a tap stripe along the top and the bottom of every row of transistors.
+
 Aims that are not met
 ---------------------
 
@@ -418,9 +503,3 @@ Time-gain sequencer
    remove it. Its d_cosim bench also runs with 3 mV of offset at the OTA input
    and checks the output baseline at each step.
 
-Drawn gain cell
-   Its configuration of kind analog runs the ``ac`` bench with the extracted
-   cell in all three chain positions, with the same passband and peaking limits
-   at every corner, since the specification binds those rows on the extracted
-   cell. Until then the ``band_high`` and ``peaking`` figures above are the
-   schematic's.

@@ -114,10 +114,13 @@ Second review
        layout parasitics at X and at Cc could move them past their limits
        unseen.
      - serious
-     - A configuration of kind analog for the drawn gain cell, whose ``ac``
-       bench puts the extracted cell in all three chain positions with the
-       same band and peaking limits at every corner.
-     - Pending: ``gain_cell_layout`` and ``band_extracted``.
+     - The gain cell is drawn, and the chain's benches run its extracted
+       netlist in all three places at every corner and crossing. Its own
+       configuration holds DRC, LVS and the cell's band.
+     - ``signoff run signoff/gain_cell.toml``; rows ``band_low``,
+       ``band_high``, ``peaking``, ``gain_top``, ``gain_range``,
+       ``monotonic``, ``compression``, ``function`` and ``ring`` on the
+       extracted cell; findings L1 to L5 below.
    * - S3
      - Fast transistors at 125 C and 1.62 V, a crossing that no corner takes,
        leave the buffer and the cells with least headroom; the plan budgeted
@@ -305,3 +308,67 @@ Review of the plan's changes
        and ss_cold) and ``spread_plain`` (0.039 dB at ff_hot, 0.023 dB at
        ss_cold), from the ``signoff sim`` runs that the design notes name
        under "Plain-neutralization comparison".
+
+Review of the drawn cell
+------------------------
+
+The drawn cell was read against its schematic, and its extracted netlist was run
+in the chain at every corner and crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The first drawing put the diode in 4 um fingers and the large tails in
+       16 um fingers. LVS passes on the summed widths, but every tail runs
+       11% high, the code-0 gain rises 4.3 dB at tt and the range falls to
+       28.5 dB at ss_cold.
+     - serious
+     - Every tail and sink in 8 um fingers like the diode; the DDA's schematic
+       devices take the drawn nf=2.
+     - Rows ``gain_range`` and ``x_out_dc`` on the extracted cell at every
+       corner.
+   * - L2
+     - The drawn nodes carry 57 fF on X and 69 fF on the output against the
+       3 and 6 fF estimated, and 8 fF from output to X. The upper edge falls
+       to 558 MHz at ss_hot, and a MIM small enough to give the band back
+       lets the low codes peak 1.79 dB at ff_cold.
+     - serious
+     - The MIM across Rf at 2.0 um (9.2 fF), the largest band for which the
+       peaking keeps a margin. The 600 MHz stretch row stays missed at
+       ss_hot.
+     - Rows ``band_high``, ``band_high_stretch`` and ``peaking`` on the
+       extracted cell, row ``cell_band`` of the cell's own configuration,
+       the MIM sweep in the design notes.
+   * - L3
+     - The scaled Cc in the schematic named the kit's widening parameter,
+       which LVS cannot evaluate.
+     - moderate
+     - ``cc_scale`` and ``widening`` are the cell's own parameters with plain
+       defaults; the wrapper ``gain_cell_schematic`` passes the corner's
+       values.
+     - LVS of ``signoff/gain_cell.toml``; the Cc printed in the logs of
+       ``ac_cc``, ``pulse_cc`` and ``neutral``.
+   * - L4
+     - Taps at the row ends left diffusions 25 um from a tap, beyond the
+       15 um latch-up distance.
+     - moderate
+     - Tap stripes along the top and bottom of every row of transistors.
+     - DRC in Magic's full rules.
+   * - L5
+     - signoff lifts the schematic that the wrapper includes to the top
+       level, so a deck holding both the wrapper and the drawn cell would
+       define ``gain_cell`` twice and take either.
+     - moderate
+     - No deck mixes them: the rows on the extracted cell use ``vga``, the
+       scaled-Cc rows, ``neutral`` and ``stability`` use ``vga_schematic``,
+       ``vga_core`` or the wrapper alone.
+     - The Cc printed by ``ac_cc``, ``pulse_cc`` and ``neutral`` exists only
+       in the schematic, so a run on the drawn cell would stop there.
+

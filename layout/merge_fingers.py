@@ -1,13 +1,4 @@
-"""Merges the parallel fingers of Magic's extracted netlist into one device each.
-
-merge_fingers.py EXTRACTED MERGED
-
-Magic writes every finger of a transistor as a device of its own, which makes the
-chain's transients several times slower than the schematic's. Fingers with the same
-model, gate, bulk, length and width whose source and drain join the same two nets are
-one device with nf fingers: w is their sum and ad, as, pd and ps are summed. Resistors,
-capacitors and the wiring capacitances pass unchanged.
-"""
+"""Merges the parallel fingers of an extracted netlist into one device each: merge_fingers.py EXTRACTED MERGED."""
 
 import re
 import sys
@@ -52,6 +43,7 @@ def merge(lines):
         for key in ("w", "l") + SUMMED:
             if key not in values:
                 raise Unusable(f"{name} has no {key}")
+        # fingers of one device: same model, gate, bulk, length and width, same two channel nets
         key = (model, frozenset((drain, source)), gate, bulk, values["l"], values["w"])
         if key not in groups:
             groups[key] = {"name": name, "nets": (drain, gate, source, bulk), "model": model,

@@ -33,60 +33,72 @@ resistor sets the band, so that the chain's noise bandwidth stays near its passb
 
 ## Results
 
-The whole chain on transistors, from the schematics with junction areas and estimated
-wire loads, from one run of `signoff run signoff/vga.toml` on the circuits of this
-commit, at the five corners of the specification (`tt`, `ss_hot`, `ff_cold`, `ss_cold`,
-`ff_hot`) and at the two crossings of our own (`ss_hot_rlow`: ss, 1.62 V, 125 C, low
-passives; `ff_cold_rhigh`: ff, 1.98 V, -40 C, high passives). No block is drawn yet, so
-no figure is from an extracted layout. Each figure is the worst over the corners named.
+The whole chain on transistors, from one run of `signoff run signoff/vga.toml` and one of
+`signoff run signoff/gain_cell.toml` on the circuits and layout of this commit, at the five
+corners of the specification (`tt`, `ss_hot`, `ff_cold`, `ss_cold`, `ff_hot`) and at the
+two crossings of our own (`ss_hot_rlow`: ss, 1.62 V, 125 C, low passives; `ff_cold_rhigh`:
+ff, 1.98 V, -40 C, high passives). Each figure is the worst over the corners named. The
+gain cell is drawn: where the last column says "extracted cell", all three cells are its
+extracted netlist (Magic, capacitance only, fingers merged) and the other blocks are
+schematics with junction areas and estimated wire loads. signoff's report calls those
+rows "on the schematic", because the other blocks are undrawn (see `signoff/pending`).
 
 | figure | limit | result | bench, corner, netlist |
 | --- | --- | --- | --- |
-| pulse gain, top code, tt | at least 28 dB | 37.7 dB | `pulse`, tt, schematic |
-| pulse gain, top code | at least 28 dB | 33.9 dB | `pulse`, ss_hot_rlow (worst of 7), schematic |
-| gain at 100 MHz, top code | at least 28 dB | 33.9 dB (38.1 at most) | `ac`, ss_hot_rlow (worst of 7), schematic |
-| gain range | at least 30 dB | 35.0 dB | `ac`, ff_hot (worst of 7), schematic |
-| smallest step between codes | at least 0 dB | 0.57 dB | `ac`, ss_cold (worst of 7), schematic |
-| upper -3 dB edge, top code | at least 400 MHz (600 stretch) | 687 MHz (1033 at most) | `ac`, ss_hot (worst of 7), schematic |
-| lower -3 dB edge, top code | at most 2 MHz | 0.51 MHz | `ac`, ff_cold (worst of 7), schematic |
-| peaking over the whole sweep, every code | at most 1.5 dB | 1.11 dB | `ac`, ff_cold (worst of 7), schematic |
-| peaking with Cc at 0.7 and 1.3 | at most 2.5 dB | 1.09 dB | `ac_cc`, ff_hot (worst of ff_hot, ss_cold), schematic |
-| input-referred noise, 10 to 400 MHz | at most 6 nV/rtHz | 3.37 nV/rtHz | `noise`, ss_hot, schematic |
-| output 1 dB compression, 100 MHz | at least 0.5 Vppd | 1.01 Vppd (0.55 at code 30) | `p1db`, ss_cold (worst of 7), schematic |
-| power | at most 40 mW | 28.4 mW | `power`, tt, schematic |
-| CMFB phase margin | at least 45 deg | 63 deg | `stability`, ff_cold_rhigh (worst of 7), schematic |
+| pulse gain, top code, tt | at least 28 dB | 37.7 dB | `pulse`, tt, extracted cell |
+| pulse gain, top code | at least 28 dB | 33.9 dB | `pulse`, ss_hot_rlow (worst of 7), extracted cell |
+| gain at 100 MHz, top code | at least 28 dB | 33.9 dB (38.1 at most) | `ac`, ss_hot_rlow (worst of 7), extracted cell |
+| gain range | at least 30 dB | 35.0 dB | `ac`, ff_hot (worst of 7), extracted cell |
+| smallest step between codes | at least 0 dB | 0.57 dB | `ac`, ss_cold (worst of 7), extracted cell |
+| upper -3 dB edge, top code | at least 400 MHz | 590 MHz (876 at most) | `ac`, ss_hot (worst of 7), extracted cell |
+| upper -3 dB edge, top code (stretch) | at least 600 MHz | 590 MHz, missed | `ac`, ss_hot, extracted cell |
+| lower -3 dB edge, top code | at most 2 MHz | 0.51 MHz | `ac`, ff_cold (worst of 7), extracted cell |
+| peaking over the whole sweep, every code | at most 1.5 dB | 1.30 dB | `ac`, ff_cold (worst of 7), extracted cell |
+| peaking with Cc at 0.7 and 1.3 | at most 2.5 dB | 1.24 dB | `ac_cc`, ff_hot (worst of ff_hot, ss_cold), schematic |
+| peaking spread over Cc 0.7 to 1.3 (stretch, recorded) | none | mended 0.12 dB, plain 0.044 dB | `neutral`, ff_hot (worst of ff_hot, ss_cold), schematic |
+| input-referred noise, 10 to 400 MHz | at most 6 nV/rtHz | 3.38 nV/rtHz | `noise`, ss_hot, extracted cell |
+| output 1 dB compression, 100 MHz | at least 0.5 Vppd | 1.01 Vppd | `p1db`, ss_cold (worst of 7), extracted cell |
+| power | at most 40 mW | 28.4 mW | `power`, tt, extracted cell |
+| ring after the pulse | at most 5 % | 0.60 % | `pulse`, ff_cold (worst of 7), extracted cell |
+| CMFB phase margin | at least 45 deg | 64 deg | `stability`, ff_cold_rhigh (worst of 7), schematic |
 | offset loop phase margin | at least 45 deg | 89 deg | `stability`, ff_cold (worst of 7), schematic |
-| start-up, landing on the operating point | at most 10 us | 3.6 us | `startup`, ss_cold (worst of 7), schematic |
-| output offset, 30 mismatch samples (stretch) | at most 15 mV | 9.1 mV | `offset`, tt, schematic |
-| top gain, 30 mismatch samples | at least 28 dB | 37.3 dB | `offset`, tt, schematic |
-| own: top gain, 30 mismatch samples | at least 28 dB | 37.2 dB | `offset`, ff_cold, schematic |
-| own: range, 30 mismatch samples | at least 30 dB | 32.9 dB | `offset`, ss_cold (worst of ss_cold, ss_hot_rlow), schematic |
-| own: supply rejection, 1 to 100 MHz | at least 50 dB | 67.0 dB | `supply`, ss_hot_rlow (worst of 7 and ff_hot at 1.62 V), schematic |
-| own: output noise, 1 MHz to 10 GHz, over the gain | at most 120 uV rms | 113 uV | `noise`, ff_hot at 1.62 V (worst of 7 and that), schematic |
-| own: gain 10 ns after a step from code 31 | within 0.5 dB | 0.17 dB | `codestep`, ss_cold, schematic |
+| start-up, landing on the operating point | at most 10 us | 3.6 us | `startup`, ss_cold (worst of 7), extracted cell |
+| output offset, 30 mismatch samples (stretch) | at most 15 mV | 7.3 mV | `offset`, tt, extracted cell |
+| top gain, 30 mismatch samples | at least 28 dB | 37.1 dB | `offset`, tt, extracted cell |
+| own: top gain, 30 mismatch samples | at least 28 dB | 37.0 dB | `offset`, ff_cold, extracted cell |
+| own: range, 30 mismatch samples | at least 30 dB | 32.5 dB | `offset`, ss_cold (worst of ss_cold, ss_hot_rlow), extracted cell |
+| own: supply rejection, 1 to 100 MHz | at least 50 dB | 66.9 dB | `supply`, ss_hot_rlow (worst of 7 and ff_hot at 1.62 V), extracted cell |
+| own: output noise, 1 MHz to 10 GHz, over the gain | at most 120 uV rms | 102 uV | `noise`, ff_hot at 1.62 V (worst of 7 and that), extracted cell |
+| own: gain 10 ns after a step from code 31 | within 0.5 dB | 0.19 dB | `codestep`, ss_cold, extracted cell |
 | own: phase margin of the DAC's buffer, servo and vlow driver | at least 45 deg | 78, 67 and 51 deg | `stability`, worst of 7, schematic |
 | own: vlow above vss | at least 100 mV | 168 mV | `stability`, ss_hot_rlow (worst of 7), schematic |
 | own: saturation margin of every tail, sink and source | at least 50 mV | 67 mV | `stability`, ss_cold (worst of 6), schematic |
+| drawn cell: DRC (KLayout and Magic) and LVS (netgen) | clean | clean, 7330 um^2, 699 fF of wiring | `signoff/gain_cell.toml` |
+| drawn cell: own band in the chain's second place | at least 800 MHz | 960 MHz | `cell`, ss_hot (worst of 7), extracted cell |
 
-Open items, each with its reason, are listed in `signoff/pending`: the plain-neutralization
-comparison, the real-number model, the time-gain sequencer with its logic bench and flow,
-and the drawn gain cell. The crossings outside CI are in `doc/crossings.rst` (`make
-crossings`), and the plan's budgets that are not met are in `doc/design_notes.rst`.
+Open items, each with its reason, are listed in `signoff/pending`: the real-number model,
+the time-gain sequencer with its logic bench and flow, and the stretch edge that the drawn
+cell misses. The layout is described in `doc/layout.rst`, the crossings outside CI are in
+`doc/crossings.rst` (`make crossings`), and the plan's budgets that are not met are in
+`doc/design_notes.rst`.
 
 ## Running it
 
-The project needs ngspice 45, Python 3 (standard library only), GNU make and
-`signoff`, the project's sign-off command, which judges every figure against the
+The project needs ngspice 45, Python 3 (standard library only), KLayout's Python
+module (`$PYTHON_EXE`), Magic and netgen, GNU make and `signoff`, the project's
+sign-off command, which judges every figure against the
 specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
 make tt      # main job: the chain's pulse and AC results at the typical corner
-make test    # the measurement scripts' tests, then signoff run on every configuration
+make test    # the scripts' tests, the layout, then signoff run on every configuration
 ```
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner while designing, and
-`make crossings` runs each block's own bench at the crossings of the ranges.
+`make crossings` runs each block's own bench at the crossings of the ranges. `make layout`
+draws the gain cell into `build/gds/gain_cell.gds` and writes its extracted netlists, and
+`make layout-picture` renders `doc/gain_cell_layout.png`.
 
 ## Files
 
@@ -94,6 +106,7 @@ make test    # the measurement scripts' tests, then signoff run on every configu
 | --- | --- |
 | `circuit/` | one SPICE subcircuit per block; `vga.spice` only connects them |
 | `bench/` | ngspice decks, the shared drive circuit, `measure.py`, which reduces their tables to figures, and the block decks `block_*.sp` with `block_measure.py` |
-| `signoff/` | the configuration, the locked limits (an unchanged copy) and the pending list |
+| `layout/` | the gain cell's klayout.db script, the finger merge of its extracted netlist and the picture script |
+| `signoff/` | the configurations of the chain and of the drawn cell, the locked limits (an unchanged copy) and the pending list |
 | `tests/` | tests of the measurement scripts, and the planted faults in `tests/faults/` |
-| `doc/` | design review findings and design notes |
+| `doc/` | design review findings, design notes, the layout and the crossings |
