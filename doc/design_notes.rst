@@ -134,17 +134,19 @@ near 1 MHz does not count. A chain's spread is its largest less its smallest
 peaking over the three scales.
 
 We started from Cgd of a Gm1 device (10.7 fF) and meant to size the plain Cc at
-tt and the top code for the mended chain's peaking. At the top code neither
-chain peaks above 100 MHz, and the plain chain stays flat for any Cc from 0.25
-to 133 fF. That sweep, and the one at code 0 below, were run by hand in ngspice
-at tt on a copy of the ``neutral`` deck with the MIM's side as a parameter, and
-the copy was not kept. The top code therefore leaves Cc free, and it stays at
-Cgd, which is the same MIM as the mended cell's (w = l = 2.17, 10.76 fF at tt).
-Both chains peak most at code 0. There the plain chain peaks 0.62 dB at tt
-against the mended chain's 0.98 dB, and its peaking is least near Cgd. It
-reaches 0.98 dB only with about 35 fF, over three times Cgd, on the
-over-neutralized side where the peaking climbs about 0.3 dB per 10 fF, so we
-did not take that value.
+tt and the top code for the mended chain's peaking. That sizing was done on the
+cell as it stood before it was drawn (an 11.5 fF MIM across Rf and estimated wire
+loads). At the top code neither chain peaked above 100 MHz, and the plain chain
+stayed flat for any Cc from 0.25 to 133 fF. That sweep, and the one at code 0
+below, were run by hand in ngspice at tt on a copy of the ``neutral`` deck with
+the MIM's side as a parameter, and the copy was not kept. The top code therefore
+leaves Cc free, and it stays at Cgd, which is the same MIM as the mended cell's
+(w = l = 2.17, 10.76 fF at tt). Both chains peaked most at code 0. There the
+plain chain peaked 0.62 dB at tt against the mended chain's 0.98 dB, and its
+peaking was least near Cgd. It reached 0.98 dB only with about 35 fF, over three
+times Cgd, on the over-neutralized side where the peaking climbs about 0.3 dB per
+10 fF, so we did not take that value. The plain cell has followed every later
+change of the mended cell's sizes.
 
 .. list-table:: Peaking above 100 MHz, worst of codes 31, 30, 15 and 0 (dB)
    :header-rows: 1
@@ -155,33 +157,27 @@ did not take that value.
      - Plain at Cc 0.7 / 1.0 / 1.3
      - Plain spread
    * - ff_hot
-     - 0.972 / 1.030 / 1.082
-     - 0.110
-     - 0.682 / 0.658 / 0.643
-     - 0.039
+     - 1.097 / 1.160 / 1.216
+     - 0.119
+     - 0.768 / 0.741 / 0.724
+     - 0.044
    * - ss_cold
-     - 0.691 / 0.751 / 0.801
-     - 0.110
-     - 0.440 / 0.444 / 0.463
-     - 0.023
-   * - tt
-     - 0.917 / 0.985 / 1.043
-     - 0.126
-     - 0.630 / 0.619 / 0.622
-     - 0.011
+     - 0.840 / 0.905 / 0.960
+     - 0.120
+     - 0.544 / 0.548 / 0.569
+     - 0.025
 
-The figures are from ``signoff sim signoff/vga.toml neutral --corner ff_hot
---samples 0 --out build/neutral_ffhot -j 1``, and the same at ss_cold
-(``build/neutral_sscold``) and tt (``build/neutral_tt``). Codes 30 and 31 do not
-peak in either chain at any scale, so code 0 sets every figure.
+The figures are from the last ``signoff run signoff/vga.toml``, at the rows'
+two corners. Codes 30 and 31 do not peak in either chain at any scale, so code 0
+sets every figure. Both chains use the cells' schematics, since Cc must scale.
 
 The plain cell is the less sensitive to Cc. To first order the mended Cc enters
 a cell's input capacitance times \|Av Asf\| - 1 (about 1.4 at tt) and with a
 negative sign, the plain one times 1 - Ad (about 0.6). The plain Cc also sits
 near the value of least peaking. In exchange the mended chain has the wider
-band. At the top code and nominal Cc its upper edge is 851, 950 and 743 MHz at
-tt, ff_hot and ss_cold, against 768, 872 and 662 MHz for the plain chain, from
-the same runs' tables.
+band. At the top code and nominal Cc its upper edge is 1010 and 807 MHz at
+ff_hot and ss_cold, against 922 and 711 MHz for the plain chain, from the same
+run's tables.
 
 Failures met on the first cut
 -----------------------------
@@ -417,7 +413,12 @@ Band and peaking with the drawn node capacitances
    and in the tracks and spines that join them. With the schematic's 11.5 fF
    MIM the upper edge fell from 687 to 558 MHz at ss_hot, under the 600 MHz
    stretch row, while the peaking rose from 1.11 to 1.18 dB at ff_cold.
-   Narrower tracks and spines took only 2% off the node capacitances.
+   Three layout changes were tried on a copy of the script and extracted with
+   Magic: tracks and spines at their least widths (0.26 and 0.34 um) took 2%
+   off the feedback nodes, a gap of 0.2 um in place of 0.08 um between each
+   contact strip and its gates took 2%, and 0.5 um in place of 0.2 um between
+   tracks took nothing, so little of it lies between neighbours on one layer.
+   None was kept.
    The MIM is the knob. Each step below is a run of ``ac`` at ss_hot and
    ff_cold (and for 2.0 um at every corner) on the extracted cell:
 

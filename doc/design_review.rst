@@ -304,10 +304,9 @@ Review of the plan's changes
      - moderate
      - The ``neutral`` spreads take the largest gain above 100 MHz, less
        the gain at 100 MHz.
-     - Bench ``neutral``, stretch rows ``spread_mended`` (0.110 dB at ff_hot
-       and ss_cold) and ``spread_plain`` (0.039 dB at ff_hot, 0.023 dB at
-       ss_cold), from the ``signoff sim`` runs that the design notes name
-       under "Plain-neutralization comparison".
+     - Bench ``neutral``, stretch rows ``spread_mended`` (0.119 dB at ff_hot,
+       0.120 dB at ss_cold) and ``spread_plain`` (0.044 dB at ff_hot, 0.025 dB
+       at ss_cold), from the last ``signoff run``.
 
 Review of the drawn cell
 ------------------------

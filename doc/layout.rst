@@ -64,11 +64,13 @@ Matching
 
 The pairs that set the gain and the offset (Gm1, Gm2, the DDA pairs and the PMOS
 sources) are common-centroid in one dimension, in one row with one finger
-height. R1 and R2 of both halves share one row and one direction of current, and
-the A and B strings mirror each other about the centre. The mirror's diode and
+height. R1 and R2 of both halves share one row, and the A and B strings mirror each
+other about the centre. The mirror's diode and
 its tails share one finger, so the current ratios are the schematic's. The
-neutralization path (follower, Cc and the cell input it drives) of side A is the
-mirror image of side B's.
+neutralization path (follower, its sink, Cc and the spines of the cell input and
+the follower output) of side A is placed as the mirror image of side B's. The
+other spines are not mirrored, so the two halves differ a little: ``xa`` carries
+57 fF against 53 fF on ``xb``, and ``fa`` 20 fF against 23 fF on ``fb``.
 
 What the drawing costs
 ----------------------
