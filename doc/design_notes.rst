@@ -391,6 +391,12 @@ netlist that ``signoff extract`` writes into one device each with nf fingers
 the cell's ``extracted``. signoff holds it to the schematic in LVS and to Magic's
 capacitance. On a pulse at tt the two netlists gave 37.693 and 37.692 dB.
 
+``stability`` stays on the cell's schematic in CI, because its saturation
+margins read the cells' devices by name. Its loops were run once on the drawn
+cell, on a copy of the deck without those margins (not kept), at tt, ff_cold,
+ss_cold and ff_cold_rhigh: the worst CMFB phase margin is 61.7 deg at
+ff_cold_rhigh, against 63.8 deg on the schematic, and the offset loop's 88.9 deg.
+
 Mirror ratios of the first drawing
    Cause: the first drawing put the large tails in 16 um fingers and the diode
    ``XMB`` in 4 um fingers, against 8 um for all of them in the schematic. LVS
