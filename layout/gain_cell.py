@@ -49,11 +49,9 @@ class Row:
         self.shapes = []
         self.terminals = []  # (net, x, y, direction, width)
         self.cursor = 0.0
-        self.top = 0.0
 
     def add(self, layer, x1, y1, x2, y2):
         self.shapes.append((layer, x1, y1, x2, y2))
-        self.top = max(self.top, y1, y2)
 
     def terminal(self, net, x, y, direction, width):
         self.terminals.append((net, x, y, direction, width))
@@ -187,7 +185,7 @@ def resistor_markers(row, first, last, length=3.2):
 
 def capacitor(cell, x0, y0, size, top_net, side):
     """A cap_mim_m3_1 with its bottom plate at (x0, y0). The top plate's met4 runs out on side
-    (-1 left, +1 right) to a via3 on the top net's spine; returns that spine's x."""
+    (-1 left, +1 right) to a via3 on the top net's spine; returns that via's place."""
     cell.box("capm", x0, y0, x0 + size, y0 + size)
     cell.box("met3", x0 - 0.14, y0 - 0.14, x0 + size + 0.14, y0 + size + 0.14)
     centres = contacts(x0, x0 + size, 0.2, 0.4, 0.34)
