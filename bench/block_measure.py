@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import Unusable, column, fundamental, read_table  # noqa: E402
+from measure import Unusable, column, fundamental, print_figures, read_table  # noqa: E402
 
 FREQUENCY = 100e6
 SEGMENT = 40e-9
@@ -103,8 +103,7 @@ def main(arguments):
     except Unusable as error:
         print(f"block_measure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -476,6 +476,11 @@ def neutral(folder, cells=("mended", "plain")):
     return neutral_figures(runs, cells)
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = parser.add_subparsers(dest="bench", required=True)
@@ -522,8 +527,7 @@ def main(arguments=None):
     except Unusable as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

@@ -7,16 +7,8 @@
 .param code=31 cc_scale=1
 .param cc_used={cc_scale}
 
-* mended chain on the cell's schematic, wired as vga_schematic, driven by drive.inc
-xmended inp inn outp outn b0 b1 b2 b3 b4 ibias ms0p ms0n ms3p ms3n ms3n ms3p mvctrl mib1 mib2 mib3
-+ mvcmb mvcmb mhold mhold mmirror mmirror vdd 0 vga_core
-xmended1 ms0p ms0n ms1p ms1n mvctrl mcm1 mcm1 mib1 vdd 0 gain_cell_schematic
-xmended2 ms1p ms1n ms2p ms2n mvctrl mcm2 mcm2 mib2 vdd 0 gain_cell_schematic
-xmended3 ms2p ms2n ms3p ms3n mvctrl mcm3 mcm3 mib3 vdd 0 gain_cell_schematic
-CWMS1P ms1p 0 5f
-CWMS1N ms1n 0 5f
-CWMS2P ms2p 0 5f
-CWMS2N ms2n 0 5f
+* mended chain on the cell's schematic, driven by drive.inc
+xmended inp inn outp outn b0 b1 b2 b3 b4 ibias vdd 0 vga_schematic
 
 * plain chain, the same wiring with its own source resistors, bias current and load
 * It shares the supply and the code buffers with the mended chain.
@@ -54,7 +46,7 @@ foreach tag 070 100 130
     wrdata neutral_cc{$tag}_c{$code} mended plain
     if $code = 31
       * Cc of the first cell of each chain, to show in the log which scale ran
-      print @c.xmended1.xcell.xcca.c1[capacitance] @c.xplain1.xcca.c1[capacitance]
+      print @c.xmended.xopen.xc1.xcell.xcca.c1[capacitance] @c.xplain1.xcca.c1[capacitance]
     end
     destroy all
   end

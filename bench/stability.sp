@@ -2,16 +2,8 @@
 
 .include ../circuit/vga.spice
 .include drive.inc
-* The cells are the schematic's, whose devices the saturation margins name.
-xdut inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n senp senn vctrl ib_c1 ib_c2 ib_c3
-+ vcmb vcmfb hold follow mirror sink vdd 0 vga_core
-xc1 s0p s0n s1p s1n vctrl cm1o cm1i ib_c1 vdd 0 gain_cell_schematic
-xc2 s1p s1n s2p s2n vctrl cm2o cm2i ib_c2 vdd 0 gain_cell_schematic
-xc3 s2p s2n s3p s3n vctrl cm3o cm3i ib_c3 vdd 0 gain_cell_schematic
-cws1p s1p 0 5f
-cws1n s1n 0 5f
-cws2p s2p 0 5f
-cws2n s2n 0 5f
+xdut inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n senp senn cm1o cm1i cm2o cm2i cm3o cm3i
++ vcmb vcmfb hold follow mirror sink vdd 0 vga_schematic_open
 
 .param code=31 cc_scale=1
 
@@ -44,13 +36,13 @@ op
 * saturation margin |vds| - |vdsat| of every amplifier device, tail, sink and current source
 * of the chain; the DAC's own devices follow below as dac_sat_margin_mv
 let sat_margin_mv = 1e9
-foreach device xc1.xcell.xmda1 xc1.xcell.xmda2 xc1.xcell.xmdb1 xc1.xcell.xmdb2 xc1.xcell.xmtda xc1.xcell.xmtdb xc1.xcell.xmt1 xc1.xcell.xmt2 xc1.xcell.xmtfa xc1.xcell.xmtfb xc2.xcell.xmda1 xc2.xcell.xmda2 xc2.xcell.xmdb1 xc2.xcell.xmdb2 xc2.xcell.xmtda xc2.xcell.xmtdb xc2.xcell.xmt1 xc2.xcell.xmt2 xc2.xcell.xmtfa xc2.xcell.xmtfb xc3.xcell.xmda1 xc3.xcell.xmda2 xc3.xcell.xmdb1 xc3.xcell.xmdb2 xc3.xcell.xmtda xc3.xcell.xmtdb xc3.xcell.xmt1 xc3.xcell.xmt2 xc3.xcell.xmtfa xc3.xcell.xmtfb xdut.xin.xmt xdut.xout.xmta xdut.xout.xmtb xdut.xbias.xmvs xdut.xoc.xm1 xdut.xoc.xm2 xdut.xoc.xmit xdut.xoc.xmir xdut.xoc.xmta xdut.xoc.xmtb
+foreach device xdut.xc1.xcell.xmda1 xdut.xc1.xcell.xmda2 xdut.xc1.xcell.xmdb1 xdut.xc1.xcell.xmdb2 xdut.xc1.xcell.xmtda xdut.xc1.xcell.xmtdb xdut.xc1.xcell.xmt1 xdut.xc1.xcell.xmt2 xdut.xc1.xcell.xmtfa xdut.xc1.xcell.xmtfb xdut.xc2.xcell.xmda1 xdut.xc2.xcell.xmda2 xdut.xc2.xcell.xmdb1 xdut.xc2.xcell.xmdb2 xdut.xc2.xcell.xmtda xdut.xc2.xcell.xmtdb xdut.xc2.xcell.xmt1 xdut.xc2.xcell.xmt2 xdut.xc2.xcell.xmtfa xdut.xc2.xcell.xmtfb xdut.xc3.xcell.xmda1 xdut.xc3.xcell.xmda2 xdut.xc3.xcell.xmdb1 xdut.xc3.xcell.xmdb2 xdut.xc3.xcell.xmtda xdut.xc3.xcell.xmtdb xdut.xc3.xcell.xmt1 xdut.xc3.xcell.xmt2 xdut.xc3.xcell.xmtfa xdut.xc3.xcell.xmtfb xdut.xcore.xin.xmt xdut.xcore.xout.xmta xdut.xcore.xout.xmtb xdut.xcore.xbias.xmvs xdut.xcore.xoc.xm1 xdut.xcore.xoc.xm2 xdut.xcore.xoc.xmit xdut.xcore.xoc.xmir xdut.xcore.xoc.xmta xdut.xcore.xoc.xmtb
   let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
   end
 end
-foreach device xc1.xcell.xmdl1 xc1.xcell.xmdl2 xc1.xcell.xmpa xc1.xcell.xmpb xc2.xcell.xmdl1 xc2.xcell.xmdl2 xc2.xcell.xmpa xc2.xcell.xmpb xc3.xcell.xmdl1 xc3.xcell.xmdl2 xc3.xcell.xmpa xc3.xcell.xmpb xdut.xoc.xmp1 xdut.xoc.xmp2 xdut.xbias.xmo1 xdut.xbias.xmo2 xdut.xbias.xmo3 xdut.xbias.xmo4 xdut.xbias.xmo5 xdut.xbias.xmo6 xdut.xbias.xmo7 xdut.xbias.xmo8 xdut.xbias.xmpi
+foreach device xdut.xc1.xcell.xmdl1 xdut.xc1.xcell.xmdl2 xdut.xc1.xcell.xmpa xdut.xc1.xcell.xmpb xdut.xc2.xcell.xmdl1 xdut.xc2.xcell.xmdl2 xdut.xc2.xcell.xmpa xdut.xc2.xcell.xmpb xdut.xc3.xcell.xmdl1 xdut.xc3.xcell.xmdl2 xdut.xc3.xcell.xmpa xdut.xc3.xcell.xmpb xdut.xcore.xoc.xmp1 xdut.xcore.xoc.xmp2 xdut.xcore.xbias.xmo1 xdut.xcore.xbias.xmo2 xdut.xcore.xbias.xmo3 xdut.xcore.xbias.xmo4 xdut.xcore.xbias.xmo5 xdut.xcore.xbias.xmo6 xdut.xcore.xbias.xmo7 xdut.xcore.xbias.xmo8 xdut.xcore.xbias.xmpi
   let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
@@ -125,36 +117,36 @@ alter ibsn ac = 0
 * DAC headroom, vlow above vss and the servo's compared drop, at the top code
 setplot const
 op
-let vlow_margin_mv = 1000 * v(xdut.xdac.vlow)
-let dac_buffer_offset_mv = 1000 * (v(vcmb) - v(xdut.vcm))
-let servo_drop_mv = 1000 * (v(vcmb) - v(xdut.xdac.na))
+let vlow_margin_mv = 1000 * v(xdut.xcore.xdac.vlow)
+let dac_buffer_offset_mv = 1000 * (v(vcmb) - v(xdut.xcore.vcm))
+let servo_drop_mv = 1000 * (v(vcmb) - v(xdut.xcore.xdac.na))
 let overdrive = 0
 foreach device xms1 xms2
-  let overdrive = overdrive + (abs(@m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth])) / 2
+  let overdrive = overdrive + (abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth])) / 2
 end
 let servo_overdrive_ratio = overdrive / (servo_drop_mv / 1000)
 * resistance of the replica stack against the reference's, each from its own sink current
-let current_a = @m.xdut.xdac.xmsa.msky130_fd_pr__nfet_01v8[id]
-let current_b = @m.xdut.xdac.xmsb.msky130_fd_pr__nfet_01v8[id]
-let servo_error_pct = 100 * ((v(vcmb) - v(xdut.xdac.na)) * current_b / ((v(vcmb) - v(xdut.xdac.nb)) * current_a) - 1)
+let current_a = @m.xdut.xcore.xdac.xmsa.msky130_fd_pr__nfet_01v8[id]
+let current_b = @m.xdut.xcore.xdac.xmsb.msky130_fd_pr__nfet_01v8[id]
+let servo_error_pct = 100 * ((v(vcmb) - v(xdut.xcore.xdac.na)) * current_b / ((v(vcmb) - v(xdut.xcore.xdac.nb)) * current_a) - 1)
 let dac_sat_margin_mv = 1e9
 foreach device xm1 xm2 xmt xma1 xma2 xmts xmth xmsa xmsb xmk xmtp xmtc
-  let margin = 1000 * (abs(@m.xdut.xdac.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xdac.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+  let margin = 1000 * (abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
   if margin < dac_sat_margin_mv
     let dac_sat_margin_mv = margin
   end
 end
 foreach device xml1 xml2 xmo xmla1 xmla2 xmh xmc
-  let margin = 1000 * (abs(@m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  let margin = 1000 * (abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   if margin < dac_sat_margin_mv
     let dac_sat_margin_mv = margin
   end
 end
-let margin = 1000 * (abs(@m.xdut.xdac.xmip.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xdac.xmip.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin = 1000 * (abs(@m.xdut.xcore.xdac.xmip.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xdac.xmip.msky130_fd_pr__pfet_01v8[vdsat]))
 if margin < dac_sat_margin_mv
   let dac_sat_margin_mv = margin
 end
-let margin = 1000 * (abs(@m.xdut.xdac.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xdac.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin = 1000 * (abs(@m.xdut.xcore.xdac.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xdac.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 if margin < dac_sat_margin_mv
   let dac_sat_margin_mv = margin
 end

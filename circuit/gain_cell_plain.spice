@@ -71,7 +71,7 @@ XCCB inn xa sky130_fd_pr__cap_mim_m3_1 w={(2.17+sw_cap_mim_dw*1e6)*cc_scale-sw_c
 
 * DDA CMFB, X common mode as reference
 * Its output cmo reaches the PMOS gates cmi outside the cell, where the stability bench opens the loop.
-XMDA1 d1 outp ta vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58 ; L=1 for DDA gain, so the CMFB loop gain stays above one at code 0
+XMDA1 d1 outp ta vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58 ; L=1 for DDA gain, so the CMFB loop gain stays above one at code 0; two fingers as drawn
 XMDA2 cmo xa ta vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
 XMDB1 d1 outn tb vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58
 XMDB2 cmo xb tb vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=8.58

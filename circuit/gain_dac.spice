@@ -10,7 +10,7 @@ XMT tail ib vss vss sky130_fd_pr__nfet_01v8 W=72 L=6 nf=6 ad=10.44 as=13.92 pd=7
 XMTS tails ib vss vss sky130_fd_pr__nfet_01v8 W=12 L=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 6 uA
 XMTP pbias ib vss vss sky130_fd_pr__nfet_01v8 W=48 L=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; 25 uA into the fold source's diode
 XMTC casc ib vss vss sky130_fd_pr__nfet_01v8 W=24 L=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 ; 12.5 uA into the cascode's diode
-XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 1:2.5 with the fold source, so the fold carries 62 uA
 XMCB casc casc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak diode, sets the fold about 0.4 V below vdd
 
 * vcm buffer, two stages
@@ -44,17 +44,17 @@ XMA2 load nb tails vss sky130_fd_pr__nfet_01v8 W=160 L=5 nf=16 ad=23.2 as=26.1 p
 XMLA1 amp load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; long, low gm against the pair's
 XMLA2 load load vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMH hold amp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; load's current density, no systematic offset
-XMTH hold ib vss vss sky130_fd_pr__nfet_01v8 W=24 L=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMTH hold ib vss vss sky130_fd_pr__nfet_01v8 W=24 L=6 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 ; 12.5 uA, what XMH carries at the load's current density
 * The hold capacitor closes the second stage as an integrator, so hold is a stiff node for the
 * driver while the servo crosses over below 1 MHz.
-XCH1 hold amp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCH1 hold amp sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 5.4 pF in all
 XCH2 hold amp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCH3 hold amp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vlow driver, a flipped voltage follower folded into a 1:10 mirror
 XMIP fold pbias vdd vdd sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 62 uA
 XMF fold follow vlow vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; the follower, its source is vlow
-XMC mirror casc fold vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMC mirror casc fold vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; folds the follower's current into the mirror; short, to keep the fold node fast
 XMD mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1:10 with the sink
 XMK vlow sink vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; sinks the string current and the charge of a step to code 0
 * 3.6 pF takes the Rf gates' charge on a step to code 0 until the driver has sunk it.

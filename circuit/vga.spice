@@ -23,18 +23,28 @@ CWS2N s2n vss 5f
 
 * The same chain on the cell's schematic, for the rows that scale Cc.
 .subckt vga_schematic inp inn outp outn b0 b1 b2 b3 b4 ibias vdd vss
-xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n s3n s3p vctrl ib_c1 ib_c2 ib_c3
-+ vcmb vcmb hold hold mirror mirror vdd vss vga_core
-xc1 s0p s0n s1p s1n vctrl cm1 cm1 ib_c1 vdd vss gain_cell_schematic
-xc2 s1p s1n s2p s2n vctrl cm2 cm2 ib_c2 vdd vss gain_cell_schematic
-xc3 s2p s2n s3p s3n vctrl cm3 cm3 ib_c3 vdd vss gain_cell_schematic
+xopen inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n s3n s3p cm1 cm1 cm2 cm2 cm3 cm3
++ vcmb vcmb hold hold mirror mirror vdd vss vga_schematic_open
+.ends vga_schematic
+
+* The chain on the cell's schematic with every feedback loop brought out open, for the
+* stability bench, whose saturation margins read the cells' devices by name.
+* s3p s3n: third cell output; senp senn: offset loop input
+* cmKo, cmKi: CMFB amplifier output and PMOS source gates of cell K
+.subckt vga_schematic_open inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n senp senn
++ cm1o cm1i cm2o cm2i cm3o cm3i vcmb vcmfb hold follow mirror sink vdd vss
+xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n senp senn vctrl ib_c1 ib_c2 ib_c3
++ vcmb vcmfb hold follow mirror sink vdd vss vga_core
+xc1 s0p s0n s1p s1n vctrl cm1o cm1i ib_c1 vdd vss gain_cell_schematic
+xc2 s1p s1n s2p s2n vctrl cm2o cm2i ib_c2 vdd vss gain_cell_schematic
+xc3 s2p s2n s3p s3n vctrl cm3o cm3i ib_c3 vdd vss gain_cell_schematic
 CWS1P s1p vss 5f
 CWS1N s1n vss 5f
 CWS2P s2p vss 5f
 CWS2N s2n vss 5f
-.ends vga_schematic
+.ends vga_schematic_open
 
-* Every block but the gain cells, with the DAC's loops brought out open for the stability bench.
+* Every block but the gain cells, with the DAC's loops brought out open.
 * s0p s0n: input stage output, into the first cell
 * s3p s3n: third cell output, into the buffer; senp senn: offset loop input
 * vctrl, ib_c1 to ib_c3: the cells' control gate and bias currents

@@ -43,9 +43,10 @@ Loop-break pins
    separate ports of ``gain_cell``, and ``gain_dac`` brings out its three loops
    the same way (``vcmb`` and ``feedback`` for the vcm buffer, ``hold`` and
    ``follow`` for the code-0 servo, ``mirror`` and ``sink`` for the vlow
-   driver). ``vga.spice`` holds the whole chain as ``vga_core`` with these pins
-   and the offset loop's sense inputs brought out, and ``vga`` closes every
-   loop by wiring alone. The ``stability`` bench opens one loop at a time with
+   driver). ``vga.spice`` holds every block but the cells as ``vga_core`` and
+   the chain on the cells' schematics as ``vga_schematic_open``, each with
+   these pins and the offset loop's sense inputs brought out, and ``vga`` and
+   ``vga_schematic`` close every loop by wiring alone. The ``stability`` bench opens one loop at a time with
    a series voltage and a shunt current injection, so no loop is measured on a
    copy of the circuit.
 
@@ -124,9 +125,9 @@ Plain-neutralization comparison
 with a MIM from each input gate to the opposite X node (``inp`` to ``xb`` and
 ``inn`` to ``xa``). Its Cc follows ``cc_scale`` in the same way as the mended
 cell's. It serves only the ``neutral`` bench, which runs two chains side by
-side, each on its own ``vga_core`` with its own 100 Ohm sources, bias current
-and 0.5 pF load: three ``gain_cell_schematic`` in one and three
-``gain_cell_plain`` in the other. Both chains run at codes 31, 30, 15 and 0
+side, each with its own 100 Ohm sources, bias current and 0.5 pF load:
+``vga_schematic`` (three ``gain_cell_schematic``) and a ``vga_core`` with three
+``gain_cell_plain``. Both chains run at codes 31, 30, 15 and 0
 with Cc scaled to 0.7, 1.0 and 1.3, and the log prints the first cell's Cc of
 each chain at each scale. Peaking here is the largest gain above 100 MHz less
 the gain at 100 MHz, worst over the four codes, so that the offset loop's bump
@@ -465,6 +466,15 @@ Scaled Cc in LVS
    ``gain_cell_schematic``, which the scaled-Cc rows, ``neutral`` and
    ``stability`` use, passes the corner's ``cc_scale`` and the kit's widening
    to a local copy of the schematic, and their logs print the first cell's Cc.
+
+Contacts of the first drawing
+   Cause: the first drawing spaced the metal-1 contacts of each source and drain
+   strip at their own 0.36 um pitch across the whole finger, while the local
+   interconnect under them followed the 0.34 um pitch of the diffusion
+   contacts, so the end contacts of the tall fingers stood outside it (84 of
+   ct.4 in KLayout's deck). Twelve ct.2 spacing errors at the same strips went
+   with the same fix.
+   Fix: the metal-1 contacts are placed within the local interconnect strip.
 
 Latch-up distance
    Cause: taps at the ends of rows 50 um long left diffusions up to 25 um from

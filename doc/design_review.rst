@@ -367,7 +367,7 @@ in the chain at every corner and crossing.
      - moderate
      - No deck mixes them: the rows on the extracted cell use ``vga``, the
        scaled-Cc rows, ``neutral`` and ``stability`` use ``vga_schematic``,
-       ``vga_core`` or the wrapper alone.
+       ``vga_schematic_open`` or the wrapper alone.
      - The Cc printed by ``ac_cc``, ``pulse_cc`` and ``neutral`` exists only
        in the schematic, so a run on the drawn cell would stop there.
 

@@ -125,10 +125,6 @@ def island(row, kind, width, length, strips, gates, base=0.6):
     return x0, right
 
 
-def dummy(row, kind, width, length, net):
-    island(row, kind, width, length, [net, net], [net])
-
-
 def tap_stripes(row, kind, net, base=0.6):
     """Tap stripes along the row above its diffusions and below its gate bars, so that every
     diffusion lies within the latch-up distance of a tap; kind p ties the substrate, n the
@@ -203,69 +199,65 @@ def capacitor(cell, x0, y0, size, top_net, side):
     return spine, middle
 
 
-def build():
-    rows = []
+def transistor_row(name, tap, rail, islands):
+    """One row of islands (kind, finger width, length, strips, gates) from the left, with a
+    dummy of the end islands' kind at each end, tap stripes and the rail."""
+    row = Row(name)
+    row.cursor = 1.5
+    first, last = islands[0][:3], islands[-1][:3]
+    for kind, width, length, strips, gates in [(*first, [rail, rail], [rail])] + islands + [(*last, [rail, rail], [rail])]:
+        island(row, kind, width, length, strips, gates)
+    tap_stripes(row, tap, rail)
+    return row
 
+
+def pair_strips(pattern, shared, sides):
+    """Strips and gates of two-finger units on one shared strip; sides maps A and B to the
+    unit's drain and gate."""
+    strips, gates = [shared], []
+    for side in pattern:
+        drain, gate = sides[side]
+        strips += [drain, shared]
+        gates += [gate, gate]
+    return strips, gates
+
+
+def build():
     # rows A1 and A2: every tail and sink, gate ib, in 8 um fingers like the diode, so that the
     # mirror ratios are the schematic's; each large tail is split over the two rows
     tails = ["t2", "vss"] * 20 + ["t1", "vss"] * 6
-    row = Row("tails1")
-    row.cursor = 1.5
-    dummy(row, "n", 8, 0.5, "vss")
-    island(row, "n", 8, 0.5, ["vss"] + tails, ["ib"] * len(tails))
-    dummy(row, "n", 8, 0.5, "vss")
-    tap_stripes(row, "p", "vss")
-    rows.append(row)
-
-    row = Row("tails2")
-    row.cursor = 1.5
-    dummy(row, "n", 8, 0.5, "vss")
-    island(row, "n", 8, 0.5, ["ta", "vss", "ib"], ["ib"] * 2)
-    strips = ["fa", "vss", "fa", "vss"] + tails + ["fb", "vss", "fb"]
-    island(row, "n", 8, 0.5, strips, ["ib"] * (len(strips) - 1))
-    island(row, "n", 8, 0.5, ["vss", "tb"], ["ib"])
-    dummy(row, "n", 8, 0.5, "vss")
-    tap_stripes(row, "p", "vss")
-    rows.append(row)
+    sinks = ["fa", "vss", "fa", "vss"] + tails + ["fb", "vss", "fb"]
+    tail = ("n", 8, 0.5)
+    rows = [
+        transistor_row("tails1", "p", "vss", [(*tail, ["vss"] + tails, ["ib"] * len(tails))]),
+        transistor_row("tails2", "p", "vss", [
+            (*tail, ["ta", "vss", "ib"], ["ib"] * 2),
+            (*tail, sinks, ["ib"] * (len(sinks) - 1)),
+            (*tail, ["vss", "tb"], ["ib"]),
+        ]),
+    ]
 
     # row B: Gm2 pair, common centroid ABBA ABBA ABBA on one shared tail strip
-    row = Row("gm2")
-    row.cursor = 1.5
-    dummy(row, "n", 8, 0.25, "vss")
-    strips, gates = ["t2"], []
-    for side in "ABBAABBAABBA":
-        drain, gate = ("outn", "xa") if side == "A" else ("outp", "xb")
-        strips += [drain, "t2"]
-        gates += [gate, gate]
-    island(row, "n", 8, 0.25, strips, gates)
-    dummy(row, "n", 8, 0.25, "vss")
-    tap_stripes(row, "p", "vss")
-    rows.append(row)
+    strips, gates = pair_strips("ABBAABBAABBA", "t2", {"A": ("outn", "xa"), "B": ("outp", "xb")})
+    rows.append(transistor_row("gm2", "p", "vss", [("n", 8, 0.25, strips, gates)]))
 
     # row C: Gm1 pair, lvt, A BB AA BB A; the two sides have their own source legs
-    row = Row("gm1")
-    row.cursor = 1.5
-    dummy(row, "nlvt", 6, 0.15, "vss")
+    islands = []
     for side, units in (("A", 1), ("B", 2), ("A", 2), ("B", 2), ("A", 1)):
         source, drain, gate = ("s1a", "xa", "inp") if side == "A" else ("s1b", "xb", "inn")
-        island(row, "nlvt", 6, 0.15, [source] + [drain, source] * units, [gate] * (2 * units))
-    dummy(row, "nlvt", 6, 0.15, "vss")
-    tap_stripes(row, "p", "vss")
-    rows.append(row)
+        islands.append(("nlvt", 6, 0.15, [source] + [drain, source] * units, [gate] * (2 * units)))
+    rows.append(transistor_row("gm1", "p", "vss", islands))
 
     # row D: followers outside, DDA pairs inside, each pair ABBA about its own tail
-    row = Row("dda")
-    row.cursor = 1.5
-    dummy(row, "nlvt", 3, 0.15, "vss")
-    island(row, "nlvt", 3, 0.15, ["fa", "vdd"], ["outn"])
-    dummy(row, "n", 2, 1.0, "vss")
-    island(row, "n", 2, 1.0, ["d1", "ta", "cmo", "ta", "d1"], ["outp", "xa", "xa", "outp"])
-    island(row, "n", 2, 1.0, ["d1", "tb", "cmo", "tb", "d1"], ["outn", "xb", "xb", "outn"])
-    dummy(row, "n", 2, 1.0, "vss")
-    island(row, "nlvt", 3, 0.15, ["vdd", "fb"], ["outp"])
-    dummy(row, "nlvt", 3, 0.15, "vss")
-    tap_stripes(row, "p", "vss")
-    rows.append(row)
+    follower, dda = ("nlvt", 3, 0.15), ("n", 2, 1.0)
+    rows.append(transistor_row("dda", "p", "vss", [
+        (*follower, ["fa", "vdd"], ["outn"]),
+        (*dda, ["vss", "vss"], ["vss"]),
+        (*dda, ["d1", "ta", "cmo", "ta", "d1"], ["outp", "xa", "xa", "outp"]),
+        (*dda, ["d1", "tb", "cmo", "tb", "d1"], ["outn", "xb", "xb", "outn"]),
+        (*dda, ["vss", "vss"], ["vss"]),
+        (*follower, ["vdd", "fb"], ["outp"]),
+    ]))
 
     # row E: resistors, R1 and R2 interdigitated, the A and B halves mirrored
     row = Row("resistors")
@@ -289,19 +281,14 @@ def build():
     rows.append(row)
 
     # row F: PMOS in one n-well; sources ABBA ABBA, DDA loads ABBA, Rf devices outside
-    row = Row("pmos")
-    row.cursor = 1.5
-    dummy(row, "plvt", 5.335, 0.35, "vdd")
-    island(row, "plvt", 5.335, 0.35, ["xa", "outn", "xa", "outn"], ["vctrl"] * 3)
-    island(row, "plvt", 5, 1.0, ["vdd", "d1", "vdd", "cmo", "vdd", "cmo", "vdd", "d1", "vdd"], ["d1"] * 8)
-    strips = ["vdd"]
-    for side in "ABBAABBA":
-        strips += ["outn" if side == "A" else "outp", "vdd"]
-    island(row, "plvt", 12, 0.5, strips, ["cmi"] * 16)
-    island(row, "plvt", 5.335, 0.35, ["outp", "xb", "outp", "xb"], ["vctrl"] * 3)
-    dummy(row, "plvt", 5.335, 0.35, "vdd")
-    tap_stripes(row, "n", "vdd")
-    rows.append(row)
+    rf = ("plvt", 5.335, 0.35)
+    strips, gates = pair_strips("ABBAABBA", "vdd", {"A": ("outn", "cmi"), "B": ("outp", "cmi")})
+    rows.append(transistor_row("pmos", "n", "vdd", [
+        (*rf, ["xa", "outn", "xa", "outn"], ["vctrl"] * 3),
+        ("plvt", 5, 1.0, ["vdd", "d1", "vdd", "cmo", "vdd", "cmo", "vdd", "d1", "vdd"], ["d1"] * 8),
+        ("plvt", 12, 0.5, strips, gates),
+        (*rf, ["outp", "xb", "outp", "xb"], ["vctrl"] * 3),
+    ]))
     return rows
 
 

@@ -105,7 +105,7 @@ draws the gain cell into `build/gds/gain_cell.gds` and writes its extracted netl
 | folder | contents |
 | --- | --- |
 | `circuit/` | one SPICE subcircuit per block; `vga.spice` only connects them |
-| `bench/` | ngspice decks, the shared drive circuit, `measure.py`, which reduces their tables to figures, and the block decks `block_*.sp` with `block_measure.py` |
+| `bench/` | ngspice decks, the shared drive circuit and the sweeps that two decks share (`*.inc`), `measure.py`, which reduces their tables to figures, and the block decks `block_*.sp` with `block_measure.py` |
 | `layout/` | the gain cell's klayout.db script, the finger merge of its extracted netlist and the picture script |
 | `signoff/` | the configurations of the chain and of the drawn cell, the locked limits (an unchanged copy) and the pending list |
 | `tests/` | tests of the measurement scripts, and the planted faults in `tests/faults/` |
