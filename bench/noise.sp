@@ -20,6 +20,10 @@ print vn_avg_nv
 * Output noise over 1 MHz to 10 GHz, referred by the 100 MHz gain. An input-referred
 * integral would grow without bound above the band edge.
 noise v(outp, outn) vsig dec 20 1meg 10g
+set wr_singlescale
+set wr_vecnames
+setplot noise3
+wrdata noise_density inoise_spectrum onoise_spectrum
 setplot const
 let out_total = noise4.onoise_total
 ac lin 1 100meg 100meg
