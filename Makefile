@@ -4,7 +4,7 @@ CORNER ?= tt
 
 PYTHON_EXE ?= python3
 
-.PHONY: tt test unit gds layout layout-picture signoff sim crossings clean
+.PHONY: tt test unit gds layout layout-picture signoff sim crossings logic flow clean
 
 # main job: the whole chain's pulse and small-signal results at one corner
 tt:
@@ -46,6 +46,13 @@ CROSSING_BENCHES := pulse ac offset startup
 crossings:
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold,ss_hot_rlow,ff_cold_rhigh --out build/crossings/corners
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --out build/crossings/ff_hot_low_supply
+
+# the sequencer's Icarus benches, and its stock OpenROAD flow with the slacks at slow and fast
+logic:
+	SIGNOFF_DIR=build/logic sh bench/logic/run_logic.sh
+
+flow:
+	SIGNOFF_DIR=build/flow sh flow/run_flow.sh
 
 clean:
 	rm -rf build
