@@ -18,9 +18,10 @@ set table_inputs [get_ports {table_write table_step* table_code* table_dwell* rs
 set_input_delay -clock clk -max 2.0 $table_inputs
 set_input_delay -clock clk -min 0.2 $table_inputs
 
-# The laser shot has no clock. Its only load is the synchroniser's first
-# stage, so no path from it is timed.
-set_false_path -from [get_ports shot]
+# The laser shot has no clock and its only load is the synchroniser's first
+# stage. Its wire to that flop keeps a bound, and it has no hold check.
+set_max_delay -ignore_clock_latency 1.5 -from [get_ports shot]
+set_false_path -hold -from [get_ports shot]
 
 # the DAC's code register samples on clk
 set_output_delay -clock clk -max 1.0 [get_ports {code* busy}]

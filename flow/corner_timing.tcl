@@ -12,7 +12,9 @@ set_propagated_clock [all_clocks]
 read_spef $::env(FLOW_SPEF)
 
 report_parasitic_annotation
+check_setup -verbose
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_checks -path_delay max -digits 4
 report_checks -path_delay min -digits 4
+report_checks -from [get_ports shot] -digits 4

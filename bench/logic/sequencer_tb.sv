@@ -9,11 +9,12 @@ module sequencer_tb;
   localparam int  SHOTS     = 40;
 
   // gain check: pulse level at the output, and the allowed error
-  localparam real OUTPUT_LEVEL = 0.04;
-  localparam real GAIN_TOLERANCE_DB = 1.5;
+  localparam real OUTPUT_LEVEL = 0.1;
+  localparam real GAIN_TOLERANCE_DB = 1.0;
+  localparam real PI = 3.14159265358979;
 
   logic       clk = 1'b0;
-  logic       rst_n = 1'b0;
+  logic       rst_n = 1'b1;
   logic       shot = 1'b0;
   logic       table_write = 1'b0;
   logic [2:0] table_step = '0;
@@ -49,16 +50,20 @@ module sequencer_tb;
     if (!condition) fail(message);
   endtask
 
-  // gain table of the model, from its own parameter file
+  // per-code gain and high-pass corner, and the output limit, from the model's own parameter file
   real gain_db [32];
+  real high_pass_hz [32];
+  real limit_v;
 
-  task automatic read_gains();
-    string path, line, key;
+  task automatic read_model_params();
+    string path, line;
     integer fd, index, count;
-    real value;
+    real gain, f0, quality, corner, value;
     bit found [32];
+    bit limit_found;
 
     for (int c = 0; c < 32; c++) found[c] = 0;
+    limit_found = 0;
     if (!$value$plusargs("vga_model_params=%s", path)) begin
       fail("no +vga_model_params given");
       return;
@@ -70,18 +75,24 @@ module sequencer_tb;
     end
     while (!$feof(fd)) begin
       if ($fgets(line, fd) == 0) break;
-      if ($sscanf(line, "gain_db %d %f", index, value) == 2) begin
-        if (index < 0 || index > 31) fail($sformatf("gain_db code %0d out of range in %s", index, path));
+      if ($sscanf(line, "code %d %f %f %f %f", index, gain, f0, quality, corner) == 5) begin
+        if (index < 0 || index > 31 || corner <= 0.0)
+          fail($sformatf("%s: unusable line %s", path, line));
         else begin
-          gain_db[index] = value;
+          gain_db[index] = gain;
+          high_pass_hz[index] = corner;
           found[index] = 1;
         end
+      end else if ($sscanf(line, "limit_v %f", value) == 1) begin
+        limit_v = value;
+        limit_found = value > 0.0;
       end
     end
     $fclose(fd);
     count = 0;
     for (int c = 0; c < 32; c++) count += found[c];
-    if (count != 32) fail($sformatf("%s gives the gain of %0d codes, not 32", path, count));
+    if (count != 32) fail($sformatf("%s gives %0d codes, not 32", path, count));
+    if (!limit_found) fail($sformatf("%s gives no usable limit_v", path));
   endtask
 
   // cycle-level reference
@@ -246,59 +257,79 @@ module sequencer_tb;
           $sformatf("%s: ramp ended %0t ps after the shot", name, busy_end - shot_time));
   endtask
 
-  // Pulse the model in the middle of each step and compare its gain with the table.
+  // The offset loop's high-pass at the output, relative to the code's gain, for
+  // a step up at rise and a step down of twice the size at fall.
+  function automatic real high_pass(input time now, input time rise, input time fall, input real tau);
+    real response;
+    response = $exp(real'(now - rise) / -tau);
+    if (now > fall) response -= 2.0 * $exp(real'(now - fall) / -tau);
+    return response;
+  endfunction
+
+  // One doublet (up, then down by twice as much) in each step, so that the
+  // offset loop keeps no charge from step to step. The expected levels take in
+  // the high-pass droop and the output limit, from the same file.
   task automatic check_gains(input string name, input time first_edge);
-    time start;
-    real amplitude, baseline, level, measured_db;
-    int expected_code, samples;
+    time start, rise, fall;
+    real amplitude, tau, gain, up, down, expected_up, expected_down, measured_db, expected_db;
+    int expected_code;
 
     start = first_edge + 2 * PERIOD;
     for (int s = 0; s < STEPS; s++) begin
-      if (start + 7000 < $time) begin
+      if (start + 2000 < $time) begin
         fail($sformatf("%s: step %0d began before its pulse could be placed", name, s));
         return;
       end
-      #(start + 7000 - $time);
+      #(start + 2000 - $time);
       expected_code = ref_code;
-      amplitude = OUTPUT_LEVEL / $pow(10.0, gain_db[expected_code] / 20.0);
+      gain = $pow(10.0, gain_db[expected_code] / 20.0);
+      amplitude = OUTPUT_LEVEL / gain;
+      tau = 1.0e12 / (2.0 * PI * high_pass_hz[expected_code]);
 
-      baseline = 0.0;
-      samples = 0;
-      repeat (30) begin
-        #100;
-        baseline += vout;
-        samples++;
-      end
-      baseline /= samples;
-
-      // 200 ps edges, 5 ns long
+      // 200 ps edges
+      rise = $time + 100;
       for (int i = 1; i <= 20; i++) begin
         vin = amplitude * i / 20.0;
         #10;
       end
       #3000;
-      level = 0.0;
-      samples = 0;
-      repeat (20) begin
+      up = 0.0;
+      expected_up = 0.0;
+      repeat (50) begin
         #100;
-        level += vout;
-        samples++;
+        up += vout;
+        expected_up += limit_v * $tanh(OUTPUT_LEVEL * high_pass($time, rise, rise + 1000000, tau) / limit_v);
       end
-      level /= samples;
-      for (int i = 19; i >= 0; i--) begin
+
+      fall = $time + 200;
+      for (int i = 19; i >= -20; i--) begin
+        vin = amplitude * i / 20.0;
+        #10;
+      end
+      #3000;
+      down = 0.0;
+      expected_down = 0.0;
+      repeat (50) begin
+        #100;
+        down += vout;
+        expected_down += limit_v * $tanh(OUTPUT_LEVEL * high_pass($time, rise, fall, tau) / limit_v);
+      end
+      for (int i = -19; i <= 0; i++) begin
         vin = amplitude * i / 20.0;
         #10;
       end
 
       check(code == expected_code, $sformatf("%s: code %0d during the pulse of step %0d", name, code, s));
-      if (level - baseline <= 0.0)
-        fail($sformatf("%s: step %0d, no output pulse (%g V)", name, s, level - baseline));
+      expected_db = 20.0 * $log10((expected_up - expected_down) / 50.0 / (2.0 * amplitude));
+      if (up - down <= 0.0)
+        fail($sformatf("%s: step %0d, no output pulse (%g V)", name, s, (up - down) / 50.0));
       else begin
-        measured_db = 20.0 * $log10((level - baseline) / amplitude);
-        check(measured_db > gain_db[expected_code] - GAIN_TOLERANCE_DB &&
-              measured_db < gain_db[expected_code] + GAIN_TOLERANCE_DB,
-              $sformatf("%s: step %0d code %0d, gain %.2f dB, table %.2f dB",
-                        name, s, expected_code, measured_db, gain_db[expected_code]));
+        measured_db = 20.0 * $log10((up - down) / 50.0 / (2.0 * amplitude));
+        $display("gain %0t ps: %s, step %0d, code %0d: %.3f dB, expected %.3f dB",
+                 $time, name, s, expected_code, measured_db, expected_db);
+        check(measured_db > expected_db - GAIN_TOLERANCE_DB && measured_db < expected_db + GAIN_TOLERANCE_DB,
+              $sformatf("%s: step %0d code %0d, gain %.2f dB, expected %.2f dB (table %.2f dB)",
+                        name, s, expected_code, measured_db, expected_db, gain_db[expected_code]));
       end
 
       start += ((s == 0) ? first_dwell(dwells[0]) : at_least_one(dwells[s])) * PERIOD;
@@ -340,9 +371,10 @@ module sequencer_tb;
 
     seed = 20251;
     use_table(RAMP);
-    read_gains();
+    read_model_params();
 
-    // reset
+    // reset, asserted before the model's first step
+    #1 rst_n = 1'b0;
     #(3 * PERIOD + 1300);
     check(code == IDLE_CODE && busy == 1'b0, $sformatf("in reset: code %0d busy %b", code, busy));
     rst_n = 1'b1;
