@@ -184,7 +184,6 @@ module sequencer_tb;
     busy_end = 0;
   endtask
 
-  // stimulus
   // The first cycles cover the shot's latency, before busy is asserted.
   task automatic wait_idle();
     repeat (4) @(negedge clk);
@@ -237,7 +236,6 @@ module sequencer_tb;
     check(code == IDLE_CODE && busy == 1'b0,
           $sformatf("%s: after the sequence code %0d busy %b, expected idle", name, code, busy));
   endtask
-
 
   // default ramp: eight steps within 500 ns, step k at k * 60 ns to one cycle, end by 480 ns
   task automatic check_default_ramp(input string name, input time shot_time, input int from_index);
@@ -399,6 +397,8 @@ module sequencer_tb;
       wait_idle();
       clear_changes();
       fire(1700 + 600 * n, 20000, shot_time, first_edge);
+
+      // second shot 200 ns after the edge before the first, inside step 3
       #(200000 - 20000 - (1700 + 600 * n));
       from_index = change_code.size();
       check(ref_step == 3, $sformatf("restart %0d: second shot in step %0d, not 3", n, ref_step));
