@@ -4,7 +4,7 @@ CORNER ?= tt
 
 PYTHON_EXE ?= python3
 
-.PHONY: tt test unit gds layout layout-picture signoff sim crossings clean
+.PHONY: tt test unit gds layout layout-picture signoff sim sequencer crossings clean
 
 # main job: the whole chain's pulse and small-signal results at one corner
 tt:
@@ -40,6 +40,10 @@ signoff: layout
 # one bench at one corner while designing: make sim BENCH=noise CORNER=ss_hot
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# the sequencer in d_cosim on the whole chain at one corner: make sequencer CORNER=ss_hot_rlow
+sequencer:
+	signoff sim $(CONFIG) sequencer --corner $(CORNER) --out build/sequencer/$(CORNER) -j 2
 
 # each block's own bench at the crossings of the ranges, outside CI; results in doc/crossings.rst
 CROSSING_BENCHES := pulse ac offset startup

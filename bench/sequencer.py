@@ -6,6 +6,7 @@ compile, simulation or measurement stops it with a non-zero exit.
 """
 
 import os
+import re
 import subprocess
 import sys
 import time as clock
@@ -40,7 +41,7 @@ PULSE_HEIGHT = 0.5e-3
 COMMON_MODE = 1.1
 
 STOP = SHOT + 505e-9
-MAX_STEP = 10e-12
+MAX_STEP = 40e-12
 OFFSET = 3e-3
 
 # bridges, d_cosim and the sequencer's own output edge
@@ -214,6 +215,8 @@ acode [dn0 dn1 dn2 dn3 dn4] [n0 n1 n2 n3 n4] code_bridge
 set wr_singlescale
 set wr_vecnames
 tran {max_step:g} {STOP:g}
+let tran_end = time[length(time) - 1]
+echo "tran_end = $&tran_end"
 linearize v(sp) v(sn) v(outp) v(outn) v(b0) v(b1) v(b2) v(b3) v(b4)
 let vsrc = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
@@ -275,10 +278,18 @@ def simulate(deck, folder, name):
 
 
 def transient_table(folder, name, supply):
+    # linearize runs on to the stop time even after an aborted run, so the run's own end is read
+    found = re.findall(r"tran_end = (\S+)", (folder / f"{name}.log").read_text(errors="replace"))
+    if len(found) != 1:
+        raise Unusable(f"{name}.log gives no single end of the run")
+    try:
+        end = float(found[0])
+    except ValueError:
+        raise Unusable(f"{name}.log: the run's end {found[0]!r} is no number") from None
+    if end < STOP * 0.999:
+        raise Unusable(f"{name} ends at {end:g} s, before {STOP:g} s")
     table = read_table(folder / name)
     time = column(table, "time", name)
-    if time[-1] < STOP * 0.999:
-        raise Unusable(f"{name} ends at {time[-1]:g} s, before {STOP:g} s")
     bits = [column(table, f"bit{bit}", name) for bit in range(5)]
     first, changes = measure.code_steps(time, bits, supply)
     if first != 31:
@@ -329,6 +340,11 @@ def main():
     try:
         folder, header, netlist, supply = environment()
         folder.mkdir(parents=True, exist_ok=True)
+
+        # stale tables of an earlier run in the same folder would stand in for a failed one
+        for path in folder.glob("sequencer_*"):
+            path.unlink()
+
         (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         run(["iverilog", "-g2012", "-o", str(folder / "sequencer_cosim"),
              str(ROOT / "bench/sequencer_cosim.sv"), str(ROOT / "rtl/gain_sequencer.sv")],
