@@ -98,10 +98,13 @@ def pick(blocks, names, source):
     return "\n".join("\n".join(blocks[name]) for name in names) + "\n"
 
 
-def offset_chain(blocks):
-    """vga with a source vos in series with the offset loop's senp input, between s3n and senp."""
+def offset_chain(blocks, offset):
+    """vga as vga_offset, with a source of offset volts between s3n and the offset loop's senp input."""
+    for name in ("vga", "vga_core"):
+        if name not in blocks:
+            raise BenchError(f"no subcircuit {name} to build vga_offset from")
     core_ports = blocks["vga_core"][0].split()[2:]
-    lines = []
+    lines, placed = [], 0
     for line in blocks["vga"]:
         words = line.split()
         if words and words[0].lower() == ".subckt":
@@ -114,17 +117,20 @@ def offset_chain(blocks):
             if ports[where] != "s3n":
                 raise BenchError(f"vga ties senp to {ports[where]}, not to s3n")
             ports[where] = "senp_offset"
-            line = " ".join([words[0]] + ports + ["vga_core"]) + "\nvos senp_offset s3n dc offset"
+            line = " ".join([words[0]] + ports + ["vga_core"]) + f"\nvos senp_offset s3n dc {offset:g}"
+            placed += 1
         elif words and words[0].lower() == ".ends":
             line = ".ends vga_offset"
         lines.append(line)
+    if placed != 1:
+        raise BenchError(f"vga holds {placed} vga_core instances, not one")
     return "\n".join(lines) + "\n"
 
 
 def write_netlists(folder):
     chain = subcircuits((ROOT / "circuit/vga.spice").read_text())
     text = pick(chain, ["vga", "vga_core"], "circuit/vga.spice")
-    text += offset_chain(chain).replace("dc offset", f"dc {OFFSET:g}")
+    text += offset_chain(chain, OFFSET)
     (folder / "sequencer_chain.spice").write_text("* vga and vga_core from circuit/vga.spice, and vga_offset\n" + text)
     if not CELLS.is_file():
         raise BenchError(f"{CELLS}: no such file")
@@ -286,7 +292,7 @@ def transient_table(folder, name, supply):
         end = float(found[0])
     except ValueError:
         raise Unusable(f"{name}.log: the run's end {found[0]!r} is no number") from None
-    if end < STOP * 0.999:
+    if not end >= STOP * 0.999:
         raise Unusable(f"{name} ends at {end:g} s, before {STOP:g} s")
     table = read_table(folder / name)
     time = column(table, "time", name)
@@ -308,8 +314,10 @@ def figures(folder, supply):
     gains = {}
     for code in RAMP:
         name = f"sequencer_ac_c{code}"
-        values = column(read_table(folder / name, least=1), "gain", name)
-        gains[code] = values[0]
+        table = read_table(folder / name, least=1)
+        if column(table, "frequency", name) != [100e6]:
+            raise Unusable(f"{name} holds no single point at 100 MHz")
+        gains[code] = column(table, "gain", name)[0]
 
     time, source, output, changes = transient_table(folder, "sequencer_tran", supply)
     shot = SHOT + EDGE / 2
@@ -354,7 +362,7 @@ def main():
         simulate(transient_deck(header, netlist, folder, supply, "vga", "sequencer_tran"), folder, "sequencer_tran")
         simulate(transient_deck(header, netlist, folder, supply, "vga_offset", "sequencer_offset"), folder, "sequencer_offset")
         result = figures(folder, supply)
-    except (BenchError, Unusable, OSError) as error:
+    except (BenchError, Unusable, OSError, ValueError) as error:
         print(f"sequencer: {error}", file=sys.stderr)
         return 1
     print_figures(result)

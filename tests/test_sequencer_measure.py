@@ -2,6 +2,7 @@
 
 import math
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -218,8 +219,9 @@ class Netlists(unittest.TestCase):
     def test_offset_chain_puts_the_source_at_senp(self):
         text = (CASES / "sequencer_chain.spice").read_text()
         blocks = sequencer.subcircuits(text)
-        offset = sequencer.offset_chain(blocks)
-        self.assertIn("vos senp_offset s3n dc offset", offset)
+        offset = sequencer.offset_chain(blocks, 3e-3)
+        self.assertIn("vos senp_offset s3n dc 0.003", offset)
+        self.assertIn(".subckt vga_offset inp inn", offset)
         core = [line for line in offset.splitlines() if line.endswith("vga_core")][0].split()
         self.assertEqual(core[15], "senp_offset")
         self.assertEqual(core[16], "s3p")
@@ -227,7 +229,12 @@ class Netlists(unittest.TestCase):
     def test_chain_with_senp_elsewhere_fails(self):
         text = (CASES / "sequencer_chain.spice").read_text().replace("s3p s3n s3n s3p", "s3p s3n s3p s3n")
         with self.assertRaises(sequencer.BenchError):
-            sequencer.offset_chain(sequencer.subcircuits(text))
+            sequencer.offset_chain(sequencer.subcircuits(text), 3e-3)
+
+    def test_chain_without_its_core_fails(self):
+        text = (CASES / "sequencer_chain.spice").read_text().replace("mirror mirror vdd vss vga_core", "mirror mirror vdd vss vga_kern")
+        with self.assertRaises(sequencer.BenchError):
+            sequencer.offset_chain(sequencer.subcircuits(text), 3e-3)
 
     def test_unterminated_or_missing_subcircuit_fails(self):
         text = (CASES / "sequencer_chain.spice").read_text()
@@ -235,6 +242,27 @@ class Netlists(unittest.TestCase):
             sequencer.subcircuits(text.replace(".ends vga_core", ""))
         with self.assertRaises(sequencer.BenchError):
             sequencer.pick(sequencer.subcircuits(text), ["vga", "vga_top"], "case")
+
+
+class RunEnd(unittest.TestCase):
+    def table(self, folder, log):
+        Path(folder, "sequencer_tran.log").write_text(log)
+        time = grid(sequencer.STOP)
+        rows = ["time vsrc vout bit0 bit1 bit2 bit3 bit4"]
+        rows += [f"{t:.6e} 0 0 1.8 1.8 1.8 1.8 1.8" for t in time]
+        Path(folder, "sequencer_tran").write_text("\n".join(rows) + "\n")
+        return sequencer.transient_table(Path(folder), "sequencer_tran", SUPPLY)
+
+    def test_full_run_reads(self):
+        with tempfile.TemporaryDirectory() as folder:
+            time, _, _, changes = self.table(folder, f"tran_end = {sequencer.STOP:e}\n")
+            self.assertEqual((len(time), changes), (len(grid(sequencer.STOP)), []))
+
+    def test_aborted_or_unreported_run_fails(self):
+        for log in ("Reference value : 1e-9\rtran_end = 2.76e-07\n", "No. of Data Rows : 1\n",
+                    "tran_end = nan(x)\n", "tran_end = nan\n", f"tran_end = {sequencer.STOP:e}\ntran_end = {sequencer.STOP:e}\n"):
+            with tempfile.TemporaryDirectory() as folder, self.assertRaises(Unusable, msg=log):
+                self.table(folder, log)
 
 
 if __name__ == "__main__":
