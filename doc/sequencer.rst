@@ -110,7 +110,9 @@ Each pulse's gain is its output plateau over its source plateau
 (``pulse_figures`` of ``bench/measure.py``). It is compared with the gain at
 100 MHz of the code found at that step, from an AC run of the same chain with
 the code set through the same kit buffers from DC levels. A step whose code has
-no AC gain fails the run, so a swapped bit order cannot pass.
+no AC gain fails the run, so a swapped bit order cannot pass. A run by hand at
+tt with the ``d_cosim`` output vector written in reverse order stopped with
+step 0 read as code 24.
 
 The second transient repeats the sequence on ``vga_offset``, which is built
 from ``vga`` with a 3 mV source between ``s3n`` and the offset loop's input
