@@ -30,7 +30,8 @@ module gain_sequencer #(
 
   localparam int STEP_BITS = $clog2(STEPS);
 
-  // Edge to code takes three cycles: two synchroniser stages and the edge detector.
+  // The code changes three cycles after the last clock edge before the shot: two
+  // synchroniser stages and the code register, whose input the edge detector gates.
   localparam int SHOT_LATENCY = 3;
 
   // default ramp: codes 3 to 31 in steps of four, 12 cycles each
