@@ -4,7 +4,7 @@ CORNER ?= tt
 
 PYTHON_EXE ?= python3
 
-.PHONY: tt test unit gds layout layout-picture signoff sim crossings clean
+.PHONY: tt test unit gds layout layout-picture signoff sim crossings model-params clean
 
 # main job: the whole chain's pulse and small-signal results at one corner
 tt:
@@ -46,6 +46,11 @@ CROSSING_BENCHES := pulse ac offset startup
 crossings:
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ss_cold,ss_hot_rlow,ff_cold_rhigh --out build/crossings/corners
 	signoff sim $(CONFIG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --out build/crossings/ff_hot_low_supply
+
+# the model's parameter file at tt, from the model bench's block runs
+model-params:
+	signoff sim $(CONFIG) model --corner tt --out build/model_params -j 2
+	cp build/model_params/spec/model/tt/vga_model.params model/vga_model_tt.params
 
 clean:
 	rm -rf build

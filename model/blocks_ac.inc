@@ -1,0 +1,139 @@
+* blocks_ac.inc: each block's transfer between its real neighbours at every code, and the front's noise
+* The including deck brings in the kit header and the block netlists.
+
+.param code=31
+.param bit0={floor(code)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)-2*floor(code/16)}
+.param bit4={floor(code/16)-2*floor(code/32)}
+
+vdd vdd 0 dc {vdd}
+
+* bias of the front, which also feeds the DAC and the return's first cell
+ibf vdd f_ibias 100u
+rbf vdd f_ibias 1meg
+xbf f_ibias f_ib_in f_ib_c1 f_ib_c2 r_ib_c1 f_ib_out f_ib_dac f_ib_oc f_iota f_vcm vdd 0 bias_gen
+xdf_out f_ib_out f_ib_out 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* bias of the back and the return
+ibb vdd b_ibias 100u
+rbb vdd b_ibias 1meg
+xbb b_ibias r_ib_in b_ib_c1 b_ib_c2 b_ib_c3 b_ib_out b_ib_dac b_ib_oc b_iota b_vcm vdd 0 bias_gen
+xdb_dac b_ib_dac b_ib_dac 0 0 sky130_fd_pr__nfet_01v8 W=48 L=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+cwb_vcm b_vcm 0 10f
+
+* gain code as DC levels, one DAC for every cell
+vb0 b0 0 dc {vdd*bit0}
+vb1 b1 0 dc {vdd*bit1}
+vb2 b2 0 dc {vdd*bit2}
+vb3 b3 0 dc {vdd*bit3}
+vb4 b4 0 dc {vdd*bit4}
+xdac b0 b1 b2 b3 b4 f_vcm vctrl f_ib_dac vcmb vcmb hold hold mirror mirror vdd 0 gain_dac
+cwctl vctrl 0 40f
+cwf_vcm f_vcm 0 10f
+
+* front: 100 ohm source, input stage, first cell, second cell as load
+* One floating source, so that .noise refers to the differential input. The offset loop
+* pulls from s0 as in the chain, its sense held at the cells' common mode.
+vfn f_sn 0 dc 1.1
+vsig f_sp f_sn dc 0 ac 1
+rfp f_sp f_inp 100 noisy=0
+rfn f_sn f_inn 100 noisy=0
+xfin f_inp f_inn f_s0p f_s0n f_ib_in vdd 0 input_stage
+xfoc f_vcm f_vcm f_s0p f_s0n f_ib_oc f_iota vdd 0 offset_loop
+cf0p f_s0p 0 8f
+cf0n f_s0n 0 8f
+xfc1 f_s0p f_s0n f_s1p f_s1n vctrl f_cm1 f_cm1 f_ib_c1 vdd 0 gain_cell
+cf1p f_s1p 0 5f
+cf1n f_s1n 0 5f
+xfc2 f_s1p f_s1n f_s2p f_s2n vctrl f_cm2 f_cm2 f_ib_c2 vdd 0 gain_cell
+cf2p f_s2p 0 5f
+cf2n f_s2n 0 5f
+
+* back: a first cell driven at the cells' common mode through 100 ohm, then the second
+* and third cells, the buffer (third cell crossed) and the sampling capacitors
+vbp b_sp b_vcm dc 0 ac 0.5
+vbn b_sn b_vcm dc 0 ac -0.5
+rbp b_sp b_inp 100
+rbn b_sn b_inn 100
+xbc1 b_inp b_inn b_s1p b_s1n vctrl b_cm1 b_cm1 b_ib_c1 vdd 0 gain_cell
+cb1p b_s1p 0 5f
+cb1n b_s1n 0 5f
+xbc2 b_s1p b_s1n b_s2p b_s2n vctrl b_cm2 b_cm2 b_ib_c2 vdd 0 gain_cell
+cb2p b_s2p 0 5f
+cb2n b_s2n 0 5f
+xbc3 b_s2p b_s2n b_s3p b_s3n vctrl b_cm3 b_cm3 b_ib_c3 vdd 0 gain_cell
+cb3p b_s3p 0 12f
+cb3n b_s3n 0 12f
+xbout b_s3n b_s3p b_outp b_outn b_ib_out vdd 0 output_buffer
+xbcp b_outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xbcn b_outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* return: the offset loop senses the back's third cell crossed and pulls from a copy of
+* the front's s0, an input stage with its source at rest and a first cell as load
+xboc b_s3n b_s3p r_s0p r_s0n b_ib_oc b_iota vdd 0 offset_loop
+vrn r_src 0 dc 1.1
+rrp r_src r_inp 100
+rrn r_src r_inn 100
+xrin r_inp r_inn r_s0p r_s0n r_ib_in vdd 0 input_stage
+cr0p r_s0p 0 8f
+cr0n r_s0n 0 8f
+xrc1 r_s0p r_s0n r_s1p r_s1n vctrl r_cm1 r_cm1 r_ib_c1 vdd 0 gain_cell
+cr1p r_s1p 0 5f
+cr1n r_s1n 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+setplot const
+let supply = op1.v(vdd)
+
+* front noise at the top code, averaged over 10 to 400 MHz
+noise v(f_s1p, f_s1n) vsig dec 20 10meg 400meg
+setplot noise2
+let model_vn = inoise_total / sqrt(400e6 - 10e6)
+print model_vn
+destroy all
+setplot const
+
+let code = 31
+while code >= 0
+  let bit0 = code - 2*floor(code/2)
+  let bit1 = floor(code/2) - 2*floor(code/4)
+  let bit2 = floor(code/4) - 2*floor(code/8)
+  let bit3 = floor(code/8) - 2*floor(code/16)
+  let bit4 = floor(code/16) - 2*floor(code/32)
+  let level = bit0*supply
+  alter vb0 dc = $&level
+  let level = bit1*supply
+  alter vb1 dc = $&level
+  let level = bit2*supply
+  alter vb2 dc = $&level
+  let level = bit3*supply
+  alter vb3 dc = $&level
+  let level = bit4*supply
+  alter vb4 dc = $&level
+
+  ac dec 20 1k 10g
+  let f_src_r = real(v(f_sp) - v(f_sn))
+  let f_src_i = imag(v(f_sp) - v(f_sn))
+  let f_s0_r = real(v(f_s0p) - v(f_s0n))
+  let f_s0_i = imag(v(f_s0p) - v(f_s0n))
+  let f_s1_r = real(v(f_s1p) - v(f_s1n))
+  let f_s1_i = imag(v(f_s1p) - v(f_s1n))
+  let b_s1_r = real(v(b_s1p) - v(b_s1n))
+  let b_s1_i = imag(v(b_s1p) - v(b_s1n))
+  let b_s2_r = real(v(b_s2p) - v(b_s2n))
+  let b_s2_i = imag(v(b_s2p) - v(b_s2n))
+  let b_s3_r = real(v(b_s3p) - v(b_s3n))
+  let b_s3_i = imag(v(b_s3p) - v(b_s3n))
+  let b_out_r = real(v(b_outp) - v(b_outn))
+  let b_out_i = imag(v(b_outp) - v(b_outn))
+  let r_s0_r = real(v(r_s0p) - v(r_s0n))
+  let r_s0_i = imag(v(r_s0p) - v(r_s0n))
+  wrdata blocks_c$&code f_src_r f_src_i f_s0_r f_s0_i f_s1_r f_s1_i b_s1_r b_s1_i b_s2_r b_s2_i b_s3_r b_s3_i b_out_r b_out_i r_s0_r r_s0_i
+  destroy all
+  setplot const
+  let code = code - 1
+end
+.endc
