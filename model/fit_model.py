@@ -18,7 +18,7 @@ from measure import Unusable, column, first_crossing, interpolate, p1db_figures,
 
 CODES = 32
 REFERENCE = 100e6
-FIT_FLOOR_DB = -6.0
+FIT_FLOOR_DB = -4.5
 
 # stepped sine of model/blocks_tran.inc
 P1DB_FREQUENCY = 100e6
@@ -159,15 +159,17 @@ def model_response(frequency, f0, q, fhp):
     return low * high
 
 
-def upper_edge(frequency, response, reference=REFERENCE):
-    frequency = list(frequency)
-    level = list(20 * np.log10(np.abs(response)))
-    at_reference = interpolate(frequency, level, reference, log_x=True)
+def band_edges(frequency, level_db, reference=REFERENCE):
+    """(lower, upper) -3 dB edges of a response in dB around its value at the reference frequency."""
+    frequency, level_db = list(frequency), list(level_db)
+    at_reference = interpolate(frequency, level_db, reference, log_x=True)
     start = min(range(len(frequency)), key=lambda i: abs(math.log10(frequency[i] / reference)))
-    edge = first_crossing(frequency, level, start, at_reference - 10 * math.log10(2), +1, log_x=True)
-    if edge is None:
-        raise Unusable("the response does not fall 3 dB above the reference within the sweep")
-    return edge
+    level = at_reference - 10 * math.log10(2)
+    low = first_crossing(frequency, level_db, start, level, -1, log_x=True)
+    high = first_crossing(frequency, level_db, start, level, +1, log_x=True)
+    if low is None or high is None:
+        raise Unusable(f"the response does not fall 3 dB {'below' if low is None else 'above'} {reference:g} Hz within the sweep")
+    return low, high
 
 
 def fit_codes(blocks):
@@ -230,8 +232,9 @@ def fit(folder):
         "codes": rows,
     }
     forward, loop = chain_of_blocks(values)
-    block_edge = upper_edge(frequency, closed_loop(forward, loop))
-    return model, {"block_p1db_vppd": compression["vout_ppd"], "block_f_high_mhz": block_edge / 1e6}
+    block_low, block_high = band_edges(frequency, 20 * np.log10(np.abs(closed_loop(forward, loop))))
+    return model, {"block_p1db_vppd": compression["vout_ppd"], "block_f_low_mhz": block_low / 1e6,
+                   "block_f_high_mhz": block_high / 1e6}
 
 
 # parameter file

@@ -13,6 +13,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
@@ -135,7 +137,6 @@ def main():
         if not path.is_file():
             raise Unusable(f"{path}: no such file")
     (folder / ".spiceinit").write_text(SPICEINIT)
-    figures = {}
 
     # block runs
     log = ngspice(folder, "blocks_ac", [header, netlist, ROOT / "model" / "blocks_ac.inc"], "")
@@ -165,20 +166,25 @@ def main():
     chain = ngspice(folder, "chain_ac", [header, netlist, cells, ROOT / "bench" / "drive.inc", ROOT / "model" / "chain_ac.inc"],
                     vga_subcircuits(ROOT / "circuit" / "vga.spice"))
     chain_gain = printed(chain, "chain_db", "chain_ac")
+    sweep = read_table(folder / "chain_sweep", least=10)
+    chain_low, chain_high = fit_model.band_edges(column(sweep, "frequency"), column(sweep, "gdb"))
 
     gain, f0, q, fhp = codes[top]
     grid = [10 ** (3 + k / 100) for k in range(701)]
-    figures |= {
+    model_low, model_high = fit_model.band_edges(grid, 20 * np.log10(np.abs(fit_model.model_response(grid, f0, q, fhp))))
+    figures = {
         "gain_error_db": gain_error(model_gain, chain_gain),
         "model_gain_db": model_gain,
         "chain_gain_db": chain_gain,
         "block_gain_db": gain,
         "model_range_db": gains[-1] - gains[0],
         "model_min_step_db": min(b - a for a, b in zip(gains, gains[1:])),
-        "model_f_high_mhz": fit_model.upper_edge(grid, fit_model.model_response(grid, f0, q, fhp)) / 1e6,
+        "model_f_high_mhz": model_high / 1e6,
+        "chain_f_high_mhz": chain_high / 1e6,
+        "model_f_low_mhz": model_low / 1e6,
+        "chain_f_low_mhz": chain_low / 1e6,
         "model_f0_mhz": f0 / 1e6,
         "model_q": q,
-        "model_f_low_mhz": fhp / 1e6,
         "model_noise_nv": model["noise_v_rthz"] * 1e9,
         "model_limit_v": model["limit_v"],
         "model_offset_mv": model["offset_v"] * 1e3,

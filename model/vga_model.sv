@@ -4,8 +4,9 @@
 // white input-referred noise to vin, passes the sum through the offset loop's first-order
 // high-pass and the chain's second-order low-pass of the present code, scales it to the
 // code's gain and limits it with a tanh before the static output offset is added.
-// Parameters come from the file named by +vga_model_params=PATH (format in doc/model.rst).
-// A code change takes effect on the next step; the DAC's own settling is not modelled.
+// Parameters come from the file named by +vga_model_params=PATH, whose format is given in
+// "Real-number model", section "Parameter file". A code change takes effect on the next
+// step, and the DAC's own settling is not modelled.
 module vga_model (input real vin, input logic [4:0] code, output real vout);
 
   localparam integer STEP_PS = 10;

@@ -112,6 +112,15 @@ class Fit(unittest.TestCase):
         for fu in (8e3, 4e5):
             self.assertAlmostEqual(fit_model.high_pass_corner(FREQUENCY, fu / (1j * FREQUENCY)) / fu, 1, delta=0.01)
 
+    def test_band_edges(self):
+        # Butterworth at 800 MHz and a first-order high-pass at 400 kHz
+        response = low_pass(8e8, 1 / math.sqrt(2)) * fit_model.model_response(FREQUENCY, 1e12, 0.5, 4e5)
+        low, high = fit_model.band_edges(FREQUENCY, 20 * np.log10(np.abs(response)))
+        self.assertAlmostEqual(low / 4e5, 1, delta=0.01)
+        self.assertAlmostEqual(high / 8e8, 1, delta=0.01)
+        with self.assertRaises(Unusable):
+            fit_model.band_edges(FREQUENCY, 20 * np.log10(np.abs(low_pass(8e8, 0.7))))
+
     def test_codes_recovered(self):
         with tempfile.TemporaryDirectory() as folder:
             write_blocks(folder)
