@@ -286,6 +286,12 @@ chain's at every corner. Above the edge the chain falls faster than a single pai
 and the top code it is 6.3 dB further down than the model at 1.5 GHz. At code 0 the chain
 peaks by about 1.2 dB between 1 and 1.5 GHz, which the pair follows to 0.2 dB up to 2 GHz.
 
+The limit is the top code's. The chain's ``p1db`` bench at tt gave 1.389 Vppd at code 31,
+against 1.386 Vppd from ``blocks_tran``, but only 0.607 Vppd at code 30, where the string
+top rather than vdd holds the Rf PMOS off. Below the top code the model compresses too late,
+by a factor of about two in swing at code 30, and its limit must not be read as the chain's
+there.
+
 Fault
 -----
 

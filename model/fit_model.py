@@ -173,7 +173,7 @@ def band_edges(frequency, level_db, reference=REFERENCE):
 
 
 def fit_codes(blocks):
-    """{code: (gain_db, f0, q, fhp)} and the top code's forward response, for the offset."""
+    """{code: (gain at the reference in dB, f0, Q, high-pass corner)} for every code."""
     rows = {}
     for code, (frequency, values) in blocks.items():
         forward, loop = chain_of_blocks(values)
