@@ -4,7 +4,7 @@ CORNER ?= tt
 
 PYTHON_EXE ?= python3
 
-.PHONY: tt test unit gds layout layout-picture signoff sim sequencer crossings logic flow clean
+.PHONY: tt test unit gds layout layout-picture signoff sim sequencer crossings logic flow model-params datasheet clean
 
 # main job: the whole chain's pulse and small-signal results at one corner
 tt:
@@ -57,6 +57,11 @@ logic:
 
 flow:
 	SIGNOFF_DIR=build/flow sh flow/run_flow.sh
+
+# the model's parameter file at tt, from the model bench's block runs
+model-params:
+	signoff sim $(CONFIG) model --corner tt --out build/model_params -j 2
+	cp build/model_params/spec/model/tt/vga_model.params model/vga_model_tt.params
 
 clean:
 	rm -rf build
