@@ -63,5 +63,9 @@ model-params:
 	signoff sim $(CONFIG) model --corner tt --out build/model_params -j 2
 	cp build/model_params/spec/model/tt/vga_model.params model/vga_model_tt.params
 
+# the datasheet's tables and plots from the last signoff run of signoff/vga.toml (needs matplotlib)
+datasheet:
+	python3 doc/datasheet.py --runs build/signoff/vga/spec --out doc
+
 clean:
 	rm -rf build

@@ -267,6 +267,25 @@ def plot_pulse(plt, runs, path, corners=("tt", "ss_hot_rlow", "ff_cold_rhigh")):
     save(fig, path)
 
 
+def plot_sequencer(plt, runs, path, corner="tt"):
+    name = Path(runs) / "sequencer" / corner / "sequencer_tran"
+    table = read_table(name)
+    time = [1e9 * t for t in column(table, "time", name)]
+    output = column(table, "vout", name)
+    bits = [column(table, f"bit{bit}", name) for bit in range(5)]
+    supply = max(bits[4])
+    code = [sum((1 << bit) for bit in range(5) if bits[bit][i] > supply / 2) for i in range(len(time))]
+    fig, axis = figure(plt, f"Sequencer in d_cosim on the whole chain, {corner} (sequencer)")
+    axis.plot(time, [1e3 * (v - output[0]) for v in output], linewidth=0.8, label="output (mV)")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("output (mV)")
+    second = axis.twinx()
+    second.step(time, code, where="post", color="tab:red", linewidth=1)
+    second.set_ylabel("code", color="tab:red")
+    second.set_ylim(0, 33)
+    save(fig, path)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/vga/spec", help="a signoff run's spec folder")
@@ -299,6 +318,7 @@ def main(arguments=None):
     plot_noise(plt, runs, plots / "noise.png")
     plot_compression(plt, runs, plots / "compression.png")
     plot_pulse(plt, runs, plots / "pulse.png")
+    plot_sequencer(plt, runs, plots / "sequencer.png")
     return 0
 
 

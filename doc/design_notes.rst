@@ -510,13 +510,40 @@ Correction range of the offset loop
    smaller referred to the input. No sweep has been run on the present cells. The worst of 30 samples still ends at 10.1 mV of
    output offset at the top code.
 
-Rules for the parts still to come
----------------------------------
+Time-gain sequencer and model
+-----------------------------
 
-Time-gain sequencer
-   Its idle and reset code is 31. At a low idle code the offset loop holds the
-   OTA's offset divided by a small chain gain at the input stage, and a ramp
-   to the top code then amplifies that stored error faster than the loop can
-   remove it. Its d_cosim bench also runs with 3 mV of offset at the OTA input
-   and checks the output baseline at each step.
+Idle code
+   The sequencer's idle and reset code is 31. At a low idle code the offset
+   loop holds the OTA's offset divided by a small chain gain at the input
+   stage, and a ramp to the top code then amplifies that stored error faster
+   than the loop can remove it. The ``sequencer`` bench also runs with 3 mV of
+   offset at the OTA input, and the baseline moved at most 2.8 mV at any step
+   over the corners.
 
+Code at the operating point
+   ``d_cosim`` holds every output at zero during the operating point, before
+   the Verilog has run, so a chain wired straight to it solved its operating
+   point at code 0, which is the hazard above. The co-simulation wrapper
+   presents the code inverted and a kit inverter restores it, so the zeros read
+   as code 31.
+
+Time step of the co-simulated run
+   A 5 ps step limit stopped with "timestep too small" at 276 ns, in the body
+   node of the DAC's ``xmf`` lvt device, at the step from code 15 to 19. The
+   bench runs at 40 ps, where the pulse gains agree with 20 ps and 10 ps runs
+   within 0.01 dB at tt. A 5 ps run was not compared.
+
+Bit skew at a code step
+   The five code bits pass buffers whose rising and falling delays differ, so
+   the DAC sees an intermediate code for a fraction of a nanosecond at some
+   steps (at tt, 7 to 11 and 15 to 19 pass through code 3 and 23 to 27 through
+   code 19, each for under 40 ps, one step of the run). The pulses that follow 18 ns
+   later read within 0.29 dB of the AC gain, so we left the bits unaligned.
+
+Model's output limit
+   The tanh limit is fitted to the 1 dB point of a block run at the top code.
+   At code 30 the chain compresses at 0.6 Vppd against 1.4 Vppd at code 31,
+   because the Rf PMOS then carries signal, so the model compresses too late
+   below the top code. A limit per code would need one more transient for
+   every code fitted, and no row uses the model's compression.

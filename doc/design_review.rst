@@ -107,8 +107,10 @@ Second review
        gain. A run outside CI with 3 mV in series with the OTA input showed
        the case: settled at code 0, then stepped to 31, the third cell stood
        at 330 mV after 100 ns and 98 mV after 500 ns.
-     - Pending: the sequencer and its d_cosim bench, which must also run with
-       3 mV of OTA offset and check the baseline at each step.
+     - The ``sequencer`` bench runs the RTL in d_cosim on the whole chain,
+       a second time with 3 mV in series with the OTA input. The own row
+       ``sequencer_baseline`` holds the baseline's shift at every step to
+       15 mV (2.8 mV worst, ff_hot), and ``logic_reset`` the reset code.
    * - S2
      - The passband and peaking rows are judged on the schematic cell, so
        layout parasitics at X and at Cc could move them past their limits

@@ -33,8 +33,10 @@ resistor sets the band, so that the chain's noise bandwidth stays near its passb
 
 ## Results
 
-The whole chain on transistors, from one run of `signoff run signoff/vga.toml` and one of
-`signoff run signoff/gain_cell.toml` on the circuits and layout of this commit, at the five
+The whole chain on transistors, its model and its sequencer, from the CI run of
+`signoff run signoff/gain_cell.toml` and `signoff run signoff/vga.toml` on a clean clone of
+commit 79a6823 (both ended `SIGNOFF PASS`; 17 min 15 s on 8 cores), whose circuits, benches
+and logic are those of this commit, at the five
 corners of the specification (`tt`, `ss_hot`, `ff_cold`, `ss_cold`, `ff_hot`) and at the
 two crossings of our own (`ss_hot_rlow`: ss, 1.62 V, 125 C, low passives; `ff_cold_rhigh`:
 ff, 1.98 V, -40 C, high passives). Each figure is the worst over the corners named. The
@@ -73,21 +75,31 @@ rows "on the schematic", because the other blocks are undrawn (see `signoff/pend
 | own: phase margin of the DAC's buffer, servo and vlow driver | at least 45 deg | 78, 67 and 51 deg | `stability`, worst of 7, schematic |
 | own: vlow above vss | at least 100 mV | 168 mV | `stability`, ss_hot_rlow (worst of 7), schematic |
 | own: saturation margin of every tail, sink and source | at least 50 mV | 67 mV | `stability`, ss_cold (worst of 6), schematic |
+| model's top-code gain against the whole chain | within 0.7 dB | 0.021 dB | `model`, ss_cold (worst of 7), model against extracted cell |
+| sequencer on the whole chain: code steps within 500 ns | at least 8 | 8 | `sequencer`, every corner of 7, extracted cell |
+| sequencer on the whole chain: pulse gain against its code's gain | within 1.5 dB | 0.29 dB | `sequencer`, ss_cold (worst of 7), extracted cell |
+| own: output baseline shift at any step, 3 mV at the offset OTA | at most 15 mV | 2.8 mV | `sequencer`, ff_hot (worst of 7), extracted cell |
+| sequencer logic bench around the model, reset test | 0 failures, 0 unknown outputs | 0 and 0 | `logic`, Icarus |
+| sequencer through the stock flow (sky130hd, 200 MHz, 5% derate) | no violation, no negative slack | 0 violations; setup 0.231 and 1.288 ns, hold 0.244 and 0.133 ns (slow, fast) | `flow` |
 | drawn cell: DRC (KLayout and Magic) and LVS (netgen) | clean | clean, 7330 um^2, 699 fF of wiring | `signoff/gain_cell.toml` |
 | drawn cell: own band in the chain's second place | at least 800 MHz | 960 MHz | `cell`, ss_hot (worst of 7), extracted cell |
 
-Open items, each with its reason, are listed in `signoff/pending`: the real-number model,
-the time-gain sequencer with its logic bench and flow, and the stretch edge that the drawn
-cell misses. The layout is described in `doc/layout.rst`, the crossings outside CI are in
-`doc/crossings.rst` (`make crossings`), and the plan's budgets that are not met are in
-`doc/design_notes.rst`.
+The datasheet (`doc/datasheet.rst`) gives every row at every corner from that run, the
+gain law per code and the main curves. Two items stay open in `signoff/pending`: the
+600 MHz stretch edge, which the drawn cell misses at ss_hot, and a tool row on signoff's
+label of the chain rows. The layout is described in `doc/layout.rst`, the crossings
+outside CI are in `doc/crossings.rst` (`make crossings`), and the plan's budgets that are
+not met are in `doc/design_notes.rst`. The real-number model, the sequencer and its
+co-simulation have their own notes (`doc/model.rst`, `doc/logic.rst`,
+`doc/sequencer.rst`).
 
 ## Running it
 
-The project needs ngspice 45, Python 3 (standard library only), KLayout's Python
-module (`$PYTHON_EXE`), Magic and netgen, GNU make and `signoff`, the project's
-sign-off command, which judges every figure against the
-specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off;
+The project needs ngspice 45 with its XSPICE code models, Icarus Verilog 13, Yosys,
+OpenROAD and the stock OpenROAD-flow-scripts (`$FLOW_HOME`) with the kit under
+`$PDK_ROOT`, Python 3 (standard library only), KLayout's Python module (`$PYTHON_EXE`),
+Magic and netgen, GNU make and `signoff`, the project's sign-off command, which judges
+every figure against the specification's limits. Only `make datasheet` needs matplotlib. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ```
@@ -98,15 +110,21 @@ make test    # the scripts' tests, the layout, then signoff run on every configu
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner while designing, and
 `make crossings` runs each block's own bench at the crossings of the ranges. `make layout`
 draws the gain cell into `build/gds/gain_cell.gds` and writes its extracted netlists, and
-`make layout-picture` renders `doc/gain_cell_layout.png`.
+`make layout-picture` renders `doc/gain_cell_layout.png`. `make sequencer CORNER=tt`, `make logic`
+and `make flow` run the sequencer's benches by hand, `make model-params` remakes the model's
+parameter file at tt, and `make datasheet` remakes the datasheet's tables and plots from the
+last `signoff run` of the chain.
 
 ## Files
 
 | folder | contents |
 | --- | --- |
 | `circuit/` | one SPICE subcircuit per block; `vga.spice` only connects them |
-| `bench/` | ngspice decks, the shared drive circuit and the sweeps that two decks share (`*.inc`), `measure.py`, which reduces their tables to figures, and the block decks `block_*.sp` with `block_measure.py` |
+| `bench/` | ngspice decks, the sequencer's co-simulation bench and its Icarus benches (`logic/`), the shared drive circuit and the sweeps that two decks share (`*.inc`), `measure.py`, which reduces their tables to figures, and the block decks `block_*.sp` with `block_measure.py` |
+| `rtl/` | the time-gain sequencer |
+| `model/` | the real-number model, its fit from block runs and its bench |
+| `flow/` | the sequencer's stock-flow configuration, constraints and report reader |
 | `layout/` | the gain cell's klayout.db script, the finger merge of its extracted netlist and the picture script |
 | `signoff/` | the configurations of the chain and of the drawn cell, the locked limits (an unchanged copy) and the pending list |
-| `tests/` | tests of the measurement scripts, and the planted faults in `tests/faults/` |
-| `doc/` | design review findings, design notes, the layout and the crossings |
+| `tests/` | tests of the measurement, fit and report scripts, their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet with its generator and plots, design review findings, design notes, the layout, the crossings, the model, the sequencer and its co-simulation |
