@@ -128,7 +128,8 @@ clean clone of the commit whose circuits, benches and logic this datasheet descr
 600 MHz stretch edge is missed at ss_hot, which gates nothing, and the three planted
 faults of this configuration were caught. Each cell holds the worst value at that corner
 (over the 30 mismatch samples where the row has them). ``make datasheet`` remakes the
-tables and plots from the last run's folder with ``doc/datasheet.py``.
+tables and plots from the last run's folder with ``doc/datasheet.py``. The logic and flow rows have no corner, and the table files them
+under tt.
 
 .. include:: datasheet_results.inc
 
