@@ -9,6 +9,7 @@ Anything missing, short or unreadable stops it with a non-zero exit.
 import argparse
 import cmath
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -39,6 +40,20 @@ def read_table(path, least=2):
                 raise Unusable(f"{path}:{number}: {name} is {word}")
             table[name].append(value)
     return table
+
+
+def printed_value(log, name, what):
+    """The value of 'name = number' that ngspice printed once in log."""
+    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE)
+    if len(found) != 1:
+        raise Unusable(f"{what}: {len(found)} printed values of {name}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise Unusable(f"{what}: {name} = {found[0]} is no number") from None
+    if not math.isfinite(value):
+        raise Unusable(f"{what}: {name} = {found[0]}")
+    return value
 
 
 def column(table, name, path=""):

@@ -6,7 +6,6 @@ compile, simulation or measurement stops it with a non-zero exit.
 """
 
 import os
-import re
 import subprocess
 import sys
 import time as clock
@@ -14,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
-from measure import Unusable, column, print_figures, read_table  # noqa: E402
+from measure import Unusable, column, print_figures, printed_value, read_table  # noqa: E402
 import sequencer_measure as measure  # noqa: E402
 
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -285,13 +284,7 @@ def simulate(deck, folder, name):
 
 def transient_table(folder, name, supply):
     # linearize runs on to the stop time even after an aborted run, so the run's own end is read
-    found = re.findall(r"tran_end = (\S+)", (folder / f"{name}.log").read_text(errors="replace"))
-    if len(found) != 1:
-        raise Unusable(f"{name}.log gives no single end of the run")
-    try:
-        end = float(found[0])
-    except ValueError:
-        raise Unusable(f"{name}.log: the run's end {found[0]!r} is no number") from None
+    end = printed_value((folder / f"{name}.log").read_text(errors="replace"), "tran_end", f"{name}.log")
     if not end >= STOP * 0.999:
         raise Unusable(f"{name} ends at {end:g} s, before {STOP:g} s")
     table = read_table(folder / name)

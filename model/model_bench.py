@@ -18,7 +18,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
-from measure import Unusable, column, fundamental, read_table  # noqa: E402
+from measure import Unusable, column, fundamental, printed_value, read_table  # noqa: E402
 import fit_model  # noqa: E402
 
 SPICE_TIMEOUT = 600
@@ -65,20 +65,6 @@ def ngspice(folder, name, includes, body):
     if bad:
         raise Unusable(f"{name}: {bad[0].strip()}")
     return log
-
-
-def printed(log, name, what):
-    """The value of 'name = number' that ngspice printed."""
-    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.MULTILINE)
-    if len(found) != 1:
-        raise Unusable(f"{what}: {len(found)} printed values of {name}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise Unusable(f"{what}: {name} = {found[0]} is no number") from None
-    if not math.isfinite(value):
-        raise Unusable(f"{what}: {name} = {found[0]}")
-    return value
 
 
 def vga_subcircuits(path):
@@ -140,9 +126,9 @@ def main():
 
     # block runs
     log = ngspice(folder, "blocks_ac", [header, netlist, ROOT / "model" / "blocks_ac.inc"], "")
-    noise = printed(log, "model_vn", "blocks_ac")
+    noise = printed_value(log, "model_vn", "blocks_ac")
     log = ngspice(folder, "blocks_tran", [header, netlist, ROOT / "model" / "blocks_tran.inc"], "")
-    rest = {name: printed(log, name, "blocks_tran") for name in ("rest_out", "rest_s3")}
+    rest = {name: printed_value(log, name, "blocks_tran") for name in ("rest_out", "rest_s3")}
     (folder / "blocks_figures").write_text(f"model_vn = {noise!r}\n" + "".join(f"{name} = {value!r}\n" for name, value in rest.items()))
     blocks_done = time.monotonic()
 
@@ -165,7 +151,7 @@ def main():
     # the whole chain
     chain = ngspice(folder, "chain_ac", [header, netlist, cells, ROOT / "bench" / "drive.inc", ROOT / "model" / "chain_ac.inc"],
                     vga_subcircuits(ROOT / "circuit" / "vga.spice"))
-    chain_gain = printed(chain, "chain_db", "chain_ac")
+    chain_gain = printed_value(chain, "chain_db", "chain_ac")
     sweep = read_table(folder / "chain_sweep", least=10)
     chain_low, chain_high = fit_model.band_edges(column(sweep, "frequency"), column(sweep, "gdb"))
 

@@ -219,10 +219,10 @@ class BenchHelpers(unittest.TestCase):
         self.assertAlmostEqual(model_bench.gain_error(37.2, 37.7), 0.5)
 
     def test_printed_value(self):
-        self.assertEqual(model_bench.printed("x\nchain_db = 3.7e+01\n", "chain_db", "t"), 37.0)
+        self.assertEqual(model_bench.printed_value("x\nchain_db = 3.7e+01\n", "chain_db", "t"), 37.0)
         for log in ("nothing\n", "chain_db = 1\nchain_db = 2\n", "chain_db = nan\n", "chain_db = x\n"):
             with self.assertRaises(Unusable):
-                model_bench.printed(log, "chain_db", "t")
+                model_bench.printed_value(log, "chain_db", "t")
 
     def test_vga_subcircuits(self):
         text = (".include a.spice\n.subckt vga a b\nx1 a b vga_core\n.ends vga\n"
