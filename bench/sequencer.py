@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench sequencer: gain_sequencer in ngspice's d_cosim (Icarus) on the whole chain.
-
-Runs in $SIGNOFF_DIR at one corner and prints its figures as 'name = value'. Any failed
-compile, simulation or measurement stops it with a non-zero exit.
-"""
+"""Command bench sequencer: gain_sequencer in ngspice's d_cosim (Icarus) on the whole chain."""
 
 import os
 import subprocess

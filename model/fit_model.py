@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Parameter file of the real-number model (model/vga_model.sv) from the block runs.
-
-fit_model.py FOLDER OUT [--corner NAME] reads what model/model_bench.py left in FOLDER
-(blocks_c0 to blocks_c31, blocks_p1db, blocks_figures) and writes the parameter file OUT.
-Anything missing, short or unreadable stops it with a non-zero exit.
-"""
+"""Parameter file of the real-number model (model/vga_model.sv) from the block runs."""
 
 import argparse
 import math

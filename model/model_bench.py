@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Command bench 'model': block runs, the model's parameter file, and the model against the chain.
-
-Run by signoff once a corner, from the project root, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR set. Prints figures as 'name = value' and exits non-zero when a run or a fit fails.
-"""
+"""Command bench 'model': block runs, the model's parameter file, and the model against the chain."""
 
 import math
 import os

@@ -1,7 +1,6 @@
 `timescale 1ps / 1ps
 
-// Sine into the model at one code, both ends written every 10 ps (midway between model steps).
-// +code=N +amplitude=V +frequency=HZ +stop_ns=T +wave=PATH, with the model's own plusargs.
+// Sine into the model at one code, both ends written midway between its steps
 module model_tb;
 
   localparam real PI = 3.14159265358979;

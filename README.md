@@ -97,7 +97,7 @@ co-simulation have their own notes (`doc/model.rst`, `doc/logic.rst`,
 
 The project needs ngspice 45 with its XSPICE code models, Icarus Verilog 13, Yosys,
 OpenROAD and the stock OpenROAD-flow-scripts (`$FLOW_HOME`) with the kit under
-`$PDK_ROOT`, Python 3 (standard library only), KLayout's Python module (`$PYTHON_EXE`),
+`$PDK_ROOT`, Python 3 with NumPy (for the model's fit), KLayout's Python module (`$PYTHON_EXE`),
 Magic and netgen, GNU make and `signoff`, the project's sign-off command, which judges
 every figure against the specification's limits. Only `make datasheet` needs matplotlib. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed is on the pending list.
