@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 from measure import Unusable, column, print_figures, printed_value, read_table  # noqa: E402
 import sequencer_measure as measure  # noqa: E402
+from netlist import pick, subcircuits  # noqa: E402
 
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -62,36 +63,6 @@ def environment():
 
 
 # netlists
-
-def subcircuits(text):
-    """{name: lines} of every .subckt block, continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    blocks, current = {}, None
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            current = words[1]
-            blocks[current] = [line]
-        elif current:
-            blocks[current].append(line)
-            if words and words[0].lower() == ".ends":
-                current = None
-    if current:
-        raise BenchError(f"subcircuit {current} has no .ends")
-    return blocks
-
-
-def pick(blocks, names, source):
-    missing = [name for name in names if name not in blocks]
-    if missing:
-        raise BenchError(f"{source} holds no subcircuit {' '.join(missing)}")
-    return "\n".join("\n".join(blocks[name]) for name in names) + "\n"
-
 
 def offset_chain(blocks, offset):
     """vga as vga_offset, with a source of offset volts between s3n and the offset loop's senp input."""

@@ -1,5 +1,8 @@
 * gain_cell_plain: the gain cell with plain neutralization, for comparison only
 
+* Every device but the neutralization is gain_cell's, size for size. It is a copy rather
+* than an instance because its Cc lands on X, which the drawn cell does not bring out.
+
 .subckt gain_cell_plain inp inn outp outn vctrl cmo cmi ib vdd vss
 
 * bias mirror, 25 uA reference
@@ -46,9 +49,7 @@ XR2A vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=3.2 ; R2 is one unit; the P
 XR2B vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * feedback: Rf0 of three units parallel to the triode PMOS, and a MIM across each
-* The MIM (11.5 fF) puts the cell's dominant pole at 1/(2 pi Rf Cf) at the top code, so the
-* band edge is a kit R times a kit C; at the lower codes the PMOS lowers Rf and the loop
-* stays damped (peaking under 1.2 dB at every code).
+* The same 9.2 fF MIM as gain_cell's, so the two cells differ in their neutralization alone.
 XRFA1 outn rfa1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFA2 rfa1 rfa2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFA3 rfa2 xa vss sky130_fd_pr__res_high_po w=1.41 l=3.2

@@ -12,13 +12,13 @@ vdd vdd 0 dc {vdd}
 ibf vdd f_ibias 100u
 rbf vdd f_ibias 1meg
 xbf f_ibias f_ib_in f_ib_c1 f_ib_c2 r_ib_c1 f_ib_out f_ib_dac f_ib_oc f_iota f_vcm vdd 0 bias_gen
-xdf_out f_ib_out f_ib_out 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdf_out f_ib_out f_ib_out 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the buffer's own diode, so the core sees its real load
 
 * bias of the back and the return
 ibb vdd b_ibias 100u
 rbb vdd b_ibias 1meg
 xbb b_ibias r_ib_in b_ib_c1 b_ib_c2 b_ib_c3 b_ib_out b_ib_dac b_ib_oc b_iota b_vcm vdd 0 bias_gen
-xdb_dac b_ib_dac b_ib_dac 0 0 sky130_fd_pr__nfet_01v8 W=48 L=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xdb_dac b_ib_dac b_ib_dac 0 0 sky130_fd_pr__nfet_01v8 W=48 L=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; the DAC's own diode
 cwb_vcm b_vcm 0 10f
 
 * gain code as DC levels, one DAC for every cell

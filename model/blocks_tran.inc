@@ -8,7 +8,7 @@ vdd vdd 0 dc {vdd}
 ibp vdd p_ibias 100u
 rbp vdd p_ibias 1meg
 xbp p_ibias p_ib_in p_ib_c1 p_ib_c2 p_ib_c3 p_ib_out p_ib_dac p_ib_oc p_iota p_vcm vdd 0 bias_gen
-xdp_c1 p_ib_c1 p_ib_c1 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdp_c1 p_ib_c1 p_ib_c1 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; the first cell's own diode
 cwp_vcm p_vcm 0 10f
 
 * top code

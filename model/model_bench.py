@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 from measure import Unusable, column, fundamental, printed_value, read_table  # noqa: E402
+from netlist import pick, subcircuits  # noqa: E402
 import fit_model  # noqa: E402
 
 SPICE_TIMEOUT = 600
@@ -39,6 +40,12 @@ def environment(name):
     return value
 
 
+def vga_subcircuits():
+    """vga and vga_core from circuit/vga.spice, without its .include lines."""
+    path = ROOT / "circuit" / "vga.spice"
+    return pick(subcircuits(path.read_text()), ["vga", "vga_core"], path)
+
+
 def ngspice(folder, name, includes, body):
     """Write and run one deck; its log, or Unusable for any error."""
     deck = folder / f"{name}.sp"
@@ -61,24 +68,6 @@ def ngspice(folder, name, includes, body):
     if bad:
         raise Unusable(f"{name}: {bad[0].strip()}")
     return log
-
-
-def vga_subcircuits(path):
-    """vga and vga_core from circuit/vga.spice, without its .include lines."""
-    wanted, taken, keep = {"vga", "vga_core"}, [], False
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words[:1] == [".subckt"] and len(words) > 1:
-            keep = words[1] in wanted
-            if keep:
-                wanted.discard(words[1])
-        if keep:
-            taken.append(line)
-        if words[:1] == [".ends"]:
-            keep = False
-    if wanted:
-        raise Unusable(f"{path}: no subcircuit {' '.join(sorted(wanted))}")
-    return "\n".join(taken)
 
 
 def gain_error(model_db, chain_db):
@@ -146,7 +135,7 @@ def main():
 
     # the whole chain
     chain = ngspice(folder, "chain_ac", [header, netlist, cells, ROOT / "bench" / "drive.inc", ROOT / "model" / "chain_ac.inc"],
-                    vga_subcircuits(ROOT / "circuit" / "vga.spice"))
+                    vga_subcircuits())
     chain_gain = printed_value(chain, "chain_db", "chain_ac")
     sweep = read_table(folder / "chain_sweep", least=10)
     chain_low, chain_high = fit_model.band_edges(column(sweep, "frequency"), column(sweep, "gdb"))

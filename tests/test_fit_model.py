@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 import fit_model  # noqa: E402
 import model_bench  # noqa: E402
+import netlist  # noqa: E402
 from measure import Unusable, fundamental, read_table  # noqa: E402
 
 FREQUENCY = np.array([1e3 * 10 ** (k / 20) for k in range(141)])
@@ -227,17 +228,14 @@ class BenchHelpers(unittest.TestCase):
     def test_vga_subcircuits(self):
         text = (".include a.spice\n.subckt vga a b\nx1 a b vga_core\n.ends vga\n"
                 ".subckt vga_schematic a b\n.ends vga_schematic\n.subckt vga_core a b\nr1 a b 1\n.ends vga_core\n")
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder, "v.spice")
-            path.write_text(text)
-            taken = model_bench.vga_subcircuits(path)
-            self.assertIn(".subckt vga a b", taken)
-            self.assertIn("r1 a b 1", taken)
-            self.assertNotIn("include", taken)
-            self.assertNotIn("vga_schematic", taken)
-            path.write_text(text.replace("vga_core", "vga_other"))
-            with self.assertRaises(Unusable):
-                model_bench.vga_subcircuits(path)
+        taken = netlist.pick(netlist.subcircuits(text), ["vga", "vga_core"], "case")
+        self.assertIn(".subckt vga a b", taken)
+        self.assertIn("r1 a b 1", taken)
+        self.assertNotIn("include", taken)
+        self.assertNotIn("vga_schematic", taken)
+        with self.assertRaises(Unusable):
+            netlist.pick(netlist.subcircuits(text.replace("vga_core", "vga_other")), ["vga", "vga_core"], "case")
+        self.assertIn(".subckt vga inp inn outp outn", model_bench.vga_subcircuits())
 
 
 class Model(unittest.TestCase):

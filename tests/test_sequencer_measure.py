@@ -238,9 +238,9 @@ class Netlists(unittest.TestCase):
 
     def test_unterminated_or_missing_subcircuit_fails(self):
         text = (CASES / "sequencer_chain.spice").read_text()
-        with self.assertRaises(sequencer.BenchError):
+        with self.assertRaises(Unusable):
             sequencer.subcircuits(text.replace(".ends vga_core", ""))
-        with self.assertRaises(sequencer.BenchError):
+        with self.assertRaises(Unusable):
             sequencer.pick(sequencer.subcircuits(text), ["vga", "vga_top"], "case")
 
 
