@@ -238,13 +238,15 @@ with supply ripple, and its netlists and scripts were read.
      - serious
      - A 1 mV pulse. Its output peak is at most 80 mV, under a third of the
        smallest 1 dB amplitude (0.51 V).
-     - Rows ``function_tt``, ``function`` and ``ring``.
+     - Rows ``function_tt``, ``function``, ``ring``, ``model_agreement`` and
+       ``sequencer_gain``, all on 1 mV.
    * - F9
      - The chain reached 3.1 to 3.9 GHz, a noise bandwidth about ten times the
        counted band.
      - serious
-     - An 11.5 fF MIM across each Rf sets each cell's band as a kit resistor
-       times a kit capacitor. Upper edge 687 to 1033 MHz.
+     - A MIM across each Rf sets each cell's band as a kit resistor times a
+       kit capacitor. Upper edge 687 to 1033 MHz with 11.5 fF on the
+       schematic, and 590 to 876 MHz with 9.2 fF on the drawn cell.
      - Own rows ``noise_integrated`` (every corner) and
        ``noise_integrated_ff_low_supply``, at most 120 uV rms; row
        ``band_high_stretch``.
