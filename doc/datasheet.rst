@@ -124,7 +124,7 @@ Results
 
 Every figure below comes from one run of ``signoff run signoff/vga.toml`` in CI, on a
 clean clone of the commit whose circuits, benches and logic this datasheet describes
-(360b163, 2026-12-22). The run ended ``SIGNOFF PASS`` with 48 of 48 row items passed. The
+(c08e599, 2026-12-22). The run ended ``SIGNOFF PASS`` with 48 of 48 row items passed. The
 600 MHz stretch edge is missed at ss_hot, which gates nothing, and the three planted
 faults of this configuration were caught. Each cell holds the worst value at that corner
 (over the 30 mismatch samples where the row has them). ``make datasheet`` remakes the

@@ -35,7 +35,7 @@ resistor sets the band, so that the chain's noise bandwidth stays near its passb
 
 The whole chain on transistors, its model and its sequencer, from the CI run of
 `signoff run signoff/gain_cell.toml` and `signoff run signoff/vga.toml` on a clean clone of
-commit 360b163 (both ended `SIGNOFF PASS`; 17 min 59 s on 8 cores), whose circuits, benches
+commit c08e599 (both ended `SIGNOFF PASS`; 18 min 55 s on 8 cores), whose circuits, benches
 and logic are those of this commit, at the five
 corners of the specification (`tt`, `ss_hot`, `ff_cold`, `ss_cold`, `ff_hot`) and at the
 two crossings of our own (`ss_hot_rlow`: ss, 1.62 V, 125 C, low passives; `ff_cold_rhigh`:
