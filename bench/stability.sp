@@ -36,19 +36,35 @@ op
 * saturation margin |vds| - |vdsat| of every amplifier device, tail, sink and current source
 * of the chain; the DAC's own devices follow below as dac_sat_margin_mv
 let sat_margin_mv = 1e9
-foreach device xdut.xc1.xcell.xmda1 xdut.xc1.xcell.xmda2 xdut.xc1.xcell.xmdb1 xdut.xc1.xcell.xmdb2 xdut.xc1.xcell.xmtda xdut.xc1.xcell.xmtdb xdut.xc1.xcell.xmt1 xdut.xc1.xcell.xmt2 xdut.xc1.xcell.xmtfa xdut.xc1.xcell.xmtfb xdut.xc2.xcell.xmda1 xdut.xc2.xcell.xmda2 xdut.xc2.xcell.xmdb1 xdut.xc2.xcell.xmdb2 xdut.xc2.xcell.xmtda xdut.xc2.xcell.xmtdb xdut.xc2.xcell.xmt1 xdut.xc2.xcell.xmt2 xdut.xc2.xcell.xmtfa xdut.xc2.xcell.xmtfb xdut.xc3.xcell.xmda1 xdut.xc3.xcell.xmda2 xdut.xc3.xcell.xmdb1 xdut.xc3.xcell.xmdb2 xdut.xc3.xcell.xmtda xdut.xc3.xcell.xmtdb xdut.xc3.xcell.xmt1 xdut.xc3.xcell.xmt2 xdut.xc3.xcell.xmtfa xdut.xc3.xcell.xmtfb xdut.xcore.xin.xmt xdut.xcore.xout.xmta xdut.xcore.xout.xmtb xdut.xcore.xbias.xmvs xdut.xcore.xoc.xm1 xdut.xcore.xoc.xm2 xdut.xcore.xoc.xmit xdut.xcore.xoc.xmir xdut.xcore.xoc.xmta xdut.xcore.xoc.xmtb
+foreach device xdut.xc1.xcell.xmda1 xdut.xc1.xcell.xmda2 xdut.xc1.xcell.xmdb1 xdut.xc1.xcell.xmdb2 xdut.xc1.xcell.xmtda xdut.xc1.xcell.xmtdb xdut.xc1.xcell.xmt1 xdut.xc1.xcell.xmt2 xdut.xc1.xcell.xmtfa xdut.xc1.xcell.xmtfb xdut.xc2.xcell.xmda1 xdut.xc2.xcell.xmda2 xdut.xc2.xcell.xmdb1 xdut.xc2.xcell.xmdb2 xdut.xc2.xcell.xmtda xdut.xc2.xcell.xmtdb xdut.xc2.xcell.xmt1 xdut.xc2.xcell.xmt2 xdut.xc2.xcell.xmtfa xdut.xc2.xcell.xmtfb xdut.xc3.xcell.xmda1 xdut.xc3.xcell.xmda2 xdut.xc3.xcell.xmdb1 xdut.xc3.xcell.xmdb2 xdut.xc3.xcell.xmtda xdut.xc3.xcell.xmtdb xdut.xc3.xcell.xmt1 xdut.xc3.xcell.xmt2 xdut.xc3.xcell.xmtfa xdut.xc3.xcell.xmtfb xdut.xcore.xin.xmt xdut.xcore.xout.xmta xdut.xcore.xout.xmtb xdut.xcore.xbias.xmvs xdut.xcore.xoc.xm1 xdut.xcore.xoc.xm2 xdut.xcore.xoc.xmit xdut.xcore.xoc.xmir xdut.xcore.xoc.xmta xdut.xcore.xoc.xmtb xdut.xcore.xbias.xmn1a xdut.xcore.xbias.xmn1b xdut.xcore.xbias.xmn2a xdut.xcore.xbias.xmn2b xdut.xcore.xbias.xmn2c xdut.xcore.xbias.xmn2d xdut.xcore.xbias.xmn2e xdut.xcore.xbias.xmn2f xdut.xcore.xbias.xmn2g xdut.xcore.xbias.xmn2h xdut.xcore.xbias.xmn2i xdut.xcore.xbias.xmn2j xdut.xcore.xbias.xmn2k xdut.xcore.xbias.xmn2l xdut.xcore.xbias.xmn2m xdut.xcore.xbias.xmn2n xdut.xcore.xbias.xmn2o xdut.xcore.xbias.xmn2p
   let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
   end
 end
-foreach device xdut.xc1.xcell.xmdl1 xdut.xc1.xcell.xmdl2 xdut.xc1.xcell.xmpa xdut.xc1.xcell.xmpb xdut.xc2.xcell.xmdl1 xdut.xc2.xcell.xmdl2 xdut.xc2.xcell.xmpa xdut.xc2.xcell.xmpb xdut.xc3.xcell.xmdl1 xdut.xc3.xcell.xmdl2 xdut.xc3.xcell.xmpa xdut.xc3.xcell.xmpb xdut.xcore.xoc.xmp1 xdut.xcore.xoc.xmp2 xdut.xcore.xbias.xmo1 xdut.xcore.xbias.xmo2 xdut.xcore.xbias.xmo3 xdut.xcore.xbias.xmo4 xdut.xcore.xbias.xmo5 xdut.xcore.xbias.xmo6 xdut.xcore.xbias.xmo7 xdut.xcore.xbias.xmo8 xdut.xcore.xbias.xmpi
+foreach device xdut.xc1.xcell.xmdl1 xdut.xc1.xcell.xmdl2 xdut.xc1.xcell.xmpa xdut.xc1.xcell.xmpb xdut.xc2.xcell.xmdl1 xdut.xc2.xcell.xmdl2 xdut.xc2.xcell.xmpa xdut.xc2.xcell.xmpb xdut.xc3.xcell.xmdl1 xdut.xc3.xcell.xmdl2 xdut.xc3.xcell.xmpa xdut.xc3.xcell.xmpb xdut.xcore.xoc.xmp1 xdut.xcore.xoc.xmp2 xdut.xcore.xbias.xmo1 xdut.xcore.xbias.xmo2 xdut.xcore.xbias.xmo3 xdut.xcore.xbias.xmo4 xdut.xcore.xbias.xmo5 xdut.xcore.xbias.xmo6 xdut.xcore.xbias.xmo7 xdut.xcore.xbias.xmo8 xdut.xcore.xbias.xmpi xdut.xcore.xbias.xmp1 xdut.xcore.xbias.xmp2 xdut.xcore.xbias.xmpc
   let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
   end
 end
+foreach device xdut.xcore.xbias.xmc2a xdut.xcore.xbias.xmc2b xdut.xcore.xbias.xmc2c xdut.xcore.xbias.xmc2d xdut.xcore.xbias.xmcd
+  let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+  if margin < sat_margin_mv
+    let sat_margin_mv = margin
+  end
+end
 print sat_margin_mv
+
+* bias core's M2, held to 100 mV
+let bias_m2_margin_mv = 1e9
+foreach device xdut.xcore.xbias.xmn2a xdut.xcore.xbias.xmn2b xdut.xcore.xbias.xmn2c xdut.xcore.xbias.xmn2d xdut.xcore.xbias.xmn2e xdut.xcore.xbias.xmn2f xdut.xcore.xbias.xmn2g xdut.xcore.xbias.xmn2h xdut.xcore.xbias.xmn2i xdut.xcore.xbias.xmn2j xdut.xcore.xbias.xmn2k xdut.xcore.xbias.xmn2l xdut.xcore.xbias.xmn2m xdut.xcore.xbias.xmn2n xdut.xcore.xbias.xmn2o xdut.xcore.xbias.xmn2p
+  let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+  if margin < bias_m2_margin_mv
+    let bias_m2_margin_mv = margin
+  end
+end
+print bias_m2_margin_mv
 
 setplot const
 let supply = op1.v(vdd)
