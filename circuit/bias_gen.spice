@@ -57,8 +57,8 @@ XR12 r11 r12 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XR13 r12 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * M2's cascode
-* Four lvt units hold drain2 about 0.24 V above source2, which keeps M2 at least 100 mV
-* into saturation at every corner. A fifth unit beside them carries the start-up sense
+* Four lvt units hold drain2 0.16 to 0.36 V above source2 over the corners, which keeps
+* M2 at least 100 mV into saturation. A fifth unit beside them carries the start-up sense
 * current and sees the same gate and source.
 XMC2A gate_p vcasc drain2 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMC2B gate_p vcasc drain2 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -67,7 +67,7 @@ XMC2D gate_p vcasc drain2 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9
 XMCS sense vcasc drain2 vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * cascode bias
-* A copy of half the mirror current through an lvt diode at eight times the cascode's
+* A copy of half the mirror current through an lvt diode at sixteen times the cascode's
 * density, on 34 load units, puts vcasc near 1.1 V at tt. The resistor tracks source2, and
 * the diode's extra overdrive tracks M2's saturation voltage.
 XMPC vcasc gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

@@ -75,13 +75,13 @@ Band limit
    on Cc (0.69 to 1.09 dB with Cc at 0.7 and 1.3).
 
 Bias core
-   The core runs in strong inversion with a density ratio of 16 (M1 two units
-   and M2 eight units of W=4, L=1.5, as repeated instances), and its resistor
-   of eleven units carries 0.21 to 0.36 V over the corners. M2 sits in its own
+   The core runs in strong inversion with a density ratio of 27 (M1 two units
+   and M2 sixteen units of W=4, L=1.5, as repeated instances), and its resistor
+   of thirteen units carries 0.21 to 0.51 V over the corners. M2 sits in its own
    p-well with its bulk on its source, since body effect took 20 to 40 mV off
    the resistor at the slow corners. A drawn core therefore needs a deep
-   n-well under M2. Its current follows 1/R more than gm, which suits cells
-   whose gain comes from ratios and whose load drop I R must vary little.
+   n-well under M2. M2's cascode is biased from inside the core, and the
+   section "Bias core" below describes it with its start-up.
 
 Input stage
    The lvt pair is W=120 on a 3.2 mA tail with loads of four units, about
@@ -547,3 +547,151 @@ Model's output limit
    because the Rf PMOS then carries signal, so the model compresses too late
    below the top code. A limit per code would need one more transient for
    every code fitted, and no row uses the model's compression.
+
+Bias core
+---------
+
+The core is a strong-inversion beta multiplier. M1 is two units and M2 sixteen
+units of W=4 L=1.5, and the PMOS mirror runs M1 at 27/8 of M2's current, so the
+density ratio is 27. The resistor of thirteen load units carries 0.31 V at tt,
+0.21 V at ss_cold and 0.51 V at ff_hot. M2's drain is held by four lvt cascode
+units (W=20 L=0.5) whose gate ``vcasc`` comes from inside the core. A PMOS of
+half a mirror unit (12.5 uA at tt) feeds an lvt diode at sixteen times the
+cascode's current density, which stands on 34 load units. The resistor tracks
+M2's source, and the diode's extra overdrive tracks M2's saturation voltage, so
+``vcasc`` sits at 1.11 V at tt (0.97 V at ss_cold, 1.41 V at ff_hot) and M2 keeps
+at least 104 mV of saturation margin at every corner. Nothing in the core hangs
+on ``ibias`` any more, so the top gain moves by at most 0.17 dB for ``ibias`` at
+80 and 120 uA, where the previous core moved it by 1.35 dB at ff_hot.
+
+The mirror devices are W=40 L=1 (eight fingers), eight times the W/L of the
+previous W=10 L=2. Its gate has to sit high enough for the cascode at the slow,
+hot, low-supply crossing with low resistors, where the core runs at 42 uA and
+the whole stack (mirror, cascode, M2 and resistor) must fit in 1.62 V.
+
+Start-up. A fifth cascode unit beside the four, with the same gate and source,
+drains into ``sense``, which a 0.5 uA source from ``ibias`` pulls up. While
+M2's branch carries no current, ``sense`` stays near vdd, ``alive`` is held low
+by a 3 uA sink, and the kick pulls 25 uA out of ``gate_p``. Once M2 conducts
+more than about 2.5 uA, the sense unit pulls ``sense`` down to ``drain2``, the
+inverter lifts ``alive`` and the kick lets go. The release therefore waits for
+current in M2's branch itself. A release on ``gate_n`` would let go as soon as
+the kick lifts ``gate_n``, even with the cascode still starved. Note that at
+the operating point the sense unit carries exactly the 0.5 uA of its pull-up,
+which comes out of the mirror's diode. That is 2% of M2's current and follows
+``ibias``, and it is most of what is left of the ``ibias`` dependence.
+
+The outputs keep 24.7 uA at tt against 24.6 uA before, their drains sit within
+1.3 mV of where they were, and ``vcm`` sits 5 mV lower (1.357 V). Over the
+corners the currents now follow the core, as the plan's budget says (about 0.6
+of tt at ss_cold and 1.9 at ff_hot).
+
+.. list-table:: Output current and core voltages (operating point of the chain, code 31)
+   :header-rows: 1
+
+   * - corner
+     - output (uA)
+     - previous core (uA)
+     - source2 (V)
+     - drain2 (V)
+     - M2 margin (mV)
+   * - tt
+     - 24.7
+     - 24.6
+     - 0.31
+     - 0.54
+     - 156
+   * - ss_cold
+     - 14.4
+     - 16.8
+     - 0.21
+     - 0.37
+     - 104
+   * - ff_hot
+     - 46.4
+     - 35.6
+     - 0.51
+     - 0.86
+     - 235
+   * - ss_hot_rlow
+     - 41.8
+     - 32.5
+     - 0.48
+     - 0.74
+     - 141
+   * - ff_hot at 1.62 V
+     - 42.2
+     - 33.0
+     - 0.48
+     - 0.76
+     - 171
+
+The M2 margins are ``stability.bias_m2_margin_mv`` (bench ``stability``, the
+corner named, chain with the gain cell's schematic). The currents come from an
+operating-point run of the same chain by hand in ngspice, which was not kept.
+
+.. list-table:: Bias rows of our own
+   :header-rows: 1
+
+   * - row
+     - bench
+     - figure at each corner run
+   * - ``bias_tolerance`` (at most 0.3 dB)
+     - ``bias_tolerance``
+     - tt 0.088, ss_cold 0.172, ff_hot 0.031, ss_hot 0.080, ff_cold 0.079,
+       ss_hot_rlow 0.004, ff_cold_rhigh 0.137 dB
+   * - ``bias_m2_margin`` (at least 100 mV)
+     - ``stability``
+     - 104 (ss_cold) to 235 mV (ff_hot) over the seven corners
+   * - ``startup_slow_ramp`` (at most 10 us)
+     - ``startup_slow``
+     - ss_cold 0 us (settled before the 30 us ramp ends)
+
+In the slow ramp at ss_cold the kick pulls ``gate_p`` down once vdd passes
+about 0.7 V, 13 us into the ramp, and the chain then follows the supply. With
+the kick held off (``XMSN`` gate on vdd, tried by hand and not kept as a fault)
+the same bench fails, because the output is still drifting at the end of the
+run. The locked ``startup`` row settles in 1.5 to 3.7 us at the seven corners.
+Under mismatch (bench ``offset``, 30 samples each) the top gain spreads from
+36.8 to 38.6 dB at tt and from 36.9 to 38.7 dB at ff_cold.
+
+Failures met
+~~~~~~~~~~~~
+
+M2 in triode
+   Cause: the cascode's gate sat on the ``ibias`` diode, which left M2 57 mV
+   against a saturation voltage of 120 mV at tt. Every current then followed
+   ``ibias``, and the top gain at ff_hot moved from 34.15 to 36.46 dB for 80
+   to 120 uA.
+   Fix: the lvt cascode on the core-fed diode above, and M2 in the
+   saturation lists.
+
+No room at the slow, hot, low-supply crossing
+   Cause: the first core with an internal cascode kept the W=10 L=2 mirror and
+   eight M2 units. At ss_hot_rlow the core ran at 42 uA, ``gate_p`` sat at
+   0.61 V, and M2 (-105 mV), the cascode (-134 mV) and M1's mirror device
+   (-39 mV) all left saturation.
+   Fix: a mirror of eight times the W/L, and sixteen M2 units at a density
+   ratio of 27, so that M2's saturation voltage falls while the resistor
+   keeps at least 0.2 V at ss_cold.
+
+Kick held on at the operating point
+   Cause: once ``drain2`` rose to 0.77 V at ss_cold, the W=1 L=0.5 inverter
+   PMOS had only 0.85 V of gate drive and lost to its 6 uA sink. ``alive``
+   stayed low, the kick stayed on and the outputs ran at 49 uA.
+   Fix: a W=4 inverter PMOS and an L=8 sink (3 uA).
+
+Chain headroom at the hot, low-supply crossings (not fixed)
+   Cause: the chain was tuned on the previous core, whose triode M2 held the
+   currents at 1.3 times tt at ss_hot_rlow and at ff_hot with 1.62 V. The
+   core now gives 1.7 times tt there, and the cells' Gm1 tails, the
+   ``vcm`` replica's sink and the DAC lose headroom. Bench ``stability``:
+   ``sat_margin`` is -41 mV at ss_hot_rlow (``xc1`` tail ``xmt1``; 106 mV
+   before) and 17 mV at ff_hot with 1.62 V (93.5 mV before),
+   ``dac_sat_margin`` -52 mV (``xmk``; 57 mV before) and ``vlow_margin``
+   75 mV (168 mV before) at ss_hot_rlow.
+   A core of 32 M2 units, nearer moderate inversion, gave nearly the same
+   ratio (1.6 times tt), because at least 0.2 V across the resistor at
+   ss_cold keeps the core in strong inversion. The fix belongs to the cells
+   and the DAC, which must take the plan's constant-gm currents at these
+   crossings.
