@@ -10,20 +10,24 @@ vsp sp 0 dc 1.1 ac 0.5
 vsn sn 0 dc 1.1 ac -0.5
 
 .control
+* Each value goes out through a string variable and its plot is destroyed, so that an
+* ac run that fails leaves no earlier gain behind to be read as its own.
 ac lin 1 100meg 100meg
 let gain = vdb(outp, outn)
 set nominal = "$&gain"
+destroy all
 
-* The value goes through a string variable because each ac run opens a plot of its own.
 alter ibias dc = 80u
 ac lin 1 100meg 100meg
 let gain = vdb(outp, outn)
 set low = "$&gain"
+destroy all
 
 alter ibias dc = 120u
 ac lin 1 100meg 100meg
 let gain = vdb(outp, outn)
 set high = "$&gain"
+destroy all
 
 setplot const
 let gain_100u_db = $nominal

@@ -585,6 +585,10 @@ The outputs keep 24.7 uA at tt against 24.6 uA before, their drains sit within
 1.3 mV of where they were, and ``vcm`` sits 5 mV lower (1.357 V). Over the
 corners the currents now follow the core, as the plan's budget says (about 0.6
 of tt at ss_cold and 1.9 at ff_hot).
+The block draws 0.77 mA at tt, as before, of which 0.33 mA
+flows through its PMOS devices (the outputs included) and 0.43 mA through the
+``vcm`` replica's resistor. That is over the plan's 0.5 mA because of the
+replica, and the core itself draws about what the previous one did.
 
 .. list-table:: Output current and core voltages (operating point of the chain, code 31)
    :header-rows: 1
