@@ -22,8 +22,7 @@ XMPI iota pref vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2.3 L=2 nf=1 ad=0.667 as=0.
 * millivolts of offset between M1 and M2 move the reference by about 1%.
 * M2 sits in its own p-well (deep n-well) with its bulk on source2, because with the bulk
 * at vss the body effect took 20 to 40 mV off the resistor at the slow corners.
-* The current follows 1/R more than gm. What the cells need from it is a load drop I*R
-* that varies little over the corners, since their gain comes from resistor ratios.
+* The current follows 1/(mu R^2), from 0.6 of tt at ss_cold to 1.9 at ff_hot.
 XMN1A gate_n gate_n vss vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 84 uA
 XMN1B gate_n gate_n vss vss sky130_fd_pr__nfet_01v8 W=4 L=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2A drain2 gate_n source2 source2 sky130_fd_pr__nfet_01v8 W=4 L=1.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 25 uA in all
@@ -108,7 +107,7 @@ XRC33 rc32 rc33 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRC34 rc33 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * PMOS mirror
-XMP1 gate_n gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=135 L=1 nf=27 ad=18.85 as=20.3 pd=137.5 ps=148.1 ; 27/8
+XMP1 gate_n gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=135 L=1 nf=27 ad=20.3 as=20.3 pd=148.12 ps=148.12 ; 27/8
 XMP2 gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt W=40 L=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * start-up
