@@ -2,11 +2,11 @@
 //
 // After each laser shot the sequencer walks the VGA through eight steps of a
 // gain code and a dwell in clock cycles, so that late and weak returns see more
-// gain, and then holds the idle code until the next shot. The asynchronous shot
-// passes a two-stage synchroniser, and step 0 gives back the cycles that the
-// synchroniser and the edge detector take, so that step k starts k dwells after
-// the shot to within one cycle. A shot during a sequence restarts it at step 0,
-// and writes to the step table land in a shadow copy that the next shot loads.
+// gain, and then holds the idle code until the next shot. The shot sets a
+// capture flop asynchronously, so a shot shorter than a clock period is kept,
+// and the capture passes a two-stage synchroniser, which clears it. A shot during
+// a sequence restarts it at step 0, and writes to the step table land in a shadow
+// copy that the next shot loads.
 
 `timescale 1ns / 1ps
 
@@ -32,6 +32,7 @@ module gain_sequencer #(
 
   // The code changes three cycles after the last clock edge before the shot: two
   // synchroniser stages and the code register, whose input the edge detector gates.
+  // Step 0 gives these cycles back, so step k starts k dwells after the shot.
   localparam int SHOT_LATENCY = 3;
 
   // default ramp: codes 3 to 31 in steps of four, 12 cycles each
@@ -41,17 +42,42 @@ module gain_sequencer #(
 
   localparam logic [DWELL_BITS-1:0] DEFAULT_DWELL = DWELL_BITS'(12);
 
-  // shot synchroniser and edge detector
-  logic shot_meta, shot_sync, shot_seen;
-  wire  start = shot_sync & ~shot_seen;
+  // reset: asserted at once, released on the clock
+  logic reset_meta, reset_n;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      reset_meta <= 1'b0;
+      reset_n    <= 1'b0;
+    end else begin
+      reset_meta <= 1'b1;
+      reset_n    <= reset_meta;
+    end
+  end
+
+  // shot capture, synchroniser and edge detector
+  logic shot_held, shot_meta, shot_sync, shot_seen;
+  wire  start = shot_sync & ~shot_seen;
+
+  // The shot sets the capture directly and wins over the clear, so a long shot
+  // stays captured until it ends. A second shot that arrives while the clear is
+  // still on joins the first one.
+  always_ff @(posedge clk or posedge shot or negedge reset_n) begin
+    if (!reset_n)
+      shot_held <= 1'b0;
+    else if (shot)
+      shot_held <= 1'b1;
+    else if (shot_sync)
+      shot_held <= 1'b0;
+  end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       shot_meta <= 1'b0;
       shot_sync <= 1'b0;
       shot_seen <= 1'b0;
     end else begin
-      shot_meta <= shot;
+      shot_meta <= shot_held;
       shot_sync <= shot_meta;
       shot_seen <= shot_sync;
     end
@@ -63,8 +89,8 @@ module gain_sequencer #(
   logic [4:0]            active_code  [STEPS];
   logic [DWELL_BITS-1:0] active_dwell [STEPS];
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       for (int step = 0; step < STEPS; step++) begin
         shadow_code[step]  <= default_code(step);
         shadow_dwell[step] <= DEFAULT_DWELL;
@@ -75,8 +101,8 @@ module gain_sequencer #(
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       for (int step = 0; step < STEPS; step++) begin
         active_code[step]  <= default_code(step);
         active_dwell[step] <= DEFAULT_DWELL;
@@ -104,8 +130,8 @@ module gain_sequencer #(
   logic [DWELL_BITS-1:0] remaining;
   wire                   last_step = (step == STEP_BITS'(STEPS - 1));
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       step      <= '0;
       remaining <= '0;
       busy      <= 1'b0;

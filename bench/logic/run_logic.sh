@@ -28,15 +28,19 @@ vvp -n "$out/sequencer_tb.vvp" "+vga_model_params=$params" >"$out/sequencer_tb.l
 vvp -n "$out/reset_tb.vvp" >"$out/reset_tb.log" 2>&1 || status=1
 
 failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$out/sequencer_tb.log")
+phases=$(sed -n 's/^short_shot_phases = \([0-9][0-9]*\)$/\1/p' "$out/sequencer_tb.log")
+missed=$(sed -n 's/^missed_short_shots = \([0-9][0-9]*\)$/\1/p' "$out/sequencer_tb.log")
 unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$out/reset_tb.log")
 
 grep -E '^(FAIL|UNKNOWN)' "$out/sequencer_tb.log" "$out/reset_tb.log" | head -n 40 >&2 || true
 
-if [ "$status" -ne 0 ] || [ -z "$failures" ] || [ -z "$unknown" ]; then
+if [ "$status" -ne 0 ] || [ -z "$failures" ] || [ -z "$unknown" ] || [ -z "$phases" ] || [ -z "$missed" ]; then
   tail -n 5 "$out/sequencer_tb.log" "$out/reset_tb.log" >&2
   echo "logic: a simulation failed or printed no figure" >&2
   exit 1
 fi
 
 echo "failures = $failures"
+echo "short_shot_phases = $phases"
+echo "missed_short_shots = $missed"
 echo "unknown_outputs = $unknown"

@@ -7,6 +7,7 @@ module sequencer_tb;
   localparam time PERIOD    = 5000;
   localparam int  IDLE_CODE = 31;
   localparam int  SHOTS     = 40;
+  localparam int  SHORT_SHOT_PHASES = 16;
 
   // gain check: pulse level at the output, and the allowed error
   localparam real OUTPUT_LEVEL = 0.1;
@@ -28,6 +29,8 @@ module sequencer_tb;
 
   int failures = 0;
   int checks = 0;
+  int missed_short_shots = 0;
+  int busy_starts = 0;
 
   gain_sequencer dut (
     .clk(clk), .rst_n(rst_n), .shot(shot),
@@ -99,7 +102,12 @@ module sequencer_tb;
   int ref_code, ref_busy, ref_step, ref_left;
   int ref_shadow_code [STEPS], ref_shadow_dwell [STEPS];
   int ref_active_code [STEPS], ref_active_dwell [STEPS];
+  int ref_reset_edges;
+  bit ref_shot_rose;
   bit [2:0] shot_history;
+
+  // A rising edge of the shot counts however short the shot is.
+  always @(posedge shot) ref_shot_rose = 1;
 
   function automatic int default_code(input int step);
     return 3 + 4 * step;
@@ -113,9 +121,12 @@ module sequencer_tb;
     return (cycles > 3) ? cycles - 3 : 1;
   endfunction
 
+  // The reset is released two edges after rst_n rises.
   always @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n || ref_reset_edges < 2) begin
+      ref_reset_edges = rst_n ? ref_reset_edges + 1 : 0;
       shot_history = '0;
+      ref_shot_rose = 0;
       ref_code = IDLE_CODE;
       ref_busy = 0;
       ref_step = 0;
@@ -127,7 +138,7 @@ module sequencer_tb;
         ref_active_dwell[s] = 12;
       end
     end else begin
-      // the shot seen high two edges ago and low three edges ago starts a sequence
+      // a shot that rose two edges ago starts a sequence
       if (shot_history[1] && !shot_history[2]) begin
         for (int s = 0; s < STEPS; s++) begin
           ref_active_code[s] = ref_shadow_code[s];
@@ -148,7 +159,8 @@ module sequencer_tb;
           ref_code = ref_active_code[ref_step];
         end
       end
-      shot_history = {shot_history[1:0], shot};
+      shot_history = {shot_history[1:0], ref_shot_rose};
+      ref_shot_rose = 0;
       if (table_write) begin
         ref_shadow_code[table_step] = table_code;
         ref_shadow_dwell[table_step] = table_dwell;
@@ -177,6 +189,7 @@ module sequencer_tb;
   end
 
   always @(negedge busy) busy_end = $time;
+  always @(posedge busy) busy_starts++;
 
   task automatic clear_changes();
     change_time.delete();
@@ -440,7 +453,7 @@ module sequencer_tb;
     write_table(RAMP);
     wait_idle();
 
-    // short shots: one clock wide at a seeded phase, and 2 ns across an edge
+    // one-cycle shots at seeded phases
     for (int n = 0; n < 8; n++) begin
       phase = 1 + $urandom(seed) % (PERIOD - 1);
       seed++;
@@ -451,15 +464,27 @@ module sequencer_tb;
       expect_sequence($sformatf("one-cycle shot %0d", n), first_edge, 0);
       check_default_ramp($sformatf("one-cycle shot %0d", n), shot_time, 0);
     end
-    for (int n = 0; n < 4; n++) begin
+
+    // 2 ns shots at evenly spread phases, most of which no clock edge samples
+    for (int n = 0; n < SHORT_SHOT_PHASES; n++) begin
+      phase = (2 * n + 1) * PERIOD / (2 * SHORT_SHOT_PHASES);
       wait_idle();
       clear_changes();
-      fire(PERIOD - 1000 - 200 * n, 2000, shot_time, first_edge);
+      busy_starts = 0;
+      fire(phase, 2000, shot_time, first_edge);
       wait_idle();
-      expect_sequence($sformatf("2 ns shot %0d", n), first_edge, 0);
+      if (busy_starts == 0 && change_code.size() == 0) begin
+        missed_short_shots++;
+        fail($sformatf("2 ns shot at phase %0t ps started no sequence", phase));
+      end else begin
+        expect_sequence($sformatf("2 ns shot at phase %0t ps", phase), first_edge, 0);
+        check_default_ramp($sformatf("2 ns shot at phase %0t ps", phase), shot_time, 0);
+      end
     end
 
     $display("sequencer_tb: %0d checks", checks);
+    $display("short_shot_phases = %0d", SHORT_SHOT_PHASES);
+    $display("missed_short_shots = %0d", missed_short_shots);
     $display("failures = %0d", failures);
     $finish;
   end
