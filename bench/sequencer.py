@@ -23,13 +23,17 @@ RESET_RELEASE = 10e-9
 SHOT = 40e-9
 SHOT_WIDTH = 20e-9
 
-# the RTL's default ramp and its shot latency
-RAMP = [3 + 4 * step for step in range(8)]
+# the RTL's default ramp with the last code that bench/sequencer_cosim.sv writes, and the shot latency
+IDLE_CODE = 31
+RAMP = [3 + 4 * step for step in range(7)] + [30]
 DWELL = 12
 LATENCY = 3
 
-# pulses
-PULSE_DELAY = 18e-9
+# pulses: one early in each step, inside the DAC's settling, and one after it
+EARLY_DELAY = 3e-9
+EARLY_STAGGER = 1e-9
+EARLY_SETTLE = 2e-9
+PULSE_DELAY = 26e-9
 PULSE_STAGGER = 2e-9
 PULSE_WIDTH = 2e-9
 PULSE_EDGE = 0.3e-9
@@ -123,9 +127,13 @@ def pulse_starts():
     return [start + PULSE_DELAY + step * PULSE_STAGGER for step, start in enumerate(step_starts())]
 
 
-def pulse_source(sign):
+def early_pulse_starts():
+    return [start + EARLY_DELAY + step * EARLY_STAGGER for step, start in enumerate(step_starts())]
+
+
+def pulse_source(sign, starts):
     points = [(0, COMMON_MODE)]
-    for start in pulse_starts():
+    for start in sorted(starts):
         top = COMMON_MODE + sign * PULSE_HEIGHT
         points += [(start, COMMON_MODE), (start + PULSE_EDGE, top),
                    (start + PULSE_WIDTH, top), (start + PULSE_WIDTH + PULSE_EDGE, COMMON_MODE)]
@@ -142,7 +150,7 @@ def preamble(title, header, netlist, folder):
             f".include {folder / 'sequencer_cells.spice'}\n\n")
 
 
-def transient_deck(header, netlist, folder, supply, chain, table, max_step=MAX_STEP):
+def transient_deck(header, netlist, folder, supply, chain, table, pulses, max_step=MAX_STEP):
     half = supply / 2
     drive = [f"xinv{bit} n{bit} 0 0 vddd vddd c{bit} sky130_fd_sc_hd__inv_1\n"
              f"xbuf{bit} c{bit} 0 0 vddd vddd b{bit} sky130_fd_sc_hd__buf_2" for bit in range(5)]
@@ -156,8 +164,8 @@ xcsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * transimpedance stage model
-vsp sp 0 pwl({pulse_source(+1)})
-vsn sn 0 pwl({pulse_source(-1)})
+vsp sp 0 pwl({pulse_source(+1, pulses)})
+vsn sn 0 pwl({pulse_source(-1, pulses)})
 rsp sp inp 100
 rsn sn inn 100
 
@@ -264,7 +272,7 @@ def transient_table(folder, name, supply):
 
 
 def ramp_steps(changes, name):
-    steps = measure.steps_after(changes, SHOT + EDGE / 2)
+    steps = measure.ramp_steps(changes, SHOT + EDGE / 2, IDLE_CODE)
     if len(steps) < len(RAMP):
         raise Unusable(f"{name}: {len(steps)} code steps after the shot, the ramp has {len(RAMP)}")
     return steps[:len(RAMP)]
@@ -281,7 +289,7 @@ def figures(folder, supply):
 
     time, source, output, changes = transient_table(folder, "sequencer_tran", supply)
     shot = SHOT + EDGE / 2
-    result = {"steps": len(measure.steps_after(changes, shot))}
+    result = {"steps": len(measure.ramp_steps(changes, shot, IDLE_CODE))}
     steps = ramp_steps(changes, "sequencer_tran")
     pulses = pulse_starts()
     for number, (start, code) in enumerate(steps):
@@ -293,6 +301,15 @@ def figures(folder, supply):
         result[f"ac_gain_step{number}_db"] = ac_gain
         result[f"gain_error_step{number}_db"] = error
     result["gain_error_db"] = abs(measure.worst([row[3] for row in rows]))
+
+    # Early pulses are printed only: they show how far the DAC has settled, which no row bounds.
+    early = early_pulse_starts()
+    rows = measure.pulse_gains(time, source, output, steps, early, PULSE_WIDTH, gains, settle=EARLY_SETTLE,
+                               next_pulses=pulses)
+    for number, ((start, _), pulse, row) in enumerate(zip(steps, early, rows)):
+        result[f"early_delay_step{number}_ns"] = 1e9 * (pulse - start)
+        result[f"early_gain_error_step{number}_db"] = row[3]
+    result["early_gain_error_db"] = abs(measure.worst([row[3] for row in rows]))
 
     time, source, output, changes = transient_table(folder, "sequencer_offset", supply)
     steps = ramp_steps(changes, "sequencer_offset")
@@ -319,8 +336,10 @@ def main():
             folder, "iverilog.log", "iverilog")
         write_netlists(folder)
         simulate(ac_deck(header, netlist, folder, supply), folder, "sequencer_ac")
-        simulate(transient_deck(header, netlist, folder, supply, "vga", "sequencer_tran"), folder, "sequencer_tran")
-        simulate(transient_deck(header, netlist, folder, supply, "vga_offset", "sequencer_offset"), folder, "sequencer_offset")
+        simulate(transient_deck(header, netlist, folder, supply, "vga", "sequencer_tran",
+                                early_pulse_starts() + pulse_starts()), folder, "sequencer_tran")
+        simulate(transient_deck(header, netlist, folder, supply, "vga_offset", "sequencer_offset",
+                                pulse_starts()), folder, "sequencer_offset")
         result = figures(folder, supply)
     except (BenchError, Unusable, OSError, ValueError) as error:
         print(f"sequencer: {error}", file=sys.stderr)

@@ -68,6 +68,17 @@ def steps_after(changes, shot, span=500e-9):
     return [(t, code) for t, code in changes if shot < t <= shot + span]
 
 
+def ramp_steps(changes, shot, idle, span=500e-9):
+    """The code changes later than the shot and at most span after it, up to the first return
+    to the idle code, which is no step of the ramp."""
+    steps = []
+    for t, code in steps_after(changes, shot, span):
+        if code == idle:
+            break
+        steps.append((t, code))
+    return steps
+
+
 def worst(values):
     """The value of largest magnitude."""
     if not values:
@@ -81,22 +92,27 @@ def window(time, *columns, start, stop):
     return [[values[i] for i in picked] for values in (time,) + columns]
 
 
-def pulse_gains(time, source, output, steps, pulses, width, ac_gains, settle=10e-9, response=15e-9):
+def pulse_gains(time, source, output, steps, pulses, width, ac_gains, settle=10e-9, response=15e-9,
+                next_pulses=None, lead=5e-9):
     """Per step: (code, pulse gain, AC gain of that code, difference), all in dB.
 
-    steps: [(start, code)] of the ramp, in order; pulses: the start of the pulse at each step.
+    steps: [(start, code)] of the ramp, in order; pulses: the start of the pulse at each step;
+    next_pulses: a later pulse in each step, whose window opens lead before it.
     A pulse that starts less than settle after its step, or whose response is not over a
-    response time before the next step, or a code without an AC gain, is an error."""
-    if len(pulses) != len(steps):
+    response time before the next step or the next pulse's window, or a code without an AC
+    gain, is an error."""
+    if len(pulses) != len(steps) or (next_pulses is not None and len(next_pulses) != len(steps)):
         raise Unusable(f"{len(pulses)} pulses for {len(steps)} steps")
     results = []
     for number, ((start, code), pulse) in enumerate(zip(steps, pulses)):
         stop = steps[number + 1][0] if number + 1 < len(steps) else math.inf
+        if next_pulses is not None:
+            stop = min(stop, next_pulses[number] - lead)
         if not start + settle <= pulse or pulse + width + response > stop:
             raise Unusable(f"the pulse at {pulse:g} s does not lie inside step {number} ({start:g} to {stop:g} s)")
         if code not in ac_gains:
             raise Unusable(f"step {number} holds code {code}, which has no AC gain")
-        picked = window(time, source, output, start=pulse - 5e-9, stop=pulse + width + 10e-9)
+        picked = window(time, source, output, start=pulse - lead, stop=pulse + width + 10e-9)
         gain = pulse_figures(*picked, pulse, width, ring_from=0.5e-9, ring_to=2e-9)["gain_db"]
         results.append((code, gain, ac_gains[code], gain - ac_gains[code]))
     return results

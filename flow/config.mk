@@ -7,6 +7,11 @@ export VERILOG_FILES = $(PROJECT_ROOT)/rtl/gain_sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 
+# The port delays follow the tree, so repair waits until the SDC is read again on it.
+export SEQUENCER_SDC = $(PROJECT_ROOT)/flow/constraint.sdc
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(PROJECT_ROOT)/flow/post_cts.tcl
+
 # both corners repaired, as they are judged
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast

@@ -13,16 +13,25 @@ set_timing_derate -early 0.95
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.01 [all_outputs]
 
-# table writes and the reset release come from registers on clk
-set table_inputs [get_ports {table_write table_step* table_code* table_dwell* rst_n}]
-set_input_delay -clock clk -max 2.0 $table_inputs
-set_input_delay -clock clk -min 0.2 $table_inputs
+# Port delays count from the registers' mean clock arrival once the tree is
+# built, because the registers that drive the table inputs and read the code sit
+# on the same clock at the macro's user. Before the tree they count from clk.
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
 
-# The laser shot has no clock and its only load is the synchroniser's first
-# stage. Its wire to that flop keeps a bound, and it has no hold check.
-set_max_delay -ignore_clock_latency 1.5 -from [get_ports shot]
-set_false_path -hold -from [get_ports shot]
+# table writes come from registers on clk
+set table_inputs [get_ports {table_write table_step* table_code* table_dwell*}]
+set_input_delay {*}$outside -max 2.0 $table_inputs
+set_input_delay {*}$outside -min 0.2 $table_inputs
 
-# the DAC's code register samples on clk
-set_output_delay -clock clk -max 1.0 [get_ports {code* busy}]
-set_output_delay -clock clk -min 0.0 [get_ports {code* busy}]
+# The laser shot and rst_n have no clock. The shot sets the capture flop and
+# rst_n clears the reset synchroniser, so each wire keeps a bound and has no
+# hold or removal check.
+set_max_delay -ignore_clock_latency 1.5 -from [get_ports {shot rst_n}]
+set_false_path -hold -from [get_ports {shot rst_n}]
+
+# The DAC takes the code bits without a clock, so they must all arrive between
+# the edge and 2.0 ns after it.
+set code_outputs [get_ports {code* busy}]
+set_output_delay {*}$outside -max [expr {$period - 2.0}] $code_outputs
+set_output_delay {*}$outside -min 0.0 $code_outputs

@@ -58,18 +58,48 @@ def worst_slacks(timing_text):
     return slacks["max"], slacks["min"]
 
 
+CODE_BITS = 5
+
+
+def code_window(timing_text):
+    """Latest less earliest arrival in ns of any code bit at its port, from the 'code arrival'
+    lines, one for each bit and side."""
+    arrivals = {"min": {}, "max": {}}
+    for side, port, value in re.findall(r"^code arrival (\S+) (\S+) (\S+)\s*$", timing_text, re.MULTILINE):
+        if side not in arrivals:
+            raise Unusable(f"code arrival of unknown side '{side}'")
+        if port in arrivals[side]:
+            raise Unusable(f"two {side} arrivals for {port}")
+        try:
+            arrivals[side][port] = float(value)
+        except ValueError:
+            raise Unusable(f"unreadable arrival '{value}' at {port}") from None
+        if not math.isfinite(arrivals[side][port]):
+            raise Unusable(f"arrival {value} at {port}: no constrained path")
+    expected = {f"code[{bit}]" for bit in range(CODE_BITS)}
+    for side, found in arrivals.items():
+        if set(found) != expected:
+            raise Unusable(f"{side} arrivals for {sorted(found)}, not for the {CODE_BITS} code bits")
+    return max(arrivals["max"].values()) - min(arrivals["min"].values())
+
+
 def figures(drc, route_log, antenna_report, slow, fast):
     """The antenna checker's summary goes to the route log, beside its report of nets."""
     read(antenna_report)
     log = read(route_log)
-    setup_slow, hold_slow = worst_slacks(read(slow))
-    setup_fast, hold_fast = worst_slacks(read(fast))
+    slow_text, fast_text = read(slow), read(fast)
+    setup_slow, hold_slow = worst_slacks(slow_text)
+    setup_fast, hold_fast = worst_slacks(fast_text)
+    window_slow, window_fast = code_window(slow_text), code_window(fast_text)
     return [
         ("violations", drc_count(read(drc), log) + antenna_count(log)),
         ("setup_slack_slow_ns", setup_slow),
         ("hold_slack_slow_ns", hold_slow),
         ("setup_slack_fast_ns", setup_fast),
         ("hold_slack_fast_ns", hold_fast),
+        ("code_window_slow_ns", window_slow),
+        ("code_window_fast_ns", window_fast),
+        ("code_window_ns", max(window_slow, window_fast)),
     ]
 
 

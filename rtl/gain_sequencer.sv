@@ -61,13 +61,13 @@ module gain_sequencer #(
 
   // The shot sets the capture directly and wins over the clear, so a long shot
   // stays captured until it ends. A second shot that arrives while the clear is
-  // still on joins the first one.
-  always_ff @(posedge clk or posedge shot or negedge reset_n) begin
-    if (!reset_n)
-      shot_held <= 1'b0;
-    else if (shot)
+  // still on joins the first one. The reset clears the capture on the clock,
+  // because the shot is its only asynchronous input; the synchroniser is held in
+  // reset until two edges after rst_n rises, so the capture is clean by then.
+  always_ff @(posedge clk or posedge shot) begin
+    if (shot)
       shot_held <= 1'b1;
-    else if (shot_sync)
+    else if (shot_sync || !reset_n)
       shot_held <= 1'b0;
   end
 

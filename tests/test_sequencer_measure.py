@@ -1,6 +1,7 @@
 """Known answers, worst picks in both orders and bad input for bench/sequencer_measure.py."""
 
 import math
+import re
 import sys
 import tempfile
 import unittest
@@ -88,6 +89,19 @@ class CodeSteps(unittest.TestCase):
         changes = [(5e-9, 31), (20e-9, 3), (400e-9, 7), (519e-9, 11), (521e-9, 15)]
         self.assertEqual(measure.steps_after(changes, 19e-9), [(20e-9, 3), (400e-9, 7), (519e-9, 11)])
 
+    def test_ramp_ends_before_the_return_to_idle(self):
+        changes = [(5e-9, 31), (20e-9, 3), (80e-9, 7), (140e-9, 30), (200e-9, 31), (300e-9, 11)]
+        self.assertEqual(measure.ramp_steps(changes, 19e-9, 31), [(20e-9, 3), (80e-9, 7), (140e-9, 30)])
+        self.assertEqual(measure.ramp_steps(changes, 19e-9, 30), [(20e-9, 3), (80e-9, 7)])
+        self.assertEqual(measure.ramp_steps(changes, 19e-9, 31, span=100e-9), [(20e-9, 3), (80e-9, 7)])
+
+    def test_dropped_last_step_counts_one_less(self):
+        ramp = [(20e-9 + 60e-9 * k, code) for k, code in enumerate(sequencer.RAMP)]
+        full = ramp + [(500e-9, sequencer.IDLE_CODE)]
+        dropped = ramp[:-1] + [(440e-9, sequencer.IDLE_CODE)]
+        self.assertEqual(len(measure.ramp_steps(full, 19e-9, sequencer.IDLE_CODE, span=490e-9)), 8)
+        self.assertEqual(len(measure.ramp_steps(dropped, 19e-9, sequencer.IDLE_CODE, span=490e-9)), 7)
+
     def test_mid_level_bit_fails(self):
         time = grid(50e-9)
         waves = bit_waves(time, 31, [])
@@ -157,6 +171,27 @@ class PulseGains(unittest.TestCase):
             with self.assertRaises(Unusable, msg=pulses):
                 measure.pulse_gains(self.time, source, output, self.steps, pulses, 2e-9, self.gains)
 
+    def test_early_pulses_read_beside_the_late_ones(self):
+        early, late = [12e-9, 74e-9, 136e-9], [40e-9, 100e-9, 160e-9]
+        source, output = chain(self.time, self.steps, early + late, {3: 5.0, 7: 10.0, 11: 18.0})
+        rows = measure.pulse_gains(self.time, source, output, self.steps, early, 2e-9, self.gains,
+                                   settle=2e-9, next_pulses=late)
+        for row, expected in zip(rows, (0.0, -2.0, 0.0)):
+            self.assertAlmostEqual(row[3], expected, delta=0.02)
+
+    def test_early_pulse_running_into_the_late_window_fails(self):
+        early, late = [12e-9, 74e-9, 140e-9], [40e-9, 100e-9, 160e-9]
+        source, output = chain(self.time, self.steps, early + late, self.gains)
+        with self.assertRaises(Unusable):
+            measure.pulse_gains(self.time, source, output, self.steps, early, 2e-9, self.gains,
+                                settle=2e-9, next_pulses=late)
+        with self.assertRaises(Unusable):
+            measure.pulse_gains(self.time, source, output, self.steps, early[:2] + [136e-9], 2e-9, self.gains,
+                                settle=2e-9, next_pulses=late[:2])
+        with self.assertRaises(Unusable):
+            measure.pulse_gains(self.time, source, output, self.steps, [11e-9] + early[1:], 2e-9, self.gains,
+                                settle=2e-9, next_pulses=late)
+
     def test_missing_pulse_fails(self):
         source, output = chain(self.time, self.steps, self.pulses[:2], self.gains)
         with self.assertRaises(Unusable):
@@ -206,6 +241,20 @@ class Timing(unittest.TestCase):
         for k, start in enumerate(starts[1:], 1):
             self.assertLess(abs(start - shot - 60e-9 * k), sequencer.PERIOD)
         self.assertLess(starts[-1] + 60e-9 - shot, 480e-9 + 1e-12)
+
+    def test_early_pulses_inside_the_settling(self):
+        starts = sequencer.step_starts()
+        for k, pulse in enumerate(sequencer.early_pulse_starts()):
+            self.assertGreaterEqual(pulse - starts[k], 2e-9 + 0.6e-9)
+            self.assertLessEqual(pulse - starts[k], 10e-9 + 1e-15)
+            self.assertLess(pulse + sequencer.PULSE_WIDTH + 15e-9, sequencer.pulse_starts()[k] - 5e-9)
+
+    def test_last_code_written_by_the_cosim_wrapper(self):
+        text = (Path(sequencer.ROOT) / "bench/sequencer_cosim.sv").read_text()
+        found = re.search(r"LAST_CODE\s*=\s*5'd(\d+)", text)
+        self.assertIsNotNone(found)
+        self.assertEqual(int(found.group(1)), sequencer.RAMP[-1])
+        self.assertNotEqual(sequencer.RAMP[-1], sequencer.IDLE_CODE)
 
     def test_pulses_inside_their_steps(self):
         starts = sequencer.step_starts() + [math.inf]

@@ -1,0 +1,6 @@
+# port delays again on the built tree, then the timing repair that CTS skipped
+set ::clock_tree_built 1
+read_sdc $::env(SEQUENCER_SDC)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
