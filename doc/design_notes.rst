@@ -510,8 +510,8 @@ Correction range of the offset loop
    smaller referred to the input. No sweep has been run on the present cells. The worst of 30 samples still ends at 10.1 mV of
    output offset at the top code.
 
-Time-gain sequencer and model
------------------------------
+Sequencer and model
+-------------------
 
 Idle code
    The sequencer's idle and reset code is 31. At a low idle code the offset
@@ -538,7 +538,7 @@ Bit skew at a code step
    The five code bits pass buffers whose rising and falling delays differ, so
    the DAC sees an intermediate code for a fraction of a nanosecond at some
    steps (at tt, 7 to 11 and 15 to 19 pass through code 3 and 23 to 27 through
-   code 19, each for under 40 ps, one step of the run). The pulses that follow 18 ns
+   code 19, each for under 40 ps, one step of the run). The pulses that followed 18 ns
    later read within 0.29 dB of the AC gain, so we left the bits unaligned.
 
 Model's output limit
@@ -547,3 +547,35 @@ Model's output limit
    because the Rf PMOS then carries signal, so the model compresses too late
    below the top code. A limit per code would need one more transient for
    every code fitted, and no row uses the model's compression.
+
+Short shots
+   The synchroniser's first flop sampled ``shot`` itself, so a shot that ended
+   before the next rising edge was lost (8 of 12 phases at 2 ns). The shot now
+   sets a capture flop through its asynchronous set, and the synchroniser's
+   second flop clears it. The logic bench fires 2 ns shots at 16 phases, and
+   with the old input put back by a fault it missed 10 of them.
+
+Capture flop and the reset
+   A capture flop with both an asynchronous set (the shot) and an asynchronous
+   reset stopped the flow's synthesis, because the SystemVerilog front end of
+   Yosys refuses a register with two asynchronous loads. The reset now clears
+   the capture on the clock. This is safe because the synchroniser behind it is
+   held in reset until two edges after ``rst_n`` rises, by which time the
+   capture has been cleared on those edges.
+
+Port delays and the clock tree
+   The table inputs were timed against the ideal clock while the tree added
+   about 1.1 ns at the slow corner, so hold repair padded the inputs with delay
+   cells, and ``rst_n`` was timed as a synchronous input with no synchroniser
+   behind it. The port delays now count from the registers' mean clock arrival
+   after the tree is built, the flow repairs timing only after reading the SDC
+   again on the tree, and ``rst_n`` passes a release synchroniser with a bounded
+   path and no removal check from the port. The hold repair then inserted no
+   buffer, and the code bits' window, which nothing bounded, is printed by the
+   flow (0.65 ns at slow).
+
+Counting the ramp's steps
+   The default ramp's last step holds the idle code, so a ramp that dropped a
+   step still showed eight code changes within 500 ns and ``sequencer_steps``
+   could not fail. The co-simulation wrapper now writes code 30 to step 7, and
+   ``steps`` counts the changes before the return to code 31.

@@ -16,7 +16,11 @@ Co-simulation
 The clock, reset and shot are analog sources with 100 ps edges, each through
 50 Ohm into an ``adc_bridge``. The bridges go into the wrapper
 ``sequencer_cosim`` (``bench/sequencer_cosim.sv``), which holds
-``gain_sequencer`` with its table write port tied idle. The code comes back out
+``gain_sequencer``. Its table write port is idle but for one write, five clock
+edges after ``rst_n`` rises (three after the sequencer leaves reset), which
+gives step 7 code 30 in place of 31. The default ramp ends on the idle code 31,
+where a step that was never taken would not show, so the bench's ramp ends on
+a code of its own. The code comes back out
 through a ``dac_bridge`` and two kit cells per bit into the DAC's inputs
 ``b0`` to ``b4``. The cells run from their own supply ``vddd``, as in
 ``bench/drive.inc``.
@@ -79,23 +83,31 @@ Timing
      - 40 ns, high for 20 ns
    * - step 0 (code 3)
      - 11.6 ns after the shot
-   * - step k (codes 7 to 31)
+   * - step k (codes 7 to 27, then 30)
      - 56.6 ns + 60 ns (k - 1) after the shot
+   * - return to code 31
+     - 476.6 ns after the shot
+   * - early pulse at step k
+     - 3 ns + 1 ns k after the step's expected start
    * - pulse at step k
-     - 18 ns + 2 ns k after the step's expected start
+     - 26 ns + 2 ns k after the step's expected start
    * - end of the run
      - 545 ns
 
 The code moves two clock edges after the first edge that samples the shot,
 plus the delays of the bridges and cells. Step 0 is three cycles short, so
-every later step starts within one cycle of k times 60 ns after the shot. The
-last step holds code 31, which is also the idle code, so the ramp's end is no
-step of its own and exactly eight steps are expected.
+every later step starts within one cycle of k times 60 ns after the shot.
+
+The early pulses fall 2.4 to 9.4 ns after the code reaches the DAC's inputs,
+while ``vctrl`` is still settling (its time constant is up to 2 ns), and the
+later ones after it has settled.
 
 The pulses are 1 mV differential, 2 ns at half height with 0.3 ns edges, at
 1.1 V common mode through 100 Ohm per side, as in ``bench/pulse_drive.inc``.
-Each one starts at least 18 ns after its code step, where the DAC has settled
-(bench ``codestep``), and its response is over long before the next step.
+Each later pulse starts at least 26 ns after its code step, where the DAC has
+settled (bench ``codestep``), and the response of each pulse is over at least
+5 ns before the next pulse's window and 15 ns before the next step. The second
+transient, on ``vga_offset``, carries the later pulses only.
 
 Measurement
 -----------
@@ -104,7 +116,8 @@ The bit waveforms at ``b0`` to ``b4`` are read at half supply. Bits that cross
 within 1 ns of each other make one step, so the skew between the bits of one
 change gives no extra step. A bit that sits between a fifth and four fifths of
 the supply for longer than that fails the run. The figure ``steps`` counts the
-code changes within 500 ns of the shot.
+code changes within 500 ns of the shot up to the return to the idle code 31,
+which is no step of the ramp. A ramp that lost a step therefore reads 7.
 
 Each pulse's gain is its output plateau over its source plateau
 (``pulse_figures`` of ``bench/measure.py``). It is compared with the gain at
@@ -126,13 +139,17 @@ the shot.
    * - Figure
      - Meaning
    * - ``steps``
-     - code changes at ``b0`` to ``b4`` within 500 ns of the shot
+     - code changes at ``b0`` to ``b4`` within 500 ns of the shot, before the return to code 31
    * - ``gain_error_db``
      - largest magnitude of pulse gain less AC gain over the eight steps
    * - ``code_stepK``, ``start_stepK_ns``
      - code and start of step K, after the shot
    * - ``gain_stepK_db``, ``ac_gain_stepK_db``, ``gain_error_stepK_db``
      - pulse gain, AC gain and their difference at step K
+   * - ``early_delay_stepK_ns``, ``early_gain_error_stepK_db``
+     - start of the early pulse after step K, and its gain less the AC gain
+   * - ``early_gain_error_db``
+     - largest magnitude of the early pulses' gain errors, printed only
    * - ``baseline_before_mv``
      - output baseline before the shot, 3 mV offset
    * - ``baseline_stepK_mv``, ``baseline_mv``
@@ -146,95 +163,83 @@ not compared.
 Results
 -------
 
-From one run of ``signoff sim signoff/vga.toml sequencer --corner
-tt,ss_hot,ss_cold,ss_hot_rlow,ff_hot,ff_cold,ff_cold_rhigh -j 2``, with the
-extracted gain cell and the other blocks from their schematics. The bench
-found the eight steps of the ramp at every corner, with the codes 3 to 31 in
-order, step 0 at 11.5 to 11.7 ns and step 7 at 416.6 to 416.7 ns after the
-shot. The simulation time is that of the three ngspice runs of one corner, two
-corners at a time.
+From ``signoff sim signoff/vga.toml sequencer --corner tt --out
+build/try/seq``, with the extracted gain cell and the other blocks from their
+schematics. The three ngspice runs took 88 s. The bench found the eight steps
+with codes 3 to 27 and 30 in order, step 0 at 11.6 ns and step 7 at 416.6 ns
+after the shot.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - ``steps``
-     - ``gain_error_db``
-     - step 0, pulse / AC (dB)
-     - step 7, pulse / AC (dB)
-     - ``baseline_before_mv``
-     - ``baseline_mv``
-     - step 7 baseline (mV)
-     - simulation (s)
-   * - ``tt``
-     - 8
-     - 0.20
+   * - Step
+     - Code
+     - Pulse / AC gain (dB)
+     - Early pulse after the step (ns)
+     - Early pulse less AC gain (dB)
+     - Baseline (mV)
+   * - 0
+     - 3
      - 5.16 / 5.18
-     - 37.69 / 37.70
-     - -2.68
+     - 2.42
+     - +0.83
      - 2.62
-     - -2.24
-     - 97
-   * - ``ss_hot``
-     - 8
-     - 0.18
-     - 3.60 / 3.63
-     - 36.33 / 36.34
-     - -2.63
+   * - 1
+     - 7
+     - 9.32 / 9.34
+     - 3.41
+     - -0.08
      - 2.57
-     - -1.57
-     - 95
-   * - ``ss_cold``
-     - 8
-     - 0.29
-     - 5.31 / 5.34
-     - 37.59 / 37.60
-     - -2.63
-     - 2.57
-     - -1.99
-     - 95
-   * - ``ss_hot_rlow``
-     - 8
-     - 0.10
-     - 1.24 / 1.26
-     - 33.87 / 33.88
-     - -2.60
-     - 2.54
-     - -1.55
-     - 100
-   * - ``ff_hot``
-     - 8
-     - 0.09
-     - 3.07 / 3.11
-     - 35.49 / 35.49
-     - -2.85
-     - 2.78
-     - -2.00
-     - 96
-   * - ``ff_cold``
-     - 8
-     - 0.24
-     - 5.21 / 5.22
-     - 37.59 / 37.60
-     - -2.74
-     - 2.77
-     - -2.77
-     - 103
-   * - ``ff_cold_rhigh``
-     - 8
-     - 0.27
-     - 5.78 / 5.80
-     - 38.06 / 38.05
-     - -2.74
-     - 2.67
-     - -2.33
-     - 100
+   * - 2
+     - 11
+     - 13.78 / 13.81
+     - 4.42
+     - -0.07
+     - 2.46
+   * - 3
+     - 15
+     - 18.50 / 18.55
+     - 5.41
+     - -0.08
+     - 2.26
+   * - 4
+     - 19
+     - 23.39 / 23.50
+     - 6.41
+     - -0.11
+     - 1.87
+   * - 5
+     - 23
+     - 28.36 / 28.53
+     - 7.41
+     - -0.15
+     - 1.11
+   * - 6
+     - 27
+     - 33.23 / 33.43
+     - 8.42
+     - -0.19
+     - -0.24
+   * - 7
+     - 30
+     - 36.60 / 36.73
+     - 9.42
+     - -0.13
+     - -1.71
 
-The pulses read up to 0.29 dB below their code's AC gain. The difference is
-largest at codes 23 and 27 (steps 5 and 6) and within 0.02 dB at code 31. With
-3 mV of offset the output sits near -2.7 mV at code 31 before the shot, and
-at the low codes it falls to near zero, so the baseline moves by about 2.6 mV.
-Back at code 31 in step 7 it ends 1.6 to 2.8 mV beyond its value before the
-shot. We read this as the loop moving its correction during the low codes
-towards the larger value that their lower gain needs, which code 31 then
-amplifies.
+``gain_error_db`` was 0.20 dB, ``steps`` 8 and ``baseline_mv`` 2.62 mV, with
+the baseline at -2.68 mV before the shot. The early pulse of step 0, 2.4 ns
+after the step from code 31 to 3, reads 0.83 dB high, because ``vctrl`` is
+still on its way down from the supply and the gain has not yet fallen to
+code 3's. From step 1 on, the early pulses read within 0.06 dB of the late
+ones, so the steps of four codes settle within about 3 ns. The other corners
+were not run with this version of the bench. The version before it (pulses
+18 ns after each step, step 7 at code 31) ran at the seven corners of
+``signoff/vga.toml`` with ``gain_error_db`` of 0.09 to 0.29 dB and
+``baseline_mv`` of 2.54 to 2.78 mV.
+
+With 3 mV of offset the output sits near -2.7 mV at code 31 before the shot,
+and at the low codes it falls to near zero, so the baseline moves by about
+2.6 mV. We read this as the loop moving its correction during the low codes
+towards the larger value that their lower gain needs, which the higher codes
+then amplify.
