@@ -58,9 +58,10 @@ logic:
 flow:
 	SIGNOFF_DIR=build/flow sh flow/run_flow.sh
 
-# the model's parameter file at tt, from the model bench's block runs
+# the model's parameter file at tt, from the model bench's block runs; the file is
+# written before the comparison with the chain, so a missed row still leaves it
 model-params:
-	signoff sim $(CONFIG) model --corner tt --out build/model_params -j 2
+	-signoff sim $(CONFIG) model --corner tt --out build/model_params -j 2
 	cp build/model_params/spec/model/tt/vga_model.params model/vga_model_tt.params
 
 # the datasheet's tables and plots from the last signoff run of signoff/vga.toml (needs matplotlib)

@@ -1,4 +1,5 @@
-* blocks_ac.inc: each block's transfer between its real neighbours at every code, and the front's noise
+* blocks_ac.inc: each block's transfer between its real neighbours, the noise and the DAC's level at
+* every code, and the DAC's step from code 31 to 0
 * The including deck brings in the kit header and the block netlists.
 
 .param code=31
@@ -21,12 +22,12 @@ xbb b_ibias r_ib_in b_ib_c1 b_ib_c2 b_ib_c3 b_ib_out b_ib_dac b_ib_oc b_iota b_v
 xdb_dac b_ib_dac b_ib_dac 0 0 sky130_fd_pr__nfet_01v8 W=48 L=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; the DAC's own diode
 cwb_vcm b_vcm 0 10f
 
-* gain code as DC levels, one DAC for every cell
-vb0 b0 0 dc {vdd*bit0}
-vb1 b1 0 dc {vdd*bit1}
-vb2 b2 0 dc {vdd*bit2}
-vb3 b3 0 dc {vdd*bit3}
-vb4 b4 0 dc {vdd*bit4}
+* gain code as DC levels, one DAC for every cell; in the transient every bit falls at 5 ns
+vb0 b0 0 dc {vdd*bit0} pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vb1 b1 0 dc {vdd*bit1} pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vb2 b2 0 dc {vdd*bit2} pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vb3 b3 0 dc {vdd*bit3} pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vb4 b4 0 dc {vdd*bit4} pwl(0 {vdd} 5n {vdd} 5.1n 0)
 xdac b0 b1 b2 b3 b4 f_vcm vctrl f_ib_dac vcmb vcmb hold hold mirror mirror vdd 0 gain_dac
 cwctl vctrl 0 40f
 cwf_vcm f_vcm 0 10f
@@ -53,8 +54,8 @@ cf2n f_s2n 0 5f
 * and third cells, the buffer (third cell crossed) and the sampling capacitors
 vbp b_sp b_vcm dc 0 ac 0.5
 vbn b_sn b_vcm dc 0 ac -0.5
-rbp b_sp b_inp 100
-rbn b_sn b_inn 100
+rbp b_sp b_inp 100 noisy=0
+rbn b_sn b_inn 100 noisy=0
 xbc1 b_inp b_inn b_s1p b_s1n vctrl b_cm1 b_cm1 b_ib_c1 vdd 0 gain_cell
 cb1p b_s1p 0 5f
 cb1n b_s1n 0 5f
@@ -87,14 +88,6 @@ set wr_vecnames
 op
 setplot const
 let supply = op1.v(vdd)
-
-* front noise at the top code, averaged over 10 to 400 MHz
-noise v(f_s1p, f_s1n) vsig dec 20 10meg 400meg
-setplot noise2
-let model_vn = inoise_total / sqrt(400e6 - 10e6)
-print model_vn
-destroy all
-setplot const
 
 let code = 31
 while code >= 0
@@ -134,6 +127,30 @@ while code >= 0
   wrdata blocks_c$&code f_src_r f_src_i f_s0_r f_s0_i f_s1_r f_s1_i b_s1_r b_s1_i b_s2_r b_s2_i b_s3_r b_s3_i b_out_r b_out_i r_s0_r r_s0_i
   destroy all
   setplot const
+
+  * DAC level, and rms noise over 10 to 400 MHz: the front's referred to its source, the
+  * back's at its output and at the first cell's output
+  op
+  let dac = v(vctrl)
+  echo "dac_level $&code $&dac"
+  destroy all
+  setplot const
+  noise v(f_s1p, f_s1n) vsig dec 10 10meg 400meg
+  echo "front_noise $&code $&inoise_total"
+  destroy all
+  setplot const
+  noise v(b_outp, b_outn) vbp dec 10 10meg 400meg
+  echo "back_noise $&code $&onoise_total"
+  destroy all
+  setplot const
+  noise v(b_s1p, b_s1n) vbp dec 10 10meg 400meg
+  echo "first_cell_noise $&code $&onoise_total"
+  destroy all
+  setplot const
   let code = code - 1
 end
+
+* the DAC from code 31 to code 0 at 5 ns, all six gates on vctrl
+tran 20p 60n
+wrdata dac_step v(vctrl)
 .endc

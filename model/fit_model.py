@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
-from measure import Unusable, column, first_crossing, interpolate, p1db_figures, read_table  # noqa: E402
+from measure import (Unusable, ascending, column, first_crossing, fundamental, interpolate,  # noqa: E402
+                     mean_between, read_table)
 
 CODES = 32
 REFERENCE = 100e6
@@ -17,12 +18,20 @@ FIT_FLOOR_DB = -4.5
 
 # stepped sine of model/blocks_tran.inc
 P1DB_FREQUENCY = 100e6
-P1DB_SEGMENT = 30e-9
-P1DB_COUNT = 14
-P1DB_SETTLE = 10e-9
+P1DB_SEGMENT = 25e-9
+P1DB_COUNT = 8
+P1DB_SETTLE = 5e-9
+P1DB_RATIO = 1.65
+
+# noise band of model/blocks_ac.inc
+NOISE_BAND = (10e6, 400e6)
+
+# the DAC's step in model/blocks_ac.inc, from code 31 to code 0
+DAC_STEP_AT = 5.05e-9
 
 COLUMNS = ("f_src", "f_s0", "f_s1", "b_s1", "b_s2", "b_s3", "b_out", "r_s0")
-FIGURES = ("model_vn", "rest_out", "rest_s3")
+FIGURES = ("rest_out", "rest_s3")
+CODE_FIGURES = ("dac_level", "front_noise", "back_noise", "first_cell_noise")
 
 
 def tanh_fundamental(amplitude, points=4096):
@@ -168,14 +177,171 @@ def band_edges(frequency, level_db, reference=REFERENCE):
 
 
 def fit_codes(blocks):
-    """{code: (gain at the reference in dB, f0, Q, high-pass corner)} for every code."""
+    """{code: (gain at the reference in dB, f0, Q, high-pass corner, input stage's gain in dB,
+    first cell's gain in dB)} for every code."""
     rows = {}
     for code, (frequency, values) in blocks.items():
         forward, loop = chain_of_blocks(values)
         closed = closed_loop(forward, loop)
         f0, q = fit_low_pass(frequency, forward)
-        rows[code] = (gain_at(frequency, closed), f0, q, high_pass_corner(frequency, loop))
+        rows[code] = (gain_at(frequency, closed), f0, q, high_pass_corner(frequency, loop),
+                      gain_at(frequency, values["f_s0"] / values["f_src"]),
+                      gain_at(frequency, values["f_s1"] / values["f_s0"]))
     return rows
+
+
+def code_figures(log):
+    """{code: {name: value}} from the lines 'NAME CODE VALUE' that blocks_ac echoes, one of each
+    name in CODE_FIGURES for every code."""
+    found = {code: {} for code in range(CODES)}
+    for line in log.splitlines():
+        words = line.split()
+        if not words or words[0] not in CODE_FIGURES:
+            continue
+        try:
+            if len(words) != 3:
+                raise ValueError
+            code, value = int(float(words[1])), float(words[2])
+        except ValueError:
+            raise Unusable(f"garbled line {line!r}") from None
+        if code not in found or words[0] in found[code] or not math.isfinite(value):
+            raise Unusable(f"unusable or repeated line {line!r}")
+        found[code][words[0]] = value
+    for code, names in found.items():
+        missing = [name for name in CODE_FIGURES if name not in names]
+        if missing:
+            raise Unusable(f"code {code} lacks {' '.join(missing)}")
+    return found
+
+
+def noise_density(front_in, back_out, first_cell_out, back_gain, chain_gain, band=NOISE_BAND):
+    """Input-referred density in V/rtHz: the front's rms referred to its source, and the back's
+    rms at its output less what its first cell puts there (that cell is in the front already),
+    referred through the chain's gain. Rms values are over the band, gains are magnitudes."""
+    for name, value in (("front", front_in), ("back", back_out), ("first cell", first_cell_out)):
+        if not value >= 0:
+            raise Unusable(f"{name} noise of {value}")
+    if not (back_gain > 0 and chain_gain > 0):
+        raise Unusable("a gain of zero or below")
+    rest = max(back_out ** 2 - (back_gain * first_cell_out) ** 2, 0.0)
+    return math.sqrt((front_in ** 2 + rest / chain_gain ** 2) / (band[1] - band[0]))
+
+
+def dac_tau(time, level, step_at=DAC_STEP_AT, quiet=5e-9):
+    """Time constant of the DAC's step: from the step to 63.2% of the way to the final level.
+    The level must have settled over the last quiet seconds to 1% of the step."""
+    ascending(time, "time")
+    before = mean_between(time, level, step_at - 2 * quiet / 5, step_at - quiet / 10)
+    final = level[-1]
+    last = [v for t, v in zip(time, level) if t >= time[-1] - quiet]
+    swing = final - before
+    if len(last) < 2 or abs(swing) < 1e-3:
+        raise Unusable(f"the DAC moved {swing:g} V")
+    if max(abs(v - final) for v in last) > 0.01 * abs(swing):
+        raise Unusable("the DAC has not settled by the end of its step")
+    target = before + (1 - math.exp(-1)) * swing
+    for i in range(1, len(time)):
+        if time[i] > step_at and (level[i - 1] - target) * (level[i] - target) <= 0 and level[i] != level[i - 1]:
+            share = (target - level[i - 1]) / (level[i] - level[i - 1])
+            crossing = time[i - 1] + share * (time[i] - time[i - 1])
+            if crossing > step_at:
+                return crossing - step_at
+    raise Unusable("the DAC never reaches 63% of its step")
+
+
+def segment_levels(time, source, output):
+    """[(output fundamental, gain in dB)] of each segment of a stepped sine."""
+    levels = []
+    for k in range(P1DB_COUNT):
+        start, stop = k * P1DB_SEGMENT + P1DB_SETTLE, (k + 1) * P1DB_SEGMENT
+        amplitude_in = fundamental(time, source, P1DB_FREQUENCY, start, stop)
+        amplitude_out = fundamental(time, output, P1DB_FREQUENCY, start, stop)
+        if not (amplitude_in > 0 and amplitude_out > 0):
+            raise Unusable(f"segment {k} has no signal")
+        levels.append((amplitude_out, 20 * math.log10(amplitude_out / amplitude_in)))
+    return levels
+
+
+_TANH_TABLE = []
+
+
+def tanh_drop(output_over_limit):
+    """Compression in dB of a sine through tanh whose fundamental is output_over_limit, or None
+    beyond the square wave's 4/pi."""
+    if not _TANH_TABLE:
+        drive = np.linspace(1e-3, 40.0, 4000)
+        describing = np.array([tanh_fundamental(x) for x in drive])
+        _TANH_TABLE.extend([drive * describing, -20 * np.log10(describing)])
+    outputs, drops = _TANH_TABLE
+    if not 0 <= output_over_limit < outputs[-1]:
+        return None
+    return float(np.interp(output_over_limit, outputs, drops))
+
+
+def fit_limit(levels, span=(0.05, 2.0)):
+    """Tanh limit L that fits the compression of every segment whose gain lies span dB below
+    the first segment's, by least squares on the drops relative to the first segment. The
+    first segment may be compressed a little itself, which the fit takes in."""
+    if len(levels) < 2:
+        raise Unusable("fewer than two segments")
+    first_out, first_gain = levels[0]
+    used = [(out, first_gain - gain) for out, gain in levels[1:] if span[0] < first_gain - gain <= span[1]]
+    if not used:
+        raise Unusable(f"no segment compressed by {span[0]:g} to {span[1]:g} dB")
+
+    def cost(limit):
+        total = 0.0
+        for out, drop in used:
+            predicted, reference = tanh_drop(out / limit), tanh_drop(first_out / limit)
+            if predicted is None or reference is None:
+                return math.inf
+            total += (drop - (predicted - reference)) ** 2
+        return total
+
+    low = math.log(max(out for out, _ in used) * math.pi / 4 * 1.0001)
+    high = math.log(max(out for out, _ in used) * 20)
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(80):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if cost(math.exp(left)) <= cost(math.exp(right)):
+            high = right
+        else:
+            low = left
+    return math.exp((low + high) / 2)
+
+
+def compression_limits(table, path=""):
+    """(front limit, back limit) in V from one code's stepped sines."""
+    time = column(table, "time", path)
+    front = segment_levels(time, column(table, "front_in", path), column(table, "front_out", path))
+    back = segment_levels(time, column(table, "back_in", path), column(table, "back_out", path))
+    return fit_limit(front), fit_limit(back)
+
+
+def limits_per_code(fitted):
+    """{code: value} for every code from values at some codes: geometric between the two
+    fitted codes around it, and the nearest fitted value beyond the first or last."""
+    if not fitted:
+        raise Unusable("no code with a fitted limit")
+    for code, value in fitted.items():
+        if not 0 <= code < CODES or not value > 0:
+            raise Unusable(f"a limit of {value} at code {code}")
+    known = sorted(fitted)
+    result = {}
+    for code in range(CODES):
+        below = [c for c in known if c <= code]
+        above = [c for c in known if c >= code]
+        if not below:
+            result[code] = fitted[above[0]]
+        elif not above:
+            result[code] = fitted[below[-1]]
+        elif below[-1] == above[0]:
+            result[code] = fitted[code]
+        else:
+            low, high = below[-1], above[0]
+            share = (code - low) / (high - low)
+            result[code] = math.exp(math.log(fitted[low]) + share * (math.log(fitted[high]) - math.log(fitted[low])))
+    return result
 
 
 def read_figures(path):
@@ -198,7 +364,7 @@ def read_figures(path):
     return figures
 
 
-def fit(folder):
+def fit(folder, limit_codes):
     """Everything the parameter file holds, and the figures behind it."""
     folder = Path(folder)
     blocks = read_blocks(folder)
@@ -206,44 +372,69 @@ def fit(folder):
     missing = [name for name in FIGURES if name not in figures]
     if missing:
         raise Unusable(f"blocks_figures lacks {' '.join(missing)}")
+    path = folder / "blocks_ac.log"
+    if not path.is_file():
+        raise Unusable(f"{path}: no such file")
+    per_code = code_figures(path.read_text(errors="replace"))
     rows = fit_codes(blocks)
 
-    table = read_table(folder / "blocks_p1db")
-    compression = p1db_figures(column(table, "time"), column(table, "vsrc"), column(table, "vout"),
-                               P1DB_FREQUENCY, P1DB_SEGMENT, P1DB_COUNT, P1DB_SETTLE)
+    fitted = {}
+    for code in limit_codes:
+        path = folder / f"blocks_p1db_c{code}"
+        fitted[code] = compression_limits(read_table(path), path)
+    front_limits = limits_per_code({code: pair[0] for code, pair in fitted.items()})
+    back_limits = limits_per_code({code: pair[1] for code, pair in fitted.items()})
+
+    codes = {}
+    for code in range(CODES):
+        frequency, values = blocks[code]
+        forward, _ = chain_of_blocks(values)
+        back_gain = 10 ** (gain_at(frequency, values["b_out"] / values["b_s1"]) / 20)
+        chain_gain = 10 ** (gain_at(frequency, forward) / 20)
+        figure = per_code[code]
+        noise = noise_density(figure["front_noise"], figure["back_noise"], figure["first_cell_noise"],
+                              back_gain, chain_gain)
+        codes[code] = rows[code] + (front_limits[code], back_limits[code], noise, figure["dac_level"])
+    levels = [codes[code][9] for code in range(CODES)]
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise Unusable("the DAC's level does not rise with the code")
 
     # The loop cancels what reaches s3, so the buffer's own offset is what stays at the output.
     frequency, values = blocks[CODES - 1]
     buffer_dc = (values["b_out"][0] / values["b_s3"][0]).real
     offset = figures["rest_out"] - buffer_dc * figures["rest_s3"]
 
-    if not figures["model_vn"] >= 0:
-        raise Unusable(f"a noise density of {figures['model_vn']}")
+    table = read_table(folder / "dac_step")
     model = {
         "reference_hz": REFERENCE,
-        "limit_v": limit_from_p1db(compression["vout_ppd"]),
-        "noise_v_rthz": figures["model_vn"],
         "offset_v": offset,
-        "codes": rows,
+        "dac_tau_s": dac_tau(column(table, "time"), column(table, "v(vctrl)")),
+        "codes": codes,
     }
     forward, loop = chain_of_blocks(values)
     block_low, block_high = band_edges(frequency, 20 * np.log10(np.abs(closed_loop(forward, loop))))
-    return model, {"block_p1db_vppd": compression["vout_ppd"], "block_f_low_mhz": block_low / 1e6,
-                   "block_f_high_mhz": block_high / 1e6}
+    extra = {"block_f_low_mhz": block_low / 1e6, "block_f_high_mhz": block_high / 1e6}
+    for code, (front, back) in sorted(fitted.items()):
+        extra[f"block_front_limit_c{code}_v"] = front
+        extra[f"block_back_limit_c{code}_v"] = back
+    return model, extra
 
 
 # parameter file
 
+GLOBALS = ("reference_hz", "offset_v", "dac_tau_s")
+
+
 def params_text(model, first_line):
     lines = [f"# {first_line}",
-             "# code gain_db f0_hz q fhp_hz",
+             "# code gain_db f0_hz q fhp_hz front_db cell1_db limit1_v limit2_v noise_v_rthz vctrl_v",
              f"reference_hz {model['reference_hz']:.6g}",
-             f"limit_v {model['limit_v']:.6g}",
-             f"noise_v_rthz {model['noise_v_rthz']:.6g}",
-             f"offset_v {model['offset_v']:.6g}"]
+             f"offset_v {model['offset_v']:.6g}",
+             f"dac_tau_s {model['dac_tau_s']:.6g}"]
     for code in range(CODES):
-        gain, f0, q, fhp = model["codes"][code]
-        lines.append(f"code {code} {gain:.4f} {f0:.6g} {q:.4f} {fhp:.6g}")
+        gain, f0, q, fhp, front, cell1, limit1, limit2, noise, level = model["codes"][code]
+        lines.append(f"code {code} {gain:.4f} {f0:.6g} {q:.4f} {fhp:.6g} {front:.4f} {cell1:.4f} "
+                     f"{limit1:.6g} {limit2:.6g} {noise:.6g} {level:.6g}")
     return "\n".join(lines) + "\n"
 
 
@@ -258,12 +449,14 @@ def read_params(path):
         if not words or words[0].startswith("#"):
             continue
         try:
-            if words[0] == "code" and len(words) == 6:
+            if words[0] == "code" and len(words) == 12:
                 code = int(words[1])
                 if not 0 <= code < CODES or code in codes:
                     raise ValueError
                 codes[code] = tuple(float(word) for word in words[2:])
-            elif words[0] in ("reference_hz", "limit_v", "noise_v_rthz", "offset_v") and len(words) == 2:
+                if min(codes[code][6], codes[code][7]) <= 0 or codes[code][8] < 0:
+                    raise ValueError
+            elif words[0] in GLOBALS and len(words) == 2:
                 if words[0] in model:
                     raise ValueError
                 model[words[0]] = float(words[1])
@@ -271,8 +464,11 @@ def read_params(path):
                 raise ValueError
         except ValueError:
             raise Unusable(f"{path}:{number}: garbled line {line!r}") from None
-    if len(model) != 4 or sorted(codes) != list(range(CODES)):
+    if len(model) != len(GLOBALS) or sorted(codes) != list(range(CODES)):
         raise Unusable(f"{path}: lacks a global or a code")
+    levels = [codes[code][9] for code in range(CODES)]
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise Unusable(f"{path}: the DAC's level does not rise with the code")
     model["codes"] = codes
     return model
 
@@ -282,10 +478,12 @@ def main():
     parser.add_argument("folder")
     parser.add_argument("out")
     parser.add_argument("--corner", default="an unnamed corner")
+    parser.add_argument("--limit-codes", default="0,8,15,23,30,31")
     args = parser.parse_args()
     try:
-        model, _ = fit(args.folder)
-    except Unusable as error:
+        codes = [int(word) for word in args.limit_codes.split(",")]
+        model, _ = fit(args.folder, codes)
+    except (Unusable, ValueError) as error:
         print(f"fit_model: {error}", file=sys.stderr)
         return 1
     Path(args.out).write_text(params_text(model, f"Generated by model/fit_model.py from the block runs at {args.corner}."))

@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
-from measure import Unusable, column, fundamental, printed_value, read_table  # noqa: E402
+from measure import Unusable, column, fundamental, p1db_figures, printed_value, read_table  # noqa: E402
 from netlist import pick, subcircuits  # noqa: E402
 import fit_model  # noqa: E402
 
@@ -31,6 +31,20 @@ SINE_AMPLITUDE = 1e-3
 SINE_FREQUENCY = 100e6
 SINE_STOP_NS = 300
 SINE_FROM = 100e-9
+
+# codes of the block transients, of the gain comparison and of the 1 dB comparison
+LIMIT_CODES = (0, 8, 15, 23, 30, 31)
+GAIN_CODES = (0, 15, 30, 31)
+P1DB_CODES = (0, 31)
+
+# block transients: the first segment's output peak at the measured node
+BLOCK_FIRST_PEAK = 0.06
+
+# The chain's stepped sine sits around the model's input 1 dB amplitude, with a first
+# segment far below it for the small-signal gain.
+CHAIN_STEPS = (0.1, 0.5, 0.71, 0.84, 1.0, 1.19, 1.41, 2.0, 4.0)
+CHAIN_SEGMENT = 30e-9
+CHAIN_SETTLE = 10e-9
 
 
 def environment(name):
@@ -74,27 +88,103 @@ def gain_error(model_db, chain_db):
     return abs(model_db - chain_db)
 
 
-def run_model(folder, params, code):
-    """Gain in dB of the model at one code, from a 1 mV sine at 100 MHz."""
+def swing_error(model_vppd, chain_vppd):
+    """Magnitude in dB of the model's swing over the chain's."""
+    if not (model_vppd > 0 and chain_vppd > 0):
+        raise Unusable(f"a swing of {model_vppd} or {chain_vppd} V")
+    return abs(20 * math.log10(model_vppd / chain_vppd))
+
+
+def compile_model(folder):
     build = folder / "model_tb.vvp"
-    wave = folder / "model_wave"
     compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(build), str(ROOT / "model" / "vga_model.sv"),
                                   str(ROOT / "model" / "model_tb.sv")], capture_output=True, text=True, timeout=120)
     if compile_run.returncode != 0:
         raise Unusable(f"iverilog: {compile_run.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(build), f"+vga_model_params={params}",
-                          f"+code={code}", f"+amplitude={SINE_AMPLITUDE}", f"+frequency={SINE_FREQUENCY}",
-                          f"+stop_ns={SINE_STOP_NS}", f"+wave={wave}"],
+    return build
+
+
+def simulate_model(folder, params, code, name, extra):
+    """The model's wave at one code; extra gives the amplitude or the steps."""
+    wave = folder / f"{name}_wave"
+    run = subprocess.run(["vvp", "-n", str(folder / "model_tb.vvp"), f"+vga_model_params={params}",
+                          f"+code={code}", f"+frequency={SINE_FREQUENCY}", f"+wave={wave}"] + extra,
                          capture_output=True, text=True, timeout=300)
-    (folder / "model_tb.log").write_text(run.stdout + run.stderr)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or re.search(r"FATAL|ERROR", run.stdout + run.stderr):
-        raise Unusable("vvp: the model run failed, see model_tb.log")
+        raise Unusable(f"vvp: the model run failed, see {name}.log")
     table = read_table(wave)
-    time_axis = column(table, "time", wave)
+    return column(table, "time", wave), column(table, "vsrc", wave), column(table, "vout", wave)
+
+
+def run_model(folder, params, code):
+    """Gain in dB of the model at one code, from a 1 mV sine at 100 MHz."""
+    time_axis, source, output = simulate_model(folder, params, code, f"model_gain_c{code}",
+                                               [f"+amplitude={SINE_AMPLITUDE}", f"+stop_ns={SINE_STOP_NS}"])
     stop = SINE_STOP_NS * 1e-9 - 1e-11
-    source = fundamental(time_axis, column(table, "vsrc", wave), SINE_FREQUENCY, SINE_FROM, stop)
-    output = fundamental(time_axis, column(table, "vout", wave), SINE_FREQUENCY, SINE_FROM, stop)
+    source = fundamental(time_axis, source, SINE_FREQUENCY, SINE_FROM, stop)
+    output = fundamental(time_axis, output, SINE_FREQUENCY, SINE_FROM, stop)
     return 20 * math.log10(output / source)
+
+
+def model_p1db(folder, params, code, steps, segment, settle, name):
+    """The model's output 1 dB swing (Vppd) for a sine stepped through steps (peak volts)."""
+    path = folder / f"{name}_steps"
+    path.write_text("".join(f"{step:.6e}\n" for step in steps))
+    segment_ns = int(round(segment * 1e9))
+    time_axis, source, output = simulate_model(
+        folder, params, code, name, [f"+steps={path}", f"+segment_ns={segment_ns}", f"+stop_ns={segment_ns * len(steps)}"])
+    return p1db_figures(time_axis, source, output, SINE_FREQUENCY, segment, len(steps), settle)["vout_ppd"]
+
+
+def block_tran_control(amplitudes):
+    """Control section of blocks_tran: the rest at the top code, then each code's stepped sines.
+    amplitudes: {code: (front, back)} first-segment peaks at the two sources."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "op",
+             "let rest_out = v(p_outp) - v(p_outn)", "let rest_s3 = v(p_s3p) - v(p_s3n)",
+             "print rest_out rest_s3", "destroy all"]
+    for code, (front, back) in sorted(amplitudes.items()):
+        lines += [f"alterparam code = {code}", f"alterparam front_amp = {front:.6g}",
+                  f"alterparam back_amp = {back:.6g}", "reset",
+                  f"tran 20p {fit_model.P1DB_COUNT * fit_model.P1DB_SEGMENT:.6g}",
+                  "linearize v(f_sp) v(f_sn) v(f_s1p) v(f_s1n) v(p_s1p) v(p_s1n) v(p_outp) v(p_outn)",
+                  "let front_in = v(f_sp) - v(f_sn)", "let front_out = v(f_s1p) - v(f_s1n)",
+                  "let back_in = v(p_s1p) - v(p_s1n)", "let back_out = v(p_outp) - v(p_outn)",
+                  f"wrdata blocks_p1db_c{code} front_in front_out back_in back_out", "destroy all"]
+    return "\n".join(lines + [".endc"])
+
+
+def chain_tran_control(steps):
+    """Control section of chain_tran: {code: [peak of each segment]}."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for code, levels in sorted(steps.items()):
+        if len(levels) != len(CHAIN_STEPS):
+            raise Unusable(f"{len(levels)} segments for code {code}, chain_tran holds {len(CHAIN_STEPS)}")
+        lines.append(f"alterparam code = {code}")
+        lines += [f"alterparam step{k} = {level:.6g}" for k, level in enumerate(levels)]
+        lines += ["reset", f"tran 20p {len(levels) * CHAIN_SEGMENT:.6g}",
+                  "linearize v(sp) v(sn) v(outp) v(outn)",
+                  "let vsrc = v(sp) - v(sn)", "let vout = v(outp) - v(outn)",
+                  f"wrdata chain_p1db_c{code} vsrc vout", "destroy all"]
+    return "\n".join(lines + [".endc"])
+
+
+def block_amplitudes(blocks, codes):
+    """{code: (front, back)}: source peaks that put BLOCK_FIRST_PEAK on the front's first cell
+    output and on the back's output, from each code's gains at 100 MHz (the back's source in
+    blocks_ac is 1 V differential)."""
+    amplitudes = {}
+    for code in codes:
+        frequency, values = blocks[code]
+        front = fit_model.gain_at(frequency, values["f_s1"] / values["f_src"])
+        back = fit_model.gain_at(frequency, values["b_out"])
+        amplitudes[code] = (BLOCK_FIRST_PEAK / 10 ** (front / 20), BLOCK_FIRST_PEAK / 10 ** (back / 20))
+    return amplitudes
+
+
+def input_at_1db(vout_ppd, gain_db):
+    """Input peak of a sine whose output is vout_ppd at a gain 1 dB below gain_db."""
+    return vout_ppd / 2 / 10 ** ((gain_db - 1) / 20)
 
 
 def main():
@@ -110,15 +200,16 @@ def main():
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # block runs
-    log = ngspice(folder, "blocks_ac", [header, netlist, ROOT / "model" / "blocks_ac.inc"], "")
-    noise = printed_value(log, "model_vn", "blocks_ac")
-    log = ngspice(folder, "blocks_tran", [header, netlist, ROOT / "model" / "blocks_tran.inc"], "")
+    ngspice(folder, "blocks_ac", [header, netlist, ROOT / "model" / "blocks_ac.inc"], "")
+    blocks = fit_model.read_blocks(folder)
+    log = ngspice(folder, "blocks_tran", [header, netlist, ROOT / "model" / "blocks_tran.inc"],
+                  block_tran_control(block_amplitudes(blocks, LIMIT_CODES)))
     rest = {name: printed_value(log, name, "blocks_tran") for name in ("rest_out", "rest_s3")}
-    (folder / "blocks_figures").write_text(f"model_vn = {noise!r}\n" + "".join(f"{name} = {value!r}\n" for name, value in rest.items()))
+    (folder / "blocks_figures").write_text("".join(f"{name} = {value!r}\n" for name, value in rest.items()))
     blocks_done = time.monotonic()
 
     # fit
-    model, block_figures = fit_model.fit(folder)
+    model, block_figures = fit_model.fit(folder, LIMIT_CODES)
     params = folder / "vga_model.params"
     params.write_text(fit_model.params_text(
         model, f"Generated by python3 model/model_bench.py (make model-params) from the block runs at {corner}."))
@@ -127,27 +218,55 @@ def main():
     top = max(codes)
     gains = [codes[code][0] for code in sorted(codes)]
 
-    # the model in Icarus at the top code
+    # the model in Icarus, noise off
     quiet = folder / "vga_model_quiet.params"
-    quiet.write_text(fit_model.params_text(model | {"noise_v_rthz": 0.0},
+    silent = {code: row[:8] + (0.0,) + row[9:] for code, row in codes.items()}
+    quiet.write_text(fit_model.params_text(model | {"codes": silent},
                                            f"Written by model/model_bench.py at {corner}: the parameters with noise off."))
-    model_gain = run_model(folder, quiet, top)
+    compile_model(folder)
+    model_gains = {code: run_model(folder, quiet, code) for code in GAIN_CODES}
+    wide = [BLOCK_FIRST_PEAK * fit_model.P1DB_RATIO ** k for k in range(fit_model.P1DB_COUNT)]
+    chain_steps = {}
+    for code in P1DB_CODES:
+        level = 10 ** (codes[code][0] / 20)
+        swing = model_p1db(folder, quiet, code, [peak / level for peak in wide], fit_model.P1DB_SEGMENT,
+                           fit_model.P1DB_SETTLE, f"model_wide_c{code}")
+        chain_steps[code] = [factor * input_at_1db(swing, codes[code][0]) for factor in CHAIN_STEPS]
+    model_swings = {code: model_p1db(folder, quiet, code, steps, CHAIN_SEGMENT, CHAIN_SETTLE, f"model_p1db_c{code}")
+                    for code, steps in chain_steps.items()}
 
     # the whole chain
-    chain = ngspice(folder, "chain_ac", [header, netlist, cells, ROOT / "bench" / "drive.inc", ROOT / "model" / "chain_ac.inc"],
-                    vga_subcircuits())
-    chain_gain = printed_value(chain, "chain_db", "chain_ac")
+    includes = [header, netlist, cells, ROOT / "bench" / "drive.inc"]
+    chain = ngspice(folder, "chain_ac", includes + [ROOT / "model" / "chain_ac.inc"], vga_subcircuits())
+    chain_gains = {code: printed_value(chain, f"chain_db_c{code}", "chain_ac") for code in GAIN_CODES}
     sweep = read_table(folder / "chain_sweep", least=10)
     chain_low, chain_high = fit_model.band_edges(column(sweep, "frequency"), column(sweep, "gdb"))
+    ngspice(folder, "chain_tran", includes + [ROOT / "model" / "chain_tran.inc"],
+            vga_subcircuits() + "\n" + chain_tran_control(chain_steps))
+    chain_swings = {}
+    for code in P1DB_CODES:
+        table = read_table(folder / f"chain_p1db_c{code}")
+        chain_swings[code] = p1db_figures(column(table, "time"), column(table, "vsrc"), column(table, "vout"),
+                                          SINE_FREQUENCY, CHAIN_SEGMENT, len(CHAIN_STEPS), CHAIN_SETTLE)["vout_ppd"]
 
-    gain, f0, q, fhp = codes[top]
+    gain, f0, q, fhp = codes[top][:4]
     grid = [10 ** (3 + k / 100) for k in range(701)]
     model_low, model_high = fit_model.band_edges(grid, 20 * np.log10(np.abs(fit_model.model_response(grid, f0, q, fhp))))
     figures = {
-        "gain_error_db": gain_error(model_gain, chain_gain),
-        "model_gain_db": model_gain,
-        "chain_gain_db": chain_gain,
+        "gain_error_db": gain_error(model_gains[top], chain_gains[top]),
+        "model_gain_db": model_gains[top],
+        "chain_gain_db": chain_gains[top],
         "block_gain_db": gain,
+    }
+    for code in GAIN_CODES:
+        figures[f"gain_error_c{code}_db"] = gain_error(model_gains[code], chain_gains[code])
+        figures[f"model_gain_c{code}_db"] = model_gains[code]
+        figures[f"chain_gain_c{code}_db"] = chain_gains[code]
+    for code in P1DB_CODES:
+        figures[f"p1db_error_c{code}_db"] = swing_error(model_swings[code], chain_swings[code])
+        figures[f"model_p1db_c{code}_vppd"] = model_swings[code]
+        figures[f"chain_p1db_c{code}_vppd"] = chain_swings[code]
+    figures |= {
         "model_range_db": gains[-1] - gains[0],
         "model_min_step_db": min(b - a for a, b in zip(gains, gains[1:])),
         "model_f_high_mhz": model_high / 1e6,
@@ -156,12 +275,14 @@ def main():
         "chain_f_low_mhz": chain_low / 1e6,
         "model_f0_mhz": f0 / 1e6,
         "model_q": q,
-        "model_noise_nv": model["noise_v_rthz"] * 1e9,
-        "model_limit_v": model["limit_v"],
+        "model_noise_c0_nv": codes[0][8] * 1e9,
+        "model_noise_c31_nv": codes[top][8] * 1e9,
+        "model_dac_tau_ns": model["dac_tau_s"] * 1e9,
         "model_offset_mv": model["offset_v"] * 1e3,
         "block_runs_s": blocks_done - started,
         "bench_s": time.monotonic() - started,
-    } | block_figures
+    }
+    figures |= block_figures
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

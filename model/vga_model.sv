@@ -1,38 +1,50 @@
 `timescale 1ps / 1ps
 
-// Real-number model of the VGA, differential volts in and out. Every 10 ps it adds seeded
-// white input-referred noise to vin, passes the sum through the offset loop's first-order
-// high-pass and the chain's second-order low-pass of the present code, scales it to the
-// code's gain and limits it with a tanh before the static output offset is added.
-// Parameters come from the file named by +vga_model_params=PATH, whose format is given in
-// "Real-number model", section "Parameter file". A code change takes effect on the next
-// step, and the DAC's own settling is not modelled.
-module vga_model (input real vin, input logic [4:0] code, output real vout);
+// Real-number model of the VGA, differential volts in and out. Every STEP_PS it adds seeded
+// white input-referred noise of the present code to vin, passes the sum through the offset
+// loop's first-order high-pass and the chain's second-order low-pass of that code, and then
+// through two gain stages, each limited by a tanh: the front (input stage and first cell) and
+// the back (second and third cells and buffer). The input stage's gain follows the code at
+// once, while the cells' gains follow the DAC's output, which settles exponentially towards
+// the code's level. Parameters come from the file named by +vga_model_params=PATH, whose
+// format is given in "Real-number model", section "Parameter file".
+module vga_model #(
+  parameter integer STEP_PS  = 10,
+  parameter integer SEED     = 0,
+  parameter real    OFFSET_V = 0.0
+) (input real vin, input logic [4:0] code, output real vout);
 
-  localparam integer STEP_PS = 10;
   localparam real STEP = STEP_PS * 1.0e-12;
   localparam real PI = 3.14159265358979;
 
-  // parameters, per code and global
+  // per code
   real gain_db [0:31];
   real f0_hz [0:31];
   real q [0:31];
   real fhp_hz [0:31];
+  real front_db [0:31];
+  real cell1_db [0:31];
+  real limit1_v [0:31];
+  real limit2_v [0:31];
+  real noise_v_rthz [0:31];
+  real vctrl_v [0:31];
+
+  // global
   real reference_hz;
-  real limit_v;
-  real noise_v_rthz;
   real offset_v;
+  real dac_tau_s;
 
   // coefficients of the present code
-  real scale;
+  real shape;
   real hp_b, hp_a;
   real lp_b0, lp_b1, lp_b2, lp_a1, lp_a2;
+  real sigma;
   integer active;
 
-  // filter states
+  // states
   real x1, hp1;
   real u1, u2, lp1, lp2;
-  real sigma;
+  real vctrl, settle;
   integer seed;
 
   initial vout = 0.0;
@@ -44,9 +56,9 @@ module vga_model (input real vin, input logic [4:0] code, output real vout);
     reg [8*64-1:0] key;
     reg [8*64-1:0] junk;
     integer fd, count, number, index, given;
-    real value, gain, f0, quality, fhp;
+    real value, gain, f0, quality, fhp, front, cell1, limit1, limit2, noise, level;
     reg [31:0] seen;
-    reg [3:0] globals;
+    reg [2:0] globals;
     begin
       if (!$value$plusargs("vga_model_params=%s", path))
         $fatal(1, "vga_model: no +vga_model_params=PATH");
@@ -64,18 +76,27 @@ module vga_model (input real vin, input logic [4:0] code, output real vout);
         if (count == 0 || $sscanf(line, "%s", key) != 1 || is_comment(line))
           ;
         else if (key == "code") begin
-          given = $sscanf(line, "%s %d %f %f %f %f %s", key, index, gain, f0, quality, fhp, junk);
-          if (given != 6 || index < 0 || index > 31)
+          given = $sscanf(line, "%s %d %f %f %f %f %f %f %f %f %f %f %s", key, index, gain, f0, quality, fhp,
+                          front, cell1, limit1, limit2, noise, level, junk);
+          if (given != 12 || index < 0 || index > 31)
             $fatal(1, "vga_model: %0s line %0d: garbled code line", path, number);
           if (seen[index])
             $fatal(1, "vga_model: %0s line %0d: code %0d given twice", path, number, index);
           if (f0 <= 0.0 || quality <= 0.0 || fhp <= 0.0 || f0 * STEP > 0.05)
             $fatal(1, "vga_model: %0s line %0d: code %0d has an unusable pole", path, number, index);
+          if (limit1 <= 0.0 || limit2 <= 0.0 || noise < 0.0)
+            $fatal(1, "vga_model: %0s line %0d: code %0d has a limit or noise out of range", path, number, index);
           seen[index] = 1'b1;
           gain_db[index] = gain;
           f0_hz[index] = f0;
           q[index] = quality;
           fhp_hz[index] = fhp;
+          front_db[index] = front;
+          cell1_db[index] = cell1;
+          limit1_v[index] = limit1;
+          limit2_v[index] = limit2;
+          noise_v_rthz[index] = noise;
+          vctrl_v[index] = level;
         end
         else begin
           given = $sscanf(line, "%s %f %s", key, value, junk);
@@ -83,9 +104,8 @@ module vga_model (input real vin, input logic [4:0] code, output real vout);
             $fatal(1, "vga_model: %0s line %0d: garbled line", path, number);
           case (key)
             "reference_hz": begin reference_hz = value; index = 0; end
-            "limit_v": begin limit_v = value; index = 1; end
-            "noise_v_rthz": begin noise_v_rthz = value; index = 2; end
-            "offset_v": begin offset_v = value; index = 3; end
+            "offset_v": begin offset_v = value; index = 1; end
+            "dac_tau_s": begin dac_tau_s = value; index = 2; end
             default: $fatal(1, "vga_model: %0s line %0d: unknown key", path, number);
           endcase
           if (globals[index])
@@ -96,10 +116,13 @@ module vga_model (input real vin, input logic [4:0] code, output real vout);
       $fclose(fd);
       if (seen != 32'hffffffff)
         $fatal(1, "vga_model: %0s lacks codes (given %b)", path, seen);
-      if (globals != 4'b1111)
-        $fatal(1, "vga_model: %0s lacks reference_hz, limit_v, noise_v_rthz or offset_v", path);
-      if (reference_hz <= 0.0 || limit_v <= 0.0 || noise_v_rthz < 0.0)
-        $fatal(1, "vga_model: %0s has a reference, limit or noise out of range", path);
+      if (globals != 3'b111)
+        $fatal(1, "vga_model: %0s lacks reference_hz, offset_v or dac_tau_s", path);
+      if (reference_hz <= 0.0 || dac_tau_s <= 0.0)
+        $fatal(1, "vga_model: %0s has a reference or DAC time constant out of range", path);
+      for (index = 1; index < 32; index = index + 1)
+        if (vctrl_v[index] <= vctrl_v[index - 1])
+          $fatal(1, "vga_model: %0s: the DAC level of code %0d is not above that of code %0d", path, index, index - 1);
     end
   endtask
 
@@ -118,10 +141,21 @@ module vga_model (input real vin, input logic [4:0] code, output real vout);
     end
   endfunction
 
+  // The instance's own name goes into its seed, so two instances never share their noise.
+  function automatic integer name_hash(input string name);
+    integer i, hash;
+    begin
+      hash = 5381;
+      for (i = 0; i < name.len(); i = i + 1)
+        hash = hash * 33 + name[i];
+      return hash;
+    end
+  endfunction
+
   // coefficients of one code
   // The low-pass is the bilinear transform prewarped at f0, the high-pass the plain one, since
-  // its corner sits five decades below the step rate. The scale puts the analog response
-  // exactly on the code's gain at the reference frequency.
+  // its corner sits five decades below the step rate. The shape is scaled to unity at the
+  // reference frequency, so the stage gains alone set the code's gain there.
   task automatic set_code(input integer index);
     real w0, wh, wr, k, k0, a0, x, lp_mag, hp_mag;
     begin
@@ -144,8 +178,29 @@ module vga_model (input real vin, input logic [4:0] code, output real vout);
       x = wr / w0;
       lp_mag = 1.0 / $sqrt((1.0 - x * x) * (1.0 - x * x) + x * x / (q[index] * q[index]));
       hp_mag = (wr / wh) / $sqrt(1.0 + (wr / wh) * (wr / wh));
-      scale = $pow(10.0, gain_db[index] / 20.0) / (lp_mag * hp_mag);
+      shape = 1.0 / (lp_mag * hp_mag);
+
+      // white noise over the step's Nyquist band, so its density is the file's
+      sigma = noise_v_rthz[index] * $sqrt(1.0 / (2.0 * STEP));
       active = index;
+    end
+  endtask
+
+  // cells' gains in dB at a DAC level, linear between the levels of neighbouring codes
+  task automatic cell_gains(input real level, output real first, output real rest);
+    integer low;
+    real share;
+    begin
+      low = 0;
+      while (low < 30 && level > vctrl_v[low + 1])
+        low = low + 1;
+      share = (level - vctrl_v[low]) / (vctrl_v[low + 1] - vctrl_v[low]);
+      if (share < 0.0) share = 0.0;
+      if (share > 1.0) share = 1.0;
+      first = cell1_db[low] + share * (cell1_db[low + 1] - cell1_db[low]);
+      rest = (gain_db[low] - front_db[low] - cell1_db[low])
+             + share * ((gain_db[low + 1] - front_db[low + 1] - cell1_db[low + 1])
+                        - (gain_db[low] - front_db[low] - cell1_db[low]));
     end
   endtask
 
@@ -161,15 +216,15 @@ module vga_model (input real vin, input logic [4:0] code, output real vout);
   endfunction
 
   initial begin : run
-    real x, hp, lp, u;
+    real x, hp, lp, y, first_db, rest_db, front_gain, rest_gain, v1;
+    integer base;
     reg warned;
 
     read_params;
-    if (!$value$plusargs("vga_model_seed=%d", seed))
-      seed = 1;
-
-    // white noise over the step's Nyquist band, so its density is the file's
-    sigma = noise_v_rthz * $sqrt(1.0 / (2.0 * STEP));
+    if (!$value$plusargs("vga_model_seed=%d", base))
+      base = 1;
+    seed = base + 7919 * SEED + name_hash($sformatf("%m"));
+    settle = 1.0 - $exp(-STEP / dac_tau_s);
 
     active = -1;
     warned = 0;
@@ -189,12 +244,14 @@ module vga_model (input real vin, input logic [4:0] code, output real vout);
       end
       else begin
         warned = 0;
+        if (active < 0)
+          vctrl = vctrl_v[code];
         if (code != active)
           set_code(code);
       end
 
       if (active < 0)
-        vout = offset_v;
+        vout = offset_v + OFFSET_V;
       else begin
         x = vin;
         if (sigma > 0.0)
@@ -211,10 +268,15 @@ module vga_model (input real vin, input logic [4:0] code, output real vout);
         u1 = hp;
         lp2 = lp1;
         lp1 = lp;
+        y = shape * lp;
 
-        // gain and output limit
-        u = scale * lp;
-        vout = limit_v * $tanh(u / limit_v) + offset_v;
+        // DAC settling, then the two limited stages
+        vctrl = vctrl + settle * (vctrl_v[active] - vctrl);
+        cell_gains(vctrl, first_db, rest_db);
+        front_gain = $pow(10.0, (front_db[active] + first_db) / 20.0);
+        rest_gain = $pow(10.0, rest_db / 20.0);
+        v1 = limit1_v[active] * $tanh(front_gain * y / limit1_v[active]);
+        vout = limit2_v[active] * $tanh(rest_gain * v1 / limit2_v[active]) + offset_v + OFFSET_V;
       end
     end
   end

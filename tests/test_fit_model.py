@@ -66,16 +66,49 @@ def expected_gain(code, f0, q, fu):
     return 20 * math.log10(abs(forward / (1 + 1000 / (1 + 1j * f * 1000 / fu))))
 
 
-def write_p1db(folder, limit, gain=4.0):
-    """The stepped sine of the block transient through gain and L*tanh(x/L)."""
+def stepped(limit, gain, first=10e-3):
+    """Time, source and output of the block transient's stepped sine through gain and L*tanh(x/L)."""
     step = 20e-12
     count = fit_model.P1DB_COUNT
     time = np.arange(int(round(count * fit_model.P1DB_SEGMENT / step)) + 1) * step
-    amplitude = 10e-3 * 1.3 ** np.minimum(np.floor(time / fit_model.P1DB_SEGMENT), count - 1)
+    amplitude = first * fit_model.P1DB_RATIO ** np.minimum(np.floor(time / fit_model.P1DB_SEGMENT), count - 1)
     source = amplitude * np.sin(2 * np.pi * fit_model.P1DB_FREQUENCY * time)
-    output = limit * np.tanh(gain * source / limit)
-    rows = "\n".join(f"{t:.6e} {a:.9e} {b:.9e}" for t, a, b in zip(time, source, output))
-    Path(folder, "blocks_p1db").write_text("time vsrc vout\n" + rows + "\n")
+    return time, source, limit * np.tanh(gain * source / limit)
+
+
+def write_p1db(folder, code, front_limit, back_limit):
+    """One code's block transient: the front (gain 3) and the back (gain 4), each with its limit."""
+    time, front_in, front_out = stepped(front_limit, 3.0, first=0.02)
+    _, back_in, back_out = stepped(back_limit, 4.0, first=0.015)
+    rows = "\n".join(f"{t:.6e} {a:.9e} {b:.9e} {c:.9e} {d:.9e}"
+                     for t, a, b, c, d in zip(time, front_in, front_out, back_in, back_out))
+    Path(folder, f"blocks_p1db_c{code}").write_text("time front_in front_out back_in back_out\n" + rows + "\n")
+
+
+def code_log(skip=None, repeat=None):
+    """The lines that blocks_ac echoes: DAC level 0.1 + 0.05 code, front noise 40 uV rms, back
+    30 mV at the output and 1 mV at the first cell's output."""
+    lines = []
+    for code in range(fit_model.CODES):
+        for name, value in (("dac_level", 0.1 + 0.05 * code), ("front_noise", 40e-6),
+                            ("back_noise", 30e-3), ("first_cell_noise", 1e-3)):
+            if (code, name) != skip:
+                lines.append(f"{name} {code} {value:.6e}")
+            if (code, name) == repeat:
+                lines.append(f"{name} {code} {value:.6e}")
+    return "Doing analysis\n" + "\n".join(lines) + "\n"
+
+
+def dac_wave(tau, stop=60e-9, start=1.8, final=0.2):
+    time = [k * 20e-12 for k in range(int(round(stop / 20e-12)) + 1)]
+    level = [start if t <= fit_model.DAC_STEP_AT else final + (start - final) * math.exp(-(t - fit_model.DAC_STEP_AT) / tau)
+             for t in time]
+    return time, level
+
+
+def write_dac(folder, tau=1.5e-9):
+    time, level = dac_wave(tau)
+    Path(folder, "dac_step").write_text("time v(vctrl)\n" + "".join(f"{t:.6e} {v:.9e}\n" for t, v in zip(time, level)))
 
 
 class Limiter(unittest.TestCase):
@@ -129,7 +162,9 @@ class Fit(unittest.TestCase):
         self.assertEqual(sorted(rows), list(range(fit_model.CODES)))
         for code in (0, 13, 31):
             f0, q = 7e8 + 3e7 * code, 0.6 + 0.015 * code
-            gain, found_f0, found_q, fhp = rows[code]
+            gain, found_f0, found_q, fhp, front, cell = rows[code]
+            self.assertAlmostEqual(front, 20 * math.log10(2.0), delta=1e-6)
+            self.assertAlmostEqual(cell, 20 * math.log10(1.1 ** (code / 3)), delta=1e-6)
             self.assertAlmostEqual(gain, expected_gain(code, f0, q, 4e5), delta=0.01)
             self.assertAlmostEqual(found_f0 / f0, 1, delta=0.01)
             self.assertAlmostEqual(found_q / q, 1, delta=0.01)
@@ -162,35 +197,116 @@ class Fit(unittest.TestCase):
     def test_whole_fit(self):
         with tempfile.TemporaryDirectory() as folder:
             write_blocks(folder)
-            write_p1db(folder, limit=0.6)
-            Path(folder, "blocks_figures").write_text("model_vn = 3e-09\nrest_out = 0.002\nrest_s3 = 0.001\n")
-            model, figures = fit_model.fit(folder)
-            self.assertAlmostEqual(model["noise_v_rthz"], 3e-9, delta=1e-15)
+            write_p1db(folder, 0, 0.8, 0.3)
+            write_p1db(folder, 31, 0.4, 1.2)
+            write_dac(folder)
+            Path(folder, "blocks_ac.log").write_text(code_log())
+            Path(folder, "blocks_figures").write_text("rest_out = 0.002\nrest_s3 = 0.001\n")
+            model, figures = fit_model.fit(folder, (0, 31))
             # buffer gain -0.9 at DC: 2 mV less -0.9 times 1 mV
             self.assertAlmostEqual(model["offset_v"], 0.0029, delta=1e-9)
-            # 1.3x amplitude steps, interpolated in log: within a few percent
-            self.assertAlmostEqual(model["limit_v"] / 0.6, 1, delta=0.03)
+            self.assertAlmostEqual(model["dac_tau_s"] / 1.5e-9, 1, delta=0.02)
+            codes = model["codes"]
+            # 1.65x amplitude steps, interpolated in log: within about 5%; geometric between codes
+            self.assertAlmostEqual(codes[0][6] / 0.8, 1, delta=0.06)
+            self.assertAlmostEqual(codes[0][7] / 0.3, 1, delta=0.06)
+            self.assertAlmostEqual(codes[31][6] / 0.4, 1, delta=0.06)
+            self.assertAlmostEqual(codes[31][7] / 1.2, 1, delta=0.06)
+            self.assertAlmostEqual(codes[15][6] / codes[0][6], (codes[31][6] / codes[0][6]) ** (15 / 31), delta=1e-6)
+            self.assertAlmostEqual(codes[7][9], 0.45, delta=1e-9)
+            self.assertAlmostEqual(codes[4][4], 20 * math.log10(2.0), delta=1e-6)
+            self.assertAlmostEqual(codes[4][5], 20 * math.log10(1.1 ** (4 / 3)), delta=1e-6)
+            self.assertGreater(codes[0][8], codes[31][8])
             self.assertGreater(figures["block_f_high_mhz"], 100)
 
-            Path(folder, "blocks_figures").write_text("model_vn = 3e-09\nrest_out = 0.002\n")
+            Path(folder, "blocks_figures").write_text("rest_out = 0.002\n")
             with self.assertRaises(Unusable):
-                fit_model.fit(folder)
-            Path(folder, "blocks_figures").write_text("model_vn = 3e-09\nrest_out = x\nrest_s3 = 0.001\n")
+                fit_model.fit(folder, (0, 31))
+            Path(folder, "blocks_figures").write_text("rest_out = 0.002\nrest_s3 = 0.001\n")
             with self.assertRaises(Unusable):
-                fit_model.fit(folder)
-            Path(folder, "blocks_p1db").unlink()
+                fit_model.fit(folder, (0, 15, 31))
+            Path(folder, "blocks_ac.log").write_text(code_log(skip=(9, "dac_level")))
             with self.assertRaises(Unusable):
-                fit_model.fit(folder)
+                fit_model.fit(folder, (0, 31))
+            Path(folder, "blocks_ac.log").write_text(code_log().replace("dac_level 9 5.5", "dac_level 9 0.5"))
+            with self.assertRaises(Unusable):
+                fit_model.fit(folder, (0, 31))
+            Path(folder, "blocks_ac.log").write_text(code_log())
+            Path(folder, "dac_step").unlink()
+            with self.assertRaises(Unusable):
+                fit_model.fit(folder, (0, 31))
 
 
-def sample_model(gain=lambda code: code + 5.0, noise=0.0, limit=2.0, offset=0.0):
-    return {"reference_hz": 1e8, "limit_v": limit, "noise_v_rthz": noise, "offset_v": offset,
-            "codes": {code: (gain(code), 1e9, 0.8, 5e5) for code in range(fit_model.CODES)}}
+class PerCode(unittest.TestCase):
+    def test_code_figures(self):
+        found = fit_model.code_figures(code_log())
+        self.assertEqual(sorted(found), list(range(fit_model.CODES)))
+        self.assertAlmostEqual(found[12]["dac_level"], 0.7)
+        self.assertAlmostEqual(found[3]["back_noise"], 30e-3)
+        for bad in (code_log(skip=(5, "front_noise")), code_log(repeat=(5, "back_noise")),
+                    code_log().replace("first_cell_noise 7 ", "first_cell_noise 7 x"),
+                    code_log().replace("dac_level 3 ", "dac_level 33 "), ""):
+            with self.assertRaises(Unusable):
+                fit_model.code_figures(bad)
+
+    def test_noise_density(self):
+        band = fit_model.NOISE_BAND[1] - fit_model.NOISE_BAND[0]
+        # back: 30 mV at its output, of which 10 times 1 mV is its first cell's; chain gain 100
+        density = fit_model.noise_density(40e-6, 30e-3, 1e-3, 10.0, 100.0)
+        self.assertAlmostEqual(density, math.sqrt((40e-6 ** 2 + (30e-3 ** 2 - 10e-3 ** 2) / 1e4) / band), delta=1e-15)
+        # with the two gains swapped the first cell's share is no longer what is taken off
+        self.assertNotAlmostEqual(fit_model.noise_density(40e-6, 30e-3, 1e-3, 100.0, 10.0), density, delta=1e-12)
+        self.assertAlmostEqual(fit_model.noise_density(40e-6, 1e-3, 1e-3, 10.0, 100.0), 40e-6 / math.sqrt(band), delta=1e-15)
+        for args in ((-1e-6, 1e-3, 1e-3, 10.0, 100.0), (1e-6, float("nan"), 1e-3, 10.0, 100.0),
+                     (1e-6, 1e-3, 1e-3, 0.0, 100.0)):
+            with self.assertRaises(Unusable):
+                fit_model.noise_density(*args)
+
+    def test_dac_tau(self):
+        for tau in (0.8e-9, 2.5e-9):
+            self.assertAlmostEqual(fit_model.dac_tau(*dac_wave(tau)) / tau, 1, delta=0.02)
+        # a rising step reads alike
+        self.assertAlmostEqual(fit_model.dac_tau(*dac_wave(1e-9, start=0.2, final=1.8)) / 1e-9, 1, delta=0.02)
+        for wave in (dac_wave(15e-9), dac_wave(1e-9, final=1.8)):
+            with self.assertRaises(Unusable):
+                fit_model.dac_tau(*wave)
+
+    def test_limits_per_code(self):
+        limits = fit_model.limits_per_code({8: 1.0, 24: 4.0, 31: 2.0})
+        self.assertEqual(limits[0], 1.0)
+        self.assertAlmostEqual(limits[16], 2.0)
+        self.assertAlmostEqual(limits[24], 4.0)
+        self.assertAlmostEqual(limits[30], 4.0 * 0.5 ** (6 / 7))
+        self.assertEqual(len(limits), fit_model.CODES)
+        for bad in ({}, {3: 0.0}, {32: 1.0}, {2: float("nan")}):
+            with self.assertRaises(Unusable):
+                fit_model.limits_per_code(bad)
+
+    def test_compression_limits_in_both_orders(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_p1db(folder, 5, 0.9, 0.35)
+            write_p1db(folder, 6, 0.35, 0.9)
+            first = fit_model.compression_limits(read_table(Path(folder, "blocks_p1db_c5")))
+            second = fit_model.compression_limits(read_table(Path(folder, "blocks_p1db_c6")))
+        self.assertAlmostEqual(first[0] / 0.9, 1, delta=0.06)
+        self.assertAlmostEqual(first[1] / 0.35, 1, delta=0.06)
+        self.assertNotAlmostEqual(second[0], first[0], delta=0.1)
+        self.assertAlmostEqual(second[1] / 0.9, 1, delta=0.06)
+
+
+def sample_model(gain=lambda code: code + 5.0, noise=0.0, limit=2.0, offset=0.0, tau=1e-9, front=6.0):
+    """Gain split as front (input stage) front dB, first cell a third of the rest; both limits
+    limit; DAC levels 0.1 V apart."""
+    rows = {}
+    for code in range(fit_model.CODES):
+        total = gain(code)
+        rows[code] = (total, 1e9, 0.8, 5e5, front, (total - front) / 3, limit, limit, noise, round(0.1 * code, 6))
+    return {"reference_hz": 1e8, "offset_v": offset, "dac_tau_s": tau, "codes": rows}
 
 
 class ParameterFile(unittest.TestCase):
     def test_round_trip(self):
-        model = sample_model(offset=1e-3)
+        model = sample_model(offset=1e-3, noise=2e-9)
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder, "p")
             path.write_text(fit_model.params_text(model, "Generated by a test."))
@@ -198,15 +314,18 @@ class ParameterFile(unittest.TestCase):
             back = fit_model.read_params(path)
         self.assertEqual(back["codes"][7], model["codes"][7])
         self.assertEqual(back["offset_v"], 1e-3)
+        self.assertEqual(back["dac_tau_s"], 1e-9)
 
     def test_garbled_files_fail(self):
         text = fit_model.params_text(sample_model(), "Generated by a test.")
         broken = [text.replace("code 9 ", "code 9 x "), text.replace("code 9 ", "code 8 "),
-                  text.replace("limit_v 2", "limit_v 2 3"), text.replace("offset_v", "offset"),
-                  text.replace("noise_v_rthz 0\n", ""), text + "limit_v 1\n"]
+                  text.replace("dac_tau_s 1e-09", "dac_tau_s 1e-09 3"), text.replace("offset_v", "offset"),
+                  text.replace("dac_tau_s 1e-09\n", ""), text + "offset_v 1\n",
+                  text.replace(" 0 0.5\n", " 0 0.05\n"), text.replace(" 2 2 0 0.5\n", " 2 0 0 0.5\n")]
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder, "p")
             for garbled in broken:
+                self.assertNotEqual(garbled, text)
                 path.write_text(garbled)
                 with self.assertRaises(Unusable):
                     fit_model.read_params(path)
@@ -218,6 +337,34 @@ class BenchHelpers(unittest.TestCase):
     def test_gain_error_is_a_magnitude(self):
         self.assertAlmostEqual(model_bench.gain_error(37.7, 37.2), 0.5)
         self.assertAlmostEqual(model_bench.gain_error(37.2, 37.7), 0.5)
+
+    def test_swing_error_is_a_magnitude(self):
+        self.assertAlmostEqual(model_bench.swing_error(1.0, 0.5), 20 * math.log10(2))
+        self.assertAlmostEqual(model_bench.swing_error(0.5, 1.0), 20 * math.log10(2))
+        for pair in ((0.0, 1.0), (1.0, -1.0), (float("nan"), 1.0)):
+            with self.assertRaises(Unusable):
+                model_bench.swing_error(*pair)
+
+    def test_input_at_1db(self):
+        # 2 Vppd out at 20 dB less 1 dB: 1 V peak over 8.91
+        self.assertAlmostEqual(model_bench.input_at_1db(2.0, 20.0), 1.0 / 10 ** (19 / 20))
+
+    def test_chain_control_holds_every_segment(self):
+        text = model_bench.chain_tran_control({0: [1e-3 * k for k in range(1, 10)], 31: [2e-3] * 9})
+        self.assertEqual(text.count("alterparam step8"), 2)
+        self.assertIn("alterparam code = 31", text)
+        self.assertIn("wrdata chain_p1db_c0 vsrc vout", text)
+        with self.assertRaises(Unusable):
+            model_bench.chain_tran_control({0: [1e-3] * 8})
+        chain = (ROOT / "model" / "chain_tran.inc").read_text()
+        for k in range(len(model_bench.CHAIN_STEPS)):
+            self.assertIn(f"{{step{k}}}", chain)
+
+    def test_block_control(self):
+        text = model_bench.block_tran_control({31: (1e-3, 2e-3), 0: (3e-2, 4e-1)})
+        self.assertLess(text.index("alterparam code = 0"), text.index("alterparam code = 31"))
+        self.assertIn("alterparam back_amp = 0.4", text)
+        self.assertEqual(text.count("print rest_out rest_s3"), 1)
 
     def test_printed_value(self):
         self.assertEqual(model_bench.printed_value("x\nchain_db = 3.7e+01\n", "chain_db", "t"), 37.0)
@@ -270,43 +417,149 @@ class Model(unittest.TestCase):
         source = fundamental(table["time"], table["vsrc"], 1e8, 100e-9, 299.9e-9)
         return 20 * math.log10(fundamental(table["time"], table["vout"], 1e8, 100e-9, 299.9e-9) / source)
 
+    def wave(self, result, wave):
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        return read_table(wave)
+
     def test_gain_at_the_reference(self):
         model = sample_model(limit=100.0)
         for code in (31, 4):
             self.assertAlmostEqual(self.gain(model, code), code + 5.0, delta=0.02)
 
-    def test_limit_compresses(self):
-        # 36 dB on 10 mV is 0.631 V, which a limit of 0.5 V takes to 0.5 tanh(1.262)
+    def test_two_limits_compress(self):
+        # 36 dB on 10 mV: the front (6 dB and a third of 30) takes it to 63.1 mV, limited by
+        # 0.5 V, and the back's 20 dB then to 0.5 tanh(10 v1 / 0.5)
         model = sample_model(limit=0.5)
-        result, wave = self.run_model(model, 31, amplitude=10e-3)
-        self.assertEqual(result.returncode, 0)
-        table = read_table(wave)
+        table = self.wave(*self.run_model(model, 31, amplitude=10e-3))
         peak = max(abs(v) for t, v in zip(table["time"], table["vout"]) if t > 100e-9)
-        self.assertAlmostEqual(peak, 0.5 * math.tanh(0.631 / 0.5), delta=0.005)
+        first = 0.5 * math.tanh(10e-3 * 10 ** (16 / 20) / 0.5)
+        self.assertAlmostEqual(peak, 0.5 * math.tanh(10 * first / 0.5), delta=0.005)
+        # the same limit on the front alone would leave the output far higher
+        self.assertLess(peak, 0.5 * math.tanh(0.631 / 0.5) * 0.95 + 0.5 * 0.05)
+
+    def test_front_limit_binds_first(self):
+        model = sample_model(limit=100.0)
+        model["codes"] = {code: row[:6] + (0.05, 100.0) + row[8:] for code, row in model["codes"].items()}
+        table = self.wave(*self.run_model(model, 31, amplitude=10e-3))
+        peak = max(abs(v) for t, v in zip(table["time"], table["vout"]) if t > 100e-9)
+        self.assertAlmostEqual(peak, 10 * 0.05 * math.tanh(10e-3 * 10 ** (16 / 20) / 0.05), delta=0.005)
 
     def test_noise_density(self):
         # 0 dB, 1 GHz Butterworth: output rms is the density times the root of 1.111 GHz
-        model = {"reference_hz": 1e8, "limit_v": 100.0, "noise_v_rthz": 1e-8, "offset_v": 0.0,
-                 "codes": {code: (0.0, 1e9, 1 / math.sqrt(2), 1e3) for code in range(fit_model.CODES)}}
+        model = {"reference_hz": 1e8, "offset_v": 0.0, "dac_tau_s": 1e-9,
+                 "codes": {code: (0.0, 1e9, 1 / math.sqrt(2), 1e3, 0.0, 0.0, 100.0, 100.0, 1e-8 if code == 31 else 1e-9,
+                                  0.1 * code) for code in range(fit_model.CODES)}}
         rms = []
-        for seed in (1, 2, 1):
-            result, wave = self.run_model(model, 31, amplitude=0.0, stop_ns=2000, seed=seed)
-            self.assertEqual(result.returncode, 0)
-            values = [v for t, v in zip(read_table(wave)["time"], read_table(wave)["vout"]) if t > 20e-9]
+        for seed, code in ((1, 31), (2, 31), (1, 31), (1, 30)):
+            result, wave = self.run_model(model, code, amplitude=0.0, stop_ns=2000, seed=seed)
+            table = self.wave(result, wave)
+            values = [v for t, v in zip(table["time"], table["vout"]) if t > 20e-9]
             rms.append(math.sqrt(sum(v * v for v in values) / len(values)))
         self.assertAlmostEqual(rms[0] / (1e-8 * math.sqrt(1.111e9)), 1, delta=0.1)
         self.assertEqual(rms[0], rms[2])
         self.assertNotEqual(rms[0], rms[1])
+        self.assertAlmostEqual(rms[3] / (1e-9 * math.sqrt(1.111e9)), 1, delta=0.1)
 
     def test_garbled_or_missing_file_is_fatal(self):
         text = fit_model.params_text(sample_model(), "Generated by a test.")
         for garbled in (text.replace("code 9 ", "code 9 x "), text.replace("code 12 ", "code 11 "),
-                        text.replace("limit_v 2", "limit_v"), text + "gain 3\n", ""):
+                        text.replace("dac_tau_s 1e-09", "dac_tau_s"), text + "gain 3\n", "",
+                        text.replace(" 0 0.5\n", " 0 0.05\n"), text.replace(" 2 2 0 0.5\n", " 2 0 0 0.5\n")):
+            self.assertNotEqual(garbled, text)
             result, _ = self.run_model(None, 31, stop_ns=1, text=garbled)
             self.assertNotEqual(result.returncode, 0, garbled[-40:])
         result = subprocess.run(["vvp", "-n", str(self.build), "+code=31", "+amplitude=0", "+frequency=1e8",
                                  "+stop_ns=1", f"+wave={Path(self.folder.name, 'w')}"], capture_output=True, text=True)
         self.assertNotEqual(result.returncode, 0)
+
+    def test_stepped_sine(self):
+        model = sample_model(limit=100.0)
+        steps = Path(self.folder.name, "steps")
+        steps.write_text("1e-3\n4e-3\n")
+        params = Path(self.folder.name, "p")
+        params.write_text(fit_model.params_text(model, "Generated by a test."))
+        wave = Path(self.folder.name, "w")
+        result = subprocess.run(["vvp", "-n", str(self.build), f"+vga_model_params={params}", "+code=0",
+                                 "+frequency=1e8", "+stop_ns=60", f"+steps={steps}", "+segment_ns=30",
+                                 f"+wave={wave}"], capture_output=True, text=True)
+        table = self.wave(result, wave)
+        first = fundamental(table["time"], table["vsrc"], 1e8, 10e-9, 30e-9)
+        second = fundamental(table["time"], table["vsrc"], 1e8, 40e-9, 60e-9 - 1e-11)
+        self.assertAlmostEqual(first, 1e-3, delta=1e-5)
+        self.assertAlmostEqual(second, 4e-3, delta=4e-5)
+
+
+class ModelInstances(unittest.TestCase):
+    """Two instances, a code step through the DAC's settling, and the step as a parameter."""
+
+    BENCH = """`timescale 1ps / 1ps
+module pair_tb;
+  real vin = 0.0, first, second, third;
+  logic [4:0] code = 5'd31;
+  vga_model #(.SEED(SEED_A), .OFFSET_V(0.002)) one (.vin(vin), .code(code), .vout(first));
+  vga_model #(.SEED(SEED_B)) two (.vin(vin), .code(code), .vout(second));
+  vga_model #(.STEP_PS(5)) three (.vin(vin), .code(code), .vout(third));
+  initial begin
+    #200000;
+    code = 5'd0;
+    repeat (400) begin
+      $display("%0t %.9e %.9e %.9e %.9e", $time, vin, first, second, third);
+      #50;
+    end
+    $finish;
+  end
+  always #10 vin = 1e-3 * $sin(2.0 * 3.14159265358979 * 1e8 * $realtime * 1e-12);
+endmodule
+"""
+
+    def run_pair(self, seed_a, seed_b, model):
+        with tempfile.TemporaryDirectory() as folder:
+            bench = Path(folder, "pair_tb.sv")
+            bench.write_text(self.BENCH.replace("SEED_A", str(seed_a)).replace("SEED_B", str(seed_b)))
+            build = Path(folder, "pair.vvp")
+            result = subprocess.run(["iverilog", "-g2012", "-o", str(build), str(ROOT / "model" / "vga_model.sv"),
+                                     str(bench)], capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            params = Path(folder, "p")
+            params.write_text(fit_model.params_text(model, "Generated by a test."))
+            result = subprocess.run(["vvp", "-n", str(build), f"+vga_model_params={params}"],
+                                    capture_output=True, text=True)
+            self.assertEqual(result.returncode, 0, result.stdout)
+        rows = [[float(word) for word in line.split()] for line in result.stdout.splitlines()
+                if line and line[0].isdigit() and len(line.split()) == 5]
+        self.assertEqual(len(rows), 400)
+        return rows
+
+    def test_instances_differ_in_noise_and_offset(self):
+        rows = self.run_pair(0, 0, sample_model(limit=100.0, noise=1e-8))
+        difference = [row[2] - row[3] for row in rows]
+        self.assertGreater(max(difference) - min(difference), 1e-4)
+        quiet = self.run_pair(0, 0, sample_model(limit=100.0))
+        for row in quiet:
+            self.assertAlmostEqual(row[2] - row[3], 0.002, delta=1e-9)
+
+    def test_code_step_follows_the_dac(self):
+        # 31 to 0: the input stage's 6 dB at once, the cells' 31 dB through tau = 2 ns, as
+        # linear moves of the level 3.1 V to 0 V between codes 0.1 V apart
+        tau = 2e-9
+        rows = self.run_pair(0, 1, sample_model(limit=100.0, tau=tau))
+        start = 200000
+        for row in rows:
+            elapsed = (row[0] - start) * 1e-12
+            level = 3.1 * math.exp(-elapsed / tau)
+            expected_db = 5.0 + level / 0.1
+            if 1e-9 < elapsed < 9e-9 and abs(row[1]) > 0.7e-3:
+                # the output follows the input through the low-pass, so compare envelopes loosely
+                self.assertLess(abs(row[2] - 0.002), 10 ** ((expected_db + 3) / 20) * 1e-3)
+        late = [abs(row[2] - 0.002) for row in rows if (row[0] - start) * 1e-12 > 15e-9]
+        self.assertAlmostEqual(max(late) / 1e-3, 10 ** (5.0 / 20), delta=0.05 * 10 ** (5.0 / 20))
+        early = [abs(row[2] - 0.002) for row in rows if 0.5e-9 < (row[0] - start) * 1e-12 < 3e-9]
+        self.assertGreater(max(early) / 1e-3, 10 ** (15.0 / 20))
+
+    def test_step_is_a_parameter(self):
+        rows = self.run_pair(0, 1, sample_model(limit=100.0))
+        late = [(row[2] - 0.002, row[4]) for row in rows if (row[0] - 200000) * 1e-12 > 15e-9]
+        self.assertAlmostEqual(max(abs(b) for _, b in late), max(abs(a) for a, _ in late), delta=0.02e-3)
 
 
 if __name__ == "__main__":

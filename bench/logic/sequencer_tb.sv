@@ -53,20 +53,21 @@ module sequencer_tb;
     if (!condition) fail(message);
   endtask
 
-  // per-code gain and high-pass corner, and the output limit, from the model's own parameter file
+  // per code: gain, high-pass corner, the gains ahead of the first limit and its two limits,
+  // from the model's own parameter file
   real gain_db [32];
   real high_pass_hz [32];
-  real limit_v;
+  real front_db [32];
+  real limit1_v [32];
+  real limit2_v [32];
 
   task automatic read_model_params();
     string path, line;
     integer fd, index, count;
-    real gain, f0, quality, corner, value;
+    real gain, f0, quality, corner, front, cell1, limit1, limit2, noise, level;
     bit found [32];
-    bit limit_found;
 
     for (int c = 0; c < 32; c++) found[c] = 0;
-    limit_found = 0;
     if (!$value$plusargs("vga_model_params=%s", path)) begin
       fail("no +vga_model_params given");
       return;
@@ -78,25 +79,33 @@ module sequencer_tb;
     end
     while (!$feof(fd)) begin
       if ($fgets(line, fd) == 0) break;
-      if ($sscanf(line, "code %d %f %f %f %f", index, gain, f0, quality, corner) == 5) begin
-        if (index < 0 || index > 31 || corner <= 0.0)
+      if ($sscanf(line, "code %d %f %f %f %f %f %f %f %f %f %f", index, gain, f0, quality, corner,
+                  front, cell1, limit1, limit2, noise, level) == 11) begin
+        if (index < 0 || index > 31 || corner <= 0.0 || limit1 <= 0.0 || limit2 <= 0.0)
           fail($sformatf("%s: unusable line %s", path, line));
         else begin
           gain_db[index] = gain;
           high_pass_hz[index] = corner;
+          front_db[index] = front + cell1;
+          limit1_v[index] = limit1;
+          limit2_v[index] = limit2;
           found[index] = 1;
         end
-      end else if ($sscanf(line, "limit_v %f", value) == 1) begin
-        limit_v = value;
-        limit_found = value > 0.0;
       end
     end
     $fclose(fd);
     count = 0;
     for (int c = 0; c < 32; c++) count += found[c];
     if (count != 32) fail($sformatf("%s gives %0d codes, not 32", path, count));
-    if (!limit_found) fail($sformatf("%s gives no usable limit_v", path));
   endtask
+
+  // an output that the linear chain would put at linear, through the model's two limits
+  function automatic real limited(input real linear, input int code);
+    real rest, first;
+    rest = $pow(10.0, (gain_db[code] - front_db[code]) / 20.0);
+    first = limit1_v[code] * $tanh(linear / rest / limit1_v[code]);
+    return limit2_v[code] * $tanh(rest * first / limit2_v[code]);
+  endfunction
 
   // cycle-level reference
   int ref_code, ref_busy, ref_step, ref_left;
@@ -279,7 +288,8 @@ module sequencer_tb;
 
   // One doublet (up, then down by twice as much) in each step, so that the
   // offset loop keeps no charge from step to step. The expected levels take in
-  // the high-pass droop and the output limit, from the same file.
+  // the high-pass droop and the two limits, from the same file. Each doublet
+  // starts 10 ns into its step, where the model's DAC has settled.
   task automatic check_gains(input string name, input time first_edge);
     time start, rise, fall;
     real amplitude, tau, gain, up, down, expected_up, expected_down, measured_db, expected_db;
@@ -287,11 +297,11 @@ module sequencer_tb;
 
     start = first_edge + 2 * PERIOD;
     for (int s = 0; s < STEPS; s++) begin
-      if (start + 2000 < $time) begin
+      if (start + 10000 < $time) begin
         fail($sformatf("%s: step %0d began before its pulse could be placed", name, s));
         return;
       end
-      #(start + 2000 - $time);
+      #(start + 10000 - $time);
       expected_code = ref_code;
       gain = $pow(10.0, gain_db[expected_code] / 20.0);
       amplitude = OUTPUT_LEVEL / gain;
@@ -303,13 +313,13 @@ module sequencer_tb;
         vin = amplitude * i / 20.0;
         #10;
       end
-      #3000;
+      #2000;
       up = 0.0;
       expected_up = 0.0;
-      repeat (50) begin
+      repeat (20) begin
         #100;
         up += vout;
-        expected_up += limit_v * $tanh(OUTPUT_LEVEL * high_pass($time, rise, rise + 1000000, tau) / limit_v);
+        expected_up += limited(OUTPUT_LEVEL * high_pass($time, rise, rise + 1000000, tau), expected_code);
       end
 
       fall = $time + 200;
@@ -317,13 +327,13 @@ module sequencer_tb;
         vin = amplitude * i / 20.0;
         #10;
       end
-      #3000;
+      #2000;
       down = 0.0;
       expected_down = 0.0;
-      repeat (50) begin
+      repeat (20) begin
         #100;
         down += vout;
-        expected_down += limit_v * $tanh(OUTPUT_LEVEL * high_pass($time, rise, fall, tau) / limit_v);
+        expected_down += limited(OUTPUT_LEVEL * high_pass($time, rise, fall, tau), expected_code);
       end
       for (int i = -19; i <= 0; i++) begin
         vin = amplitude * i / 20.0;
@@ -331,11 +341,11 @@ module sequencer_tb;
       end
 
       check(code == expected_code, $sformatf("%s: code %0d during the pulse of step %0d", name, code, s));
-      expected_db = 20.0 * $log10((expected_up - expected_down) / 50.0 / (2.0 * amplitude));
+      expected_db = 20.0 * $log10((expected_up - expected_down) / 20.0 / (2.0 * amplitude));
       if (up - down <= 0.0)
-        fail($sformatf("%s: step %0d, no output pulse (%g V)", name, s, (up - down) / 50.0));
+        fail($sformatf("%s: step %0d, no output pulse (%g V)", name, s, (up - down) / 20.0));
       else begin
-        measured_db = 20.0 * $log10((up - down) / 50.0 / (2.0 * amplitude));
+        measured_db = 20.0 * $log10((up - down) / 20.0 / (2.0 * amplitude));
         $display("gain %0t ps: %s, step %0d, code %0d: %.3f dB, expected %.3f dB",
                  $time, name, s, expected_code, measured_db, expected_db);
         check(measured_db > expected_db - GAIN_TOLERANCE_DB && measured_db < expected_db + GAIN_TOLERANCE_DB,
