@@ -542,11 +542,35 @@ Bit skew at a code step
    later read within 0.29 dB of the AC gain, so we left the bits unaligned.
 
 Model's output limit
-   The tanh limit is fitted to the 1 dB point of a block run at the top code.
-   At code 30 the chain compresses at 0.6 Vppd against 1.4 Vppd at code 31,
-   because the Rf PMOS then carries signal, so the model compresses too late
-   below the top code. A limit per code would need one more transient for
-   every code fitted, and no row uses the model's compression.
+   The model's one tanh limit was fitted to the 1 dB point of a block run at the top
+   code and used at every code. At code 30 the chain compresses at 0.6 Vppd against
+   1.4 Vppd at code 31, because the Rf PMOS then carries signal, so the model compressed
+   too late below the top code. The model now has two limits, one at the first cell's
+   output and one at the output, each fitted per code from block transients at codes 0,
+   8, 15, 23, 30 and 31 and interpolated between them.
+
+Model's 1 dB point at code 0
+   With the limits, the model's 1 dB swing at code 0 still came out above the chain's,
+   because both stages compress there and the chain compresses more at low levels than
+   two tanh stages (tt, whole chain 0.132 Vppd).
+
+   1. Each stage's limit from its own 1 dB point, the back driven by an ideal source
+      through 100 ohm: model 0.152 Vppd, 1.26 dB high.
+   2. Limits fitted by least squares to every segment 0.05 to 2 dB down, relative to a
+      first segment that at code 0 was itself 0.2 dB compressed: 0.149 Vppd, 1.05 dB high.
+   3. The back driven through a real first cell and read from that cell's output, so the
+      second cell sees the chain's driver: 0.148 Vppd, 0.99 dB high, which meets the row
+      at tt by 0.01 dB.
+
+   The rest of the difference was not found. Candidates are the offset loop and the
+   CMFBs under large signals, which the block runs hold or leave out.
+
+Noise of the model
+   The noise density was the front's alone at the top code, used at every code. It is now
+   taken at every code, and the back adds its share. The back's own first cell is part
+   of the front already, so its output noise times the back's gain from there is taken
+   off the back's output noise before the two are summed. At tt the density is 2.50
+   nV/rtHz at code 31 and 6.68 nV/rtHz at code 0.
 
 Short shots
    The synchroniser's first flop sampled ``shot`` itself, so a shot that ended

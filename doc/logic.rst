@@ -136,13 +136,16 @@ times and values of the code changes seen at the outputs:
 
 The reference takes a shot's rising edge, however short the shot is, and
 starts its sequence three edges later.
+
 For the gain, the testbench places one doublet on ``vin`` in each step (up, then
-down by twice as much, 200 ps edges, about 8 ns per half) so that the offset
-loop keeps no charge from one step to the next. The output level is sized to
-0.1 V from the code's gain. The measured gain, from the difference of the two
-halves' mean output, must lie within 1 dB of the level expected from the same
-parameter file that the model reads (``gain_db``, the offset loop's corner
-``fhp_hz`` for the droop, and ``limit_v``). This runs on two default ramps and
+down by twice as much, 200 ps edges, about 4 ns per half) so that the offset
+loop keeps no charge from one step to the next. Each doublet starts 10 ns into
+its step, where the model's DAC has settled (its time constant is 0.84 ns at
+tt). The output level is sized to 0.1 V from the code's gain. The measured
+gain, from the difference of the two halves' mean output over 2 ns each, must
+lie within 1 dB of the level expected from the same parameter file that the
+model reads (the code's gain, the offset loop's corner for the droop, the gains
+ahead of the first limit and the two limits). This runs on two default ramps and
 on one written table that starts at code 0.
 
 Every failed check prints a line starting with ``FAIL`` and counts, and the
@@ -205,7 +208,8 @@ window ``code_window_ns`` is the latest less the earliest over the five bits,
 the worse of the two corners, and it has a row of the project's own
 (``flow_code_window``, at most 1 ns). LVS is not run from the flow.
 
-Results from ``make flow``, which took about 4 minutes:
+Results from ``make flow``, which took about 4 minutes. ``signoff sim
+signoff/vga.toml flow --out build/try/flow`` gave the same figures.
 
 .. list-table::
    :header-rows: 1
