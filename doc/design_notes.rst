@@ -560,7 +560,8 @@ Model's 1 dB point at code 0
       first segment that at code 0 was itself 0.2 dB compressed: 0.149 Vppd, 1.05 dB high.
    3. The back driven through a real first cell and read from that cell's output, so the
       second cell sees the chain's driver: 0.148 Vppd, 0.99 dB high, which meets the row
-      at tt by 0.01 dB.
+      at tt by 0.01 dB. Over the seven corners the model lies 0.56 to 1.18 dB high, and
+      the row is missed at ff_cold_rhigh (0.123 against 0.107 Vppd).
 
    The rest of the difference was not found. Candidates are the offset loop and the
    CMFBs under large signals, which the block runs hold or leave out.

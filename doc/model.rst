@@ -282,12 +282,149 @@ The DAC's time constant came out at 0.84 ns. The upper band edge at the top code
 At code 0 both stages compress, and the chain compresses more at low levels than the two
 tanh stages: 0.51 dB below its small-signal gain at 46 mV peak output against the model's
 0.36 dB. The model's 1 dB swing is therefore 0.99 dB above the chain's, which just meets
-the row at tt. RESULTS_CORNERS
+the row at tt.
+
+The other corners come from ``signoff sim signoff/vga.toml model --corner
+ss_cold,ff_cold,ss_hot --out build/try/model_a`` and ``--corner
+ff_hot,ss_hot_rlow,ff_cold_rhigh --out build/try/model_b``, each corner taking 350 to
+409 s of one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss_cold
+     - ff_hot
+     - ss_hot_rlow
+     - ff_cold_rhigh
+   * - ``gain_error_c0_db``
+     - 0.000
+     - 0.004
+     - 0.000
+     - 0.004
+     - 0.002
+     - 0.002
+     - 0.000
+   * - ``gain_error_c15_db``
+     - 0.003
+     - 0.006
+     - 0.003
+     - 0.013
+     - 0.003
+     - 0.003
+     - 0.005
+   * - ``gain_error_c30_db``
+     - 0.045
+     - 0.032
+     - 0.053
+     - 0.059
+     - 0.014
+     - 0.019
+     - 0.064
+   * - ``gain_error_db``
+     - 0.012
+     - 0.011
+     - 0.013
+     - 0.021
+     - 0.004
+     - 0.009
+     - 0.015
+   * - ``model_p1db_c0_vppd``
+     - 0.148
+     - 0.151
+     - 0.144
+     - 0.100
+     - 0.191
+     - 0.145
+     - 0.123
+   * - ``chain_p1db_c0_vppd``
+     - 0.132
+     - 0.135
+     - 0.130
+     - 0.090
+     - 0.174
+     - 0.136
+     - 0.107
+   * - ``p1db_error_c0_db``
+     - 0.99
+     - 0.96
+     - 0.92
+     - 0.86
+     - 0.81
+     - 0.56
+     - 1.18
+   * - ``model_p1db_c31_vppd``
+     - 1.365
+     - 1.218
+     - 1.292
+     - 1.021
+     - 1.689
+     - 1.065
+     - 1.229
+   * - ``chain_p1db_c31_vppd``
+     - 1.390
+     - 1.177
+     - 1.324
+     - 1.016
+     - 1.683
+     - 1.053
+     - 1.208
+   * - ``p1db_error_c31_db``
+     - 0.15
+     - 0.30
+     - 0.21
+     - 0.04
+     - 0.03
+     - 0.10
+     - 0.15
+   * - ``model_dac_tau_ns``
+     - 0.84
+     - 1.01
+     - 0.69
+     - 1.23
+     - 0.75
+     - 0.90
+     - 0.73
+   * - ``model_noise_c0_nv``
+     - 6.68
+     - 9.42
+     - 5.53
+     - 6.06
+     - 9.03
+     - 10.14
+     - 6.04
+   * - ``model_noise_c31_nv``
+     - 2.50
+     - 3.33
+     - 2.04
+     - 2.16
+     - 3.18
+     - 3.20
+     - 2.27
+   * - ``bench_s``
+     - 361
+     - 374
+     - 409
+     - 404
+     - 350
+     - 355
+     - 407
+
+Every gain row holds at every corner, the worst being 0.064 dB (code 30,
+ff_cold_rhigh). The 1 dB point at code 31 is within 0.30 dB everywhere. At code 0 the model's
+swing lies 0.56 to 1.18 dB above the chain's, and ``model_p1db_code0`` is missed at
+ff_cold_rhigh (1.18 dB). The design notes ("Model's 1 dB point at code 0") give the
+three attempts.
 
 Fault
 -----
 
 ``tests/faults/buffer_on_second_cell.patch`` wires the output buffer to the second cell's
 outputs in ``vga``. The chain loses the third cell's gain, and the block-fitted model keeps
-it. At tt the bench gave 29.06 dB for the chain against 37.69 dB for the model, so
-``gain_error_db`` was 8.6 dB and ``model_agreement`` failed as it should.
+it. With the patch applied to a copy of the project, ``signoff sim signoff/vga.toml model
+--corner tt`` gave 29.06 dB for the chain against 37.69 dB for the model, so
+``gain_error_db`` was 8.63 dB and ``model_agreement`` failed as it should (the rows at
+codes 0, 15 and 30 and at the 1 dB point of code 0 failed too).
