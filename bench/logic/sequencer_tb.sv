@@ -7,6 +7,7 @@ module sequencer_tb;
   localparam time PERIOD    = 5000;
   localparam int  IDLE_CODE = 31;
   localparam int  SHOTS     = 40;
+  localparam int  SHORT_SHOT_PHASES = 16;
 
   // gain check: pulse level at the output, and the allowed error
   localparam real OUTPUT_LEVEL = 0.1;
@@ -28,6 +29,8 @@ module sequencer_tb;
 
   int failures = 0;
   int checks = 0;
+  int missed_short_shots = 0;
+  int busy_starts = 0;
 
   gain_sequencer dut (
     .clk(clk), .rst_n(rst_n), .shot(shot),
@@ -50,20 +53,21 @@ module sequencer_tb;
     if (!condition) fail(message);
   endtask
 
-  // per-code gain and high-pass corner, and the output limit, from the model's own parameter file
+  // per code: gain, high-pass corner, the gains ahead of the first limit and its two limits,
+  // from the model's own parameter file
   real gain_db [32];
   real high_pass_hz [32];
-  real limit_v;
+  real front_db [32];
+  real limit1_v [32];
+  real limit2_v [32];
 
   task automatic read_model_params();
     string path, line;
     integer fd, index, count;
-    real gain, f0, quality, corner, value;
+    real gain, f0, quality, corner, front, cell1, limit1, limit2, noise, level;
     bit found [32];
-    bit limit_found;
 
     for (int c = 0; c < 32; c++) found[c] = 0;
-    limit_found = 0;
     if (!$value$plusargs("vga_model_params=%s", path)) begin
       fail("no +vga_model_params given");
       return;
@@ -75,31 +79,44 @@ module sequencer_tb;
     end
     while (!$feof(fd)) begin
       if ($fgets(line, fd) == 0) break;
-      if ($sscanf(line, "code %d %f %f %f %f", index, gain, f0, quality, corner) == 5) begin
-        if (index < 0 || index > 31 || corner <= 0.0)
+      if ($sscanf(line, "code %d %f %f %f %f %f %f %f %f %f %f", index, gain, f0, quality, corner,
+                  front, cell1, limit1, limit2, noise, level) == 11) begin
+        if (index < 0 || index > 31 || corner <= 0.0 || limit1 <= 0.0 || limit2 <= 0.0)
           fail($sformatf("%s: unusable line %s", path, line));
         else begin
           gain_db[index] = gain;
           high_pass_hz[index] = corner;
+          front_db[index] = front + cell1;
+          limit1_v[index] = limit1;
+          limit2_v[index] = limit2;
           found[index] = 1;
         end
-      end else if ($sscanf(line, "limit_v %f", value) == 1) begin
-        limit_v = value;
-        limit_found = value > 0.0;
       end
     end
     $fclose(fd);
     count = 0;
     for (int c = 0; c < 32; c++) count += found[c];
     if (count != 32) fail($sformatf("%s gives %0d codes, not 32", path, count));
-    if (!limit_found) fail($sformatf("%s gives no usable limit_v", path));
   endtask
+
+  // an output that the linear chain would put at linear, through the model's two limits
+  function automatic real limited(input real linear, input int code);
+    real rest, first;
+    rest = $pow(10.0, (gain_db[code] - front_db[code]) / 20.0);
+    first = limit1_v[code] * $tanh(linear / rest / limit1_v[code]);
+    return limit2_v[code] * $tanh(rest * first / limit2_v[code]);
+  endfunction
 
   // cycle-level reference
   int ref_code, ref_busy, ref_step, ref_left;
   int ref_shadow_code [STEPS], ref_shadow_dwell [STEPS];
   int ref_active_code [STEPS], ref_active_dwell [STEPS];
+  int ref_reset_edges;
+  bit ref_shot_rose;
   bit [2:0] shot_history;
+
+  // A rising edge of the shot counts however short the shot is.
+  always @(posedge shot) ref_shot_rose = 1;
 
   function automatic int default_code(input int step);
     return 3 + 4 * step;
@@ -113,9 +130,12 @@ module sequencer_tb;
     return (cycles > 3) ? cycles - 3 : 1;
   endfunction
 
+  // The reset is released two edges after rst_n rises.
   always @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n || ref_reset_edges < 2) begin
+      ref_reset_edges = rst_n ? ref_reset_edges + 1 : 0;
       shot_history = '0;
+      ref_shot_rose = 0;
       ref_code = IDLE_CODE;
       ref_busy = 0;
       ref_step = 0;
@@ -127,7 +147,7 @@ module sequencer_tb;
         ref_active_dwell[s] = 12;
       end
     end else begin
-      // the shot seen high two edges ago and low three edges ago starts a sequence
+      // a shot that rose two edges ago starts a sequence
       if (shot_history[1] && !shot_history[2]) begin
         for (int s = 0; s < STEPS; s++) begin
           ref_active_code[s] = ref_shadow_code[s];
@@ -148,7 +168,8 @@ module sequencer_tb;
           ref_code = ref_active_code[ref_step];
         end
       end
-      shot_history = {shot_history[1:0], shot};
+      shot_history = {shot_history[1:0], ref_shot_rose};
+      ref_shot_rose = 0;
       if (table_write) begin
         ref_shadow_code[table_step] = table_code;
         ref_shadow_dwell[table_step] = table_dwell;
@@ -177,6 +198,7 @@ module sequencer_tb;
   end
 
   always @(negedge busy) busy_end = $time;
+  always @(posedge busy) busy_starts++;
 
   task automatic clear_changes();
     change_time.delete();
@@ -266,7 +288,8 @@ module sequencer_tb;
 
   // One doublet (up, then down by twice as much) in each step, so that the
   // offset loop keeps no charge from step to step. The expected levels take in
-  // the high-pass droop and the output limit, from the same file.
+  // the high-pass droop and the two limits, from the same file. Each doublet
+  // starts 10 ns into its step, where the model's DAC has settled.
   task automatic check_gains(input string name, input time first_edge);
     time start, rise, fall;
     real amplitude, tau, gain, up, down, expected_up, expected_down, measured_db, expected_db;
@@ -274,11 +297,11 @@ module sequencer_tb;
 
     start = first_edge + 2 * PERIOD;
     for (int s = 0; s < STEPS; s++) begin
-      if (start + 2000 < $time) begin
+      if (start + 10000 < $time) begin
         fail($sformatf("%s: step %0d began before its pulse could be placed", name, s));
         return;
       end
-      #(start + 2000 - $time);
+      #(start + 10000 - $time);
       expected_code = ref_code;
       gain = $pow(10.0, gain_db[expected_code] / 20.0);
       amplitude = OUTPUT_LEVEL / gain;
@@ -290,13 +313,13 @@ module sequencer_tb;
         vin = amplitude * i / 20.0;
         #10;
       end
-      #3000;
+      #2000;
       up = 0.0;
       expected_up = 0.0;
-      repeat (50) begin
+      repeat (20) begin
         #100;
         up += vout;
-        expected_up += limit_v * $tanh(OUTPUT_LEVEL * high_pass($time, rise, rise + 1000000, tau) / limit_v);
+        expected_up += limited(OUTPUT_LEVEL * high_pass($time, rise, rise + 1000000, tau), expected_code);
       end
 
       fall = $time + 200;
@@ -304,13 +327,13 @@ module sequencer_tb;
         vin = amplitude * i / 20.0;
         #10;
       end
-      #3000;
+      #2000;
       down = 0.0;
       expected_down = 0.0;
-      repeat (50) begin
+      repeat (20) begin
         #100;
         down += vout;
-        expected_down += limit_v * $tanh(OUTPUT_LEVEL * high_pass($time, rise, fall, tau) / limit_v);
+        expected_down += limited(OUTPUT_LEVEL * high_pass($time, rise, fall, tau), expected_code);
       end
       for (int i = -19; i <= 0; i++) begin
         vin = amplitude * i / 20.0;
@@ -318,11 +341,11 @@ module sequencer_tb;
       end
 
       check(code == expected_code, $sformatf("%s: code %0d during the pulse of step %0d", name, code, s));
-      expected_db = 20.0 * $log10((expected_up - expected_down) / 50.0 / (2.0 * amplitude));
+      expected_db = 20.0 * $log10((expected_up - expected_down) / 20.0 / (2.0 * amplitude));
       if (up - down <= 0.0)
-        fail($sformatf("%s: step %0d, no output pulse (%g V)", name, s, (up - down) / 50.0));
+        fail($sformatf("%s: step %0d, no output pulse (%g V)", name, s, (up - down) / 20.0));
       else begin
-        measured_db = 20.0 * $log10((up - down) / 50.0 / (2.0 * amplitude));
+        measured_db = 20.0 * $log10((up - down) / 20.0 / (2.0 * amplitude));
         $display("gain %0t ps: %s, step %0d, code %0d: %.3f dB, expected %.3f dB",
                  $time, name, s, expected_code, measured_db, expected_db);
         check(measured_db > expected_db - GAIN_TOLERANCE_DB && measured_db < expected_db + GAIN_TOLERANCE_DB,
@@ -440,7 +463,7 @@ module sequencer_tb;
     write_table(RAMP);
     wait_idle();
 
-    // short shots: one clock wide at a seeded phase, and 2 ns across an edge
+    // one-cycle shots at seeded phases
     for (int n = 0; n < 8; n++) begin
       phase = 1 + $urandom(seed) % (PERIOD - 1);
       seed++;
@@ -451,15 +474,27 @@ module sequencer_tb;
       expect_sequence($sformatf("one-cycle shot %0d", n), first_edge, 0);
       check_default_ramp($sformatf("one-cycle shot %0d", n), shot_time, 0);
     end
-    for (int n = 0; n < 4; n++) begin
+
+    // 2 ns shots at evenly spread phases, most of which no clock edge samples
+    for (int n = 0; n < SHORT_SHOT_PHASES; n++) begin
+      phase = (2 * n + 1) * PERIOD / (2 * SHORT_SHOT_PHASES);
       wait_idle();
       clear_changes();
-      fire(PERIOD - 1000 - 200 * n, 2000, shot_time, first_edge);
+      busy_starts = 0;
+      fire(phase, 2000, shot_time, first_edge);
       wait_idle();
-      expect_sequence($sformatf("2 ns shot %0d", n), first_edge, 0);
+      if (busy_starts == 0 && change_code.size() == 0) begin
+        missed_short_shots++;
+        fail($sformatf("2 ns shot at phase %0t ps started no sequence", phase));
+      end else begin
+        expect_sequence($sformatf("2 ns shot at phase %0t ps", phase), first_edge, 0);
+        check_default_ramp($sformatf("2 ns shot at phase %0t ps", phase), shot_time, 0);
+      end
     end
 
     $display("sequencer_tb: %0d checks", checks);
+    $display("short_shot_phases = %0d", SHORT_SHOT_PHASES);
+    $display("missed_short_shots = %0d", missed_short_shots);
     $display("failures = %0d", failures);
     $finish;
   end
