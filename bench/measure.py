@@ -227,33 +227,59 @@ def fundamental(time, values, frequency, start, stop):
     return 2 * abs(total) / span
 
 
-def p1db_figures(time, source, output, frequency, segment, count, settle):
-    """Output swing in V peak-to-peak where the gain has fallen 1 dB below the first segment's."""
+def segment_amplitudes(time, values, frequency, segment, count, settle):
+    return [fundamental(time, values, frequency, k * segment + settle, (k + 1) * segment) for k in range(count)]
+
+
+def one_db_point(source, output):
+    """(index, share) between segments where the gain first falls 1 dB below the first segment's."""
+    if any(amplitude <= 0 for amplitude in source):
+        raise Unusable("a segment has no source signal")
+    gains = [20 * math.log10(a_out / a_in) for a_in, a_out in zip(source, output)]
+    small = gains[0]
+    for k in range(len(gains) - 1):
+        drop0, drop1 = small - gains[k], small - gains[k + 1]
+        if drop1 >= 1 > drop0:
+            return k, (1 - drop0) / (drop1 - drop0)
+    raise Unusable(f"the gain falls only {small - gains[-1]:.2f} dB over the sweep")
+
+
+def at_point(amplitudes, point):
+    k, share = point
+    return math.exp(math.log(amplitudes[k]) + share * (math.log(amplitudes[k + 1]) - math.log(amplitudes[k])))
+
+
+def p1db_figures(time, source, output, frequency, segment, count, settle, stages=None):
+    """Output swing in V peak-to-peak where the gain has fallen 1 dB below the first segment's.
+    stages: {name: values} of the nodes between source and output, in signal order; each gets its
+    swing at that point and its own gain's fall from the first segment, so the stage that limits shows."""
     ascending(time, "time")
     if time[-1] < count * segment * 0.999:
         raise Unusable(f"the run ends at {time[-1]:g} s, before its {count} segments")
-    levels = []
-    for k in range(count):
-        start, stop = k * segment + settle, (k + 1) * segment
-        amplitude_in = fundamental(time, source, frequency, start, stop)
-        amplitude_out = fundamental(time, output, frequency, start, stop)
-        if amplitude_in <= 0:
-            raise Unusable(f"segment {k} has no source signal")
-        levels.append((amplitude_out, 20 * math.log10(amplitude_out / amplitude_in)))
-    small = levels[0][1]
-    for (out0, gain0), (out1, gain1) in zip(levels, levels[1:]):
-        drop0, drop1 = small - gain0, small - gain1
-        if drop1 >= 1 > drop0:
-            share = (1 - drop0) / (drop1 - drop0)
-            swing = math.exp(math.log(out0) + share * (math.log(out1) - math.log(out0)))
-            return {"vout_ppd": 2 * swing, "gain_small_db": small}
-    raise Unusable(f"the gain falls only {small - levels[-1][1]:.2f} dB over the sweep")
+    amplitude_in = segment_amplitudes(time, source, frequency, segment, count, settle)
+    amplitude_out = segment_amplitudes(time, output, frequency, segment, count, settle)
+    point = one_db_point(amplitude_in, amplitude_out)
+    figures = {"vout_ppd": 2 * at_point(amplitude_out, point),
+               "gain_small_db": 20 * math.log10(amplitude_out[0] / amplitude_in[0])}
+    if stages:
+        previous = amplitude_in
+        for name, values in list(stages.items()) + [("out", output)]:
+            amplitudes = segment_amplitudes(time, values, frequency, segment, count, settle)
+            if amplitudes[0] <= 0:
+                raise Unusable(f"{name} carries no signal")
+            small = amplitudes[0] / previous[0]
+            late = at_point(amplitudes, point) / at_point(previous, point)
+            figures[f"swing_{name}_ppd"] = 2 * at_point(amplitudes, point)
+            figures[f"drop_{name}_db"] = 20 * math.log10(small / late)
+            previous = amplitudes
+    return figures
 
 
-def p1db(path, frequency, segment, count, settle):
+def p1db(path, frequency, segment, count, settle, stages=()):
     table = read_table(path)
+    named = {name: column(table, name, path) for name in stages}
     return p1db_figures(column(table, "time", path), column(table, "vsrc", path), column(table, "vout", path),
-                        frequency, segment, count, settle)
+                        frequency, segment, count, settle, named)
 
 
 # loop gain from a voltage and a current injection at one break (Middlebrook's double injection)
@@ -511,6 +537,7 @@ def main(arguments=None):
     one.add_argument("--count", type=int, required=True)
     one.add_argument("--settle", type=float, required=True)
     one.add_argument("--suffix", default="")
+    one.add_argument("--stages", nargs="*", default=[])
     sub.add_parser("loops").add_argument("folder")
     one = sub.add_parser("startup")
     one.add_argument("table")
@@ -529,7 +556,7 @@ def main(arguments=None):
         elif args.bench == "pulse":
             figures = pulse(args.table, args.start, args.width)
         elif args.bench == "p1db":
-            figures = p1db(args.table, args.frequency, args.segment, args.count, args.settle)
+            figures = p1db(args.table, args.frequency, args.segment, args.count, args.settle, args.stages)
             figures = {name + args.suffix: value for name, value in figures.items()}
         elif args.bench == "loops":
             figures = loops(args.folder)

@@ -16,7 +16,7 @@ xplain pinp pinn poutp poutn b0 b1 b2 b3 b4 pibias ps0p ps0n ps3p ps3n ps3n ps3p
 + pvcmb pvcmb phold phold pmirror pmirror vdd 0 vga_core
 xplain1 ps0p ps0n ps1p ps1n pvctrl pcm1 pcm1 pib1 vdd 0 gain_cell_plain
 xplain2 ps1p ps1n ps2p ps2n pvctrl pcm2 pcm2 pib2 vdd 0 gain_cell_plain
-xplain3 ps2p ps2n ps3p ps3n pvctrl pcm3 pcm3 pib3 vdd 0 gain_cell_plain
+xplain3 ps2p ps2n ps3p ps3n vdd pcm3 pcm3 pib3 vdd 0 gain_cell_plain
 CWPS1P ps1p 0 5f
 CWPS1N ps1n 0 5f
 CWPS2P ps2p 0 5f

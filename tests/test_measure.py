@@ -196,6 +196,30 @@ class Compression(unittest.TestCase):
         with self.assertRaises(measure.Unusable):
             measure.p1db_figures(*record, 100e6, 50e-9, 6, 20e-9)
 
+    def test_stages_name_the_limiting_stage(self):
+        # the same cubic limiter placed behind and then ahead of a linear stage of gain 3
+        frequency, segment, a3 = 100e6, 50e-9, 400.0
+        amplitudes = [0.002 * 1.15 ** k for k in range(18)]
+        time, source, _ = cubic_record(1, a3, frequency, segment, amplitudes)
+        behind = {"first": [3 * x for x in source]}
+        behind_out = [10 * (y - a3 / 9 * y ** 3) for y in behind["first"]]
+        ahead = {"first": [3 * (x - a3 * x ** 3) for x in source]}
+        ahead_out = [10 * y for y in ahead["first"]]
+        late = measure.p1db_figures(time, source, behind_out, frequency, segment, 18, 20e-9, behind)
+        early = measure.p1db_figures(time, source, ahead_out, frequency, segment, 18, 20e-9, ahead)
+        self.assertAlmostEqual(late["drop_first_db"], 0, delta=0.05)
+        self.assertAlmostEqual(late["drop_out_db"], 1, delta=0.05)
+        self.assertAlmostEqual(early["drop_first_db"], 1, delta=0.05)
+        self.assertAlmostEqual(early["drop_out_db"], 0, delta=0.05)
+        self.assertAlmostEqual(late["vout_ppd"] / late["swing_first_ppd"], 10 * 10 ** (-1 / 20), delta=0.2)
+        self.assertAlmostEqual(early["vout_ppd"] / early["swing_first_ppd"], 10, delta=0.1)
+
+    def test_dead_stage_fails(self):
+        amplitudes = [0.002 * 1.15 ** k for k in range(18)]
+        time, source, output = cubic_record(40, 400.0, 100e6, 50e-9, amplitudes)
+        with self.assertRaises(measure.Unusable):
+            measure.p1db_figures(time, source, output, 100e6, 50e-9, 18, 20e-9, {"first": [0.0] * len(time)})
+
 
 def injections(loop, load=0.5):
     """The two runs' readings for a loop gain T = A/(1+r), driver to load impedance ratio r."""
