@@ -121,6 +121,7 @@ def ac_figures(gains, reference=100e6):
         "gain_top_db": at_reference[top],
         "range_db": at_reference[top] - at_reference[codes[0]],
         "min_step_db": min(steps),
+        "max_step_db": max(steps),
         "peaking_db": max(peaking.values()),
         "f_low_mhz": low / 1e6,
         "f_high_mhz": high / 1e6,

@@ -138,59 +138,59 @@ XPU vctrl top_n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 
 
 * tree level 1, bit b0, taps
 * Every front step of the input stage is replayed here: the string steps back up at
-* codes 23, 15, 7 and 3, so a tap may feed several leaves. Code 31 pulls vctrl to vdd.
+* codes 23, 19, 15, 11 and 7, so a tap may feed several leaves. Code 31 pulls vctrl to vdd.
 * Switches widen towards the root, which carries the Rf gates, so that vctrl settles to
 * 1% within 10 ns of a step.
-XL1_0N s1_0 b0n t11 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_0P s1_0 b0t t11 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_0N s1_0 b0t t12 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_0P s1_0 b0n t12 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_1N s1_1 b0n t13 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_1P s1_1 b0t t13 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_1N s1_1 b0t t15 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_1P s1_1 b0n t15 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_2N s1_2 b0n t11 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_2P s1_2 b0t t11 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_2N s1_2 b0t t12 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_2P s1_2 b0n t12 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_3N s1_3 b0n t14 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_3P s1_3 b0t t14 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_3N s1_3 b0t t15 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_3P s1_3 b0n t15 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_4N s1_4 b0n t11 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_4P s1_4 b0t t11 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_4N s1_4 b0t t12 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_4P s1_4 b0n t12 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_5N s1_5 b0n t14 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_5P s1_5 b0t t14 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_5N s1_5 b0t t15 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_5P s1_5 b0n t15 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_6N s1_6 b0n t16 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_6P s1_6 b0t t16 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_6N s1_6 b0t t18 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_6P s1_6 b0n t18 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_7N s1_7 b0n t19 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_7P s1_7 b0t t19 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_7N s1_7 b0t t20 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_7P s1_7 b0n t20 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_8N s1_8 b0n t16 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_8P s1_8 b0t t16 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_8N s1_8 b0t t18 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_8P s1_8 b0n t18 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_9N s1_9 b0n t19 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_9P s1_9 b0t t19 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_9N s1_9 b0t t20 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_9P s1_9 b0n t20 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_10N s1_10 b0n t21 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_10P s1_10 b0t t21 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_0N s1_0 b0n t17 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_0P s1_0 b0t t17 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_0N s1_0 b0t t18 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_0P s1_0 b0n t18 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_1N s1_1 b0n t19 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_1P s1_1 b0t t19 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_1N s1_1 b0t t21 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_1P s1_1 b0n t21 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_2N s1_2 b0n t22 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_2P s1_2 b0t t22 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_2N s1_2 b0t t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_2P s1_2 b0n t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_3N s1_3 b0n t24 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_3P s1_3 b0t t24 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_3N s1_3 b0t t26 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_3P s1_3 b0n t26 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_4N s1_4 b0n t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_4P s1_4 b0t t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_4N s1_4 b0t t24 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_4P s1_4 b0n t24 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_5N s1_5 b0n t25 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_5P s1_5 b0t t25 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_5N s1_5 b0t t26 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_5P s1_5 b0n t26 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_6N s1_6 b0n t22 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_6P s1_6 b0t t22 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_6N s1_6 b0t t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_6P s1_6 b0n t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_7N s1_7 b0n t25 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_7P s1_7 b0t t25 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_7N s1_7 b0t t26 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_7P s1_7 b0n t26 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_8N s1_8 b0n t22 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_8P s1_8 b0t t22 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_8N s1_8 b0t t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_8P s1_8 b0n t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_9N s1_9 b0n t25 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_9P s1_9 b0t t25 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_9N s1_9 b0t t26 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_9P s1_9 b0n t26 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_10N s1_10 b0n t22 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_10P s1_10 b0t t22 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XH1_10N s1_10 b0t t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XH1_10P s1_10 b0n t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XL1_11N s1_11 b0n t24 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XL1_11P s1_11 b0t t24 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_11N s1_11 b0t t25 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_11P s1_11 b0n t25 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_12N s1_12 b0n t21 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_12P s1_12 b0t t21 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_11N s1_11 b0t t26 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_11P s1_11 b0n t26 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_12N s1_12 b0n t22 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_12P s1_12 b0t t22 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XH1_12N s1_12 b0t t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XH1_12P s1_12 b0n t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XL1_13N s1_13 b0n t24 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

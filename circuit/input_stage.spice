@@ -40,12 +40,15 @@ XRM2A1 Ma1 Ma2 vss sky130_fd_pr__res_high_po w=5.73 l=1.11
 XRM2B1 Mb1 Mb2 vss sky130_fd_pr__res_high_po w=5.73 l=1.11
 XRM3A0 Ma2 Ma3 vss sky130_fd_pr__res_high_po w=5.73 l=0.8
 XRM3B0 Mb2 Mb3 vss sky130_fd_pr__res_high_po w=5.73 l=0.8
-XRM4A0 Ma3 Mc vss sky130_fd_pr__res_high_po w=5.73 l=2.95
-XRM4B0 Mb3 Mc vss sky130_fd_pr__res_high_po w=5.73 l=2.95
+XRM4A0 Ma3 Ma4 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
+XRM4B0 Mb3 Mb4 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
+XRM5A0 Ma4 Mc vss sky130_fd_pr__res_high_po w=5.73 l=5.43
+XRM5B0 Mb4 Mc vss sky130_fd_pr__res_high_po w=5.73 l=5.43
 XSM0 sa sw0 sb vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 XSM1 Ma1 sw1 Mb1 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XSM2 Ma2 sw2 Mb2 vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XSM3 Ma3 sw3 Mb3 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XSM4 Ma4 sw4 Mb4 vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * X ladder
 XRXFA0 xa Xfa vss sky130_fd_pr__res_high_po w=5.73 l=5.64
@@ -56,38 +59,49 @@ XRX2A0 Xa1 Xa2 vss sky130_fd_pr__res_high_po w=1.41 l=2.34
 XRX2B0 Xb1 Xb2 vss sky130_fd_pr__res_high_po w=1.41 l=2.34
 XRX3A0 Xa2 Xa3 vss sky130_fd_pr__res_high_po w=1.41 l=5.01
 XRX3B0 Xb2 Xb3 vss sky130_fd_pr__res_high_po w=1.41 l=5.01
-XRX4A0 Xa3 Xc vss sky130_fd_pr__res_high_po w=1.41 l=11.34
-XRX4B0 Xb3 Xc vss sky130_fd_pr__res_high_po w=1.41 l=11.34
+XRX4A0 Xa3 Xa4 vss sky130_fd_pr__res_high_po w=1.41 l=11.34
+XRX4B0 Xb3 Xb4 vss sky130_fd_pr__res_high_po w=1.41 l=11.34
+XRX5A0 Xa4 Xc vss sky130_fd_pr__res_high_po w=1.41 l=18.64
+XRX5B0 Xb4 Xc vss sky130_fd_pr__res_high_po w=1.41 l=18.64
 XSX0 Xfa sw0 Xfb vss sky130_fd_pr__nfet_01v8_lvt W=6.67 L=0.15 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
 XSX1 Xa1 sw1 Xb1 vss sky130_fd_pr__nfet_01v8_lvt W=3.33 L=0.15 nf=1 ad=0.966 as=0.966 pd=7.24 ps=7.24
 XSX2 Xa2 sw2 Xb2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSX3 Xa3 sw3 Xb3 vss sky130_fd_pr__nfet_01v8_lvt W=1.33 L=0.15 nf=1 ad=0.386 as=0.386 pd=3.24 ps=3.24
+XSX4 Xa4 sw4 Xb4 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switch decode
+XI4N b4n b4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI4P b4n b4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XG0N0 sw0n b4 g00 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XG0N1 g00 b3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XG0P0 sw0n b4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XG0P1 sw0n b3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD0N sw0 sw0n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD0P sw0 sw0n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG1N b4n b4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG1P b4n b4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD1N sw1 b4n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD1P sw1 b4n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG2N0 sw2n b4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG2N1 sw2n b3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG2P0 sw2n b4 g20 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG2P1 g20 b3 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XD2N sw2 sw2n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD2P sw2 sw2n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XG3N0 sw3n b4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG3N1 sw3n b3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG3N2 sw3n b2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XG3P0 sw3n b4 g30 vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XG3P1 g30 b3 g31 vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XG3P2 g31 b2 vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XD3N sw3 sw3n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD3P sw3 sw3n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG1AN0 low23 b3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG1AN1 low23 b2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG1AP0 low23 b3 g1a0 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG1AP1 g1a0 b2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG1N0 sw1 b4n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG1N1 sw1 low23 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG1P0 sw1 b4n g10 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG1P1 g10 low23 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD2N sw2 b4n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2P sw2 b4n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG3AN0 high23n b3 g3a0 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG3AN1 g3a0 b2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG3AP0 high23n b3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG3AP1 high23n b2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG3N0 sw3 b4n g30 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG3N1 g30 high23n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG3P0 sw3 b4n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG3P1 sw3 high23n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG4N0 sw4n b4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG4N1 sw4n b3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG4P0 sw4n b4 g40 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG4P1 g40 b3 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD4N sw4 sw4n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD4P sw4 sw4n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire loads
 CWA outn vss 6f

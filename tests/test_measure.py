@@ -101,6 +101,11 @@ class Ac(unittest.TestCase):
             gains = {code: band(level, 1e6, 1e9) for code, level in enumerate(levels)}
             self.assertAlmostEqual(measure.ac_figures(gains)["min_step_db"], smallest, delta=0.01)
 
+    def test_largest_step_either_order(self):
+        for levels, largest in (([0, 5, 6, 8], 5), ([0, 1, 6, 8], 5), ([0, 2, 3, 8], 5), ([0, 1, 2, 2.5], 1)):
+            gains = {code: band(level, 1e6, 1e9) for code, level in enumerate(levels)}
+            self.assertAlmostEqual(measure.ac_figures(gains)["max_step_db"], largest, delta=0.01)
+
     def test_gap_in_codes_fails(self):
         with self.assertRaises(measure.Unusable):
             measure.ac_figures({0: band(0, 1e6, 1e9), 2: band(5, 1e6, 1e9)})
