@@ -17,12 +17,12 @@ let step_min_db = 1e9
 let step_max_db = -1e9
 
 * each switch lies between code N (switch closed) and N - 1
-foreach switch 24 20 16 12 8
+foreach point 24 20 16 12 8
   foreach side upper lower
-    let value = $switch
+    let value = $point
     strcmp other $side lower
     if $other = 0
-      let value = $switch - 1
+      let value = $point - 1
     end
     let level = (value - 2*floor(value/2)) * supply
     alter vc0 dc = $&level
@@ -41,13 +41,15 @@ foreach switch 24 20 16 12 8
     let gain_{$side} = {$sweep_plot}.gain
     destroy $sweep_plot
   end
-  let step_c{$switch}_db = gain_upper - gain_lower
-  print step_c{$switch}_db
-  if step_c{$switch}_db < step_min_db
-    let step_min_db = step_c{$switch}_db
+  let step = gain_upper - gain_lower
+  set name = step_c{$point}_db
+  let $name = step
+  print $name
+  if step < step_min_db
+    let step_min_db = step
   end
-  if step_c{$switch}_db > step_max_db
-    let step_max_db = step_c{$switch}_db
+  if step > step_max_db
+    let step_max_db = step
   end
 end
 print step_min_db step_max_db

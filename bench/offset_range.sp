@@ -45,6 +45,8 @@ foreach code 31 0
     alter vsn dc = $&low
     op
     let level = abs(v(outp) - v(outn)) * 1000
+    let gates = v(xdut.xcore.int) - v(xdut.xcore.ref)
+    let reference_gate = v(xdut.xcore.ref)
     set point_plot = $curplot
     ac lin 1 100meg 100meg
     let gain = vdb(outp, outn)
@@ -52,6 +54,8 @@ foreach code 31 0
     setplot const
     let gain_now = {$sweep_plot}.gain
     let vos_now = {$point_plot}.level
+    let gates_now = 1000 * {$point_plot}.gates
+    let reference_now = {$point_plot}.reference_gate
     destroy $point_plot $sweep_plot
     set tag = c{$code}_{$case}
     strcmp other $case none
@@ -68,7 +72,9 @@ foreach code 31 0
     end
     let gain_{$tag}_db = gain_now
     let vos_{$tag}_mv = vos_now
-    print gain_{$tag}_db vos_{$tag}_mv
+    let gates_{$tag}_mv = gates_now
+    let ref_{$tag}_v = reference_now
+    print gain_{$tag}_db vos_{$tag}_mv gates_{$tag}_mv ref_{$tag}_v
   end
 end
 print gain_error_db vos_mv

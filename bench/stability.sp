@@ -36,7 +36,7 @@ op
 * saturation margin |vds| - |vdsat| of every amplifier device, tail, sink and current source
 * of the chain; the DAC's own devices follow below as dac_sat_margin_mv
 let sat_margin_mv = 1e9
-foreach device xdut.xc1.xcell.xmda1 xdut.xc1.xcell.xmda2 xdut.xc1.xcell.xmdb1 xdut.xc1.xcell.xmdb2 xdut.xc1.xcell.xmtda xdut.xc1.xcell.xmtdb xdut.xc1.xcell.xmt1 xdut.xc1.xcell.xmt2 xdut.xc1.xcell.xmtfa xdut.xc1.xcell.xmtfb xdut.xc2.xcell.xmda1 xdut.xc2.xcell.xmda2 xdut.xc2.xcell.xmdb1 xdut.xc2.xcell.xmdb2 xdut.xc2.xcell.xmtda xdut.xc2.xcell.xmtdb xdut.xc2.xcell.xmt1 xdut.xc2.xcell.xmt2 xdut.xc2.xcell.xmtfa xdut.xc2.xcell.xmtfb xdut.xc3.xcell.xmda1 xdut.xc3.xcell.xmda2 xdut.xc3.xcell.xmdb1 xdut.xc3.xcell.xmdb2 xdut.xc3.xcell.xmtda xdut.xc3.xcell.xmtdb xdut.xc3.xcell.xmt1 xdut.xc3.xcell.xmt2 xdut.xc3.xcell.xmtfa xdut.xc3.xcell.xmtfb xdut.xcore.xin.xmta xdut.xcore.xin.xmtb xdut.xcore.xin.xmtxa xdut.xcore.xin.xmtxb xdut.xcore.xout.xmta xdut.xcore.xout.xmtb xdut.xcore.xbias.xmvs xdut.xcore.xoc.xm1 xdut.xcore.xoc.xm2 xdut.xcore.xoc.xmit xdut.xcore.xoc.xmrs
+foreach device xdut.xc1.xcell.xmda1 xdut.xc1.xcell.xmda2 xdut.xc1.xcell.xmdb1 xdut.xc1.xcell.xmdb2 xdut.xc1.xcell.xmtda xdut.xc1.xcell.xmtdb xdut.xc1.xcell.xmt1 xdut.xc1.xcell.xmt2 xdut.xc1.xcell.xmtfa xdut.xc1.xcell.xmtfb xdut.xc2.xcell.xmda1 xdut.xc2.xcell.xmda2 xdut.xc2.xcell.xmdb1 xdut.xc2.xcell.xmdb2 xdut.xc2.xcell.xmtda xdut.xc2.xcell.xmtdb xdut.xc2.xcell.xmt1 xdut.xc2.xcell.xmt2 xdut.xc2.xcell.xmtfa xdut.xc2.xcell.xmtfb xdut.xc3.xcell.xmda1 xdut.xc3.xcell.xmda2 xdut.xc3.xcell.xmdb1 xdut.xc3.xcell.xmdb2 xdut.xc3.xcell.xmtda xdut.xc3.xcell.xmtdb xdut.xc3.xcell.xmt1 xdut.xc3.xcell.xmt2 xdut.xc3.xcell.xmtfa xdut.xc3.xcell.xmtfb xdut.xcore.xin.xmta xdut.xcore.xin.xmtb xdut.xcore.xin.xmtxa xdut.xcore.xin.xmtxb xdut.xcore.xout.xmta xdut.xcore.xout.xmtb xdut.xcore.xbias.xmvs xdut.xcore.xoc.xm1 xdut.xcore.xoc.xm2 xdut.xcore.xoc.xmit xdut.xcore.xoc.xmir
   let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin

@@ -1,8 +1,10 @@
-* input_stage: resistively loaded NMOS pair with a switched source degeneration and the offset loop's auxiliary pair
+* input_stage: resistively loaded NMOS pair with switched degeneration and the offset loop's auxiliary pair
 
 .subckt input_stage inp inn outp outn b2 b3 b4 auxp auxn ib vdd vss
 
-* tails, 64x the reference per side: 48x to the main half, 16x to the auxiliary half
+* split tails, 64x the reference per side
+* Each load carries 1.6 mA whatever the code or the correction, 1.2 mA from the input half and
+* 0.4 mA from the auxiliary half, so cell 1's input common mode does not move.
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTA sa ib vss vss sky130_fd_pr__nfet_01v8 W=192 L=0.5 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 ; 1.2 mA
 XMTB sb ib vss vss sky130_fd_pr__nfet_01v8 W=192 L=0.5 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
@@ -14,6 +16,8 @@ XM1A outn inp sa vss sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=15 ad=13.92 as=1
 XM1B outp inn sb vss sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=15 ad=13.92 as=13.92 pd=100.64 ps=100.64
 
 * auxiliary pair at the input pair's current density
+* Driven by the offset loop (auxn is the integrator). Its source ladder is twelve times the main
+* one in every state, so the correction it holds scales with the front's gain.
 XMXA outn auxp xa vss sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
 XMXB outp auxn xb vss sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
 
@@ -27,7 +31,11 @@ XRLB2 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRLB3 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRLB4 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
-* M ladder
+* degeneration ladder
+* Switch k shorts the ladder at rung k, so the outermost closed switch sets the degeneration and
+* each opened switch takes about 4.3 dB. No DC current flows in the ladder, so switching moves no
+* bias point. Keep the switches small: their junctions, with the tails', bypass the ladder above a
+* few hundred MHz and lift the low codes' peaking.
 XRM1A0 sa Ma1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
 XRM1B0 sb Mb1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
 XRM1A1 sa Ma1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
@@ -50,7 +58,7 @@ XSM2 Ma2 sw2 Mb2 vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=3 ad=4.64 as=4.6
 XSM3 Ma3 sw3 Mb3 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XSM4 Ma4 sw4 Mb4 vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* X ladder
+* auxiliary ladder, a fixed part and twelve times the main rungs
 XRXFA0 xa Xfa vss sky130_fd_pr__res_high_po w=5.73 l=5.64
 XRXFB0 xb Xfb vss sky130_fd_pr__res_high_po w=5.73 l=5.64
 XRX1A0 Xfa Xa1 vss sky130_fd_pr__res_high_po w=5.73 l=7.03
@@ -70,6 +78,7 @@ XSX3 Xa3 sw3 Xb3 vss sky130_fd_pr__nfet_01v8_lvt W=1.33 L=0.15 nf=1 ad=0.386 as=
 XSX4 Xa4 sw4 Xb4 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * switch decode
+* sw0 closed from code 24, sw1 from 20, sw2 from 16, sw3 from 12, sw4 from 8
 XI4N b4n b4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI4P b4n b4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XG0N0 sw0n b4 g00 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
