@@ -414,7 +414,7 @@ def startup(path, point_path, ramp_end):
 # codestep: a pulse 10 ns after a code step, against the same pulse at the settled code
 
 def codestep_figures(runs, start, width, step):
-    """runs: {code: {"step": table, "base": table, "held": table}}, each table with time, vsrc, vout
+    """runs: {label: {"step": table, "base": table, "held": table}}, each table with time, vsrc, vout
     and vctrl on one grid. The base run (stepped, no pulse) is taken from the stepped one, so the
     step's own glitch drops out. A missing run or a pulse of the wrong sign is an error."""
     if not runs:
@@ -456,11 +456,12 @@ def codestep(folder, start, width, step):
     folder = Path(folder)
     runs = {}
     for path in sorted(folder.glob("codestep_*_c*")):
-        run, _, code = path.name[len("codestep_"):].rpartition("_c")
-        if run not in ("step", "base", "held") or not code.isdigit():
+        run, _, label = path.name[len("codestep_"):].rpartition("_c")
+        code, _, side = label.partition("_")
+        if run not in ("step", "base", "held") or not code.isdigit() or side not in ("", "plus", "minus"):
             raise Unusable(f"{path}: not a table of one run and code")
         table = read_table(path)
-        runs.setdefault(int(code), {})[run] = {name: column(table, name, path) for name in ("time", "vsrc", "vout", "vctrl")}
+        runs.setdefault(label, {})[run] = {name: column(table, name, path) for name in ("time", "vsrc", "vout", "vctrl")}
     if not runs:
         raise Unusable(f"{folder}: no codestep_* tables")
     return codestep_figures(runs, start, width, step)

@@ -547,3 +547,140 @@ Model's output limit
    because the Rf PMOS then carries signal, so the model compresses too late
    below the top code. A limit per code would need one more transient for
    every code fitted, and no row uses the model's compression.
+
+Front end and offset range
+--------------------------
+
+Below the top code the first cut took all its gain control in the cells, behind
+the input stage's fixed gain, so the strong returns that low codes serve
+compressed early. We measured where, with ``p1db_low`` on the chain (extracted
+cell, 100 MHz stepped sine), reading each stage's swing at the chain's output
+1 dB point and how far that stage's own gain had fallen there:
+
+======  =======  ============  ============  ============  ============  ========
+code    corner   input stage   cell 1        cell 2        cell 3        output
+======  =======  ============  ============  ============  ============  ========
+15      tt       0.15 / 0.01   0.19 / 0.25   0.24 / 0.32   0.29 / 0.42   0.25
+15      ss_cold  0.10 / 0.01   0.13 / 0.23   0.18 / 0.32   0.23 / 0.44   0.20
+0       tt       0.48 / 0.09   0.31 / 0.50   0.21 / 0.26   0.14 / 0.15   0.13
+0       ss_cold  0.36 / 0.09   0.23 / 0.51   0.15 / 0.25   0.10 / 0.14   0.087
+======  =======  ============  ============  ============  ============  ========
+
+Each entry is the stage's output swing in Vppd and its own gain drop in dB.
+Two things limit. At code 0 cell 1's Gm1 pair takes nearly 0.5 Vppd from the
+input stage. At mid codes every cell compresses at its output by itself,
+because the Rf PMOS sits near its threshold and the output swing modulates its
+gate-source voltage. A design run of codes 28, 26, 24 and 21 at tt gave 0.60,
+0.49, 0.42 and 0.34 Vppd. A few dB of string travel from the top costs the
+whole margin.
+
+The input stage therefore now takes most of the range. Each side has its own
+tail (1.2 mA), and a symmetric ladder of res_high_po rungs sits between the two
+sources. Five lvt switches short the ladder at its rungs. The outermost closed
+switch sets the degeneration, so a thermometer decode of b2 to b4 (kit-free
+transistor gates in the block) opens one more rung at codes 23, 19, 15, 11 and
+7. No DC current flows in the ladder, so a switch moves no bias point. The
+rungs were trimmed on the chain so that each front step is about 4.3 dB at tt
+(4.28, 4.29, 4.25 and 4.54 dB, then 3.45 dB for the last). Gain comes out at the
+front, so the input-referred linear range grows as the gain falls.
+
+The DAC then replays each front step as a sawtooth. Codes 31 to 24 walk the
+string down from vdd, and at each front switch the string steps back up by
+the front step less one code step, so a tap feeds several leaves. The map was
+picked on a table of chain gain against front state and tap at tt:
+
+=========  ============  ==================
+codes      front state   string taps
+=========  ============  ==================
+31 to 24   0             vdd, 29, 28, 27, 25, 24, 23, 22
+23 to 20   1             26, 24, 23, 22
+19 to 16   2             26, 25, 23, 22
+15 to 12   3             26, 25, 23, 22
+11 to 8    4             26, 25, 24, 23
+7 to 0     5             26, 24, 23, 22, 21, 19, 18, 17
+=========  ============  ==================
+
+Only cells 1 and 2 now follow ``vctrl``. Cell 3 has its Rf gate on vdd, which
+is its code-31 state, because it carries the largest swing and was the first to
+compress once its Rf PMOS conducted. This departs from the plan's single
+``vctrl`` for all six devices. With cell 3 fixed, each tap moves the gain by
+about 0.8 dB at tt, so the code steps mix one-tap and two-tap moves.
+
+The offset loop now corrects in front of the switch. An auxiliary pair inside
+``input_stage`` at the input pair's current density (0.4 mA per side) drains
+onto the same loads, and the two halves share the loads' 1.6 mA per side, so
+cell 1's input common mode does not move with the code or the correction. Its
+source ladder is twelve times the main one in every state (a fixed part plus
+twelve times each rung, switched by the same nets), so the stored correction
+scales with the front's gain. Its gates are ``int`` and ``ref`` of
+``offset_loop``, which keeps the OTA and integrator. The correction pair and
+its tails moved out. ``ref`` sits 0.56 V below vdd on a 140 kOhm resistor fed
+by 4 uA from ``iota``, and it carries the same 13.6 pF to vdd as ``int``. Both
+gates are thus fed from vdd with equal capacitance. The plan's replica diode was
+not kept, since the auxiliary pair needs its gates near the input's common
+mode, which a PMOS diode cannot give at ss_cold.
+
+Results, all with ``signoff sim`` on the chain with the extracted cell:
+
+==========================  ==========================  ===============================
+bench                       corners                     figure
+==========================  ==========================  ===============================
+``p1db_low``                tt, ss_cold                 code 15: 0.76, 0.62 Vppd
+``p1db_low``                tt, ss_cold                 code 0: 0.66, 0.45 Vppd
+``ac``                      all five and both crossings top gain 30.7 to 35.8 dB, range 30.8 to 32.0 dB
+``ac``                      all five and both crossings smallest step 0.11 dB (ss_hot_rlow), largest 2.36 dB (ff_hot)
+``ac``                      all five and both crossings peaking at most 1.14 dB (ss_hot), band at least 594 MHz (ss_hot)
+``front_steps``             all five and both crossings front step 0.13 (ss_hot_rlow) to 1.89 dB (ss_cold)
+``front_steps``, 30 samples tt, ss_cold                 smallest front step 0.52, 0.55 dB
+``offset_range``            all five and both crossings gain within 0.13 dB, output offset at most 5.3 mV
+``noise``                   ss_hot                      4.67 nV/rtHz, 119.9 uV integrated
+``supply``                  tt, ff_hot, ss_cold         at least 63.2 dB
+==========================  ==========================  ===============================
+
+Failures met
+   Degeneration boosts the top of the band. The tails' drains, the pair's
+   sources and the switches put about 160 fF on each source node, which
+   bypasses the ladder above a few hundred MHz. Alone, the input stage rose
+   6 dB from 100 MHz to 1 GHz with six steps and 1.4 dB with four. We stopped
+   at five steps and kept the switches small, and the chain's worst peaking is
+   1.0 dB at tt at code 0. A larger last rung (600 instead of 373 Ohm a half)
+   took the chain to 1.72 dB and was dropped. Neutralizing capacitors from each
+   input to the opposite output made it worse, because the boost comes from the
+   sources, not from Cgd.
+
+   The offset loop ran out of room. With ``ref`` from 25 uA of the constant-gm
+   current in 20 kOhm, ``int`` needed 231 mV above ``ref`` at ss_cold for
+   +20 mV at the input and met the OTA's upper limit (19 mV at the output).
+   With 30 kOhm the drop spread from 0.55 V (ss_cold) to 1.0 V (ff_hot), where
+   ``int`` met its lower limit. A drop from ``iota``, which follows the bench's
+   bias current, holds the range at every corner.
+
+   Cell 1 alone on ``vctrl`` spans only 7.9 dB, and with five front steps the
+   range came to 28.7 dB, so cells 1 and 2 both follow the string.
+
+Misses
+   The output 1 dB point at code 0 and ss_cold stays at 0.45 Vppd (row
+   ``compression_code0``). Cells 1 and 2 sit at taps 17 to 18 there, where they
+   compress by 0.34 and 0.55 dB at 0.14 and 0.20 Vppd. Three attempts gave
+   0.42 (four front steps), 0.447 (five steps) and 0.450 Vppd (last rung
+   enlarged, which failed peaking). A retapered string, with fewer dB per tap
+   near the top, is the next thing to try.
+
+   The largest code step is 2.36 dB at ff_hot (row ``gain_step_max``), at a
+   two-tap move of the string. The string was tapered for three cells, and
+   with two it moves about 0.8 dB a tap at tt and 1.2 dB at ff_hot. A string
+   retapered for the taps that the map uses would even the steps. One attempt.
+
+   Under mismatch at ``ss_hot_rlow`` one sample of 30 stepped by -0.02 dB at
+   code 8 (the nominal step there is 0.13 dB). The mismatch row runs at tt and
+   ss_cold, where the smallest step is 0.52 dB.
+
+   The stretch band edge is 594 MHz at ss_hot, and the integrated noise there
+   is 119.9 uV against 120, because the input pair now carries 1.2 mA of its
+   side's 1.6 mA.
+
+Not run
+   ``stability``, ``startup``, ``power``, ``pulse``, ``p1db`` at the top code,
+   the model and sequencer benches, and the full ``signoff run``. The model's
+   block decks still instantiate ``input_stage`` and ``offset_loop`` with their
+   old ports.

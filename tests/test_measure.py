@@ -472,6 +472,23 @@ class Codestep(unittest.TestCase):
             self.assertEqual(measure.main(["codestep", folder, "--start", "15e-9", "--width", "2e-9", "--step", "5e-9"]), 1)
 
 
+    def test_offset_sides_are_judged_apart(self):
+        worse = 10 * 10 ** (0.4 / 20)
+        for sides in (("plus", "minus"), ("minus", "plus")):
+            with tempfile.TemporaryDirectory() as folder:
+                for side, gain in zip(sides, (worse, 10)):
+                    for run, table in codestep_runs(gain, 10).items():
+                        write(Path(folder, f"codestep_{run}_c23_{side}"), list(table), zip(*table.values()))
+                figures = measure.codestep(folder, 15e-9, 2e-9, 5e-9)
+                self.assertAlmostEqual(figures[f"error_db_c23_{sides[0]}"], 0.4, delta=0.02)
+                self.assertAlmostEqual(figures["error_db"], 0.4, delta=0.02)
+
+    def test_unknown_side_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for run, table in codestep_runs(10, 10).items():
+                write(Path(folder, f"codestep_{run}_c23_sideways"), list(table), zip(*table.values()))
+            self.assertEqual(measure.main(["codestep", folder, "--start", "15e-9", "--width", "2e-9", "--step", "5e-9"]), 1)
+
 def neutral_run(mended, plain):
     """One table of the neutral bench: each chain's curve on the common sweep."""
     frequency = mended[0]
