@@ -614,28 +614,35 @@ source ladder is twelve times the main one in every state (a fixed part plus
 twelve times each rung, switched by the same nets), so the stored correction
 scales with the front's gain. Its gates are ``int`` and ``ref`` of
 ``offset_loop``, which keeps the OTA and integrator. The correction pair and
-its tails moved out. ``ref`` sits 0.56 V below vdd on a 140 kOhm resistor fed
+its tails moved out. ``ref`` sits 0.5 V below vdd on a 125 kOhm resistor fed
 by 4 uA from ``iota``, and it carries the same 13.6 pF to vdd as ``int``. Both
 gates are thus fed from vdd with equal capacitance. The plan's replica diode was
 not kept, since the auxiliary pair needs its gates near the input's common
 mode, which a PMOS diode cannot give at ss_cold.
 
-Results, all with ``signoff sim`` on the chain with the extracted cell:
+Results, all with ``signoff sim`` on the chain with the extracted cell
+(``stability`` on the schematic cell, as always):
 
-==========================  ==========================  ===============================
-bench                       corners                     figure
-==========================  ==========================  ===============================
-``p1db_low``                tt, ss_cold                 code 15: 0.76, 0.62 Vppd
-``p1db_low``                tt, ss_cold                 code 0: 0.66, 0.45 Vppd
-``ac``                      all five and both crossings top gain 30.7 to 35.8 dB, range 30.8 to 32.0 dB
-``ac``                      all five and both crossings smallest step 0.11 dB (ss_hot_rlow), largest 2.36 dB (ff_hot)
-``ac``                      all five and both crossings peaking at most 1.14 dB (ss_hot), band at least 594 MHz (ss_hot)
-``front_steps``             all five and both crossings front step 0.13 (ss_hot_rlow) to 1.89 dB (ss_cold)
-``front_steps``, 30 samples tt, ss_cold                 smallest front step 0.52, 0.55 dB
-``offset_range``            all five and both crossings gain within 0.13 dB, output offset at most 5.3 mV
-``noise``                   ss_hot                      4.67 nV/rtHz, 119.9 uV integrated
-``supply``                  tt, ff_hot, ss_cold         at least 63.2 dB
-==========================  ==========================  ===============================
+===========================  ============================  ================================================================
+bench                        corners                       figure
+===========================  ============================  ================================================================
+``p1db_low``                 tt, ss_cold                   code 15: 0.76 and 0.62 Vppd
+``p1db_low``                 tt, ss_cold                   code 0: 0.66 and 0.45 Vppd
+``ac``                       every corner and crossing     top gain 30.7 to 35.8 dB, range 30.8 to 32.0 dB
+``ac``                       every corner and crossing     smallest step 0.11 dB (ss_hot_rlow), largest 2.36 dB (ff_hot)
+``ac``                       every corner and crossing     peaking at most 1.14 dB (ss_hot), band at least 594 MHz (ss_hot)
+``front_steps``              every corner and crossing     front step 0.13 (ss_hot_rlow) to 1.89 dB (ss_cold)
+``front_steps``, 30 samples  tt, ss_cold                   smallest front step 0.52 and 0.55 dB
+``offset_range``             every corner and crossing     gain within 0.13 dB, output offset at most 9.1 mV
+``noise``                    ss_hot                        4.67 nV/rtHz, 119.9 uV integrated
+``supply``                   tt, ff_hot, ss_cold           at least 63.2 dB
+``stability``                ss_hot, ss_hot_rlow, ss_cold  saturation margin at least 92.9 mV, offset loop 87.7 deg
+===========================  ============================  ================================================================
+
+Only ``offset_range`` and ``stability`` ran on the final 125 kOhm reference.
+``ac``, ``front_steps``, ``noise`` and ``supply`` ran with 140 kOhm and
+``p1db_low`` with the first 20 kOhm reference, before the reference was
+trimmed. The reference moves only the auxiliary pair's bias.
 
 Failures met
    Degeneration boosts the top of the band. The tails' drains, the pair's
@@ -653,7 +660,10 @@ Failures met
    +20 mV at the input and met the OTA's upper limit (19 mV at the output).
    With 30 kOhm the drop spread from 0.55 V (ss_cold) to 1.0 V (ff_hot), where
    ``int`` met its lower limit. A drop from ``iota``, which follows the bench's
-   bias current, holds the range at every corner.
+   bias current, holds the range at every corner. At 140 kOhm (0.56 V at tt)
+   ``ref`` fell to 0.93 V at ss_hot and the auxiliary tails kept only 35 mV
+   of saturation margin. At 110 kOhm ``int`` met its upper limit at
+   ``ss_hot_rlow`` (17.4 mV at the output), and 125 kOhm holds both.
 
    Cell 1 alone on ``vctrl`` spans only 7.9 dB, and with five front steps the
    range came to 28.7 dB, so cells 1 and 2 both follow the string.
@@ -680,7 +690,9 @@ Misses
    side's 1.6 mA.
 
 Not run
-   ``stability``, ``startup``, ``power``, ``pulse``, ``p1db`` at the top code,
-   the model and sequencer benches, and the full ``signoff run``. The model's
-   block decks still instantiate ``input_stage`` and ``offset_loop`` with their
-   old ports.
+   ``codestep_front`` (the code step across each front switch with 20 mV of
+   input offset), whose 30 transients took over 6 minutes at ss_cold, so it is
+   a bench of its own. Also ``startup``, ``power``, ``pulse``, ``p1db`` at the
+   top code, ``neutral``, ``ac_cc``, the model and sequencer benches, and the
+   full ``signoff run``. The model's block decks still instantiate
+   ``input_stage`` and ``offset_loop`` with their old ports.
