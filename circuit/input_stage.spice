@@ -1,20 +1,27 @@
-* input_stage: resistively loaded NMOS pair
+* input_stage: resistively loaded NMOS pair with switched degeneration and the offset loop's auxiliary pair
 
-.subckt input_stage inp inn outp outn ib vdd vss
+.subckt input_stage inp inn outp outn b2 b3 b4 auxp auxn ib vdd vss
 
-* tail, 128x the reference
-* The W=4 diode and a W=512 tail keep the tail's saturation voltage low enough for
-* 130 mV of margin at ss_hot_rlow with the input at 1.1 V.
+* split tails, 64x the reference per side
+* Each load carries 1.6 mA whatever the code or the correction, 1.2 mA from the input half and
+* 0.4 mA from the auxiliary half, so cell 1's input common mode does not move.
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT tail ib vss vss sky130_fd_pr__nfet_01v8 W=512 L=0.5 nf=64 ad=74.24 as=76.56 pd=530.6 ps=547.1 ; 3.2 mA
+XMTA sa ib vss vss sky130_fd_pr__nfet_01v8 W=192 L=0.5 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 ; 1.2 mA
+XMTB sb ib vss vss sky130_fd_pr__nfet_01v8 W=192 L=0.5 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
+XMTXA xa ib vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 0.4 mA
+XMTXB xb ib vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * input pair
-* gm of about 20 mS a device at ss_hot keeps the pair's own noise near 2 nV/rtHz and the
-* stage gain near 13 dB, so the first gain cell adds little noise behind it.
-XM1A outn inp tail vss sky130_fd_pr__nfet_01v8_lvt W=120 L=0.15 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4 ; lvt leaves the tail room at a 1.1 V input, ss_cold
-XM1B outp inn tail vss sky130_fd_pr__nfet_01v8_lvt W=120 L=0.15 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4
+XM1A outn inp sa vss sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=15 ad=13.92 as=13.92 pd=100.64 ps=100.64
+XM1B outp inn sb vss sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=15 ad=13.92 as=13.92 pd=100.64 ps=100.64
 
-* loads, four units each: 1.6 mA drops 0.4 units-mA, as before
+* auxiliary pair at the input pair's current density
+* Driven by the offset loop (auxn is the integrator). Its source ladder is twelve times the main
+* one in every state, so the correction it holds scales with the front's gain.
+XMXA outn auxp xa vss sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
+XMXB outp auxn xb vss sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=5 ad=5.22 as=5.22 pd=37.74 ps=37.74
+
+* loads, four units each
 XRLA1 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRLA2 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRLA3 vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -24,8 +31,90 @@ XRLB2 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRLB3 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRLB4 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
+* degeneration ladder
+* Switch k shorts the ladder at rung k, so the outermost closed switch sets the degeneration and
+* each opened switch takes about 4.3 dB. No DC current flows in the ladder, so switching moves no
+* bias point. Keep the switches small: their junctions, with the tails', bypass the ladder above a
+* few hundred MHz and lift the low codes' peaking.
+XRM1A0 sa Ma1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
+XRM1B0 sb Mb1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
+XRM1A1 sa Ma1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
+XRM1B1 sb Mb1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
+XRM1A2 sa Ma1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
+XRM1B2 sb Mb1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
+XRM2A0 Ma1 Ma2 vss sky130_fd_pr__res_high_po w=5.73 l=1.11
+XRM2B0 Mb1 Mb2 vss sky130_fd_pr__res_high_po w=5.73 l=1.11
+XRM2A1 Ma1 Ma2 vss sky130_fd_pr__res_high_po w=5.73 l=1.11
+XRM2B1 Mb1 Mb2 vss sky130_fd_pr__res_high_po w=5.73 l=1.11
+XRM3A0 Ma2 Ma3 vss sky130_fd_pr__res_high_po w=5.73 l=0.8
+XRM3B0 Mb2 Mb3 vss sky130_fd_pr__res_high_po w=5.73 l=0.8
+XRM4A0 Ma3 Ma4 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
+XRM4B0 Mb3 Mb4 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
+XRM5A0 Ma4 Mc vss sky130_fd_pr__res_high_po w=5.73 l=5.43
+XRM5B0 Mb4 Mc vss sky130_fd_pr__res_high_po w=5.73 l=5.43
+XSM0 sa sw0 sb vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+XSM1 Ma1 sw1 Mb1 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+XSM2 Ma2 sw2 Mb2 vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XSM3 Ma3 sw3 Mb3 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XSM4 Ma4 sw4 Mb4 vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+
+* auxiliary ladder, a fixed part and twelve times the main rungs
+XRXFA0 xa Xfa vss sky130_fd_pr__res_high_po w=5.73 l=5.64
+XRXFB0 xb Xfb vss sky130_fd_pr__res_high_po w=5.73 l=5.64
+XRX1A0 Xfa Xa1 vss sky130_fd_pr__res_high_po w=5.73 l=7.03
+XRX1B0 Xfb Xb1 vss sky130_fd_pr__res_high_po w=5.73 l=7.03
+XRX2A0 Xa1 Xa2 vss sky130_fd_pr__res_high_po w=1.41 l=2.34
+XRX2B0 Xb1 Xb2 vss sky130_fd_pr__res_high_po w=1.41 l=2.34
+XRX3A0 Xa2 Xa3 vss sky130_fd_pr__res_high_po w=1.41 l=5.01
+XRX3B0 Xb2 Xb3 vss sky130_fd_pr__res_high_po w=1.41 l=5.01
+XRX4A0 Xa3 Xa4 vss sky130_fd_pr__res_high_po w=1.41 l=11.34
+XRX4B0 Xb3 Xb4 vss sky130_fd_pr__res_high_po w=1.41 l=11.34
+XRX5A0 Xa4 Xc vss sky130_fd_pr__res_high_po w=1.41 l=18.64
+XRX5B0 Xb4 Xc vss sky130_fd_pr__res_high_po w=1.41 l=18.64
+XSX0 Xfa sw0 Xfb vss sky130_fd_pr__nfet_01v8_lvt W=6.67 L=0.15 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
+XSX1 Xa1 sw1 Xb1 vss sky130_fd_pr__nfet_01v8_lvt W=3.33 L=0.15 nf=1 ad=0.966 as=0.966 pd=7.24 ps=7.24
+XSX2 Xa2 sw2 Xb2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSX3 Xa3 sw3 Xb3 vss sky130_fd_pr__nfet_01v8_lvt W=1.33 L=0.15 nf=1 ad=0.386 as=0.386 pd=3.24 ps=3.24
+XSX4 Xa4 sw4 Xb4 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* switch decode
+* sw0 closed from code 24, sw1 from 20, sw2 from 16, sw3 from 12, sw4 from 8
+XI4N b4n b4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XI4P b4n b4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG0N0 sw0n b4 g00 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG0N1 g00 b3 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG0P0 sw0n b4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG0P1 sw0n b3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD0N sw0 sw0n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD0P sw0 sw0n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG1AN0 low23 b3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG1AN1 low23 b2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG1AP0 low23 b3 g1a0 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG1AP1 g1a0 b2 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG1N0 sw1 b4n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG1N1 sw1 low23 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG1P0 sw1 b4n g10 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG1P1 g10 low23 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD2N sw2 b4n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2P sw2 b4n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG3AN0 high23n b3 g3a0 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG3AN1 g3a0 b2 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG3AP0 high23n b3 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG3AP1 high23n b2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG3N0 sw3 b4n g30 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG3N1 g30 high23n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XG3P0 sw3 b4n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG3P1 sw3 high23n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG4N0 sw4n b4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG4N1 sw4n b3 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XG4P0 sw4n b4 g40 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XG4P1 g40 b3 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XD4N sw4 sw4n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD4P sw4 sw4n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * wire loads
 CWA outn vss 6f
 CWB outp vss 6f
-CWT tail vss 4f
+CWSA sa vss 4f
+CWSB sb vss 4f
 .ends input_stage

@@ -101,6 +101,11 @@ class Ac(unittest.TestCase):
             gains = {code: band(level, 1e6, 1e9) for code, level in enumerate(levels)}
             self.assertAlmostEqual(measure.ac_figures(gains)["min_step_db"], smallest, delta=0.01)
 
+    def test_largest_step_either_order(self):
+        for levels, largest in (([0, 5, 6, 8], 5), ([0, 1, 6, 8], 5), ([0, 2, 3, 8], 5), ([0, 1, 2, 2.5], 1)):
+            gains = {code: band(level, 1e6, 1e9) for code, level in enumerate(levels)}
+            self.assertAlmostEqual(measure.ac_figures(gains)["max_step_db"], largest, delta=0.01)
+
     def test_gap_in_codes_fails(self):
         with self.assertRaises(measure.Unusable):
             measure.ac_figures({0: band(0, 1e6, 1e9), 2: band(5, 1e6, 1e9)})
@@ -195,6 +200,30 @@ class Compression(unittest.TestCase):
         record = cubic_record(10, 1.0, 100e6, 50e-9, amplitudes)
         with self.assertRaises(measure.Unusable):
             measure.p1db_figures(*record, 100e6, 50e-9, 6, 20e-9)
+
+    def test_stages_name_the_limiting_stage(self):
+        # the same cubic limiter placed behind and then ahead of a linear stage of gain 3
+        frequency, segment, a3 = 100e6, 50e-9, 400.0
+        amplitudes = [0.002 * 1.15 ** k for k in range(18)]
+        time, source, _ = cubic_record(1, a3, frequency, segment, amplitudes)
+        behind = {"first": [3 * x for x in source]}
+        behind_out = [10 * (y - a3 / 9 * y ** 3) for y in behind["first"]]
+        ahead = {"first": [3 * (x - a3 * x ** 3) for x in source]}
+        ahead_out = [10 * y for y in ahead["first"]]
+        late = measure.p1db_figures(time, source, behind_out, frequency, segment, 18, 20e-9, behind)
+        early = measure.p1db_figures(time, source, ahead_out, frequency, segment, 18, 20e-9, ahead)
+        self.assertAlmostEqual(late["drop_first_db"], 0, delta=0.05)
+        self.assertAlmostEqual(late["drop_out_db"], 1, delta=0.05)
+        self.assertAlmostEqual(early["drop_first_db"], 1, delta=0.05)
+        self.assertAlmostEqual(early["drop_out_db"], 0, delta=0.05)
+        self.assertAlmostEqual(late["vout_ppd"] / late["swing_first_ppd"], 10 * 10 ** (-1 / 20), delta=0.2)
+        self.assertAlmostEqual(early["vout_ppd"] / early["swing_first_ppd"], 10, delta=0.1)
+
+    def test_dead_stage_fails(self):
+        amplitudes = [0.002 * 1.15 ** k for k in range(18)]
+        time, source, output = cubic_record(40, 400.0, 100e6, 50e-9, amplitudes)
+        with self.assertRaises(measure.Unusable):
+            measure.p1db_figures(time, source, output, 100e6, 50e-9, 18, 20e-9, {"first": [0.0] * len(time)})
 
 
 def injections(loop, load=0.5):
@@ -442,6 +471,23 @@ class Codestep(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             self.assertEqual(measure.main(["codestep", folder, "--start", "15e-9", "--width", "2e-9", "--step", "5e-9"]), 1)
 
+
+    def test_offset_sides_are_judged_apart(self):
+        worse = 10 * 10 ** (0.4 / 20)
+        for sides in (("plus", "minus"), ("minus", "plus")):
+            with tempfile.TemporaryDirectory() as folder:
+                for side, gain in zip(sides, (worse, 10)):
+                    for run, table in codestep_runs(gain, 10).items():
+                        write(Path(folder, f"codestep_{run}_c23_{side}"), list(table), zip(*table.values()))
+                figures = measure.codestep(folder, 15e-9, 2e-9, 5e-9)
+                self.assertAlmostEqual(figures[f"error_db_c23_{sides[0]}"], 0.4, delta=0.02)
+                self.assertAlmostEqual(figures["error_db"], 0.4, delta=0.02)
+
+    def test_unknown_side_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for run, table in codestep_runs(10, 10).items():
+                write(Path(folder, f"codestep_{run}_c23_sideways"), list(table), zip(*table.values()))
+            self.assertEqual(measure.main(["codestep", folder, "--start", "15e-9", "--width", "2e-9", "--step", "5e-9"]), 1)
 
 def neutral_run(mended, plain):
     """One table of the neutral bench: each chain's curve on the common sweep."""
