@@ -637,9 +637,10 @@ bench                        corners                       figure
 ``noise``                    ss_hot                        4.67 nV/rtHz, 119.9 uV integrated
 ``supply``                   tt, ff_hot, ss_cold           at least 63.2 dB
 ``stability``                ss_hot, ss_hot_rlow, ss_cold  saturation margin at least 92.9 mV, offset loop 87.7 deg
+``codestep``                 ss_cold                       31 to 0 and 31 to 15: 0.12 dB, vctrl within 0.16%
 ===========================  ============================  ================================================================
 
-Only ``offset_range`` and ``stability`` ran on the final 125 kOhm reference.
+Only ``offset_range``, ``stability`` and ``codestep`` ran on the final 125 kOhm reference.
 ``ac``, ``front_steps``, ``noise`` and ``supply`` ran with 140 kOhm and
 ``p1db_low`` with the first 20 kOhm reference, before the reference was
 trimmed. The reference moves only the auxiliary pair's bias.
