@@ -15,27 +15,37 @@ Design
 ------
 
 The chain is a resistively loaded input stage, three Cherry-Hooper gain cells and a
-source-follower output buffer. Each cell's feedback resistor is a fixed unit in parallel
-with a triode PMOS, whose common gate ``vctrl`` comes from a 5-bit resistor-string DAC.
-Code 31 turns the PMOS off, so the top gain rests on resistor ratios, and code 0 holds it
-at a conductance that a servo copies from a resistor, so the bottom gain does too. A
-constant-gm bias core, started by the bench's 100 uA, keeps every gm at a multiple of
-1/R over the corners.
+source-follower output buffer. The gain code acts in two places. The input stage's two
+sources are joined by a ladder of res_high_po rungs, and five switches decoded from
+``b2`` to ``b4`` open one more rung at codes 23, 19, 15, 11 and 7, so the front's gain
+falls in five steps of about 4.3 dB, each set by a resistor ratio, and its linear range
+grows as its gain falls. Between those codes the first two cells' feedback resistors move
+the gain. Each is a fixed unit in parallel with a triode PMOS, whose common gate ``vctrl``
+comes from a resistor-string DAC whose tree steps back up the string at each front
+switch, so the gain rises with the code in steps of at most 2 dB. The third cell's PMOS
+stays off at every code, because that cell carries the largest swing. Code 31 turns the
+first two cells' PMOS off as well, so the top gain rests on resistor ratios, and the
+lowest string tap sits at a conductance that a servo copies from a resistor. A constant-gm
+bias core, started by the 100 uA into ``ibias``, keeps every gm at a multiple of 1/R over
+the corners, and its currents do not follow ``ibias``.
 
 The input capacitance of each cell is cancelled by a cross-coupled MIM capacitor Cc that
 is driven from the cell's in-phase output through a source follower. Because the
 capacitor works against the whole cell gain rather than the small gain to the input
-device's drain, it comes out two to four times the gate-drain capacitance it cancels, and
-layout parasitics and process spread move it little. A differential-difference amplifier
-holds each cell's output common mode at that of its own X nodes, so the Rf PMOS carries
-no DC current and a code change moves no bias point.
+device's drain, it need not equal the gate-drain capacitance it cancels, and layout
+parasitics and process spread move it little. A differential-difference amplifier holds
+each cell's output common mode at that of its own X nodes, so the Rf PMOS carries no DC
+current and a code change moves no bias point.
 
 An offset loop (a microamp five-transistor OTA with a MIM integrator) senses the third
-cell's output and pulls on the input stage's loads, which makes the chain a high-pass
-below 0.6 MHz. The output buffer is an NMOS follower pair with current sinks. One gain
-cell is drawn (``layout/gain_cell.py``), and every chain figure below except the rows
-that scale Cc, the neutralization comparison and the loop margins is taken with its
-extracted netlist in all three places.
+cell's output and drives an auxiliary pair inside the input stage. That pair runs at the
+input pair's current density on the same loads, and its sources are degenerated and
+switched with the main pair's, so the stored correction scales with the front's gain and
+the loads' current stays fixed. The loop makes the chain a high-pass below about 1 MHz.
+The output buffer is an NMOS follower pair with current sinks. One gain cell is drawn
+(``layout/gain_cell.py``), and every chain figure below except the rows that scale Cc,
+the neutralization comparison and the loop margins is taken with its extracted netlist in
+all three places.
 
 .. image:: gain_cell_layout.png
    :width: 40%
@@ -68,6 +78,40 @@ Ports
 The subcircuit takes its ports in this order. A positive input step (``inp`` above
 ``inn``) gives a positive output step. The sequencer's ports are in "Time-gain
 sequencer", section "Ports".
+
+Operating conditions
+--------------------
+
+Each range below is held by a row at every corner of the table that follows, in the CI
+run named in "Results".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - Held by
+   * - input common mode
+     - 1.0 to 1.3 V: the top gain moves by at most @CM_SHIFT@ dB against 1.1 V
+       (@CM_CORNER@); below about 1.0 V the input stage's tails leave saturation at the
+       slow, hot corners
+     - own row ``input_common_mode`` (at most 0.5 dB), bench ``common_mode``
+   * - output common mode
+     - @OUT_CM_LOW@ V (@OUT_CM_LOW_CORNER@) to @OUT_CM_HIGH@ V (@OUT_CM_HIGH_CORNER@),
+       printed as ``out_cm_v``; the ADC's input must accept this range
+     - bench ``common_mode``, no row
+   * - DC offset at the input
+     - +-20 mV: at codes 31 and 0 the gain stays within @OFS_GAIN@ dB of its
+       offset-free value and the output offset within @OFS_OUT@ mV
+     - own rows ``offset_range_gain`` (0.5 dB) and ``offset_range_output`` (15 mV),
+       bench ``offset_range``
+   * - bias current into ``ibias``
+     - 80 to 120 uA: the top gain moves by at most @BIAS_SHIFT@ dB (@BIAS_CORNER@)
+     - own row ``bias_tolerance`` (at most 0.3 dB), bench ``bias_tolerance``
+   * - power
+     - @POWER_TT@ mW at tt and @POWER_FF@ mW at ff_hot, where the constant-gm currents
+       are largest (1.98 V, 125 C); the specification's 40 mW holds at tt
+     - locked row ``power`` at tt, own stretch row ``power_ff_hot``, bench ``power``
 
 Operating corners
 -----------------

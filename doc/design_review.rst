@@ -375,3 +375,162 @@ in the chain at every corner and crossing.
      - The Cc printed by ``ac_cc``, ``pulse_cc`` and ``neutral`` exists only
        in the schematic, so a run on the drawn cell would stop there.
 
+Review of the built specification
+---------------------------------
+
+With every row of the specification signed off, the built chain was run
+outside the project's benches at the top code and below it, with the bias
+current off nominal and with a DC offset at the input, and its drawn cell, its
+model and its logic were read against their runs. Each finding was checked by
+a run or by reading the netlist or the script. The plan's answer to them was
+reviewed in turn (P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Below the top code the chain compresses far under 0.5 Vppd: at code 0
+       the output 1 dB point is 0.14 Vppd at tt and 0.10 at ss_cold, at code
+       15 it is 0.25 and 0.20, because all gain control sits in the cells
+       behind the input stage's fixed 13 dB.
+     - serious
+     - Gain control moved to the front: a switched source-degeneration
+       ladder in the input stage takes five front steps of about 4.3 dB,
+       each set by a resistor ratio; the string steps back up at each switch;
+       cell 3 stays at its top gain.
+     - Own rows ``compression_code0``, ``compression_code15`` and
+       ``compression_code30`` at every corner, ``gain_step_max``,
+       ``front_step``, ``front_step_max``, ``front_step_mismatch``; the
+       stage swing table in the design notes; fault
+       ``front_rung_unit_length``.
+   * - H2
+     - The bias core's M2 is in triode (57 mV across it against 120 mV of
+       saturation voltage at tt), so the top gain follows ``ibias``: 34.15,
+       35.49 and 36.46 dB for 80, 100 and 120 uA at ff_hot.
+     - serious
+     - An lvt cascode whose gate sits on a core-fed diode; M2 in 16 units at
+       a density ratio of 27.
+     - Own rows ``bias_tolerance`` (at most 0.3 dB for 80 and 120 uA at every
+       corner) and ``bias_m2_margin``; the core's devices in ``sat_margin``.
+   * - H3
+     - The offset loop holds only 5 to 10 mV of input offset at ss_cold; at
+       +20 mV the gain falls to 13 dB.
+     - serious
+     - The correction moves into an auxiliary pair of the input stage at the
+       main pair's current density, on the same loads and switched alike.
+     - Own rows ``offset_range_gain`` and ``offset_range_output`` with
+       +-20 mV at codes 31 and 0, at every corner.
+   * - H4
+     - The drawn cell's feedback loop spreads over seven rows: 57 fF on
+       ``xa`` and 69 fF on ``outn`` against 3 and 6 fF estimated, and the band
+       falls to 590 MHz at ss_hot.
+     - serious
+     - Pending: the cell is redrawn with compact loops.
+     - Pending rows ``drawn_cell_loops`` and ``band_high_stretch_extracted``.
+   * - H5
+     - One via2 cut carries the Gm2 tail's 2 mA, 4.2 times the kit's 90 C
+       limit per cut.
+     - serious
+     - Pending: via arrays sized for 125 C and a current-density check of the
+       layout script.
+     - Pending row ``drawn_cell_current_density``.
+   * - H6
+     - Every diffusion edge finger of the drawn pairs belongs to one side, so
+       the kit's length-of-diffusion model gives 4 to 6 mV of offset that no
+       extracted run carries.
+     - serious
+     - Pending: dummy gates on shared diffusion at both ends of every matched
+       island.
+     - Pending row ``drawn_cell_diffusion_ends``.
+   * - H7
+     - The drawn halves differ: ``xa`` 57.0 against ``xb`` 52.9 fF, and some
+       couplings twentyfold.
+     - moderate
+     - Pending: mirrored spines, common-mode nets on the axis.
+     - Pending row ``drawn_cell_balance``.
+   * - H8
+     - Cc sized to Cgd buys 9 to 10% of band, and ``neutral`` compares two
+       cells that their Cc barely moves.
+     - serious
+     - Pending: Cc sized to cancel most of the input capacitance, and the band
+       each cell's neutralization buys printed.
+     - Pending row ``neutralization_band``.
+   * - H9
+     - A 2 ns shot between clock edges is lost: 8 of 12 phases started no
+       sequence.
+     - serious
+     - The shot sets a capture flop asynchronously, and the synchroniser's
+       second flop clears it.
+     - Own rows ``logic_short_shots`` and ``logic_short_shot_phases`` (2 ns
+       shots at 16 phases); fault ``shot_sampled_on_clock``.
+   * - H10
+     - The model is right only at the top code (code 30: chain 0.61 Vppd,
+       model 1.39), shares one noise seed over instances, has no offset, no
+       DAC settling and a fixed 10 ps step.
+     - moderate
+     - Limits and noise per code, a seed and an offset per instance, the
+       DAC's settling and the step as parameters, the front's gain per code.
+     - Own rows ``model_gain_code0``, ``model_gain_code15``,
+       ``model_gain_code30``, ``model_p1db_code0`` and ``model_p1db_code31``.
+   * - H11
+     - The flow times the inputs against an ideal clock (38 hold buffers on
+       the inputs), bounds no code-bit window (2.19 to 2.88 ns at slow), and
+       ``rst_n``'s release has no synchroniser.
+     - moderate
+     - Port delays on the clock tree's arrival, a max and min delay on the
+       code outputs, and a two-flop synchroniser on the release.
+     - Own row ``flow_code_window`` (at most 1 ns); the locked flow rows;
+       ``logic_reset``.
+   * - H12
+     - ``sequencer_steps`` cannot tell 7 steps from 8, no cosim pulse falls
+       within the DAC's settling, the power at ff_hot and the common-mode
+       ranges are not stated, the loop margins are read on the schematic and
+       finger geometry is checked by nobody.
+     - minor
+     - The cosim ramp ends on code 30 and an early pulse follows each step;
+       the power at ff_hot and the input common-mode range are rows; the
+       margins on the extraction and the finger geometry are pending.
+     - Locked ``sequencer_steps``; own rows ``power_ff_hot`` (stretch) and
+       ``input_common_mode``; pending rows ``margins_extracted`` and
+       ``finger_geometry``.
+   * - P1
+     - A front gain step behind the offset correction would leave 62 mV at
+       ``s0`` for the loop's 350 ns after a switch with 20 mV at the input.
+     - serious
+     - The correction is made by the auxiliary pair, in front of the switch.
+     - Own row ``code_step_front``: steps across each front switch with
+       +20 and -20 mV at the input, at ss_cold.
+   * - P2
+     - A 10 dB front step replayed by the string's PMOS law errs by about
+       1 dB and could reverse a code step at some corner.
+     - serious
+     - Front steps of at most 5 dB, each set by a resistor ratio.
+     - Own rows ``front_step`` at every corner and ``front_step_mismatch``
+       over 30 samples.
+   * - P3
+     - Correction tails five times larger would lower ``s0`` by 60 mV at
+       ss_cold and take cell 1's headroom.
+     - serious
+     - The auxiliary pair shares the input stage's tail budget, so each load
+       carries 1.6 mA at every correction.
+     - Own row ``sat_margin`` with the new devices listed.
+   * - P4
+     - An nfet_01v8 cascode would need a gate near 1.3 V at ss_cold and 1.62 V,
+       and a kick released on ``gate_n`` can let go with M2's branch dead.
+     - serious
+     - An lvt cascode on a core-fed diode; the kick is released on a sense
+       copy of M2's branch current.
+     - Own rows ``startup_slow_ramp`` (30 us ramp at ss_cold) and
+       ``bias_m2_margin``; locked ``startup``.
+   * - P5
+     - Standby would kick the baseline at wake: the restarting correction
+       tails move ``ref`` about eight times as far as ``int``.
+     - serious
+     - Pending with the second channel.
+     - Pending row ``second_channel_standby``.
