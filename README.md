@@ -7,27 +7,34 @@ samples it on 0.5 pF per side. It works from 1.62 to 1.98 V and from -40 to 125 
 The gain is set by a 5-bit code over more than 30 dB, with a top gain of at least
 28 dB and a flat passband of at least 400 MHz.
 
-Each gain cell is a Cherry-Hooper stage whose input capacitance is cancelled by a
-cross-coupled capacitor Cc driven from the cell's in-phase output through a source
-follower. The capacitor works against the cell gain rather than the small gain to the
-input device's drain, so it need not equal the gate-drain capacitance it cancels, and
-it is a MIM that layout parasitics disturb little. The first gain pair of each cell is
-degenerated, so the gain rests on resistor ratios, and a MIM across each feedback
-resistor sets the band, so that the chain's noise bandwidth stays near its passband.
+The gain code acts first at the front: a ladder of resistors between the input pair's
+sources is switched in five steps of about 4.3 dB as the code falls, so that the strong
+near returns that the low codes serve see a front whose linear range grows as its gain
+falls. Between those steps the first two gain cells move the gain through their triode
+PMOS feedback resistors, driven by a resistor-string DAC that steps back up at each
+front switch. Each gain cell is a Cherry-Hooper stage whose input capacitance is
+cancelled by a cross-coupled capacitor Cc driven from the cell's in-phase output through
+a source follower. The capacitor works against the cell gain rather than the small gain
+to the input device's drain, so it need not equal the gate-drain capacitance it cancels,
+and it is a MIM that layout parasitics disturb little. An offset loop senses the third
+cell and corrects through an auxiliary pair in the input stage, switched with the front,
+so the correction scales with the front's gain.
 
 ```
-             +-----------+   +------+   +------+   +------+   +---------------+
+                 b4..b2
+                   |
+             +-----v-----+   +------+   +------+   +------+   +---------------+
  inp/inn --->|input_stage|-->| gain |-->| gain |-->| gain |-->| output_buffer |--> outp/outn
- (100 Ohm)   +-----------+   | cell |   | cell |   | cell |   +---------------+    (0.5 pF each)
-                   ^         +------+   +------+   +------+
-                   |            ^ vctrl   ^          ^  |
-                   |            +---------+----------+  | sense
-                   | correct              |             v
-                   |                 +--------+   +-------------+
-                   +-----------------|        |   | offset_loop |
-                                     |gain_dac|   +-------------+
-                   b4..b0 ---------->|        |<-- vcm
-                                     +--------+
+ (100 Ohm)   | + aux pair|   | cell |   | cell |   | cell |   +---------------+    (0.5 pF each)
+             +-----------+   +------+   +------+   +------+
+                   ^            ^          ^            |
+                   |            +- vctrl --+            | sense
+                   |                 |                  v
+                   |            +--------+        +-------------+
+                   |  b4..b0 -->|gain_dac|        | offset_loop |
+                   |            +--------+        +-------------+
+                   |                                    |
+                   +------------ int, ref --------------+
  ibias --> bias_gen (constant-gm core) --> a 25 uA current into every block, vcm
 ```
 
