@@ -905,10 +905,39 @@ Misses
    is 119.9 uV against 120, because the input pair now carries 1.2 mA of its
    side's 1.6 mA.
 
-Not run
-   ``codestep_front`` (the code step across each front switch with 20 mV of
-   input offset), whose 30 transients took over 6 minutes at ss_cold, so it is
-   a bench of its own. Also ``startup``, ``power``, ``pulse``, ``p1db`` at the
-   top code, ``neutral``, ``ac_cc``, the model and sequencer benches, and the
-   full ``signoff run``. The model's block decks still instantiate
-   ``input_stage`` and ``offset_loop`` with their old ports.
+Joining the front end and the bias core
+---------------------------------------
+
+The front end was tuned on the previous bias core, whose triode M2 held the
+currents at about 1.3 times tt at the slow, hot, low-supply crossings. With
+the saturated core the chain carries the full constant-gm currents there, about
+1.7 times tt, and three own rows that the joined chain met before now miss at
+``ss_hot_rlow`` and at ``ff_hot`` with 1.62 V (bench and corner named, chain
+with the extracted cell except ``stability``, which runs the schematic).
+
+Saturation margins
+   Cause: at ``ss_hot_rlow`` every cell's Gm1 tail ``xmt1`` leaves saturation
+   (``xc1`` -25 mV, ``xc3`` -19 mV, ``xc2`` -7 mV), and so does the ``vcm``
+   replica's sink (-13 mV), because a larger current both lowers the cells'
+   common mode (a larger drop in the loads) and raises their pairs' gate-source
+   voltage. ``sat_margin`` is -25 mV there and 17 mV at ``ff_hot`` with 1.62 V.
+   The three attempts on the core's current law are in "Bias core" (1.7, 1.6
+   and 1.45 times tt). The compression, gain and band rows still hold there
+   (``p1db`` at ``ss_hot_rlow``: 0.89 Vppd at code 31, 0.71 at code 30).
+   Not fixed: the tails belong to the drawn cell, which is redrawn for its
+   band and current next, and the rows stay on the pending list.
+
+Integrated output noise
+   Cause: the faster cells widen the noise bandwidth at the hot crossings.
+   ``noise_integrated`` reads 123.9 uV at ``ss_hot_rlow`` and 128.5 uV at
+   ``ff_hot`` with 1.62 V against 120. A differential MIM across the input
+   stage's loads was tried at two sizes: 0.2 pF gave 121.7 and 126.9 uV, and
+   0.8 pF gave 115.7 and 122.0 uV but puts a pole near 400 MHz on the input
+   stage, which the band cannot afford. The noise above the band comes from
+   the cells and the buffer, behind that node. Not fixed: pending with the
+   cell's redraw, which sets the cells' band.
+
+The code step across the front switches (30 transients of 25 ns) took about
+35 minutes at ``ss_cold`` as one deck, against a 30-minute bound, so it is
+split into three decks that run side by side (``codestep_front``,
+``codestep_front_mid`` and ``codestep_front_low``, one row each).
