@@ -33,14 +33,16 @@ cwctl vctrl 0 40f
 cwf_vcm f_vcm 0 10f
 
 * front: 100 ohm source, input stage, first cell, second cell as load
-* One floating source, so that .noise refers to the differential input. The offset loop
-* pulls from s0 as in the chain, its sense held at the cells' common mode.
+* One floating source, so that .noise refers to the differential input. The offset loop's
+* sense is held at the cells' common mode, and both auxiliary gates sit on its ref, where the
+* settled loop leaves them without mismatch. Open, the integrator would rest at the OTA's
+* own balance instead and unbalance the auxiliary pair.
 vfn f_sn 0 dc 1.1
 vsig f_sp f_sn dc 0 ac 1
 rfp f_sp f_inp 100 noisy=0
 rfn f_sn f_inn 100 noisy=0
-xfin f_inp f_inn f_s0p f_s0n f_ib_in vdd 0 input_stage
-xfoc f_vcm f_vcm f_s0p f_s0n f_ib_oc f_iota vdd 0 offset_loop
+xfin f_inp f_inn f_s0p f_s0n b2 b3 b4 f_ref f_ref f_ib_in vdd 0 input_stage
+xfoc f_vcm f_vcm f_int f_ref f_ib_oc f_iota vdd 0 offset_loop
 cf0p f_s0p 0 8f
 cf0n f_s0n 0 8f
 xfc1 f_s0p f_s0n f_s1p f_s1n vctrl f_cm1 f_cm1 f_ib_c1 vdd 0 gain_cell
@@ -51,7 +53,8 @@ cf2p f_s2p 0 5f
 cf2n f_s2n 0 5f
 
 * back: a first cell driven at the cells' common mode through 100 ohm, then the second
-* and third cells, the buffer (third cell crossed) and the sampling capacitors
+* and third cells (the third with its Rf gate on vdd), the buffer (third cell crossed) and
+* the sampling capacitors
 vbp b_sp b_vcm dc 0 ac 0.5
 vbn b_sn b_vcm dc 0 ac -0.5
 rbp b_sp b_inp 100 noisy=0
@@ -62,20 +65,20 @@ cb1n b_s1n 0 5f
 xbc2 b_s1p b_s1n b_s2p b_s2n vctrl b_cm2 b_cm2 b_ib_c2 vdd 0 gain_cell
 cb2p b_s2p 0 5f
 cb2n b_s2n 0 5f
-xbc3 b_s2p b_s2n b_s3p b_s3n vctrl b_cm3 b_cm3 b_ib_c3 vdd 0 gain_cell
+xbc3 b_s2p b_s2n b_s3p b_s3n vdd b_cm3 b_cm3 b_ib_c3 vdd 0 gain_cell
 cb3p b_s3p 0 12f
 cb3n b_s3n 0 12f
 xbout b_s3n b_s3p b_outp b_outn b_ib_out vdd 0 output_buffer
 xbcp b_outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xbcn b_outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* return: the offset loop senses the back's third cell crossed and pulls from a copy of
-* the front's s0, an input stage with its source at rest and a first cell as load
-xboc b_s3n b_s3p r_s0p r_s0n b_ib_oc b_iota vdd 0 offset_loop
+* return: the offset loop senses the back's third cell crossed and drives the auxiliary
+* pair of a copy of the front, an input stage with its source at rest and a first cell as load
+xboc b_s3n b_s3p r_int r_ref b_ib_oc b_iota vdd 0 offset_loop
 vrn r_src 0 dc 1.1
 rrp r_src r_inp 100
 rrn r_src r_inn 100
-xrin r_inp r_inn r_s0p r_s0n r_ib_in vdd 0 input_stage
+xrin r_inp r_inn r_s0p r_s0n b2 b3 b4 r_ref r_int r_ib_in vdd 0 input_stage
 cr0p r_s0p 0 8f
 cr0n r_s0n 0 8f
 xrc1 r_s0p r_s0n r_s1p r_s1n vctrl r_cm1 r_cm1 r_ib_c1 vdd 0 gain_cell
@@ -150,7 +153,7 @@ while code >= 0
   let code = code - 1
 end
 
-* the DAC from code 31 to code 0 at 5 ns, all six gates on vctrl
+* the DAC from code 31 to code 0 at 5 ns
 tran 20p 60n
 wrdata dac_step v(vctrl)
 .endc

@@ -28,6 +28,7 @@ NOISE_BAND = (10e6, 400e6)
 
 # the DAC's step in model/blocks_ac.inc, from code 31 to code 0
 DAC_STEP_AT = 5.05e-9
+LEVEL_SPAN = 10e-3
 
 COLUMNS = ("f_src", "f_s0", "f_s1", "b_s1", "b_s2", "b_s3", "b_out", "r_s0")
 FIGURES = ("rest_out", "rest_s3")
@@ -395,9 +396,7 @@ def fit(folder, limit_codes):
         noise = noise_density(figure["front_noise"], figure["back_noise"], figure["first_cell_noise"],
                               back_gain, chain_gain)
         codes[code] = rows[code] + (front_limits[code], back_limits[code], noise, figure["dac_level"])
-    levels = [codes[code][9] for code in range(CODES)]
-    if any(b <= a for a, b in zip(levels, levels[1:])):
-        raise Unusable("the DAC's level does not rise with the code")
+    check_levels([codes[code][9] for code in range(CODES)], "the block runs")
 
     # The loop cancels what reaches s3, so the buffer's own offset is what stays at the output.
     frequency, values = blocks[CODES - 1]
@@ -418,6 +417,15 @@ def fit(folder, limit_codes):
         extra[f"block_front_limit_c{code}_v"] = front
         extra[f"block_back_limit_c{code}_v"] = back
     return model, extra
+
+
+def check_levels(levels, source):
+    """The DAC's levels: the tree map is a sawtooth, so they need not rise with the code, but
+    none may lie below zero and they must not all be one level."""
+    if not all(level >= 0 and math.isfinite(level) for level in levels):
+        raise Unusable(f"{source}: a DAC level below zero")
+    if max(levels) - min(levels) < LEVEL_SPAN:
+        raise Unusable(f"{source}: the DAC's levels span less than {LEVEL_SPAN * 1e3:g} mV")
 
 
 # parameter file
@@ -466,9 +474,7 @@ def read_params(path):
             raise Unusable(f"{path}:{number}: garbled line {line!r}") from None
     if len(model) != len(GLOBALS) or sorted(codes) != list(range(CODES)):
         raise Unusable(f"{path}: lacks a global or a code")
-    levels = [codes[code][9] for code in range(CODES)]
-    if any(b <= a for a, b in zip(levels, levels[1:])):
-        raise Unusable(f"{path}: the DAC's level does not rise with the code")
+    check_levels([codes[code][9] for code in range(CODES)], path)
     model["codes"] = codes
     return model
 

@@ -6,7 +6,8 @@
 // through two gain stages, each limited by a tanh: the front (input stage and first cell) and
 // the back (second and third cells and buffer). The input stage's gain follows the code at
 // once, while the cells' gains follow the DAC's output, which settles exponentially towards
-// the code's level. Parameters come from the file named by +vga_model_params=PATH, whose
+// the code's level. The DAC's map is a sawtooth, so the cells' gains are tabled against the
+// level rather than the code. Parameters come from the file named by +vga_model_params=PATH, whose
 // format is given in "Real-number model", section "Parameter file".
 module vga_model #(
   parameter integer STEP_PS  = 10,
@@ -28,6 +29,7 @@ module vga_model #(
   real limit2_v [0:31];
   real noise_v_rthz [0:31];
   real vctrl_v [0:31];
+  integer by_level [0:31];
 
   // global
   real reference_hz;
@@ -39,6 +41,7 @@ module vga_model #(
   real hp_b, hp_a;
   real lp_b0, lp_b1, lp_b2, lp_a1, lp_a2;
   real sigma;
+  real own_first, own_rest;
   integer active;
 
   // states
@@ -120,9 +123,28 @@ module vga_model #(
         $fatal(1, "vga_model: %0s lacks reference_hz, offset_v or dac_tau_s", path);
       if (reference_hz <= 0.0 || dac_tau_s <= 0.0)
         $fatal(1, "vga_model: %0s has a reference or DAC time constant out of range", path);
-      for (index = 1; index < 32; index = index + 1)
-        if (vctrl_v[index] <= vctrl_v[index - 1])
-          $fatal(1, "vga_model: %0s: the DAC level of code %0d is not above that of code %0d", path, index, index - 1);
+      for (index = 0; index < 32; index = index + 1)
+        if (vctrl_v[index] < 0.0)
+          $fatal(1, "vga_model: %0s: the DAC level of code %0d is below zero", path, index);
+      sort_levels;
+    end
+  endtask
+
+  // codes in the order of their DAC levels, equal levels in the order of the code
+  task automatic sort_levels;
+    integer i, j, held;
+    begin
+      for (i = 0; i < 32; i = i + 1)
+        by_level[i] = i;
+      for (i = 1; i < 32; i = i + 1) begin
+        held = by_level[i];
+        j = i - 1;
+        while (j >= 0 && vctrl_v[by_level[j]] > vctrl_v[held]) begin
+          by_level[j + 1] = by_level[j];
+          j = j - 1;
+        end
+        by_level[j + 1] = held;
+      end
     end
   endtask
 
@@ -182,25 +204,33 @@ module vga_model #(
 
       // white noise over the step's Nyquist band, so its density is the file's
       sigma = noise_v_rthz[index] * $sqrt(1.0 / (2.0 * STEP));
+      table_gains(vctrl_v[index], own_first, own_rest);
       active = index;
     end
   endtask
 
-  // cells' gains in dB at a DAC level, linear between the levels of neighbouring codes
-  task automatic cell_gains(input real level, output real first, output real rest);
-    integer low;
-    real share;
+  // back's gain in dB at one code, the code's gain less the front's
+  function automatic real rest_db(input integer index);
+    rest_db = gain_db[index] - front_db[index] - cell1_db[index];
+  endfunction
+
+  // cells' gains in dB at a DAC level, linear between neighbouring levels of the table
+  // Codes on one tap give a span of zero, which counts as a step at that level.
+  task automatic table_gains(input real level, output real first, output real rest);
+    integer k, low, high;
+    real span, share;
     begin
-      low = 0;
-      while (low < 30 && level > vctrl_v[low + 1])
-        low = low + 1;
-      share = (level - vctrl_v[low]) / (vctrl_v[low + 1] - vctrl_v[low]);
+      k = 0;
+      while (k < 30 && level > vctrl_v[by_level[k + 1]])
+        k = k + 1;
+      low = by_level[k];
+      high = by_level[k + 1];
+      span = vctrl_v[high] - vctrl_v[low];
+      share = span > 1.0e-9 ? (level - vctrl_v[low]) / span : 1.0;
       if (share < 0.0) share = 0.0;
       if (share > 1.0) share = 1.0;
-      first = cell1_db[low] + share * (cell1_db[low + 1] - cell1_db[low]);
-      rest = (gain_db[low] - front_db[low] - cell1_db[low])
-             + share * ((gain_db[low + 1] - front_db[low + 1] - cell1_db[low + 1])
-                        - (gain_db[low] - front_db[low] - cell1_db[low]));
+      first = cell1_db[low] + share * (cell1_db[high] - cell1_db[low]);
+      rest = rest_db(low) + share * (rest_db(high) - rest_db(low));
     end
   endtask
 
@@ -216,7 +246,7 @@ module vga_model #(
   endfunction
 
   initial begin : run
-    real x, hp, lp, y, first_db, rest_db, front_gain, rest_gain, v1;
+    real x, hp, lp, y, first_db, back_db, front_gain, rest_gain, v1;
     integer base;
     reg warned;
 
@@ -271,10 +301,14 @@ module vga_model #(
         y = shape * lp;
 
         // DAC settling, then the two limited stages
+        // The table's move from the code's own level is added to the code's own gains, so a
+        // settled code gives exactly its gain even where codes share a tap.
         vctrl = vctrl + settle * (vctrl_v[active] - vctrl);
-        cell_gains(vctrl, first_db, rest_db);
+        table_gains(vctrl, first_db, back_db);
+        first_db = cell1_db[active] + first_db - own_first;
+        back_db = rest_db(active) + back_db - own_rest;
         front_gain = $pow(10.0, (front_db[active] + first_db) / 20.0);
-        rest_gain = $pow(10.0, rest_db / 20.0);
+        rest_gain = $pow(10.0, back_db / 20.0);
         v1 = limit1_v[active] * $tanh(front_gain * y / limit1_v[active]);
         vout = limit2_v[active] * $tanh(rest_gain * v1 / limit2_v[active]) + offset_v + OFFSET_V;
       end
