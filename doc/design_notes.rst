@@ -548,6 +548,68 @@ Model's output limit
    below the top code. A limit per code would need one more transient for
    every code fitted, and no row uses the model's compression.
 
+Model on the new front end
+   The ``model`` bench stopped once the front end changed, because its block
+   decks still instantiated ``input_stage`` and ``offset_loop`` with their old
+   ports. The decks now wire the blocks as ``vga_core`` does. The DC code
+   levels b2 to b4 switch every input stage, the offset loop's ``int`` and
+   ``ref`` drive the auxiliary pair, and each third cell has its Rf gate on
+   vdd. In the front's bench the loop's sense is held, so its integrator has no
+   DC feedback and would rest at the OTA's own balance. Both auxiliary gates
+   sit on ``ref`` there instead, which is where the settled loop leaves them
+   without mismatch.
+
+   The DAC's sawtooth map then broke the model's cell table, which
+   interpolated the cells' gains between the levels of neighbouring codes and
+   refused a level that did not rise with the code. At tt code 23 sits at
+   0.895 V and code 24 at 0.828 V, and codes 7, 11, 15, 19 and 23 share one
+   tap. The cells' gains are now tabled against the level over all codes
+   sorted by level, and the table's move away from the code's own level is
+   added to the code's own gains, so a settled code keeps exactly its gain.
+
+   The back's stepped sine in ``blocks_tran`` shared its first cell's input
+   nodes with the 100 Ohm rest source of the input stage behind the back's
+   offset loop. The two sources divided the drive and pulled the first cell's
+   input common mode from vcm (1.36 V) towards 1.1 V. That input stage now has
+   input nodes of its own.
+
+Model's 1 dB point at code 0 on the new front
+   With the front's degeneration the chain at code 0 compresses at 0.708 Vppd
+   at tt, and the model at 0.928 Vppd, 2.35 dB high (``model`` bench, tt,
+   extracted cell). It is 2.33 dB high at ss_cold and 2.63 dB at
+   ff_cold_rhigh, so ``model_p1db_code0`` is missed at all three corners run.
+   Code 31 and every gain row hold.
+
+   At the chain's 1 dB swing at tt the front block is 0.13 dB below its first
+   segment at its output (0.21 Vppd) and the back block about 0.63 dB below
+   its first, 0.76 dB together. A stepped sine on the chain at tt, read at
+   each stage's output (run by hand in ngspice and not kept), gives the same
+   split at 0.64 Vppd: the input stage up 0.04 dB and cells 1, 2 and 3 down
+   0.30, 0.44 and 0.14 dB. So the block runs agree with the chain. Their
+   first segment (0.12 Vppd at the first cell) is itself about 0.12 dB
+   compressed, though, and every stage loses gain nearly in proportion to
+   its amplitude, where a tanh loses it with the square. Two tanh limits fitted
+   to the chain's own stage drops still left the model 0.55 to 1.80 dB high,
+   depending on the segments used.
+   The front block's gain also recovers between 0.50 and 0.86 Vppd at its
+   output (from 0.47 to 0.18 dB down) before it collapses. A tanh cannot
+   follow that, and the least-squares fit put the front's limit at 1.12 V.
+
+   We refitted the tt and ss_cold block runs offline with the bench's own
+   fit code and computed the model's 1 dB swing from a sine through the two
+   tanh stages (this reproduces the bench's 0.928 Vppd at tt). These refits
+   were not run in the bench.
+
+   1. The fit as it stands: 2.35 dB (tt) and 2.33 dB (ss_cold) high.
+   2. Only the segments before the front's gain first rises: 1.83 and
+      2.31 dB high.
+   3. As 2, and only the segments 0.05 to 1 dB down: 1.17 and 1.24 dB high.
+
+   None meets the row, so the fit was left as it was. The next thing to try
+   is a smaller first segment, with more segments to keep the top code's
+   range, and each limit set so that its tanh gives the block's own drop at
+   the model's 1 dB swing, found by iteration.
+
 Bias core
 ---------
 

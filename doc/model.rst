@@ -57,9 +57,14 @@ the first cell, the back for the second and third cells and the buffer:
 Here T is the step, g a standard normal sample (Box-Muller on ``$random``), c the present
 code, e_c its noise density, A_in,c the input stage's gain at the code, and L_1,c and
 L_2,c the limits at the first cell's output and at the chain's output. A_1 and A_2 are the
-first cell's gain and the back's gain, taken from the DAC's level ``vctrl``: between the
-levels of two neighbouring codes each is interpolated linearly in dB. Settled at code c the
-three gains multiply to the code's gain G_c, so the file's gain column is the gain that the
+first cell's gain and the back's gain, taken from the DAC's level ``vctrl``. The DAC's map
+is a sawtooth, where the string climbs back up at each of the input stage's switches and
+several codes share a tap, so the cells' gains are tabled against the level and not the
+code. The model sorts the 32 codes by their levels and interpolates A_1 and A_2 linearly in
+dB between neighbouring levels. It then adds the table's move away from the present code's
+own level to that code's own A_1 and A_2. Settled at code c the three gains therefore
+multiply to exactly the code's gain G_c, even where two codes on one tap have slightly
+different cell gains in the block runs, so the file's gain column is the gain that the
 ``ac`` bench reads. The low-pass is discretised by the bilinear transform prewarped at f0,
 the high-pass by the plain bilinear transform.
 
@@ -67,9 +72,10 @@ A code change takes effect on the next step. The filters, the noise density, the
 and the input stage's gain switch at once, as the input stage's switched degeneration
 does. The DAC's level moves towards the new code's level as a first-order lag,
 v_ctrl += (v_c - v_ctrl)(1 - exp(-T/tau)), so the cells' gains follow the DAC's settling.
-For example, a step from code 31 to code 3 drops the level from the supply, and the gain
-stays near the top code's until the level falls below code 30's, as in the chain, where the
-Rf devices stay off above the replica's level. An unknown code (X or Z bits) prints an
+For example, a step from code 31 to code 3 switches the input stage's five steps in at
+once and drops the level from the supply to code 3's tap. The cells' gain stays near the
+top code's until the level falls below code 30's, as in the chain, where the Rf devices
+stay off above the replica's level. An unknown code (X or Z bits) prints an
 error and holds the last known code. Before the first known code the output is the offset
 alone.
 
@@ -82,7 +88,8 @@ Parameter file
 
 Plain text, one entry a line. Blank lines and lines starting with ``#`` are skipped, and
 every other line must be exactly one of these. Each global is given once and every code
-from 0 to 31 once, in any order. The DAC's level must rise with the code.
+from 0 to 31 once, in any order. No DAC level may lie below zero, and the fit also refuses
+levels that span less than 10 mV.
 
 .. list-table::
    :header-rows: 1
@@ -113,29 +120,36 @@ netlists and never simulates the closed chain for the fit. Two ngspice runs feed
 gain step in the input stage shows up in the input stage's own column.
 
 ``blocks_ac`` holds three separate benches. Each has its own ``bias_gen`` (unused
-outputs into mirror diodes), and all six cells share one ``gain_dac`` driven by DC levels
-on its code inputs.
+outputs into mirror diodes). The cells share one ``gain_dac`` driven by DC levels on its
+code inputs, and the same levels b2 to b4 switch every input stage's degeneration, as in
+``vga_core``. Every third cell has its Rf gate on vdd as in the chain, and the other cells
+follow ``vctrl``.
 
 - The front is the 100 ohm source, the input stage, the first cell and the second cell as
-  its load. The offset loop's correction pair hangs on s0 as in the chain, with its sense
-  held at the cells' common mode.
+  its load. The offset loop's sense is held at the cells' common mode, and both of the
+  input stage's auxiliary gates sit on the loop's ``ref``. That is where the settled loop
+  leaves them in a corner without mismatch. The open integrator would rest at the OTA's
+  own balance instead, which unbalances the auxiliary pair.
 - The back is a first cell driven at vcm through 100 ohm (noiseless), then the second and
   third cells, the buffer (third cell crossed) and the two 0.5 pF MIM capacitors.
-- The return is the offset loop sensing the back's third cell (crossed) and pulling on a
-  copy of s0, which is an input stage with its source at rest and a first cell as load.
+- The return is the offset loop sensing the back's third cell (crossed) and driving the
+  auxiliary pair (``int`` and ``ref``) of a copy of the front, which is an input stage with
+  its source at rest and a first cell as load.
 
 At every code the run takes an AC sweep from 1 kHz to 10 GHz, the operating point of
 ``vctrl``, and three ``.noise`` runs over 10 to 400 MHz: the front referred to its
 source, and the back at its output and at its first cell's output. After the codes, a
-transient steps every code bit from 1 to 0 at 5 ns (code 31 to 0) and records ``vctrl``
-with all six Rf gates on it.
+transient steps every code bit from 1 to 0 at 5 ns (code 31 to 0) and records ``vctrl``.
+Note that the DAC there drives the Rf gates of five cells (the front's two, the back's
+first two and the return's), where the chain's ``vctrl`` drives those of two.
 
 ``blocks_tran`` drives the front from its source and the back through its first cell,
 each with a 100 MHz sine in eight segments of 25 ns, each 1.65 times the one before. The
 first segment's amplitude puts 60 mV peak on the first cell's output (front) and on the
 chain's output (back), from that code's AC gains. It runs at codes 0, 8, 15, 23, 30 and
 31. The back is read from its first cell's output on, so that the second cell sees a real
-driver and its drive's common mode moves as in the chain.
+driver and its drive's common mode moves as in the chain. The back's offset loop drives
+an input stage at rest, whose inputs have a 100 ohm source of their own.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +163,7 @@ driver and its drive's common mode moves as in the chain.
      - the front's s0 over its source and s1 over s0 at 100 MHz
    * - f0, Q, each code
      - least-squares fit of the open-loop product's magnitude down to -4.5 dB, on
-       1/|H|^2 - 1 = (1/Q^2 - 2)(f/f0)^2 + (f/f0)^4
+       ``1/|H|^2 - 1 = (1/Q^2 - 2)(f/f0)^2 + (f/f0)^4``
    * - high-pass corner, each code
      - -3 dB edge of 1/(1 + T), where T is the return's s0 over the sense voltage times the
        three cells' product
@@ -211,213 +225,181 @@ up to about 10 dB later than the model is still read.
 Results
 -------
 
-From ``signoff sim signoff/vga.toml model --corner tt --out build/try/model2``, with the
-gain cell's extracted netlist and the other blocks from their schematics. The bench took
-361 s of one core, of which 292 s were the two block runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Model
-     - Chain
-     - Error
-   * - gain at code 0
-     - 2.267 dB
-     - 2.268 dB
-     - 0.0002 dB
-   * - gain at code 15
-     - 18.549 dB
-     - 18.552 dB
-     - 0.003 dB
-   * - gain at code 30
-     - 36.685 dB
-     - 36.730 dB
-     - 0.045 dB
-   * - gain at code 31
-     - 37.690 dB
-     - 37.701 dB
-     - 0.012 dB
-   * - 1 dB swing at code 0
-     - 0.148 Vppd
-     - 0.132 Vppd
-     - 0.99 dB
-   * - 1 dB swing at code 31
-     - 1.365 Vppd
-     - 1.390 Vppd
-     - 0.15 dB
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - L1 (first cell's output)
-     - L2 (output)
-     - Noise density
-     - ``vctrl``
-   * - 0
-     - 0.346 V
-     - 0.184 V
-     - 6.68 nV/rtHz
-     - 0.514 V
-   * - 15
-     - 0.435 V
-     - 0.250 V
-     - 3.19 nV/rtHz
-     - 0.732 V
-   * - 30
-     - 0.682 V
-     - 0.481 V
-     - 2.51 nV/rtHz
-     - 1.018 V
-   * - 31
-     - 1.245 V
-     - 1.080 V
-     - 2.50 nV/rtHz
-     - 1.800 V
-
-The DAC's time constant came out at 0.84 ns. The upper band edge at the top code is
-724 MHz in the model and 725 MHz in the chain, and the lower edge 0.391 and 0.390 MHz.
-
-At code 0 both stages compress, and the chain compresses more at low levels than the two
-tanh stages: 0.51 dB below its small-signal gain at 46 mV peak output against the model's
-0.36 dB. The model's 1 dB swing is therefore 0.99 dB above the chain's, which just meets
-the row at tt.
-
-The other corners come from ``signoff sim signoff/vga.toml model --corner
-ss_cold,ff_cold,ss_hot --out build/try/model_a`` and ``--corner
-ff_hot,ss_hot_rlow,ff_cold_rhigh --out build/try/model_b``, each corner taking 350 to
-409 s of one core.
+Each corner comes from its own ``signoff sim signoff/vga.toml model --corner CORNER
+--samples 0 --out build/try/model_CORNER`` (tt, ss_cold and ff_cold_rhigh), with the gain
+cell's extracted netlist and the other blocks from their schematics. Two corners ran at
+once, each on one core. The other four corners were not run on this front end.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - ss_hot
-     - ff_cold
      - ss_cold
-     - ff_hot
-     - ss_hot_rlow
      - ff_cold_rhigh
+   * - ``chain_gain_c0_db``
+     - 3.232
+     - 2.476
+     - 4.134
    * - ``gain_error_c0_db``
-     - 0.000
-     - 0.004
-     - 0.000
-     - 0.004
      - 0.002
-     - 0.002
+     - 0.001
      - 0.000
+   * - ``chain_gain_c15_db``
+     - 18.706
+     - 17.681
+     - 19.968
    * - ``gain_error_c15_db``
      - 0.003
-     - 0.006
-     - 0.003
-     - 0.013
-     - 0.003
-     - 0.003
-     - 0.005
+     - 0.007
+     - 0.001
+   * - ``chain_gain_c30_db``
+     - 33.829
+     - 31.985
+     - 34.584
    * - ``gain_error_c30_db``
-     - 0.045
-     - 0.032
-     - 0.053
-     - 0.059
-     - 0.014
-     - 0.019
-     - 0.064
-   * - ``gain_error_db``
-     - 0.012
-     - 0.011
-     - 0.013
-     - 0.021
-     - 0.004
-     - 0.009
+     - 0.005
      - 0.015
+     - 0.011
+   * - ``chain_gain_db`` (code 31)
+     - 35.151
+     - 32.744
+     - 35.606
+   * - ``gain_error_db`` (code 31)
+     - 0.004
+     - 0.014
+     - 0.008
    * - ``model_p1db_c0_vppd``
-     - 0.148
-     - 0.151
-     - 0.144
-     - 0.100
-     - 0.191
-     - 0.145
-     - 0.123
+     - 0.928
+     - 0.539
+     - 0.740
    * - ``chain_p1db_c0_vppd``
-     - 0.132
-     - 0.135
-     - 0.130
-     - 0.090
-     - 0.174
-     - 0.136
-     - 0.107
+     - 0.708
+     - 0.412
+     - 0.547
    * - ``p1db_error_c0_db``
-     - 0.99
-     - 0.96
-     - 0.92
-     - 0.86
-     - 0.81
-     - 0.56
-     - 1.18
+     - 2.35
+     - 2.33
+     - 2.63
    * - ``model_p1db_c31_vppd``
-     - 1.365
-     - 1.218
-     - 1.292
-     - 1.021
-     - 1.689
-     - 1.065
-     - 1.229
+     - 1.429
+     - 0.849
+     - 1.180
    * - ``chain_p1db_c31_vppd``
-     - 1.390
-     - 1.177
-     - 1.324
-     - 1.016
-     - 1.683
-     - 1.053
-     - 1.208
+     - 1.406
+     - 0.839
+     - 1.175
    * - ``p1db_error_c31_db``
-     - 0.15
-     - 0.30
-     - 0.21
-     - 0.04
-     - 0.03
+     - 0.14
      - 0.10
-     - 0.15
+     - 0.04
+   * - ``model_f_high_mhz``, ``chain_f_high_mhz``
+     - 734, 732
+     - 617, 620
+     - 636, 637
+   * - ``model_f_low_mhz``, ``chain_f_low_mhz``
+     - 1.04, 1.03
+     - 0.75, 0.85
+     - 1.12, 1.12
    * - ``model_dac_tau_ns``
-     - 0.84
-     - 1.01
-     - 0.69
-     - 1.23
-     - 0.75
-     - 0.90
-     - 0.73
+     - 1.12
+     - 2.28
+     - 0.67
    * - ``model_noise_c0_nv``
-     - 6.68
-     - 9.42
-     - 5.53
-     - 6.06
-     - 9.03
-     - 10.14
-     - 6.04
+     - 47.8
+     - 44.7
+     - 45.9
    * - ``model_noise_c31_nv``
-     - 2.50
-     - 3.33
-     - 2.04
-     - 2.16
-     - 3.18
-     - 3.20
-     - 2.27
+     - 3.37
+     - 3.19
+     - 2.99
    * - ``bench_s``
-     - 361
-     - 374
-     - 409
-     - 404
-     - 350
-     - 355
-     - 407
+     - 712
+     - 627
+     - 738
 
-Every gain row holds at every corner, the worst being 0.064 dB (code 30,
-ff_cold_rhigh). The 1 dB point at code 31 is within 0.30 dB everywhere. At code 0 the model's
-swing lies 0.56 to 1.18 dB above the chain's, and ``model_p1db_code0`` is missed at
-ff_cold_rhigh (1.18 dB). The design notes ("Model's 1 dB point at code 0") give the
-three attempts.
+Every gain row holds at the three corners, the worst being 0.015 dB (code 30, ss_cold),
+and the 1 dB point at code 31 is within 0.14 dB. At code 0 the model's swing lies 2.3 to
+2.6 dB above the chain's, so ``model_p1db_code0`` is missed at all three corners. The
+design notes ("Model's 1 dB point at code 0 on the new front") give the cause as far as it
+was found and three refits.
+
+The tt parameter file, ``model/vga_model_tt.params``, is the tt run's
+``vga_model.params``. Some of its rows show how the code is split between the input stage
+and the DAC's sawtooth:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Gain
+     - Input stage
+     - L1 (first cell's output)
+     - L2 (output)
+     - Noise density
+     - ``vctrl``
+   * - 0
+     - 3.23 dB
+     - -10.61 dB
+     - 1.125 V
+     - 0.743 V
+     - 47.81 nV/rtHz
+     - 0.755 V
+   * - 7
+     - 10.72 dB
+     - -10.61 dB
+     - 0.523 V
+     - 0.741 V
+     - 42.72 nV/rtHz
+     - 0.895 V
+   * - 8
+     - 11.71 dB
+     - -7.16 dB
+     - 0.469 V
+     - 0.740 V
+     - 29.44 nV/rtHz
+     - 0.844 V
+   * - 15
+     - 18.71 dB
+     - -2.62 dB
+     - 0.469 V
+     - 0.763 V
+     - 16.64 nV/rtHz
+     - 0.895 V
+   * - 23
+     - 27.25 dB
+     - 5.91 dB
+     - 0.462 V
+     - 0.763 V
+     - 5.76 nV/rtHz
+     - 0.895 V
+   * - 24
+     - 28.23 dB
+     - 10.18 dB
+     - 0.471 V
+     - 0.774 V
+     - 3.65 nV/rtHz
+     - 0.828 V
+   * - 30
+     - 33.83 dB
+     - 10.18 dB
+     - 0.526 V
+     - 0.844 V
+     - 3.40 nV/rtHz
+     - 0.969 V
+   * - 31
+     - 35.15 dB
+     - 10.18 dB
+     - 1.201 V
+     - 1.134 V
+     - 3.37 nV/rtHz
+     - 1.800 V
+
+Codes 7, 15 and 23 sit on one tap (0.895 V) in three front states, and codes 23 and 24
+show the string climbing back down by one front step less one code step. The limits at
+the codes between the fitted ones (0, 8, 15, 23, 30 and 31) are interpolated across the
+front switches, so they are rough there. At code 0 the input-referred noise is 48 nV/rtHz,
+because the input stage's gain there is below one.
 
 Fault
 -----
@@ -425,6 +407,6 @@ Fault
 ``tests/faults/buffer_on_second_cell.patch`` wires the output buffer to the second cell's
 outputs in ``vga``. The chain loses the third cell's gain, and the block-fitted model keeps
 it. With the patch applied to a copy of the project, ``signoff sim signoff/vga.toml model
---corner tt`` gave 29.06 dB for the chain against 37.69 dB for the model, so
-``gain_error_db`` was 8.63 dB and ``model_agreement`` failed as it should (the rows at
-codes 0, 15 and 30 and at the 1 dB point of code 0 failed too).
+--corner tt --samples 0`` gave 26.48 dB for the chain against 35.15 dB for the model, so
+``gain_error_db`` was 8.67 dB and ``model_agreement`` failed as it should. Every other model
+row failed too (the 1 dB point at code 31 by 1.25 dB).
