@@ -541,13 +541,6 @@ Bit skew at a code step
    code 19, each for under 40 ps, one step of the run). The pulses that followed 18 ns
    later read within 0.29 dB of the AC gain, so we left the bits unaligned.
 
-Model's output limit
-   The tanh limit is fitted to the 1 dB point of a block run at the top code.
-   At code 30 the chain compresses at 0.6 Vppd against 1.4 Vppd at code 31,
-   because the Rf PMOS then carries signal, so the model compresses too late
-   below the top code. A limit per code would need one more transient for
-   every code fitted, and no row uses the model's compression.
-
 Model on the new front end
    The ``model`` bench stopped once the front end changed, because its block
    decks still instantiated ``input_stage`` and ``offset_loop`` with their old
@@ -609,6 +602,70 @@ Model's 1 dB point at code 0 on the new front
    is a smaller first segment, with more segments to keep the top code's
    range, and each limit set so that its tanh gives the block's own drop at
    the model's 1 dB swing, found by iteration.
+
+Model's output limit
+   The model's one tanh limit was fitted to the 1 dB point of a block run at the top
+   code and used at every code. At code 30 the chain compresses at 0.6 Vppd against
+   1.4 Vppd at code 31, because the Rf PMOS then carries signal, so the model compressed
+   too late below the top code. The model now has two limits, one at the first cell's
+   output and one at the output, each fitted per code from block transients at codes 0,
+   8, 15, 23, 30 and 31 and interpolated between them.
+
+Model's 1 dB point at code 0 on the previous front
+   With the limits, the model's 1 dB swing at code 0 still came out above the chain's,
+   because both stages compress there and the chain compresses more at low levels than
+   two tanh stages (tt, whole chain 0.132 Vppd).
+
+   1. Each stage's limit from its own 1 dB point, the back driven by an ideal source
+      through 100 ohm: model 0.152 Vppd, 1.26 dB high.
+   2. Limits fitted by least squares to every segment 0.05 to 2 dB down, relative to a
+      first segment that at code 0 was itself 0.2 dB compressed: 0.149 Vppd, 1.05 dB high.
+   3. The back driven through a real first cell and read from that cell's output, so the
+      second cell sees the chain's driver: 0.148 Vppd, 0.99 dB high, which meets the row
+      at tt by 0.01 dB. Over the seven corners the model lies 0.56 to 1.18 dB high, and
+      the row is missed at ff_cold_rhigh (0.123 against 0.107 Vppd).
+
+   The rest of the difference was not found. Candidates are the offset loop and the
+   CMFBs under large signals, which the block runs hold or leave out.
+
+Noise of the model
+   The noise density was the front's alone at the top code, used at every code. It is now
+   taken at every code, and the back adds its share. The back's own first cell is part
+   of the front already, so its output noise times the back's gain from there is taken
+   off the back's output noise before the two are summed. At tt the density is 2.50
+   nV/rtHz at code 31 and 6.68 nV/rtHz at code 0.
+
+Short shots
+   The synchroniser's first flop sampled ``shot`` itself, so a shot that ended
+   before the next rising edge was lost (8 of 12 phases at 2 ns). The shot now
+   sets a capture flop through its asynchronous set, and the synchroniser's
+   second flop clears it. The logic bench fires 2 ns shots at 16 phases, and
+   with the old input put back by a fault it missed 10 of them.
+
+Capture flop and the reset
+   A capture flop with both an asynchronous set (the shot) and an asynchronous
+   reset stopped the flow's synthesis, because the SystemVerilog front end of
+   Yosys refuses a register with two asynchronous loads. The reset now clears
+   the capture on the clock. This is safe because the synchroniser behind it is
+   held in reset until two edges after ``rst_n`` rises, by which time the
+   capture has been cleared on those edges.
+
+Port delays and the clock tree
+   The table inputs were timed against the ideal clock while the tree added
+   about 1.1 ns at the slow corner, so hold repair padded the inputs with delay
+   cells, and ``rst_n`` was timed as a synchronous input with no synchroniser
+   behind it. The port delays now count from the registers' mean clock arrival
+   after the tree is built, the flow repairs timing only after reading the SDC
+   again on the tree, and ``rst_n`` passes a release synchroniser with a bounded
+   path and no removal check from the port. The hold repair then inserted no
+   buffer, and the code bits' window, which nothing bounded, is printed by the
+   flow (0.65 ns at slow).
+
+Counting the ramp's steps
+   The default ramp's last step holds the idle code, so a ramp that dropped a
+   step still showed eight code changes within 500 ns and ``sequencer_steps``
+   could not fail. The co-simulation wrapper now writes code 30 to step 7, and
+   ``steps`` counts the changes before the return to code 31.
 
 Bias core
 ---------
@@ -761,69 +818,6 @@ Chain headroom at the hot, low-supply crossings (not fixed)
    ss_cold keeps the core in strong inversion. The fix belongs to the cells
    and the DAC, which must take the plan's constant-gm currents at these
    crossings.
-
-   The model's one tanh limit was fitted to the 1 dB point of a block run at the top
-   code and used at every code. At code 30 the chain compresses at 0.6 Vppd against
-   1.4 Vppd at code 31, because the Rf PMOS then carries signal, so the model compressed
-   too late below the top code. The model now has two limits, one at the first cell's
-   output and one at the output, each fitted per code from block transients at codes 0,
-   8, 15, 23, 30 and 31 and interpolated between them.
-
-Model's 1 dB point at code 0
-   With the limits, the model's 1 dB swing at code 0 still came out above the chain's,
-   because both stages compress there and the chain compresses more at low levels than
-   two tanh stages (tt, whole chain 0.132 Vppd).
-
-   1. Each stage's limit from its own 1 dB point, the back driven by an ideal source
-      through 100 ohm: model 0.152 Vppd, 1.26 dB high.
-   2. Limits fitted by least squares to every segment 0.05 to 2 dB down, relative to a
-      first segment that at code 0 was itself 0.2 dB compressed: 0.149 Vppd, 1.05 dB high.
-   3. The back driven through a real first cell and read from that cell's output, so the
-      second cell sees the chain's driver: 0.148 Vppd, 0.99 dB high, which meets the row
-      at tt by 0.01 dB. Over the seven corners the model lies 0.56 to 1.18 dB high, and
-      the row is missed at ff_cold_rhigh (0.123 against 0.107 Vppd).
-
-   The rest of the difference was not found. Candidates are the offset loop and the
-   CMFBs under large signals, which the block runs hold or leave out.
-
-Noise of the model
-   The noise density was the front's alone at the top code, used at every code. It is now
-   taken at every code, and the back adds its share. The back's own first cell is part
-   of the front already, so its output noise times the back's gain from there is taken
-   off the back's output noise before the two are summed. At tt the density is 2.50
-   nV/rtHz at code 31 and 6.68 nV/rtHz at code 0.
-
-Short shots
-   The synchroniser's first flop sampled ``shot`` itself, so a shot that ended
-   before the next rising edge was lost (8 of 12 phases at 2 ns). The shot now
-   sets a capture flop through its asynchronous set, and the synchroniser's
-   second flop clears it. The logic bench fires 2 ns shots at 16 phases, and
-   with the old input put back by a fault it missed 10 of them.
-
-Capture flop and the reset
-   A capture flop with both an asynchronous set (the shot) and an asynchronous
-   reset stopped the flow's synthesis, because the SystemVerilog front end of
-   Yosys refuses a register with two asynchronous loads. The reset now clears
-   the capture on the clock. This is safe because the synchroniser behind it is
-   held in reset until two edges after ``rst_n`` rises, by which time the
-   capture has been cleared on those edges.
-
-Port delays and the clock tree
-   The table inputs were timed against the ideal clock while the tree added
-   about 1.1 ns at the slow corner, so hold repair padded the inputs with delay
-   cells, and ``rst_n`` was timed as a synchronous input with no synchroniser
-   behind it. The port delays now count from the registers' mean clock arrival
-   after the tree is built, the flow repairs timing only after reading the SDC
-   again on the tree, and ``rst_n`` passes a release synchroniser with a bounded
-   path and no removal check from the port. The hold repair then inserted no
-   buffer, and the code bits' window, which nothing bounded, is printed by the
-   flow (0.65 ns at slow).
-
-Counting the ramp's steps
-   The default ramp's last step holds the idle code, so a ramp that dropped a
-   step still showed eight code changes within 500 ns and ``sequencer_steps``
-   could not fail. The co-simulation wrapper now writes code 30 to step 7, and
-   ``steps`` counts the changes before the return to code 31.
 
 Front end and offset range
 --------------------------
