@@ -23,19 +23,41 @@ XCC first zero sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 0.4 pF
 XRZ zero vcmb vss sky130_fd_pr__res_high_po w=0.35 l=8.2 ; 9 kOhm puts the zero near the output pole, 60 degrees or more
 
 * threshold replica
-* Its gate taps the string one segment down, so code 30 sits that segment above the replica voltage.
-XMR vrep t29 vcmb vdd sky130_fd_pr__pfet_01v8_lvt W=640 L=0.35 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 ; 40 Rf devices wide, so the string current holds it just below the Rf threshold
+* Its gate is code 30's tap, one segment below the top of the string.
+XMR vrep t20 vcmb vdd sky130_fd_pr__pfet_01v8_lvt W=640 L=0.35 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1 ; 40 Rf devices wide, so the string current holds it just below the Rf threshold
 
 * code-0 servo: replica Rf stack against the reference, equal sinks
-* At code 0 each Rf device conducts N P / S unit conductances, with N stack devices and P strings
-* of S units, here 2 x 1 / 2. This ratio is the knob for the code-0 gain: 0.8, 1.0 and 1.2 units
-* gave +6.4, +2.3 and -1.8 dB at tt. The stack devices' width sets how far vlow sits above vss
-* at ss_hot_rlow.
+* At vlow each Rf device conducts N P / S unit conductances, with N stack devices and P strings
+* of S units, here 2 x 3 / 8 = 0.75. Below one unit vlow rises, which keeps the sink XMK
+* saturated at ss_hot_rlow. Code 0 sits on a tap above vlow, so the ratio no longer sets the
+* code-0 gain by itself.
 XMS1 rep1 vlow vcmb vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49 ; each exactly one Rf device
 XMS2 na vlow rep1 vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49
 XRFA1 vcmb refa1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRFA2 refa1 nb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XMSA na ib vss vss sky130_fd_pr__nfet_01v8 W=40 L=6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 21 uA, a 42 mV drop at tt; 240 um2 each, long for matching
+XRFA2 refa1 refa2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFA3 refa2 refa3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFA4 refa3 refa4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFA5 refa4 refa5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFA6 refa5 refa6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFA7 refa6 refa7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFA8 refa7 nb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB1 vcmb refb1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB2 refb1 refb2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB3 refb2 refb3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB4 refb3 refb4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB5 refb4 refb5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB6 refb5 refb6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB7 refb6 refb7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFB8 refb7 nb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC1 vcmb refc1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC2 refc1 refc2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC3 refc2 refc3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC4 refc3 refc4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC5 refc4 refc5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC6 refc5 refc6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC7 refc6 refc7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XRFC8 refc7 nb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XMSA na ib vss vss sky130_fd_pr__nfet_01v8 W=40 L=6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; 21 uA, a 56 mV drop at tt; 240 um2 each, long for matching
 XMSB nb ib vss vss sky130_fd_pr__nfet_01v8 W=40 L=6 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * servo amplifier, two stages
@@ -57,42 +79,59 @@ XMF fold follow vlow vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4
 XMC mirror casc fold vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; folds the follower's current into the mirror; short, to keep the fold node fast
 XMD mirror mirror vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1:10 with the sink
 XMK vlow sink vss vss sky130_fd_pr__nfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; sinks the string current and the charge of a step to code 0
-* 3.6 pF takes the Rf gates' charge on a step to code 0 until the driver has sunk it.
+* 5.4 pF takes the Rf gates' charge on a step to code 0 until the driver has sunk it. The third
+* capacitor also holds the driver's phase margin at ff_cold_rhigh, where vlow sits highest.
 XCD1 vlow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD2 vlow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCD3 vlow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * resistor string
-* Tapered towards equal dB steps at tt; with the present cells the steps run 0.95 to 1.26 dB there.
-XRS0A t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRS1A t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRS2A t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
-XRS3A t4 t3 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
-XRS4A t5 t4 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
-XRS5A t6 t5 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
-XRS6A t7 t6 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
-XRS7A t8 t7 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
-XRS8A t9 t8 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRS9A t10 t9 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRS10A t11 t10 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
-XRS11A t12 t11 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
-XRS12A t13 t12 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRS13A t14 t13 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRS14A t15 t14 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
-XRS15A t16 t15 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
-XRS16A t17 t16 vss sky130_fd_pr__res_high_po w=5.73 l=0.50
-XRS17A t18 t17 vss sky130_fd_pr__res_high_po w=5.73 l=0.51
-XRS18A t19 t18 vss sky130_fd_pr__res_high_po w=5.73 l=0.52
-XRS19A t20 t19 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
-XRS20A t21 t20 vss sky130_fd_pr__res_high_po w=5.73 l=0.56
-XRS21A t22 t21 vss sky130_fd_pr__res_high_po w=5.73 l=0.60
-XRS22A t23 t22 vss sky130_fd_pr__res_high_po w=5.73 l=0.65
-XRS23A t24 t23 vss sky130_fd_pr__res_high_po w=5.73 l=0.73
-XRS24A t25 t24 vss sky130_fd_pr__res_high_po w=5.73 l=0.84
-XRS25A t26 t25 vss sky130_fd_pr__res_high_po w=5.73 l=1.00
-XRS26A t27 t26 vss sky130_fd_pr__res_high_po w=5.73 l=1.26
-XRS27A t28 t27 vss sky130_fd_pr__res_high_po w=5.73 l=1.66
-XRS28A t29 t28 vss sky130_fd_pr__res_high_po w=5.73 l=2.41
-XRS29A vrep t29 vss sky130_fd_pr__res_high_po w=5.73 l=4.12
+* Two resistors in parallel per segment. Each resistor's ends add about 1.3 um of length, so a
+* single 0.5 um segment was too coarse for the taps that the front replays need.
+* The taps were placed on the chain's gain against vctrl at every corner, for steps near 1 dB.
+* Code 0's tap sets the range at ss_hot_rlow.
+XRS0A t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=46.11
+XRS0B t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=46.11
+XRS1A t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=2.29
+XRS1B t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=2.29
+XRS2A t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=2.30
+XRS2B t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=2.30
+XRS3A t4 t3 vss sky130_fd_pr__res_high_po w=5.73 l=2.41
+XRS3B t4 t3 vss sky130_fd_pr__res_high_po w=5.73 l=2.41
+XRS4A t5 t4 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
+XRS4B t5 t4 vss sky130_fd_pr__res_high_po w=5.73 l=0.53
+XRS5A t6 t5 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+XRS5B t6 t5 vss sky130_fd_pr__res_high_po w=5.73 l=1.27
+XRS6A t7 t6 vss sky130_fd_pr__res_high_po w=5.73 l=1.33
+XRS6B t7 t6 vss sky130_fd_pr__res_high_po w=5.73 l=1.33
+XRS7A t8 t7 vss sky130_fd_pr__res_high_po w=5.73 l=0.73
+XRS7B t8 t7 vss sky130_fd_pr__res_high_po w=5.73 l=0.73
+XRS8A t9 t8 vss sky130_fd_pr__res_high_po w=5.73 l=1.00
+XRS8B t9 t8 vss sky130_fd_pr__res_high_po w=5.73 l=1.00
+XRS9A t10 t9 vss sky130_fd_pr__res_high_po w=5.73 l=2.77
+XRS9B t10 t9 vss sky130_fd_pr__res_high_po w=5.73 l=2.77
+XRS10A t11 t10 vss sky130_fd_pr__res_high_po w=5.73 l=1.95
+XRS10B t11 t10 vss sky130_fd_pr__res_high_po w=5.73 l=1.95
+XRS11A t12 t11 vss sky130_fd_pr__res_high_po w=5.73 l=0.60
+XRS11B t12 t11 vss sky130_fd_pr__res_high_po w=5.73 l=0.60
+XRS12A t13 t12 vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRS12B t13 t12 vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRS13A t14 t13 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS13B t14 t13 vss sky130_fd_pr__res_high_po w=5.73 l=0.54
+XRS14A t15 t14 vss sky130_fd_pr__res_high_po w=5.73 l=1.42
+XRS14B t15 t14 vss sky130_fd_pr__res_high_po w=5.73 l=1.42
+XRS15A t16 t15 vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRS15B t16 t15 vss sky130_fd_pr__res_high_po w=5.73 l=0.79
+XRS16A t17 t16 vss sky130_fd_pr__res_high_po w=5.73 l=3.74
+XRS16B t17 t16 vss sky130_fd_pr__res_high_po w=5.73 l=3.74
+XRS17A t18 t17 vss sky130_fd_pr__res_high_po w=5.73 l=0.60
+XRS17B t18 t17 vss sky130_fd_pr__res_high_po w=5.73 l=0.60
+XRS18A t19 t18 vss sky130_fd_pr__res_high_po w=5.73 l=7.39
+XRS18B t19 t18 vss sky130_fd_pr__res_high_po w=5.73 l=7.39
+XRS19A t20 t19 vss sky130_fd_pr__res_high_po w=5.73 l=10.66
+XRS19B t20 t19 vss sky130_fd_pr__res_high_po w=5.73 l=10.66
+XRS20A vrep t20 vss sky130_fd_pr__res_high_po w=5.73 l=9.53
+XRS20B vrep t20 vss sky130_fd_pr__res_high_po w=5.73 l=9.53
 
 * complementary bits
 XIN0N b0n b0 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -138,71 +177,74 @@ XPU vctrl top_n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 
 
 * tree level 1, bit b0, taps
 * Every front step of the input stage is replayed here: the string steps back up at
-* codes 23, 19, 15, 11 and 7, so a tap may feed several leaves. Code 31 pulls vctrl to vdd.
+* codes 23, 19, 15, 11 and 7, so a tap may feed several leaves. The replays sit half to three
+* quarters of the way up the string, where the gain per volt varies least over the corners.
+* Code 15 stays on a high tap, because the Rf devices compress most in mid range. Code 31
+* pulls vctrl to vdd.
 * Switches widen towards the root, which carries the Rf gates, so that vctrl settles to
 * 1% within 10 ns of a step.
-XL1_0N s1_0 b0n t17 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_0P s1_0 b0t t17 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_0N s1_0 b0t t18 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_0P s1_0 b0n t18 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_1N s1_1 b0n t19 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_1P s1_1 b0t t19 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_1N s1_1 b0t t21 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_1P s1_1 b0n t21 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_2N s1_2 b0n t22 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_2P s1_2 b0t t22 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_2N s1_2 b0t t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_2P s1_2 b0n t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_3N s1_3 b0n t24 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_3P s1_3 b0t t24 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_3N s1_3 b0t t26 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_3P s1_3 b0n t26 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_4N s1_4 b0n t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_4P s1_4 b0t t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_4N s1_4 b0t t24 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_4P s1_4 b0n t24 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_5N s1_5 b0n t25 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_5P s1_5 b0t t25 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_5N s1_5 b0t t26 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_5P s1_5 b0n t26 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_6N s1_6 b0n t22 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_6P s1_6 b0t t22 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_6N s1_6 b0t t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_6P s1_6 b0n t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_7N s1_7 b0n t25 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_7P s1_7 b0t t25 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_7N s1_7 b0t t26 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_7P s1_7 b0n t26 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_8N s1_8 b0n t22 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_8P s1_8 b0t t22 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_8N s1_8 b0t t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_8P s1_8 b0n t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_9N s1_9 b0n t25 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_9P s1_9 b0t t25 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_9N s1_9 b0t t26 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_9P s1_9 b0n t26 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_10N s1_10 b0n t22 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_10P s1_10 b0t t22 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_10N s1_10 b0t t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_10P s1_10 b0n t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_11N s1_11 b0n t24 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_11P s1_11 b0t t24 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_11N s1_11 b0t t26 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_11P s1_11 b0n t26 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_12N s1_12 b0n t22 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_12P s1_12 b0t t22 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_12N s1_12 b0t t23 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_12P s1_12 b0n t23 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_13N s1_13 b0n t24 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_13P s1_13 b0t t24 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_13N s1_13 b0t t25 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_13P s1_13 b0n t25 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_14N s1_14 b0n t27 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_14P s1_14 b0t t27 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XH1_14N s1_14 b0t t28 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XH1_14P s1_14 b0n t28 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XL1_15N s1_15 b0n t29 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XL1_15P s1_15 b0t t29 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_0N s1_0 b0n t1 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_0P s1_0 b0t t1 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_0N s1_0 b0t t2 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_0P s1_0 b0n t2 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_1N s1_1 b0n t3 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_1P s1_1 b0t t3 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_1N s1_1 b0t t4 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_1P s1_1 b0n t4 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_2N s1_2 b0n t6 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_2P s1_2 b0t t6 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_2N s1_2 b0t t7 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_2P s1_2 b0n t7 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_3N s1_3 b0n t9 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_3P s1_3 b0t t9 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_3N s1_3 b0t t10 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_3P s1_3 b0n t10 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_4N s1_4 b0n t6 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_4P s1_4 b0t t6 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_4N s1_4 b0t t9 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_4P s1_4 b0n t9 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_5N s1_5 b0n t11 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_5P s1_5 b0t t11 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_5N s1_5 b0t t14 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_5P s1_5 b0n t14 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_6N s1_6 b0n t7 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_6P s1_6 b0t t7 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_6N s1_6 b0t t10 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_6P s1_6 b0n t10 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_7N s1_7 b0n t14 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_7P s1_7 b0t t14 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_7N s1_7 b0t t17 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_7P s1_7 b0n t17 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_8N s1_8 b0n t10 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_8P s1_8 b0t t10 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_8N s1_8 b0t t11 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_8P s1_8 b0n t11 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_9N s1_9 b0n t13 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_9P s1_9 b0t t13 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_9N s1_9 b0t t15 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_9P s1_9 b0n t15 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_10N s1_10 b0n t8 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_10P s1_10 b0t t8 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_10N s1_10 b0t t10 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_10P s1_10 b0n t10 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_11N s1_11 b0n t12 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_11P s1_11 b0t t12 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_11N s1_11 b0t t15 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_11P s1_11 b0n t15 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_12N s1_12 b0n t8 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_12P s1_12 b0t t8 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_12N s1_12 b0t t10 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_12P s1_12 b0n t10 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_13N s1_13 b0n t13 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_13P s1_13 b0t t13 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_13N s1_13 b0t t16 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_13P s1_13 b0n t16 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_14N s1_14 b0n t18 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_14P s1_14 b0t t18 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XH1_14N s1_14 b0t t19 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XH1_14P s1_14 b0n t19 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XL1_15N s1_15 b0n t20 vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XL1_15P s1_15 b0t t20 vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XH1_15N s1_15 b0t vrep vss sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XH1_15P s1_15 b0n vrep vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=0.35 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

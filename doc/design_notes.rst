@@ -912,3 +912,104 @@ Not run
    top code, ``neutral``, ``ac_cc``, the model and sequencer benches, and the
    full ``signoff run``. The model's block decks still instantiate
    ``input_stage`` and ``offset_loop`` with their old ports.
+
+String taper and DAC headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The string's taps were placed again for the new front end, and the code-0 servo
+was given room at the slow, hot, low-resistance crossing.
+
+We measured the chain's gain at 100 MHz against ``vctrl`` at every corner, with
+``vctrl`` of cells 1 and 2 forced from a source in a copy of the ``ac`` deck (run
+by hand in ngspice, not kept), and read ``vlow`` and ``vrep`` from an operating
+point of the same deck. Two things came out of it. The front state only adds a
+constant to the gain (within 0.03 dB over ``vctrl``), so each code's gain is the
+cells' gain at its tap plus its front state's offset. And each resistor's ends
+add about 1.3 um to its length (1.22 um at ss_hot, 1.45 um at ff_hot), fitted
+on the tap voltages. A 0.5 um segment therefore moved the gain by about 0.8 dB
+at tt, which is why the old string could only offer one-tap and two-tap moves.
+A model of the taps from these curves predicted the ``ac`` bench's steps within
+0.02 dB at ss_hot_rlow.
+
+The front steps differ over the corners (the last one is 2.39 dB at ss_hot_rlow
+and 3.6 dB at ss_cold), and the string replays them with the PMOS law. The cells'
+gain per volt varies least over the corners between about half and three
+quarters of the way from ``vlow`` to ``vrep``, and most near the top, where the
+slow, cold curve flattens early. The replays were therefore moved there. Each
+segment is now two resistors in parallel, twice as long, which halves the
+smallest tap spacing. Twenty taps remain, the unused ones below code 0 are one
+segment, and the string's resistance is unchanged, so code 30's tap and the
+settling stay as they were.
+
+==============  ============  ==========================================
+codes           front state   string taps
+==============  ============  ==========================================
+31 to 24        0             vdd, 20, 19, 18, 16, 13, 10, 8
+23 to 20        1             15, 12, 10, 8
+19 to 16        2             15, 13, 11, 10
+15 to 12        3             17, 14, 10, 7
+11 to 8         4             14, 11, 9, 6
+7 to 0          5             10, 9, 7, 6, 4, 3, 2, 1
+==============  ============  ==========================================
+
+Code 15 stays on tap 17, 0.735 of the way up. The Rf devices compress most in
+mid range, where they carry the feedback but have little overdrive, and with
+code 15 at 0.64 of the way up the code-15 1 dB point fell to 0.48 Vppd at
+ss_cold.
+
+The servo now holds each Rf device at 0.75 unit conductances at ``vlow``
+(two stack devices against three strings of eight units). ``vlow`` rises, which
+keeps the sink XMK saturated at ss_hot_rlow. Code 0 sits on its own tap above
+``vlow``, so the ratio no longer fixes the code-0 gain. Since ``vlow`` also rises
+at ff_cold_rhigh (to 0.93 V), where the driver's phase margin was already
+46 deg, a third 1.8 pF capacitor went onto ``vlow``.
+
+Results with ``signoff sim`` (chain with the extracted cell, ``stability`` on the
+schematic cell):
+
+==================  ==============================  ====================================================
+bench               corners                         figure
+==================  ==============================  ====================================================
+``ac``              every corner and crossing       steps 0.34 (ss_hot_rlow) to 1.87 dB (ff_hot, code 31 to 30)
+``ac``              every corner and crossing       range 30.71 (ss_hot_rlow) to 32.67 dB
+``ac``              every corner and crossing       peaking at most 1.16 dB (ss_hot), band at least 597 MHz (ss_hot)
+``front_steps``     every corner and crossing       front step 0.34 (ss_hot_rlow) to 1.69 dB (ss_cold)
+``p1db_low``        ss_cold                         code 15: 0.548 Vppd, code 0: 0.382 Vppd
+``stability``       ss_hot_rlow, ff_cold_rhigh      ``vlow`` 183 mV, DAC saturation margin 74.0 mV (ss_hot_rlow)
+``stability``       ss_hot_rlow, ff_cold_rhigh      vlow driver 51.2 deg (ff_cold_rhigh), servo 54.5 deg, buffer 81.4 deg
+==================  ==============================  ====================================================
+
+Before these changes the same benches, on this branch's 125 kOhm offset
+reference, gave 2.19 dB for the largest step at ff_hot (code 31 to 30), a step
+of -0.34 dB and a range of 30.55 dB at ss_hot_rlow (``ac``), and 0.542 and
+0.391 Vppd for codes 15 and 0 at ss_cold (``p1db_low``). The largest step
+now comes from code 30, whose tap follows the replica. The lower string current
+that comes with the higher ``vlow`` brought it from 2.19 to 1.87 dB.
+
+Attempts
+   Steps. First, a search over the old string's lengths and map stalled at steps
+   from -0.10 to 2.12 dB, because a 0.5 um segment was too coarse near the
+   replays. Second, the doubled string with the replays low gave 0.42 to 1.62 dB
+   at ss_hot_rlow but a code-15 1 dB point of 0.48 Vppd at ss_cold. Third, the
+   same with code 15 held on a high tap, which is the string above.
+
+   Headroom. At 0.8 units (two strings of five) ``vlow`` sat at 162 mV at
+   ss_hot_rlow and the DAC's saturation margin was 50.4 mV. At 0.75 units it is
+   183 mV and 73.7 mV, but the vlow driver fell from 46.2 to 40.0 deg at
+   ff_cold_rhigh. The third capacitor on ``vlow`` brought it to 50.5 deg.
+
+Misses
+   The code-0 1 dB point is 0.382 Vppd at ss_cold (row ``compression_code0``),
+   against 0.391 before. Code 0's tap is fixed by the range at ss_hot_rlow
+   (30.71 dB), and with the servo at 0.75 units ``vlow`` rises more at
+   ss_hot_rlow (by 108 mV) than at ss_cold (52 mV), so for the same range code 0
+   sits slightly lower at ss_cold than before. The string cannot lift code 0's
+   cells further without giving up range. Raising code 0 by the whole range
+   margin would gain about 0.7 dB of cell gain, which the code-15 figures suggest
+   is worth a few hundredths of a volt, not 0.12 Vppd.
+
+Not run
+   ``front_steps`` under mismatch, ``offset`` (``gain_range_mismatch``),
+   ``servo_error`` under mismatch, ``stability`` at the other corners, ``p1db``,
+   ``p1db_low`` at corners other than ss_cold, ``codestep_front``, and the full
+   ``signoff run``.
