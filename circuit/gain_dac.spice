@@ -86,8 +86,8 @@ XCD2 vlow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCD3 vlow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * resistor string
-* Two resistors in parallel per segment. Each resistor's ends add about 1.3 um of length, so a
-* single 0.5 um segment was too coarse for the taps that the front replays need.
+* Two resistors in parallel per segment. Each resistor's ends add about 1.3 um to its length,
+* so a single 0.5 um resistor was too coarse a step for the front replays.
 * The taps were placed on the chain's gain against vctrl at every corner, for steps near 1 dB.
 * Code 0's tap sets the range at ss_hot_rlow.
 XRS0A t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=46.11

@@ -974,6 +974,8 @@ bench               corners                         figure
 ``ac``              every corner and crossing       range 30.71 (ss_hot_rlow) to 32.67 dB
 ``ac``              every corner and crossing       peaking at most 1.16 dB (ss_hot), band at least 597 MHz (ss_hot)
 ``front_steps``     every corner and crossing       front step 0.34 (ss_hot_rlow) to 1.69 dB (ss_cold)
+``front_steps``     tt, 30 samples                  smallest front step 0.67 dB
+``codestep``        ss_cold                         31 to 0 and 31 to 15: 0.032 dB, ``vctrl`` within 0.16%
 ``p1db_low``        ss_cold                         code 15: 0.548 Vppd, code 0: 0.382 Vppd
 ``stability``       ss_hot_rlow, ff_cold_rhigh      ``vlow`` 183 mV, DAC saturation margin 74.0 mV (ss_hot_rlow)
 ``stability``       ss_hot_rlow, ff_cold_rhigh      vlow driver 51.2 deg (ff_cold_rhigh), servo 54.5 deg, buffer 81.4 deg
@@ -1009,7 +1011,7 @@ Misses
    is worth a few hundredths of a volt, not 0.12 Vppd.
 
 Not run
-   ``front_steps`` under mismatch, ``offset`` (``gain_range_mismatch``),
-   ``servo_error`` under mismatch, ``stability`` at the other corners, ``p1db``,
-   ``p1db_low`` at corners other than ss_cold, ``codestep_front``, and the full
-   ``signoff run``.
+   ``front_steps`` under mismatch at ss_cold, ``servo_error`` under mismatch,
+   ``stability`` at the other corners, ``p1db``, ``p1db_low`` at corners other
+   than ss_cold, ``codestep`` at corners other than ss_cold, ``codestep_front``,
+   and the full ``signoff run``.
