@@ -90,10 +90,10 @@ XCD3 vlow vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * so a single 0.5 um resistor was too coarse a step for the front replays.
 * The taps were placed on the chain's gain against vctrl at every corner, for steps near 1 dB.
 * Code 0's tap sets the range at ss_hot_rlow.
-XRS0A t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=46.11
-XRS0B t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=46.11
-XRS1A t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=2.29
-XRS1B t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=2.29
+XRS0A t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=43.35
+XRS0B t1 vlow vss sky130_fd_pr__res_high_po w=5.73 l=43.35
+XRS1A t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=5.05
+XRS1B t2 t1 vss sky130_fd_pr__res_high_po w=5.73 l=5.05
 XRS2A t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=2.30
 XRS2B t3 t2 vss sky130_fd_pr__res_high_po w=5.73 l=2.30
 XRS3A t4 t3 vss sky130_fd_pr__res_high_po w=5.73 l=2.41

@@ -952,10 +952,11 @@ codes           front state   string taps
 7 to 0          5             10, 9, 7, 6, 4, 3, 2, 1
 ==============  ============  ==========================================
 
-Code 15 stays on tap 17, 0.735 of the way up. The Rf devices compress most in
-mid range, where they carry the feedback but have little overdrive, and with
-code 15 at 0.64 of the way up the code-15 1 dB point fell to 0.48 Vppd at
-ss_cold.
+Code 0's tap sits 0.355 of the way up (in effective length at tt), so that the
+range keeps about 1.2 dB for mismatch at ss_hot_rlow. Code 15 stays on tap 17,
+0.735 of the way up. The Rf devices compress most in mid range, where they
+carry the feedback but have little overdrive, and with code 15 at 0.64 of the
+way up the code-15 1 dB point fell to 0.48 Vppd at ss_cold.
 
 The servo now holds each Rf device at 0.75 unit conductances at ``vlow``
 (two stack devices against three strings of eight units). ``vlow`` rises, which
@@ -971,15 +972,21 @@ schematic cell):
 bench               corners                         figure
 ==================  ==============================  ====================================================
 ``ac``              every corner and crossing       steps 0.34 (ss_hot_rlow) to 1.87 dB (ff_hot, code 31 to 30)
-``ac``              every corner and crossing       range 30.71 (ss_hot_rlow) to 32.67 dB
-``ac``              every corner and crossing       peaking at most 1.16 dB (ss_hot), band at least 597 MHz (ss_hot)
+``ac``              every corner and crossing       range 31.21 (ss_hot_rlow) to 33.22 dB
+``ac``              every corner and crossing       peaking at most 1.19 dB (ss_hot), band at least 597 MHz (ss_hot)
+``offset``          ss_hot_rlow, 30 samples         range at least 30.17 dB
+``offset``          ss_cold, 30 samples             range 27.09 to 35.43 dB, two samples under 30 dB
+``p1db_low``        ss_cold                         code 15: 0.548 Vppd, code 0: 0.380 Vppd
 ``front_steps``     every corner and crossing       front step 0.34 (ss_hot_rlow) to 1.69 dB (ss_cold)
 ``front_steps``     tt, 30 samples                  smallest front step 0.67 dB
 ``codestep``        ss_cold                         31 to 0 and 31 to 15: 0.032 dB, ``vctrl`` within 0.16%
-``p1db_low``        ss_cold                         code 15: 0.548 Vppd, code 0: 0.382 Vppd
 ``stability``       ss_hot_rlow, ff_cold_rhigh      ``vlow`` 183 mV, DAC saturation margin 74.0 mV (ss_hot_rlow)
 ``stability``       ss_hot_rlow, ff_cold_rhigh      vlow driver 51.2 deg (ff_cold_rhigh), servo 54.5 deg, buffer 81.4 deg
 ==================  ==============================  ====================================================
+
+``front_steps``, ``codestep`` and ``stability`` ran with code 0 at 0.377, before
+the range fix below, which moved only code 0's tap and kept the string's
+resistance.
 
 Before these changes the same benches, on this branch's 125 kOhm offset
 reference, gave 2.19 dB for the largest step at ff_hot (code 31 to 30), a step
@@ -1000,15 +1007,30 @@ Attempts
    183 mV and 73.7 mV, but the vlow driver fell from 46.2 to 40.0 deg at
    ff_cold_rhigh. The third capacitor on ``vlow`` brought it to 50.5 deg.
 
+Failures met
+   Range under mismatch. With code 0 at 0.377 of the way up the range was
+   30.74 dB at ss_hot_rlow, and one sample of 30 (``offset``) fell to 29.65 dB.
+   Code 0 moved down to 0.355, which adds about 0.5 dB at every corner, and
+   the worst sample is now 30.17 dB.
+
 Misses
-   The code-0 1 dB point is 0.382 Vppd at ss_cold (row ``compression_code0``),
-   against 0.391 before. Code 0's tap is fixed by the range at ss_hot_rlow
-   (30.71 dB), and with the servo at 0.75 units ``vlow`` rises more at
-   ss_hot_rlow (by 108 mV) than at ss_cold (52 mV), so for the same range code 0
-   sits slightly lower at ss_cold than before. The string cannot lift code 0's
-   cells further without giving up range. Raising code 0 by the whole range
-   margin would gain about 0.7 dB of cell gain, which the code-15 figures suggest
-   is worth a few hundredths of a volt, not 0.12 Vppd.
+   The code-0 1 dB point stays well short of 0.5 Vppd at ss_cold (row
+   ``compression_code0``). It was 0.391 Vppd before, and it is 0.380 Vppd with
+   code 0 at 0.355, 0.382 at 0.377, and 0.385 with code 0 raised by another
+   0.3 dB (range 30.44 dB at ss_hot_rlow, tried and not kept). Under 0.01 Vppd
+   per dB of code-0 gain is all the string can offer, and code 0's gain is fixed
+   by the range at ss_hot_rlow. The servo at
+   0.75 units also lifts ``vlow`` more at ss_hot_rlow (by 108 mV) than at
+   ss_cold (by 52 mV), which leaves code 0 slightly lower at ss_cold for the
+   same range. The limit is in the cells' compression at code 0, not in the
+   string.
+
+   The range under mismatch at ss_cold (row ``gain_range_mismatch``) is
+   27.09 dB at worst, with two samples of 30 under 30 dB. The code-0 gain of
+   the worst sample is 3.8 dB above the nominal one. Before these changes the
+   same bench gave 28.39 dB at worst with eight samples under 30 dB, so the
+   spread was there already. Its source was not traced. The samples are not
+   comparable one by one, since the string's instances changed.
 
 Not run
    ``front_steps`` under mismatch at ss_cold, ``servo_error`` under mismatch,
