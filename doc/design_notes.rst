@@ -978,15 +978,15 @@ bench               corners                         figure
 ``offset``          ss_cold, 30 samples             range 27.09 to 35.43 dB, two samples under 30 dB
 ``p1db_low``        ss_cold                         code 15: 0.548 Vppd, code 0: 0.380 Vppd
 ``front_steps``     every corner and crossing       front step 0.34 (ss_hot_rlow) to 1.69 dB (ss_cold)
-``front_steps``     tt, 30 samples                  smallest front step 0.67 dB
-``codestep``        ss_cold                         31 to 0 and 31 to 15: 0.032 dB, ``vctrl`` within 0.16%
+``front_steps``     tt, ss_cold, 30 samples         smallest front step 0.67 and 0.56 dB
+``codestep``        ss_cold                         31 to 0 and 31 to 15: 0.040 dB, ``vctrl`` within 0.16%
 ``stability``       ss_hot_rlow, ff_cold_rhigh      ``vlow`` 183 mV, DAC saturation margin 74.0 mV (ss_hot_rlow)
 ``stability``       ss_hot_rlow, ff_cold_rhigh      vlow driver 51.2 deg (ff_cold_rhigh), servo 54.5 deg, buffer 81.4 deg
 ==================  ==============================  ====================================================
 
-``front_steps``, ``codestep`` and ``stability`` ran with code 0 at 0.377, before
-the range fix below, which moved only code 0's tap and kept the string's
-resistance.
+``stability``, and ``front_steps`` over the corners and at tt under mismatch,
+ran with code 0 at 0.377, before the range fix below, which moved only code 0's
+tap and kept the string's resistance.
 
 Before these changes the same benches, on this branch's 125 kOhm offset
 reference, gave 2.19 dB for the largest step at ff_hot (code 31 to 30), a step
@@ -1033,7 +1033,7 @@ Misses
    comparable one by one, since the string's instances changed.
 
 Not run
-   ``front_steps`` under mismatch at ss_cold, ``servo_error`` under mismatch,
+   ``servo_error`` under mismatch,
    ``stability`` at the other corners, ``p1db``, ``p1db_low`` at corners other
    than ss_cold, ``codestep`` at corners other than ss_cold, ``codestep_front``,
    and the full ``signoff run``.
