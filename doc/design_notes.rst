@@ -941,25 +941,144 @@ Failures met
    range came to 28.7 dB, so cells 1 and 2 both follow the string.
 
 Misses
-   The output 1 dB point at code 0 and ss_cold stays at 0.45 Vppd (row
-   ``compression_code0``). Cells 1 and 2 sit at taps 17 to 18 there, where they
-   compress by 0.34 and 0.55 dB at 0.14 and 0.20 Vppd. Three attempts gave
-   0.42 (four front steps), 0.447 (five steps) and 0.450 Vppd (last rung
-   enlarged, which failed peaking). A retapered string, with fewer dB per tap
-   near the top, is the next thing to try.
+   The output 1 dB point at code 0 and ss_cold stays under 0.5 Vppd (row
+   ``compression_code0``). Cells 1 and 2 compress there at their own taps.
+   Three attempts on the front gave 0.42 (four front steps), 0.447 (five
+   steps) and 0.450 Vppd (last rung enlarged, which failed peaking), with the
+   offset loop's reference then at 20 kOhm; the final front, reference and
+   string give 0.380 Vppd (``p1db_low``, ss_cold, extracted cell), and the
+   string's own three attempts are in "String taper and DAC headroom".
 
-   The largest code step is 2.36 dB at ff_hot (row ``gain_step_max``), at a
-   two-tap move of the string. The string was tapered for three cells, and
-   with two it moves about 0.8 dB a tap at tt and 1.2 dB at ff_hot. A string
-   retapered for the taps that the map uses would even the steps. One attempt.
+   The largest code step was 2.36 dB at ff_hot with the string tapered for
+   three cells; the retapered string below brings it to 1.87 dB.
 
-   Under mismatch at ``ss_hot_rlow`` one sample of 30 stepped by -0.02 dB at
-   code 8 (the nominal step there is 0.13 dB). The mismatch row runs at tt and
-   ss_cold, where the smallest step is 0.52 dB.
+   The stretch band edge is 596.6 MHz at ss_hot (``ac``, extracted cell),
+   because the input pair now carries 1.2 mA of its side's 1.6 mA.
 
-   The stretch band edge is 594 MHz at ss_hot, and the integrated noise there
-   is 119.9 uV against 120, because the input pair now carries 1.2 mA of its
-   side's 1.6 mA.
+String taper and DAC headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The string's taps were placed again for the new front end, and the code-0 servo
+was given room at the slow, hot, low-resistance crossing.
+
+We measured the chain's gain at 100 MHz against ``vctrl`` at every corner, with
+``vctrl`` of cells 1 and 2 forced from a source in a copy of the ``ac`` deck (run
+by hand in ngspice, not kept), and read ``vlow`` and ``vrep`` from an operating
+point of the same deck. Two things came out of it. The front state only adds a
+constant to the gain (within 0.03 dB over ``vctrl``), so each code's gain is the
+cells' gain at its tap plus its front state's offset. And each resistor's ends
+add about 1.3 um to its length (1.22 um at ss_hot, 1.45 um at ff_hot), fitted
+on the tap voltages. A 0.5 um segment therefore moved the gain by about 0.8 dB
+at tt, which is why the old string could only offer one-tap and two-tap moves.
+A model of the taps from these curves predicted the ``ac`` bench's steps within
+0.02 dB at ss_hot_rlow.
+
+The front steps differ over the corners (the last one is 2.39 dB at ss_hot_rlow
+and 3.6 dB at ss_cold), and the string replays them with the PMOS law. The cells'
+gain per volt varies least over the corners between about half and three
+quarters of the way from ``vlow`` to ``vrep``, and most near the top, where the
+slow, cold curve flattens early. The replays were therefore moved there. Each
+segment is now two resistors in parallel, twice as long, which halves the
+smallest tap spacing. Twenty taps remain, the unused ones below code 0 are one
+segment, and the string's resistance is unchanged, so code 30's tap and the
+settling stay as they were.
+
+==============  ============  ==========================================
+codes           front state   string taps
+==============  ============  ==========================================
+31 to 24        0             vdd, 20, 19, 18, 16, 13, 10, 8
+23 to 20        1             15, 12, 10, 8
+19 to 16        2             15, 13, 11, 10
+15 to 12        3             17, 14, 10, 7
+11 to 8         4             14, 11, 9, 6
+7 to 0          5             10, 9, 7, 6, 4, 3, 2, 1
+==============  ============  ==========================================
+
+Code 0's tap sits 0.355 of the way up (in effective length at tt), so that the
+range keeps about 1.2 dB for mismatch at ss_hot_rlow. Code 15 stays on tap 17,
+0.735 of the way up. The Rf devices compress most in mid range, where they
+carry the feedback but have little overdrive, and with code 15 at 0.64 of the
+way up the code-15 1 dB point fell to 0.48 Vppd at ss_cold.
+
+The servo now holds each Rf device at 0.75 unit conductances at ``vlow``
+(two stack devices against three strings of eight units). ``vlow`` rises, which
+keeps the sink XMK saturated at ss_hot_rlow. Code 0 sits on its own tap above
+``vlow``, so the ratio no longer fixes the code-0 gain. Since ``vlow`` also rises
+at ff_cold_rhigh (to 0.93 V), where the driver's phase margin was already
+46 deg, a third 1.8 pF capacitor went onto ``vlow``.
+
+Results with ``signoff sim`` (chain with the extracted cell, ``stability`` on the
+schematic cell):
+
+==================  ==============================  ====================================================
+bench               corners                         figure
+==================  ==============================  ====================================================
+``ac``              every corner and crossing       steps 0.34 (ss_hot_rlow) to 1.87 dB (ff_hot, code 31 to 30)
+``ac``              every corner and crossing       range 31.21 (ss_hot_rlow) to 33.22 dB
+``ac``              every corner and crossing       peaking at most 1.19 dB (ss_hot), band at least 597 MHz (ss_hot)
+``offset``          ss_hot_rlow, 30 samples         range at least 30.17 dB
+``offset``          ss_cold, 30 samples             range 27.09 to 35.43 dB, two samples under 30 dB
+``p1db_low``        ss_cold                         code 15: 0.548 Vppd, code 0: 0.380 Vppd
+``front_steps``     every corner and crossing       front step 0.34 (ss_hot_rlow) to 1.69 dB (ss_cold)
+``front_steps``     tt, ss_cold, 30 samples         smallest front step 0.67 and 0.56 dB
+``codestep``        ss_cold                         31 to 0 and 31 to 15: 0.040 dB, ``vctrl`` within 0.16%
+``stability``       ss_hot_rlow, ff_cold_rhigh      ``vlow`` 183 mV, DAC saturation margin 74.0 mV (ss_hot_rlow)
+``stability``       ss_hot_rlow, ff_cold_rhigh      vlow driver 51.2 deg (ff_cold_rhigh), servo 54.5 deg, buffer 81.4 deg
+==================  ==============================  ====================================================
+
+``stability``, and ``front_steps`` over the corners and at tt under mismatch,
+ran with code 0 at 0.377, before the range fix below, which moved only code 0's
+tap and kept the string's resistance.
+
+Before these changes the same benches, on this branch's 125 kOhm offset
+reference, gave 2.19 dB for the largest step at ff_hot (code 31 to 30), a step
+of -0.34 dB and a range of 30.55 dB at ss_hot_rlow (``ac``), and 0.542 and
+0.391 Vppd for codes 15 and 0 at ss_cold (``p1db_low``). The largest step
+now comes from code 30, whose tap follows the replica. The lower string current
+that comes with the higher ``vlow`` brought it from 2.19 to 1.87 dB.
+
+Attempts
+   Steps. First, a search over the old string's lengths and map stalled at steps
+   from -0.10 to 2.12 dB, because a 0.5 um segment was too coarse near the
+   replays. Second, the doubled string with the replays low gave 0.42 to 1.62 dB
+   at ss_hot_rlow but a code-15 1 dB point of 0.48 Vppd at ss_cold. Third, the
+   same with code 15 held on a high tap, which is the string above.
+
+   Headroom. At 0.8 units (two strings of five) ``vlow`` sat at 162 mV at
+   ss_hot_rlow and the DAC's saturation margin was 50.4 mV. At 0.75 units it is
+   183 mV and 73.7 mV, but the vlow driver fell from 46.2 to 40.0 deg at
+   ff_cold_rhigh. The third capacitor on ``vlow`` brought it to 50.5 deg.
+
+Failures met
+   Range under mismatch. With code 0 at 0.377 of the way up the range was
+   30.74 dB at ss_hot_rlow, and one sample of 30 (``offset``) fell to 29.65 dB.
+   Code 0 moved down to 0.355, which adds about 0.5 dB at every corner, and
+   the worst sample is now 30.17 dB.
+
+Misses
+   The code-0 1 dB point stays well short of 0.5 Vppd at ss_cold (row
+   ``compression_code0``). It was 0.391 Vppd before, and it is 0.380 Vppd with
+   code 0 at 0.355, 0.382 at 0.377, and 0.385 with code 0 raised by another
+   0.3 dB (range 30.44 dB at ss_hot_rlow, tried and not kept). Under 0.01 Vppd
+   per dB of code-0 gain is all the string can offer, and code 0's gain is fixed
+   by the range at ss_hot_rlow. The servo at
+   0.75 units also lifts ``vlow`` more at ss_hot_rlow (by 108 mV) than at
+   ss_cold (by 52 mV), which leaves code 0 slightly lower at ss_cold for the
+   same range. The limit is in the cells' compression at code 0, not in the
+   string.
+
+   The range under mismatch at ss_cold (row ``gain_range_mismatch``) is
+   27.09 dB at worst, with two samples of 30 under 30 dB. The code-0 gain of
+   the worst sample is 3.8 dB above the nominal one. Before these changes the
+   same bench gave 28.39 dB at worst with eight samples under 30 dB, so the
+   spread was there already. Its source was not traced. The samples are not
+   comparable one by one, since the string's instances changed.
+
+Not run
+   ``servo_error`` under mismatch,
+   ``stability`` at the other corners, ``p1db``, ``p1db_low`` at corners other
+   than ss_cold, ``codestep`` at corners other than ss_cold, ``codestep_front``,
+   and the full ``signoff run``.
 
 Joining the front end and the bias core
 ---------------------------------------
