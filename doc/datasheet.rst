@@ -5,8 +5,8 @@ meiro-gain is an inductorless variable-gain amplifier for the receive channel of
 automotive time-of-flight LiDAR sensor, on SKY130 (sky130A, 1.8 V devices). It takes the
 differential pulse from the sensor's transimpedance stage, 100 Ohm per side at 1.1 V common
 mode, and drives the column ADC's sampling capacitors, 0.5 pF per side. A 5-bit code sets
-the gain over about 35 dB, and the top gain at code 31 is 33.9 to 38.1 dB over the
-corners. The passband runs flat from below 1 MHz to 590 MHz or more. The chain works from
+the gain over 31 dB or more, and the top gain at code 31 is 32.4 to 35.6 dB over the
+corners. The passband runs flat from below 1.5 MHz to 597 MHz or more. The chain works from
 1.62 to 1.98 V and from -40 to 125 C and draws 28 mW at 1.8 V. A time-gain sequencer in
 SystemVerilog steps the code after each laser shot, and a real-number SystemVerilog model
 stands in for the chain in logic simulations.
@@ -92,24 +92,24 @@ run named in "Results".
      - Range
      - Held by
    * - input common mode
-     - 1.0 to 1.3 V: the top gain moves by at most @CM_SHIFT@ dB against 1.1 V
-       (@CM_CORNER@); below about 1.0 V the input stage's tails leave saturation at the
+     - 1.0 to 1.3 V: the top gain moves by at most 0.49 dB against 1.1 V
+       (ss_hot_rlow); below about 1.0 V the input stage's tails leave saturation at the
        slow, hot corners
      - own row ``input_common_mode`` (at most 0.5 dB), bench ``common_mode``
    * - output common mode
-     - @OUT_CM_LOW@ V (@OUT_CM_LOW_CORNER@) to @OUT_CM_HIGH@ V (@OUT_CM_HIGH_CORNER@),
+     - 0.27 V (ss_hot_rlow) to 0.86 V (ff_cold_rhigh),
        printed as ``out_cm_v``; the ADC's input must accept this range
      - bench ``common_mode``, no row
    * - DC offset at the input
-     - +-20 mV: at codes 31 and 0 the gain stays within @OFS_GAIN@ dB of its
-       offset-free value and the output offset within @OFS_OUT@ mV
+     - +-20 mV: at codes 31 and 0 the gain stays within 0.15 dB of its
+       offset-free value and the output offset within 9.8 mV
      - own rows ``offset_range_gain`` (0.5 dB) and ``offset_range_output`` (15 mV),
        bench ``offset_range``
    * - bias current into ``ibias``
-     - 80 to 120 uA: the top gain moves by at most @BIAS_SHIFT@ dB (@BIAS_CORNER@)
+     - 80 to 120 uA: the top gain moves by at most 0.17 dB (ss_cold)
      - own row ``bias_tolerance`` (at most 0.3 dB), bench ``bias_tolerance``
    * - power
-     - @POWER_TT@ mW at tt and @POWER_FF@ mW at ff_hot, where the constant-gm currents
+     - 28.3 mW at tt and 55.8 mW at ff_hot, where the constant-gm currents
        are largest (1.98 V, 125 C); the specification's 40 mW holds at tt
      - locked row ``power`` at tt, own stretch row ``power_ff_hot``, bench ``power``
 
@@ -167,13 +167,17 @@ Results
 -------
 
 Every figure below comes from one run of ``signoff run signoff/vga.toml`` in CI, on a
-clean clone of the commit whose circuits, benches and logic this datasheet describes
-(c08e599, 2026-12-22). The run ended ``SIGNOFF PASS`` with 48 of 48 row items passed. The
-600 MHz stretch edge is missed at ss_hot, which gates nothing, and the three planted
-faults of this configuration were caught. Each cell holds the worst value at that corner
-(over the 30 mismatch samples where the row has them). ``make datasheet`` remakes the
-tables and plots from the last run's folder with ``doc/datasheet.py``. The logic and flow rows have no corner, and the table files them
-under tt.
+clean clone of commit 8c7cc82 (2026-12-22), whose circuits and benches this datasheet
+describes but for the two mends named below. The run ended ``SIGNOFF FAIL`` because two
+benches could not measure at some corners: ``model`` at ff_hot and ss_hot_rlow and
+``p1db_low`` at ss_hot, ff_hot and ss_hot_rlow (its sweep ended before code 15 fell by
+1 dB). Both are mended in the next commit, and the README names the runs that checked the
+mends. Every specification row passed at every corner, the 600 MHz stretch edge is missed
+at ss_hot, and the rows of our own that miss stand on the pending list ("Open items").
+Each cell holds the worst value at that corner (over the 30 mismatch samples where the
+row has them). ``make datasheet`` remakes the tables and plots from the last run's folder
+with ``doc/datasheet.py``. The logic and flow rows have no corner, and the table files
+them under tt.
 
 .. include:: datasheet_results.inc
 
@@ -231,92 +235,127 @@ sequencer", and its run on the whole chain in "Sequencer on the whole chain".
 .. image:: plots/sequencer.png
 
 In the ``sequencer`` bench the RTL runs in Icarus inside ngspice's ``d_cosim`` on a
-200 MHz clock and drives the whole chain through kit buffer cells. A 1 mV, 2 ns pulse
-arrives 18 to 32 ns into each step. At tt step 0 starts 11.6 ns after the shot and step k
-at 56.6 ns + 60 ns (k - 1), so all eight steps land within 420 ns and the ramp ends at
-476.6 ns.
+200 MHz clock and drives the whole chain through kit buffer cells. The bench writes code
+30 to the last step, so that a ramp that drops a step cannot end on the idle code and
+still count eight. After each step a 1 mV, 2 ns pulse arrives early, 2 to 10 ns after the
+step while the DAC settles (printed, not judged), and another one late, which the rows
+judge against the code's AC gain.
 
-.. list-table::
+.. list-table:: Sequencer on the whole chain, tt (CI run of commit 8c7cc82)
    :header-rows: 1
 
    * - Step
      - Code
-     - Pulse gain at tt (dB)
-     - AC gain at tt (dB)
+     - Late pulse gain (dB)
+     - AC gain (dB)
+     - Early pulse delay (ns)
+     - Early pulse error (dB)
    * - 0
      - 3
-     - 5.16
-     - 5.18
+     - 4.81
+     - 4.86
+     - 2.4
+     - +1.85
    * - 1
      - 7
-     - 9.32
-     - 9.34
+     - 7.79
+     - 7.83
+     - 3.4
+     - -0.19
    * - 2
      - 11
-     - 13.78
-     - 13.81
+     - 12.86
+     - 12.88
+     - 4.4
+     - +0.06
    * - 3
      - 15
-     - 18.50
-     - 18.55
+     - 18.91
+     - 18.93
+     - 5.4
+     - -0.03
    * - 4
      - 19
-     - 23.39
-     - 23.50
+     - 22.09
+     - 22.11
+     - 6.4
+     - +0.01
    * - 5
      - 23
-     - 28.36
-     - 28.53
+     - 26.37
+     - 26.41
+     - 7.4
+     - -0.04
    * - 6
      - 27
-     - 33.23
-     - 33.43
+     - 30.95
+     - 31.01
+     - 8.4
+     - -0.07
    * - 7
-     - 31
-     - 37.69
-     - 37.70
+     - 30
+     - 33.96
+     - 34.01
+     - 9.4
+     - -0.06
 
-Over the seven corners every run stepped eight times, and the worst pulse lay 0.29 dB
-under its code's AC gain (ss_cold), against the specification's 1.5 dB. With 3 mV in
-series with the offset OTA's input, the output baseline moved at most 2.78 mV from its
-value before the shot (ff_hot). The short dips of the decoded code at some steps are the
-skew between the five bits' buffers, whose rising and falling delays differ, so the DAC
-sees an intermediate code for under 40 ps, one step of the run.
+Over the seven corners every run stepped eight times, and the worst late pulse lay
+0.13 dB from its code's AC gain (ss_hot), against the specification's 1.5 dB. With 3 mV
+in series with the offset OTA's input, the output baseline moved at most 4.3 mV from its
+value before the shot (ff_hot). The early pulse of step 0, 2.4 ns after the step from
+code 31 to 3, reads 1.8 dB high at tt, because the DAC has not settled yet.
 
 The self-checking bench around the model found no failure and the Icarus reset test no
 unknown output. Through the stock OpenROAD flow on sky130hd at 200 MHz with a 5% derate,
-the sequencer routes with no violation, and its worst slacks are 0.231 ns (setup) and
-0.244 ns (hold) at the slow corner and 1.288 ns and 0.133 ns at the fast one.
+the sequencer routes with no violation, and its worst slacks are 0.175 ns (setup) and
+0.380 ns (hold) at the slow corner and 1.391 ns and 0.133 ns at the fast one. The five
+code bits reach their ports within 0.65 ns of each other (slow corner).
 
 Real-number model
 -----------------
 
-``model/vga_model.sv`` holds each code's gain, a pole pair and the offset loop's high-pass
-for each code, a tanh output limit fitted to the 1 dB point, white input noise of the
-density that ``.noise`` gives for the front (an estimate, since ngspice has no periodic
-noise analysis) and a static output offset. The ``model`` bench fits them from block runs
-at each corner and compares the model's top-code gain with the whole chain's.
+``model/vga_model.sv`` holds, for every code, the front's gain and the cells' gains (the
+cells follow the DAC's level through its settling time constant after a code change), a
+pole pair and the offset loop's high-pass, two tanh limits (one at the first cell's
+output and one at the chain's output) fitted to block transients at codes 0, 8, 15, 23,
+30 and 31 and interpolated between them, white input noise of the density that ``.noise``
+gives at each code (an estimate, since ngspice has no periodic noise analysis), and a
+seed and a static offset for each instance. The time step is a parameter. The ``model``
+bench fits all of it from block runs at each corner, never from the chain it is compared
+with, and compares the model's gain at codes 0, 15, 30 and 31 and its 1 dB point at codes
+0 and 31 with the whole chain's.
 
-Its top-code gain lay within 0.021 dB of the whole chain's at every corner (ss_cold),
-against the specification's 0.7 dB, and its upper band edge within 6 MHz (tt: 723.5 MHz
-against 725.4 MHz). The noise density that it carries is 2.0 to 3.2 nV/rtHz over the
-corners, about 4% under the whole chain's figure, because only the input stage and the
-first cell are in the block run. With the output buffer planted on the second cell's
-outputs, the chain fell 7.7 to 8.8 dB under the model at every corner, so the row caught
-that fault.
-
-The model's limits are stated in "Real-number model". Its output limit is fitted at the
-top code only, and it compresses too late at lower codes (the chain reaches its 1 dB
-point at 0.6 Vppd at code 30). It changes the code at once, without the DAC's settling,
-and its offset is that of a circuit without mismatch.
+In the CI run the model bench measured at five corners and stopped at ff_hot and
+ss_hot_rlow, where one block stayed linear over its stepped sine and the fit found no
+compressed segment (mended in the next commit, see "Results"). At the five corners the
+gains agreed within 0.017 dB at codes 0, 15, 30 and 31 (ss_hot), against 0.7 dB, and the
+1 dB point within 0.17 dB at code 31 (ff_cold). At code 0 the model compresses 0.24 to
+2.65 dB later than the chain (ff_cold_rhigh), against 1 dB: every stage of the chain
+loses gain nearly in proportion to its amplitude there, which a tanh does not follow.
+That row stands on the pending list. With the output buffer planted on the second cell's
+outputs, the chain fell far under the model, so ``model_agreement`` caught that fault in
+the runs made while the model was rebuilt (8.67 dB at tt).
 
 Open items
 ----------
 
-Two items stay open in ``signoff/pending``. The stretch row for a 600 MHz upper edge
-is missed at ss_hot with the drawn cell (590 MHz). The schematic met it, and the cause and
-the five capacitor sizes tried are in "Design notes", section "Failures met in the drawn
-cell". signoff's report calls the chain rows "on the schematic" while the blocks other
-than the gain cell are undrawn, although those rows run the extracted cell; that item is
-a tool row. Only the gain cell is drawn. The input stage, DAC, offset loop, buffer and
-bias are schematics with estimated wire loads.
+Every row not met stands in ``signoff/pending`` with its best figure, and the CI run
+ended ``SIGNOFF OPEN`` for that reason. Of the specification's own rows, only the 600 MHz
+stretch edge is missed (596.6 MHz at ss_hot). The rows of our own that miss are:
+
+- the output 1 dB point at code 0 at ss_cold (0.38 Vppd against 0.5), where the first two
+  cells compress at their code-0 taps;
+- the gain range under mismatch at ss_cold (27.1 dB in the worst of 30 samples, against
+  30), whose cause is not traced yet;
+- the saturation margin of the cells' tails and the integrated output noise at the slow,
+  hot, low-supply crossing and at ff_hot with 1.62 V, where the bias core now gives its
+  full constant-gm current (1.7 times tt) to cells that were sized on less;
+- the model's 1 dB point at code 0 (see "Real-number model").
+
+signoff's report calls the chain rows "on the schematic" while the blocks other than the
+gain cell are undrawn, although those rows run the extracted cell; that item is a tool
+row. Only the gain cell is drawn. The input stage, DAC, offset loop, buffer and bias are
+schematics with estimated wire loads. The review findings on the drawn cell (its loops,
+current density, diffusion ends, balance and the neutralization's size) and on the second
+channel's standby are listed as pending too, for the work that draws the blocks and adds
+the channel.

@@ -1116,3 +1116,15 @@ The code step across the front switches (30 transients of 25 ns) took about
 35 minutes at ``ss_cold`` as one deck, against a 30-minute bound, so it is
 split into three decks that run side by side (``codestep_front``,
 ``codestep_front_mid`` and ``codestep_front_low``, one row each).
+
+Benches that could not measure in the CI run
+   The CI run of commit 8c7cc82 stopped two benches at some corners. The
+   ``model`` fit refused a block that stayed within 0.05 dB over its whole
+   stepped sine at ff_hot and ss_hot_rlow ("no segment compressed"). Such a
+   block now gets the smallest tanh limit that its sweep allows, the one that
+   would drop its last segment by 0.05 dB, and a sweep that jumps past the
+   fitted span without a point in it still fails. ``p1db_low`` stepped its
+   sine to 346 mV differential peak, and at ss_hot, ff_hot and ss_hot_rlow code
+   15 fell by only 0.57 to 0.92 dB there, since the retapered string holds code
+   15 on a high tap and the front is degenerated. The sweep now runs two
+   segments further, to 779 mV.

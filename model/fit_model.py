@@ -279,6 +279,26 @@ def tanh_drop(output_over_limit):
     return float(np.interp(output_over_limit, outputs, drops))
 
 
+def linear_limit(first_out, last_out, drop):
+    """Smallest tanh limit that compresses last_out by no more than drop dB against first_out,
+    for a block that stayed linear over its whole sweep."""
+    if not 0 < first_out < last_out:
+        raise Unusable("a linear sweep needs rising segment amplitudes")
+
+    def excess(limit):
+        predicted, reference = tanh_drop(last_out / limit), tanh_drop(first_out / limit)
+        return math.inf if predicted is None or reference is None else predicted - reference - drop
+
+    low, high = last_out * math.pi / 4 * 1.0001, last_out * 1e3
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return high
+
+
 def fit_limit(levels, span=(0.05, 2.0)):
     """Tanh limit L that fits the compression of every segment whose gain lies span dB below
     the first segment's, by least squares on the drops relative to the first segment. The
@@ -286,9 +306,12 @@ def fit_limit(levels, span=(0.05, 2.0)):
     if len(levels) < 2:
         raise Unusable("fewer than two segments")
     first_out, first_gain = levels[0]
-    used = [(out, first_gain - gain) for out, gain in levels[1:] if span[0] < first_gain - gain <= span[1]]
+    drops = [(out, first_gain - gain) for out, gain in levels[1:]]
+    used = [(out, drop) for out, drop in drops if span[0] < drop <= span[1]]
     if not used:
-        raise Unusable(f"no segment compressed by {span[0]:g} to {span[1]:g} dB")
+        if any(drop > span[1] for _, drop in drops):
+            raise Unusable(f"no segment compressed by {span[0]:g} to {span[1]:g} dB")
+        return linear_limit(first_out, max(out for out, _ in drops), span[0])
 
     def cost(limit):
         total = 0.0

@@ -124,6 +124,23 @@ class Limiter(unittest.TestCase):
             ratio = fundamental(time, output, fit_model.P1DB_FREQUENCY, 0, 2 * period) / amplitude
             self.assertEqual(ratio > 10 ** (-1 / 20), expect_above)
 
+    def test_linear_sweep_gives_the_smallest_consistent_limit(self):
+        # a block that never compresses: the limit is where the last segment would drop 0.05 dB
+        levels = [(0.1, 10.0), (0.2, 10.01), (0.4, 9.99), (0.8, 9.98)]
+        limit = fit_model.fit_limit(levels)
+        drop = fit_model.tanh_drop(0.8 / limit) - fit_model.tanh_drop(0.1 / limit)
+        self.assertAlmostEqual(drop, 0.05, delta=0.002)
+        self.assertGreater(limit, 0.8)
+        # half the last swing would allow a limit about half as large, not the same one
+        half = fit_model.fit_limit([(0.1, 10.0), (0.4, 9.99)])
+        self.assertAlmostEqual(limit / half, 2.0, delta=0.2)
+
+    def test_sweep_past_the_span_without_a_point_in_it_fails(self):
+        with self.assertRaises(Unusable):
+            fit_model.fit_limit([(0.1, 10.0), (0.2, 10.0), (0.4, 7.0)])
+        with self.assertRaises(Unusable):
+            fit_model.fit_limit([(0.1, 10.0)])
+
     def test_limit_from_swing(self):
         self.assertAlmostEqual(fit_model.limit_from_p1db(1.0), 0.5 / 0.63519, delta=0.001)
         for swing in (0.0, -1.0, float("nan")):

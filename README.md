@@ -42,63 +42,119 @@ so the correction scales with the front's gain.
 
 The whole chain on transistors, its model and its sequencer, from the CI run of
 `signoff run signoff/gain_cell.toml` and `signoff run signoff/vga.toml` on a clean clone of
-commit c08e599 (both ended `SIGNOFF PASS`; 18 min 55 s on 8 cores), whose circuits, benches
-and logic are those of this commit, at the five
-corners of the specification (`tt`, `ss_hot`, `ff_cold`, `ss_cold`, `ff_hot`) and at the
-two crossings of our own (`ss_hot_rlow`: ss, 1.62 V, 125 C, low passives; `ff_cold_rhigh`:
-ff, 1.98 V, -40 C, high passives). Each figure is the worst over the corners named. The
-gain cell is drawn: where the last column says "extracted cell", all three cells are its
+commit 8c7cc82 with an empty HOME (`.ci/run`, @CI_TIME@ on 8 cores), at the five corners
+of the specification (`tt`, `ss_hot`, `ff_cold`, `ss_cold`, `ff_hot`) and at the two
+crossings of our own (`ss_hot_rlow`: ss, 1.62 V, 125 C, low passives; `ff_cold_rhigh`: ff,
+1.98 V, -40 C, high passives). Each figure is the worst over the corners named. The gain
+cell is drawn: where the last column says "extracted cell", all three cells are its
 extracted netlist (Magic, capacitance only, fingers merged) and the other blocks are
 schematics with junction areas and estimated wire loads. signoff's report calls those
 rows "on the schematic", because the other blocks are undrawn (see `signoff/pending`).
+Rows marked "own" are the project's, the others the specification's.
+
+The drawn cell's configuration ended `SIGNOFF PASS`. The chain's ended `SIGNOFF FAIL`, for
+two benches that could not measure at some corners, not for a missed specification row.
+The `model` bench stopped at ff_hot and ss_hot_rlow, where one block stayed linear over its
+whole stepped sine and the fit found no compressed segment, and `p1db_low` stopped at
+ss_hot, ff_hot and ss_hot_rlow, where its sweep ended before code 15 fell by 1 dB. Both
+are mended in the next commit (a block that stays linear gets the smallest limit that its
+sweep allows; the sweep runs two segments further). @FIX_RUNS@ The whole CI was not run
+again on that commit. Every other row of the specification passed at every corner, and the
+rows that fail are on the pending list, with their reasons, below the table.
 
 | figure | limit | result | bench, corner, netlist |
 | --- | --- | --- | --- |
-| pulse gain, top code, tt | at least 28 dB | 37.7 dB | `pulse`, tt, extracted cell |
-| pulse gain, top code | at least 28 dB | 33.9 dB | `pulse`, ss_hot_rlow (worst of 7), extracted cell |
-| gain at 100 MHz, top code | at least 28 dB | 33.9 dB (38.1 at most) | `ac`, ss_hot_rlow (worst of 7), extracted cell |
-| gain range | at least 30 dB | 35.0 dB | `ac`, ff_hot (worst of 7), extracted cell |
-| smallest step between codes | at least 0 dB | 0.57 dB | `ac`, ss_cold (worst of 7), extracted cell |
-| upper -3 dB edge, top code | at least 400 MHz | 590 MHz (876 at most) | `ac`, ss_hot (worst of 7), extracted cell |
-| upper -3 dB edge, top code (stretch) | at least 600 MHz | 590 MHz, missed | `ac`, ss_hot, extracted cell |
-| lower -3 dB edge, top code | at most 2 MHz | 0.51 MHz | `ac`, ff_cold (worst of 7), extracted cell |
-| peaking over the whole sweep, every code | at most 1.5 dB | 1.30 dB | `ac`, ff_cold (worst of 7), extracted cell |
-| peaking with Cc at 0.7 and 1.3 | at most 2.5 dB | 1.24 dB | `ac_cc`, ff_hot (worst of ff_hot, ss_cold), schematic |
-| peaking spread over Cc 0.7 to 1.3 (stretch, recorded) | none | mended 0.12 dB, plain 0.044 dB | `neutral`, ff_hot (worst of ff_hot, ss_cold), schematic |
-| input-referred noise, 10 to 400 MHz | at most 6 nV/rtHz | 3.38 nV/rtHz | `noise`, ss_hot, extracted cell |
-| output 1 dB compression, 100 MHz | at least 0.5 Vppd | 1.01 Vppd | `p1db`, ss_cold (worst of 7), extracted cell |
-| power | at most 40 mW | 28.4 mW | `power`, tt, extracted cell |
-| ring after the pulse | at most 5 % | 0.60 % | `pulse`, ff_cold (worst of 7), extracted cell |
-| CMFB phase margin | at least 45 deg | 64 deg | `stability`, ff_cold_rhigh (worst of 7), schematic |
-| offset loop phase margin | at least 45 deg | 89 deg | `stability`, ff_cold (worst of 7), schematic |
-| start-up, landing on the operating point | at most 10 us | 3.6 us | `startup`, ss_cold (worst of 7), extracted cell |
-| output offset, 30 mismatch samples (stretch) | at most 15 mV | 7.3 mV | `offset`, tt, extracted cell |
-| top gain, 30 mismatch samples | at least 28 dB | 37.1 dB | `offset`, tt, extracted cell |
-| own: top gain, 30 mismatch samples | at least 28 dB | 37.0 dB | `offset`, ff_cold, extracted cell |
-| own: range, 30 mismatch samples | at least 30 dB | 32.5 dB | `offset`, ss_cold (worst of ss_cold, ss_hot_rlow), extracted cell |
-| own: supply rejection, 1 to 100 MHz | at least 50 dB | 66.9 dB | `supply`, ss_hot_rlow (worst of 7 and ff_hot at 1.62 V), extracted cell |
-| own: output noise, 1 MHz to 10 GHz, over the gain | at most 120 uV rms | 102 uV | `noise`, ff_hot at 1.62 V (worst of 7 and that), extracted cell |
-| own: gain 10 ns after a step from code 31 | within 0.5 dB | 0.19 dB | `codestep`, ss_cold, extracted cell |
-| own: phase margin of the DAC's buffer, servo and vlow driver | at least 45 deg | 78, 67 and 51 deg | `stability`, worst of 7, schematic |
-| own: vlow above vss | at least 100 mV | 168 mV | `stability`, ss_hot_rlow (worst of 7), schematic |
-| own: saturation margin of every tail, sink and source | at least 50 mV | 67 mV | `stability`, ss_cold (worst of 6), schematic |
-| model's top-code gain against the whole chain | within 0.7 dB | 0.021 dB | `model`, ss_cold (worst of 7), model against extracted cell |
-| sequencer on the whole chain: code steps within 500 ns | at least 8 | 8 | `sequencer`, every corner of 7, extracted cell |
-| sequencer on the whole chain: pulse gain against its code's gain | within 1.5 dB | 0.29 dB | `sequencer`, ss_cold (worst of 7), extracted cell |
-| own: output baseline shift at any step, 3 mV at the offset OTA | at most 15 mV | 2.8 mV | `sequencer`, ff_hot (worst of 7), extracted cell |
-| sequencer logic bench around the model, reset test | 0 failures, 0 unknown outputs | 0 and 0 | `logic`, Icarus |
-| sequencer through the stock flow (sky130hd, 200 MHz, 5% derate) | no violation, no negative slack | 0 violations; setup 0.231 and 1.288 ns, hold 0.244 and 0.133 ns (slow, fast) | `flow` |
-| drawn cell: DRC (KLayout and Magic) and LVS (netgen) | clean | clean, 7330 um^2, 699 fF of wiring | `signoff/gain_cell.toml` |
-| drawn cell: own band in the chain's second place | at least 800 MHz | 960 MHz | `cell`, ss_hot (worst of 7), extracted cell |
+| pulse gain of the whole chain at the top code, typical corner | at least 28 dB | 35.1 | `pulse`, tt (worst of 1), extracted cell |
+| pulse gain of the whole chain at the top code | at least 28 dB | 32.4 | `pulse`, ss_hot_rlow (worst of 7), extracted cell |
+| lower -3 dB edge at the top code | at most 2 MHz | 1.41 | `ac`, ff_cold (worst of 7), extracted cell |
+| upper -3 dB edge at the top code | at least 400 MHz | 597 | `ac`, ss_hot (worst of 7), extracted cell |
+| upper -3 dB edge at the top code | at least 600 MHz (stretch) | 597, missed | `ac`, ss_hot (worst of 7), extracted cell |
+| worst gain peaking over every code | at most 1.5 dB | 1.19 | `ac`, ss_hot (worst of 7), extracted cell |
+| gain at 100 MHz, top code | at least 28 dB | 32.4 | `ac`, ss_hot_rlow (worst of 7), extracted cell |
+| top-code gain less bottom-code gain at 100 MHz | at least 30 dB | 31.2 | `ac`, ss_hot_rlow (worst of 7), extracted cell |
+| smallest gain step between neighbouring codes | at least 0 dB | 0.341 | `ac`, ss_hot_rlow (worst of 7), extracted cell |
+| worst gain peaking over every code, Cc scaled, schematic | at most 2.5 dB | 2.17 | `ac_cc`, ss_cold cc_scale=1.3 (worst of 4), schematic |
+| peaking spread of the follower-buffered cell over Cc 0.7, 1.0 and 1.3 (recorded) | recorded dB (stretch) | 0.357 | `neutral`, ss_cold (worst of 2), schematic |
+| peaking spread of the plain-neutralization cell over Cc 0.7, 1.0 and 1.3 (recorded) | recorded dB (stretch) | 0.0426 | `neutral`, ss_cold (worst of 2), schematic |
+| input-referred noise of the amplifier, source resistance excluded, rms average over 10 to 400 MHz, top code | at most 6 nV/rtHz | 4.65 | `noise`, ss_hot (worst of 1), extracted cell |
+| output swing at 1 dB gain compression, 100 MHz, top code | at least 0.5 Vppd | 0.837 | `p1db`, ss_cold (worst of 7), extracted cell |
+| supply power, averaged over an idle transient | at most 40 mW | 28.3 | `power`, tt (worst of 1), extracted cell |
+| largest output excursion 20 to 60 ns after the pulse, as a share of the pulse peak | at most 5 % | 1.58 | `pulse`, ff_cold (worst of 7), extracted cell |
+| ring after the pulse with Cc scaled, schematic | at most 5 % | 1.11 | `pulse_cc`, ff_hot cc_scale=0.7 (worst of 4), schematic |
+| worst phase margin of the gain cells' common-mode loops over the codes swept | at least 45 deg | 64 | `stability`, ff_cold_rhigh (worst of 7), schematic |
+| phase margin of the offset-cancellation loop, top code | at least 45 deg | 86.7 | `stability`, ff_cold (worst of 7), schematic |
+| from the end of the supply ramp until the output stays within 10 mV and every cell's common mode within 50 mV of their final values | at most 10 us | 5.58 | `startup`, ss_hot (worst of 7), extracted cell |
+| magnitude of the output offset, offset loop closed, top code | at most 15 mV (stretch) | 7.96 | `offset`, tt sample 3 (worst of 30), extracted cell |
+| top-code gain at 100 MHz under mismatch, offset loop closed | at least 28 dB | 34.6 | `offset`, tt sample 27 (worst of 30), extracted cell |
+| worst pulse gain against its code's gain, co-simulated sequencer on the whole chain | at most 1.5 dB | 0.127 | `sequencer`, ss_hot (worst of 7), extracted cell |
+| code steps within 500 ns of the shot, 200 MHz clock | at least 8 steps | 8 | `sequencer`, tt (worst of 7), extracted cell |
+| failed checks of the self-checking sequencer bench around the model | at most 0 failures | 0 | `logic`, tt (worst of 1), RTL, Icarus |
+| sequencer outputs unknown after reset, Icarus | at most 0 outputs | 0 | `logic`, tt (worst of 1), RTL, Icarus |
+| routing and design-rule violations of the sequencer after the stock flow | at most 0 violations | 0 | `flow`, tt (worst of 1), stock flow, sky130hd |
+| worst setup slack at the slow corner, 200 MHz, 5% derate | at least 0 ns | 0.175 | `flow`, tt (worst of 1), stock flow, sky130hd |
+| worst hold slack at the slow corner, 5% derate | at least 0 ns | 0.38 | `flow`, tt (worst of 1), stock flow, sky130hd |
+| worst setup slack at the fast corner, 200 MHz, 5% derate | at least 0 ns | 1.39 | `flow`, tt (worst of 1), stock flow, sky130hd |
+| worst hold slack at the fast corner, 5% derate | at least 0 ns | 0.133 | `flow`, tt (worst of 1), stock flow, sky130hd |
+| own: DC common-mode difference between X and the output of each cell at codes 0 and 31, across the Rf PMOS | at most 10 mV | 3.88 | `ac`, ss_hot_rlow (worst of 7), extracted cell |
+| own: smallest |Vds| - |Vdsat| of the amplifier devices, tails, sinks and current sources of the chain | at least 50 mV | -24.8, missed | `stability`, ss_hot_rlow (worst of 5), schematic |
+| own: smallest |Vds| - |Vdsat| of the amplifier devices, tails, sinks and current sources, fast transistors, 125 C, 1.62 V | at least 50 mV | 20.8, missed | `stability`, ff_hot vdd=1.62 (worst of 1), schematic |
+| own: pulse gain of the whole chain at the top code, fast transistors, 125 C, 1.62 V | at least 28 dB | 32.3 | `pulse`, ff_hot vdd=1.62 (worst of 1), extracted cell |
+| own: output 1 dB compression at 100 MHz, top code, fast transistors, 125 C, 1.62 V | at least 0.5 Vppd | 0.969 | `p1db`, ff_hot vdd=1.62 (worst of 1), extracted cell |
+| own: output noise from 1 MHz to 10 GHz, source resistors noiseless, over the gain at 100 MHz, top code | at most 120 uV | 124, missed | `noise`, ss_hot_rlow (worst of 7), extracted cell |
+| own: output noise from 1 MHz to 10 GHz over the gain at 100 MHz, top code, fast transistors, 125 C, 1.62 V | at most 120 uV | 129, missed | `noise`, ff_hot vdd=1.62 (worst of 1), extracted cell |
+| own: top-code gain at 100 MHz under mismatch, offset loop closed, fast and cold | at least 28 dB | 35.1 | `offset`, ff_cold sample 13 (worst of 30), extracted cell |
+| own: input-referred differential rejection of a ripple on vdd, worst of 1, 10 and 100 MHz, top code | at least 50 dB | 62.6 | `supply`, ff_cold (worst of 7), extracted cell |
+| own: input-referred differential rejection of a ripple on vdd, worst of 1, 10 and 100 MHz, top code, fast transistors, 125 C, 1.62 V | at least 50 dB | 63.4 | `supply`, ff_hot vdd=1.62 (worst of 1), extracted cell |
+| own: top-code gain at 100 MHz with the input common mode at 1.0 and 1.3 V, against 1.1 V, largest change; the output common mode is printed beside it | at most 0.5 dB | 0.49 | `common_mode`, ss_hot_rlow (worst of 7), extracted cell |
+| own: supply power of the idle chain at the top code, fast transistors, 125 C, 1.98 V | at most 40 mW (stretch) | 55.8, missed | `power`, ff_hot (worst of 1), extracted cell |
+| own: gain of a 1 mV pulse 10 ns after a step from code 31 to 0 and to 15, against the same code held, magnitude | at most 0.5 dB | 0.04 | `codestep`, ss_cold (worst of 1), extracted cell |
+| own: vctrl's distance from its held value 10 ns after a step from code 31 to 0 and to 15, share of the step | at most 1 % | 0.477 | `codestep`, ss_hot (worst of 7), extracted cell |
+| own: worst phase margin of the DAC's vcm buffer at codes 31, 15 and 0 | at least 45 deg | 81.3 | `stability`, ss_hot_rlow (worst of 7), schematic |
+| own: worst phase margin of the code-0 servo, opened between its hold capacitor and the vlow driver | at least 45 deg | 48.9 | `stability`, ff_hot (worst of 7), schematic |
+| own: worst phase margin of the vlow driver's own loop, opened at its sink gate | at least 45 deg | 51.2 | `stability`, ff_cold_rhigh (worst of 7), schematic |
+| own: height of the servoed string bottom vlow above vss | at least 100 mV | 183 | `stability`, ss_hot_rlow (worst of 7), schematic |
+| own: smallest |Vds| - |Vdsat| of the DAC's amplifier, tail, sink and driver devices | at least 50 mV | 58.2 | `stability`, ss_cold (worst of 7), schematic |
+| own: sigma over mismatch of the replica stack's resistance against the reference's, the servo's own error | at most 1 % | 0.63 | `stability`, ff_cold_rhigh, sigma of 30 samples (worst of 1), schematic |
+| own: top-code gain less code-0 gain at 100 MHz under mismatch | at least 30 dB | 27.1, missed | `offset`, ss_cold sample 27 (worst of 60), extracted cell |
+| own: largest shift of the output baseline at any step of the ramp from its value before the shot, 3 mV in series with the offset OTA's input | at most 15 mV | 4.26 | `sequencer`, ff_hot (worst of 7), extracted cell |
+| own: largest move of the top-code gain at 100 MHz for the bench's bias current at 80 and 120 uA, against 100 uA | at most 0.3 dB | 0.167 | `bias_tolerance`, ss_cold (worst of 7), extracted cell |
+| own: from the end of a 30 us supply ramp until the output stays within 10 mV and every cell's common mode within 50 mV of their final values | at most 10 us | 0 | `startup_slow`, ss_cold (worst of 1), extracted cell |
+| own: smallest |Vds| - |Vdsat| of the bias core's M2 units, whose margin keeps the core's current independent of ibias | at least 100 mV | 104 | `stability`, ss_cold (worst of 7), schematic |
+| own: 2 ns shots, spread evenly over the clock period, that start no sequence | at most 0 shots | 0 | `logic`, tt (worst of 1), RTL, Icarus |
+| own: clock phases at which the logic bench fires a 2 ns shot | at least 12 phases | 16 | `logic`, tt (worst of 1), RTL, Icarus |
+| own: latest less earliest arrival of any code bit at its port, the worse of slow and fast, 5% derate | at most 1 ns | 0.65 | `flow`, tt (worst of 1), stock flow, sky130hd |
+| own: output 1 dB compression at 100 MHz, code 30, the string's top tap | at least 0.5 Vppd | 0.688 | `p1db`, ss_cold (worst of 7), extracted cell |
+| own: largest gain step between neighbouring codes at 100 MHz | at most 2 dB | 1.87 | `ac`, ff_hot (worst of 7), extracted cell |
+| own: smallest gain step of the chain across a switch of the input stage's degeneration (codes 24, 20, 16, 12, 8 against the code below) | at least 0 dB | 0.341 | `front_steps`, ss_hot_rlow (worst of 7), extracted cell |
+| own: largest gain step of the chain across a switch of the input stage's degeneration | at most 2 dB | 1.69 | `front_steps`, ss_cold (worst of 7), extracted cell |
+| own: smallest gain step across a front switch under mismatch | at least 0 dB | 0.562 | `front_steps`, ss_cold sample 7 (worst of 60), extracted cell |
+| own: gain at 100 MHz with +20 and -20 mV of DC offset at the input against the offset-free gain, top code and code 0, magnitude | at most 0.5 dB | 0.147 | `offset_range`, ss_cold (worst of 7), extracted cell |
+| own: output offset with +20 and -20 mV of DC offset at the input, offset loop closed, top code and code 0, magnitude | at most 15 mV | 9.76 | `offset_range`, ss_hot_rlow (worst of 7), extracted cell |
+| own: gain of a 1 mV pulse 10 ns after a step across the front switches (24 to 23 and 20 to 19) with +20 and -20 mV of DC input offset, against the same code held, magnitude | at most 0.5 dB | 0.0496 | `codestep_front`, ss_cold (worst of 1), extracted cell |
+| own: gain of a 1 mV pulse 10 ns after a step across the front switches (16 to 15 and 12 to 11) with +20 and -20 mV of DC input offset, against the same code held, magnitude | at most 0.5 dB | 0.036 | `codestep_front_mid`, ss_cold (worst of 1), extracted cell |
+| own: gain of a 1 mV pulse 10 ns after a step across the front switch from 8 to 7 with +20 and -20 mV of DC input offset, against the same code held, magnitude | at most 0.5 dB | 0.0234 | `codestep_front_low`, ss_cold (worst of 1), extracted cell |
+| drawn cell: DRC (KLayout and Magic) and LVS (netgen) | clean | clean, 7330 um^2 | `signoff/gain_cell.toml` |
+| drawn cell: own band in the chain's second place | at least 800 MHz | 964 MHz | `cell`, ss_hot (worst of 7), extracted cell |
+
+Open in `signoff/pending`, each with its best figure and the attempts made: the 600 MHz
+stretch edge (596.6 MHz at ss_hot); the output 1 dB point at code 0 at ss_cold (0.38
+Vppd, where cells 1 and 2 compress at their code-0 taps); the range under mismatch at
+ss_cold (27.1 dB in the worst of 30 samples); the saturation margin of the cells' tails
+and the integrated output noise at the slow, hot, low-supply crossing and at ff_hot with
+1.62 V, where the saturated bias core now gives its full constant-gm current to cells that
+were sized on less; the model's 1 dB point at code 0; a tool row on signoff's label of the
+chain rows; and the review findings on the drawn cell and the second channel that wait for
+the blocks to be drawn and the channel to be added. The CI run took longer than its
+30-minute aim (@CI_TIME@), mostly in the model bench (about 12 minutes a corner) and the
+code steps across the front switches.
 
 The datasheet (`doc/datasheet.rst`) gives every row at every corner from that run, the
-gain law per code and the main curves. Two items stay open in `signoff/pending`: the
-600 MHz stretch edge, which the drawn cell misses at ss_hot, and a tool row on signoff's
-label of the chain rows. The layout is described in `doc/layout.rst`, the crossings
-outside CI are in `doc/crossings.rst` (`make crossings`), and the plan's budgets that are
-not met are in `doc/design_notes.rst`. The real-number model, the sequencer and its
-co-simulation have their own notes (`doc/model.rst`, `doc/logic.rst`,
-`doc/sequencer.rst`).
+operating ranges (input and output common mode, input offset, bias current and power at
+ff_hot), the gain law per code and the main curves. The layout is described in
+`doc/layout.rst`, the crossings outside CI in `doc/crossings.rst` (`make crossings`, not
+run again since the front end moved), and the failures met in `doc/design_notes.rst`. The
+real-number model, the sequencer and its co-simulation have their own notes
+(`doc/model.rst`, `doc/logic.rst`, `doc/sequencer.rst`).
 
 ## Running it
 
