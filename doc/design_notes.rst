@@ -1119,11 +1119,14 @@ split into three decks that run side by side (``codestep_front``,
 
 Benches that could not measure in the CI run
    The CI run of commit 8c7cc82 stopped two benches at some corners. The
-   ``model`` fit refused a block that stayed within 0.05 dB over its whole
-   stepped sine at ff_hot and ss_hot_rlow ("no segment compressed"). Such a
-   block now gets the smallest tanh limit that its sweep allows, the one that
-   would drop its last segment by 0.05 dB, and a sweep that jumps past the
-   fitted span without a point in it still fails. ``p1db_low`` stepped its
+   ``model`` fit found no segment compressed by 0.05 to 2 dB at ff_hot and
+   ss_hot_rlow, where the front at code 0 rises by up to 1 dB and then falls
+   3.7 dB within one step of its stepped sine. The fit now takes the first
+   segment past the span on its own when none lies in it, and a block that
+   stays within 0.05 dB over its whole sweep gets the smallest tanh limit that
+   its sweep allows, the one that would drop its last segment by 0.05 dB. The
+   block runs of both corners then fit at every code (checked offline on their
+   tables). ``p1db_low`` stepped its
    sine to 346 mV differential peak, and at ss_hot, ff_hot and ss_hot_rlow code
    15 fell by only 0.57 to 0.92 dB there, since the retapered string holds code
    15 on a high tap and the front is degenerated. The sweep now runs two

@@ -309,9 +309,12 @@ def fit_limit(levels, span=(0.05, 2.0)):
     drops = [(out, first_gain - gain) for out, gain in levels[1:]]
     used = [(out, drop) for out, drop in drops if span[0] < drop <= span[1]]
     if not used:
-        if any(drop > span[1] for _, drop in drops):
-            raise Unusable(f"no segment compressed by {span[0]:g} to {span[1]:g} dB")
-        return linear_limit(first_out, max(out for out, _ in drops), span[0])
+        beyond = [(out, drop) for out, drop in drops if drop > span[1]]
+        if not beyond:
+            return linear_limit(first_out, max(out for out, _ in drops), span[0])
+        # The front at code 0 expands a little and then collapses within one step of the
+        # sweep, so the fit takes the first segment past the span on its own.
+        used = [min(beyond)]
 
     def cost(limit):
         total = 0.0

@@ -135,9 +135,12 @@ class Limiter(unittest.TestCase):
         half = fit_model.fit_limit([(0.1, 10.0), (0.4, 9.99)])
         self.assertAlmostEqual(limit / half, 2.0, delta=0.2)
 
-    def test_sweep_past_the_span_without_a_point_in_it_fails(self):
-        with self.assertRaises(Unusable):
-            fit_model.fit_limit([(0.1, 10.0), (0.2, 10.0), (0.4, 7.0)])
+    def test_sweep_past_the_span_fits_its_first_point_beyond(self):
+        # gain that rises, then falls 3 dB in one step: the limit gives that 3 dB drop there
+        levels = [(0.1, 10.0), (0.2, 10.5), (0.4, 7.0), (0.8, 2.0)]
+        limit = fit_model.fit_limit(levels)
+        drop = fit_model.tanh_drop(0.4 / limit) - fit_model.tanh_drop(0.1 / limit)
+        self.assertAlmostEqual(drop, 3.0, delta=0.05)
         with self.assertRaises(Unusable):
             fit_model.fit_limit([(0.1, 10.0)])
 

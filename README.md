@@ -58,7 +58,7 @@ The `model` bench stopped at ff_hot and ss_hot_rlow, where one block stayed line
 whole stepped sine and the fit found no compressed segment, and `p1db_low` stopped at
 ss_hot, ff_hot and ss_hot_rlow, where its sweep ended before code 15 fell by 1 dB. Both
 are mended in the next commit (a block that stays linear gets the smallest limit that its
-sweep allows; the sweep runs two segments further). @FIX_RUNS@ The whole CI was not run
+sweep allows; the sweep runs two segments further). @FIX_RUNS@ On that commit, `signoff sim signoff/vga.toml p1db_low` at ss_hot, ff_hot, ss_hot_rlow and ss_cold gave 0.55 to 1.05 Vppd at code 15 (row met) and 0.38 to 1.23 Vppd at code 0 (missed at ss_cold only, as pending). The whole CI was not run
 again on that commit. Every other row of the specification passed at every corner, and the
 rows that fail are on the pending list, with their reasons, below the table.
 
