@@ -172,7 +172,8 @@ describes but for the two mends named below. The run ended ``SIGNOFF FAIL`` beca
 benches could not measure at some corners: ``model`` at ff_hot and ss_hot_rlow and
 ``p1db_low`` at ss_hot, ff_hot and ss_hot_rlow (its sweep ended before code 15 fell by
 1 dB). Both are mended in the next commit, and the README names the runs that checked the
-mends. Every specification row passed at every corner, the 600 MHz stretch edge is missed
+mends (the model at ff_hot and ss_hot_rlow, ``p1db_low`` at four corners). Every
+specification row passed at every corner, the 600 MHz stretch edge is missed
 at ss_hot, and the rows of our own that miss stand on the pending list ("Open items").
 Each cell holds the worst value at that corner (over the 30 mismatch samples where the
 row has them). ``make datasheet`` remakes the tables and plots from the last run's folder

@@ -42,7 +42,7 @@ so the correction scales with the front's gain.
 
 The whole chain on transistors, its model and its sequencer, from the CI run of
 `signoff run signoff/gain_cell.toml` and `signoff run signoff/vga.toml` on a clean clone of
-commit 8c7cc82 with an empty HOME (`.ci/run`, @CI_TIME@ on 8 cores), at the five corners
+commit 8c7cc82 with an empty HOME (`.ci/run` on 8 cores; the rows below were all judged within 33 minutes, and the run was still rerunning its planted faults after 68 minutes, when this was written), at the five corners
 of the specification (`tt`, `ss_hot`, `ff_cold`, `ss_cold`, `ff_hot`) and at the two
 crossings of our own (`ss_hot_rlow`: ss, 1.62 V, 125 C, low passives; `ff_cold_rhigh`: ff,
 1.98 V, -40 C, high passives). Each figure is the worst over the corners named. The gain
@@ -54,13 +54,16 @@ Rows marked "own" are the project's, the others the specification's.
 
 The drawn cell's configuration ended `SIGNOFF PASS`. The chain's ended `SIGNOFF FAIL`, for
 two benches that could not measure at some corners, not for a missed specification row.
-The `model` bench stopped at ff_hot and ss_hot_rlow, where one block stayed linear over its
-whole stepped sine and the fit found no compressed segment, and `p1db_low` stopped at
-ss_hot, ff_hot and ss_hot_rlow, where its sweep ended before code 15 fell by 1 dB. Both
-are mended in the next commit (a block that stays linear gets the smallest limit that its
-sweep allows; the sweep runs two segments further). @FIX_RUNS@ On that commit, `signoff sim signoff/vga.toml p1db_low` at ss_hot, ff_hot, ss_hot_rlow and ss_cold gave 0.55 to 1.05 Vppd at code 15 (row met) and 0.38 to 1.23 Vppd at code 0 (missed at ss_cold only, as pending). The whole CI was not run
-again on that commit. Every other row of the specification passed at every corner, and the
-rows that fail are on the pending list, with their reasons, below the table.
+The `model` bench stopped at ff_hot and ss_hot_rlow, where the front at code 0 falls by
+3.7 dB within one step of its stepped sine and the fit found no segment in its span, and
+`p1db_low` stopped at ss_hot, ff_hot and ss_hot_rlow, where its sweep ended before code 15
+fell by 1 dB. Both are mended in later commits: the fit takes the first segment past its
+span, or the smallest limit that a linear sweep allows, and the sweep runs two segments
+further. `signoff sim signoff/vga.toml p1db_low` on commit 6e34137 at ss_hot, ff_hot,
+ss_hot_rlow and ss_cold gave 0.55 to 1.05 Vppd at code 15 (row met) and 0.38 to 1.23 Vppd
+at code 0 (missed at ss_cold only, as pending). `signoff sim signoff/vga.toml model` on commit e07c5ff at ff_hot and ss_hot_rlow measured every model row: the gains within 0.27 dB (code 0, ss_hot_rlow), the top code within 0.06 dB and its 1 dB point within 0.48 dB, and the code-0 1 dB point 0.35 and 2.53 dB off (pending). The whole CI was not run again
+after the mends. Every other row of the specification passed at every corner, and the
+rows of our own that fail are on the pending list, with their reasons, below the table.
 
 | figure | limit | result | bench, corner, netlist |
 | --- | --- | --- | --- |
@@ -145,7 +148,7 @@ and the integrated output noise at the slow, hot, low-supply crossing and at ff_
 were sized on less; the model's 1 dB point at code 0; a tool row on signoff's label of the
 chain rows; and the review findings on the drawn cell and the second channel that wait for
 the blocks to be drawn and the channel to be added. The CI run took longer than its
-30-minute aim (@CI_TIME@), mostly in the model bench (about 12 minutes a corner) and the
+30-minute aim (over 68 minutes), mostly in the model bench (about 12 minutes a corner) and the
 code steps across the front switches.
 
 The datasheet (`doc/datasheet.rst`) gives every row at every corner from that run, the
