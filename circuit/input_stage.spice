@@ -12,6 +12,8 @@ XMTXA xa ib vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=6
 XMTXB xb ib vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 
 * input pair
+* W=90 at 1.2 mA keeps gm near 15 mS at ss_hot for the noise row (4.7 nV/rtHz there); lvt leaves
+* the split tails room at a 1.0 V input common mode at ss_hot_rlow.
 XM1A outn inp sa vss sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=15 ad=13.92 as=13.92 pd=100.64 ps=100.64
 XM1B outp inn sb vss sky130_fd_pr__nfet_01v8_lvt W=90 L=0.15 nf=15 ad=13.92 as=13.92 pd=100.64 ps=100.64
 
@@ -34,7 +36,10 @@ XRLB4 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 * degeneration ladder
 * Switch k shorts the ladder at rung k, so the outermost closed switch sets the degeneration and
 * each opened switch takes about 4.3 dB. No DC current flows in the ladder, so switching moves no
-* bias point. Keep the switches small: their junctions, with the tails', bypass the ladder above a
+* bias point. The rung lengths were trimmed on the chain at tt for steps of 4.28, 4.29, 4.25,
+* 4.54 and 3.45 dB; three and two parallel units in the first rungs keep their length above the
+* kit's minimum. Switch widths fall with the rung's resistance so each on-resistance stays under
+* a tenth of its rung. Keep the switches small: their junctions, with the tails', bypass the ladder above a
 * few hundred MHz and lift the low codes' peaking.
 XRM1A0 sa Ma1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
 XRM1B0 sb Mb1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
