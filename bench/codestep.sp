@@ -50,7 +50,7 @@ foreach code 0 15
       alter @vsp[pwl] = [ 0 1.1 15n 1.1 15.3n 1.1005 17n 1.1005 17.3n 1.1 ]
       alter @vsn[pwl] = [ 0 1.1 15n 1.1 15.3n 1.0995 17n 1.0995 17.3n 1.1 ]
     end
-    tran 5p 25n
+    tran 10p 25n
     linearize v(sp) v(sn) v(outp) v(outn) v(xdut.vctrl)
     let vsrc = v(sp) - v(sn)
     let vout = v(outp) - v(outn)

@@ -57,7 +57,7 @@ foreach target $targets
         alter @vsp[pwl] = [ 0 $&high 15n $&high 15.3n $&high_pulse 17n $&high_pulse 17.3n $&high ]
         alter @vsn[pwl] = [ 0 $&low 15n $&low 15.3n $&low_pulse 17n $&low_pulse 17.3n $&low ]
       end
-      tran 5p 25n
+      tran 10p 25n
       linearize v(sp) v(sn) v(outp) v(outn) v(xdut.vctrl)
       let vsrc = v(sp) - v(sn)
       let vout = v(outp) - v(outn)

@@ -17,7 +17,7 @@ bsn sn 0 v = 2.2 - v(sp)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p 600n
+tran 50p 600n
 linearize v(sp) v(sn) v(outp) v(outn)
 let vsrc = v(sp) - v(sn)
 let vout = v(outp) - v(outn)
@@ -27,7 +27,7 @@ destroy all
 * code 30, where the string top, not vdd, holds the Rf PMOS off
 alterparam code = 30
 reset
-tran 20p 600n
+tran 50p 600n
 linearize v(sp) v(sn) v(outp) v(outn)
 let vsrc = v(sp) - v(sn)
 let vout = v(outp) - v(outn)

@@ -19,7 +19,7 @@ set wr_vecnames
 foreach value 15 0
   alterparam code = $value
   reset
-  tran 20p 420n
+  tran 50p 420n
   linearize v(sp) v(sn) v(outp) v(outn) v(xdut.s0p) v(xdut.s0n) v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(xdut.s3p) v(xdut.s3n)
   let vsrc = v(sp) - v(sn)
   let s0 = v(xdut.s0p) - v(xdut.s0n)

@@ -142,10 +142,6 @@ foreach device xms1 xms2
   let overdrive = overdrive + (abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth])) / 2
 end
 let servo_overdrive_ratio = overdrive / (servo_drop_mv / 1000)
-* resistance of the replica stack against the reference's, each from its own sink current
-let current_a = @m.xdut.xcore.xdac.xmsa.msky130_fd_pr__nfet_01v8[id]
-let current_b = @m.xdut.xcore.xdac.xmsb.msky130_fd_pr__nfet_01v8[id]
-let servo_error_pct = 100 * ((v(vcmb) - v(xdut.xcore.xdac.na)) * current_b / ((v(vcmb) - v(xdut.xcore.xdac.nb)) * current_a) - 1)
 let dac_sat_margin_mv = 1e9
 foreach device xm1 xm2 xmt xma1 xma2 xmts xmth xmsa xmsb xmk xmtp xmtc
   let margin = 1000 * (abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
@@ -167,7 +163,7 @@ let margin = 1000 * (abs(@m.xdut.xcore.xdac.xmf.msky130_fd_pr__nfet_01v8_lvt[vds
 if margin < dac_sat_margin_mv
   let dac_sat_margin_mv = margin
 end
-print vlow_margin_mv dac_buffer_offset_mv servo_drop_mv servo_overdrive_ratio servo_error_pct dac_sat_margin_mv
+print vlow_margin_mv dac_buffer_offset_mv servo_drop_mv servo_overdrive_ratio dac_sat_margin_mv
 
 * DAC loops: vcm buffer, code-0 servo and vlow driver, each opened at the gate it drives
 setplot const

@@ -1,6 +1,6 @@
-* blocks_ac.inc: each block's transfer between its real neighbours, the noise and the DAC's level at
-* every code, and the DAC's step from code 31 to 0
-* The including deck brings in the kit header and the block netlists.
+* blocks_ac.inc: each block between its real neighbours, for the transfer, the noise and the DAC's
+* level at each code, and the DAC's step from code 31 to 0
+* The including deck brings in the kit header, the block netlists and its own control section.
 
 .param code=31
 .param bit0={floor(code)-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
@@ -84,76 +84,3 @@ cr0n r_s0n 0 8f
 xrc1 r_s0p r_s0n r_s1p r_s1n vctrl r_cm1 r_cm1 r_ib_c1 vdd 0 gain_cell
 cr1p r_s1p 0 5f
 cr1n r_s1n 0 5f
-
-.control
-set wr_singlescale
-set wr_vecnames
-op
-setplot const
-let supply = op1.v(vdd)
-
-let code = 31
-while code >= 0
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit4 = floor(code/16) - 2*floor(code/32)
-  let level = bit0*supply
-  alter vb0 dc = $&level
-  let level = bit1*supply
-  alter vb1 dc = $&level
-  let level = bit2*supply
-  alter vb2 dc = $&level
-  let level = bit3*supply
-  alter vb3 dc = $&level
-  let level = bit4*supply
-  alter vb4 dc = $&level
-
-  ac dec 20 1k 10g
-  let f_src_r = real(v(f_sp) - v(f_sn))
-  let f_src_i = imag(v(f_sp) - v(f_sn))
-  let f_s0_r = real(v(f_s0p) - v(f_s0n))
-  let f_s0_i = imag(v(f_s0p) - v(f_s0n))
-  let f_s1_r = real(v(f_s1p) - v(f_s1n))
-  let f_s1_i = imag(v(f_s1p) - v(f_s1n))
-  let b_s1_r = real(v(b_s1p) - v(b_s1n))
-  let b_s1_i = imag(v(b_s1p) - v(b_s1n))
-  let b_s2_r = real(v(b_s2p) - v(b_s2n))
-  let b_s2_i = imag(v(b_s2p) - v(b_s2n))
-  let b_s3_r = real(v(b_s3p) - v(b_s3n))
-  let b_s3_i = imag(v(b_s3p) - v(b_s3n))
-  let b_out_r = real(v(b_outp) - v(b_outn))
-  let b_out_i = imag(v(b_outp) - v(b_outn))
-  let r_s0_r = real(v(r_s0p) - v(r_s0n))
-  let r_s0_i = imag(v(r_s0p) - v(r_s0n))
-  wrdata blocks_c$&code f_src_r f_src_i f_s0_r f_s0_i f_s1_r f_s1_i b_s1_r b_s1_i b_s2_r b_s2_i b_s3_r b_s3_i b_out_r b_out_i r_s0_r r_s0_i
-  destroy all
-  setplot const
-
-  * DAC level, and rms noise over 10 to 400 MHz: the front's referred to its source, the
-  * back's at its output and at the first cell's output
-  op
-  let dac = v(vctrl)
-  echo "dac_level $&code $&dac"
-  destroy all
-  setplot const
-  noise v(f_s1p, f_s1n) vsig dec 10 10meg 400meg
-  echo "front_noise $&code $&inoise_total"
-  destroy all
-  setplot const
-  noise v(b_outp, b_outn) vbp dec 10 10meg 400meg
-  echo "back_noise $&code $&onoise_total"
-  destroy all
-  setplot const
-  noise v(b_s1p, b_s1n) vbp dec 10 10meg 400meg
-  echo "first_cell_noise $&code $&onoise_total"
-  destroy all
-  setplot const
-  let code = code - 1
-end
-
-* the DAC from code 31 to code 0 at 5 ns
-tran 20p 60n
-wrdata dac_step v(vctrl)
-.endc

@@ -7,6 +7,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,11 @@ from netlist import pick, subcircuits  # noqa: E402
 import fit_model  # noqa: E402
 
 SPICE_TIMEOUT = 600
+
+# The block and chain decks of one stage are independent, so they run side by side, each
+# ngspice on one thread; the codes of blocks_ac are split over several decks for that.
+WORKERS = 6
+AC_DECKS = 6
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -36,6 +42,11 @@ SINE_FROM = 100e-9
 LIMIT_CODES = (0, 8, 15, 23, 30, 31)
 GAIN_CODES = (0, 15, 30, 31)
 P1DB_CODES = (0, 31)
+
+# differential nodes of blocks_ac, in the columns that the fit reads
+BLOCK_NODES = (("f_src", "v(f_sp) - v(f_sn)"), ("f_s0", "v(f_s0p) - v(f_s0n)"), ("f_s1", "v(f_s1p) - v(f_s1n)"),
+               ("b_s1", "v(b_s1p) - v(b_s1n)"), ("b_s2", "v(b_s2p) - v(b_s2n)"), ("b_s3", "v(b_s3p) - v(b_s3n)"),
+               ("b_out", "v(b_outp) - v(b_outn)"), ("r_s0", "v(r_s0p) - v(r_s0n)"))
 
 # block transients: the first segment's output peak at the measured node
 BLOCK_FIRST_PEAK = 0.06
@@ -137,16 +148,62 @@ def model_p1db(folder, params, code, steps, segment, settle, name):
     return p1db_figures(time_axis, source, output, SINE_FREQUENCY, segment, len(steps), settle)["vout_ppd"]
 
 
-def block_tran_control(amplitudes):
-    """Control section of blocks_tran: the rest at the top code, then each code's stepped sines.
-    amplitudes: {code: (front, back)} first-segment peaks at the two sources."""
-    lines = [".control", "set wr_singlescale", "set wr_vecnames", "op",
-             "let rest_out = v(p_outp) - v(p_outn)", "let rest_s3 = v(p_s3p) - v(p_s3n)",
-             "print rest_out rest_s3", "destroy all"]
+def in_parallel(jobs):
+    """Each (function, arguments) of jobs on WORKERS threads; their results in order, or the
+    first job's error once all have ended."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+        return [future.result() for future in futures]
+
+
+def code_decks(count=fit_model.CODES, decks=AC_DECKS):
+    """The codes from the top down, split into decks of nearly equal length."""
+    codes = list(range(count - 1, -1, -1))
+    return [codes[k * count // decks:(k + 1) * count // decks] for k in range(decks)]
+
+
+def blocks_ac_control(codes):
+    """Control section of one blocks_ac deck: at each code the blocks' AC, the DAC's level and
+    the rms noise over 10 to 400 MHz (the front's referred to its source, the back's at its
+    output and at its first cell's output)."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames", "op", "setplot const",
+             "let supply = op1.v(vdd)"]
+    for code in codes:
+        for bit in range(5):
+            lines += [f"let level = {(code >> bit) & 1} * supply", f"alter vb{bit} dc = $&level"]
+        lines += ["ac dec 20 1k 10g"]
+        for name, node in BLOCK_NODES:
+            lines += [f"let {name}_r = real({node})", f"let {name}_i = imag({node})"]
+        lines += [f"wrdata blocks_c{code} " + " ".join(f"{name}_r {name}_i" for name, _ in BLOCK_NODES),
+                  "destroy all", "setplot const",
+                  "op", "let dac = v(vctrl)", f'echo "dac_level {code} $&dac"', "destroy all", "setplot const",
+                  "noise v(f_s1p, f_s1n) vsig dec 10 10meg 400meg",
+                  f'echo "front_noise {code} $&inoise_total"', "destroy all", "setplot const",
+                  "noise v(b_outp, b_outn) vbp dec 10 10meg 400meg",
+                  f'echo "back_noise {code} $&onoise_total"', "destroy all", "setplot const",
+                  "noise v(b_s1p, b_s1n) vbp dec 10 10meg 400meg",
+                  f'echo "first_cell_noise {code} $&onoise_total"', "destroy all", "setplot const"]
+    return "\n".join(lines + [".endc"])
+
+
+def dac_step_control():
+    """Control section of dac_step: the DAC from code 31 to code 0 at 5 ns."""
+    return "\n".join([".control", "set wr_singlescale", "set wr_vecnames", "tran 50p 60n",
+                      "wrdata dac_step v(vctrl)", ".endc"])
+
+
+def block_tran_control(amplitudes, rest=True):
+    """Control section of a blocks_tran deck: the rest at the top code (where rest is set), then
+    each code's stepped sines. amplitudes: {code: (front, back)} first-segment peaks at the two
+    sources."""
+    lines = [".control", "set wr_singlescale", "set wr_vecnames"]
+    if rest:
+        lines += ["op", "let rest_out = v(p_outp) - v(p_outn)", "let rest_s3 = v(p_s3p) - v(p_s3n)",
+                  "print rest_out rest_s3", "destroy all"]
     for code, (front, back) in sorted(amplitudes.items()):
         lines += [f"alterparam code = {code}", f"alterparam front_amp = {front:.6g}",
                   f"alterparam back_amp = {back:.6g}", "reset",
-                  f"tran 20p {fit_model.P1DB_COUNT * fit_model.P1DB_SEGMENT:.6g}",
+                  f"tran 50p {fit_model.P1DB_COUNT * fit_model.P1DB_SEGMENT:.6g}",
                   "linearize v(f_sp) v(f_sn) v(f_s1p) v(f_s1n) v(p_s1p) v(p_s1n) v(p_outp) v(p_outn)",
                   "let front_in = v(f_sp) - v(f_sn)", "let front_out = v(f_s1p) - v(f_s1n)",
                   "let back_in = v(p_s1p) - v(p_s1n)", "let back_out = v(p_outp) - v(p_outn)",
@@ -162,7 +219,7 @@ def chain_tran_control(steps):
             raise Unusable(f"{len(levels)} segments for code {code}, chain_tran holds {len(CHAIN_STEPS)}")
         lines.append(f"alterparam code = {code}")
         lines += [f"alterparam step{k} = {level:.6g}" for k, level in enumerate(levels)]
-        lines += ["reset", f"tran 20p {len(levels) * CHAIN_SEGMENT:.6g}",
+        lines += ["reset", f"tran 50p {len(levels) * CHAIN_SEGMENT:.6g}",
                   "linearize v(sp) v(sn) v(outp) v(outn)",
                   "let vsrc = v(sp) - v(sn)", "let vout = v(outp) - v(outn)",
                   f"wrdata chain_p1db_c{code} vsrc vout", "destroy all"]
@@ -199,12 +256,25 @@ def main():
             raise Unusable(f"{path}: no such file")
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    # block runs
-    ngspice(folder, "blocks_ac", [header, netlist, ROOT / "model" / "blocks_ac.inc"], "")
+    # block runs, and the chain's small signal beside them
+    blocks_ac = [ROOT / "model" / "blocks_ac.inc"]
+    includes = [header, netlist, cells, ROOT / "bench" / "drive.inc"]
+    decks = code_decks()
+    jobs = [(ngspice, (folder, f"blocks_ac_{k}", [header, netlist] + blocks_ac, blocks_ac_control(codes)))
+            for k, codes in enumerate(decks)]
+    jobs += [(ngspice, (folder, "dac_step", [header, netlist] + blocks_ac, dac_step_control())),
+             (ngspice, (folder, "chain_ac", includes + [ROOT / "model" / "chain_ac.inc"], vga_subcircuits()))]
+    logs = in_parallel(jobs)
+    (folder / "blocks_ac.log").write_text("".join(logs[:len(decks)]))
+    chain = logs[-1]
     blocks = fit_model.read_blocks(folder)
-    log = ngspice(folder, "blocks_tran", [header, netlist, ROOT / "model" / "blocks_tran.inc"],
-                  block_tran_control(block_amplitudes(blocks, LIMIT_CODES)))
-    rest = {name: printed_value(log, name, "blocks_tran") for name in ("rest_out", "rest_s3")}
+    amplitudes = block_amplitudes(blocks, LIMIT_CODES)
+    logs = in_parallel([(ngspice, (folder, f"blocks_tran_c{code}",
+                                   [header, netlist, ROOT / "model" / "blocks_tran.inc"],
+                                   block_tran_control({code: amplitudes[code]}, rest=code == max(LIMIT_CODES))))
+                        for code in LIMIT_CODES])
+    rest_log = logs[LIMIT_CODES.index(max(LIMIT_CODES))]
+    rest = {name: printed_value(rest_log, name, "blocks_tran") for name in ("rest_out", "rest_s3")}
     (folder / "blocks_figures").write_text("".join(f"{name} = {value!r}\n" for name, value in rest.items()))
     blocks_done = time.monotonic()
 
@@ -236,13 +306,12 @@ def main():
                     for code, steps in chain_steps.items()}
 
     # the whole chain
-    includes = [header, netlist, cells, ROOT / "bench" / "drive.inc"]
-    chain = ngspice(folder, "chain_ac", includes + [ROOT / "model" / "chain_ac.inc"], vga_subcircuits())
     chain_gains = {code: printed_value(chain, f"chain_db_c{code}", "chain_ac") for code in GAIN_CODES}
     sweep = read_table(folder / "chain_sweep", least=10)
     chain_low, chain_high = fit_model.band_edges(column(sweep, "frequency"), column(sweep, "gdb"))
-    ngspice(folder, "chain_tran", includes + [ROOT / "model" / "chain_tran.inc"],
-            vga_subcircuits() + "\n" + chain_tran_control(chain_steps))
+    in_parallel([(ngspice, (folder, f"chain_tran_c{code}", includes + [ROOT / "model" / "chain_tran.inc"],
+                            vga_subcircuits() + "\n" + chain_tran_control({code: steps})))
+                 for code, steps in chain_steps.items()])
     chain_swings = {}
     for code in P1DB_CODES:
         table = read_table(folder / f"chain_p1db_c{code}")

@@ -408,6 +408,34 @@ class BenchHelpers(unittest.TestCase):
         self.assertIn("alterparam back_amp = 0.4", text)
         self.assertEqual(text.count("print rest_out rest_s3"), 1)
 
+    def test_code_decks_hold_every_code_once(self):
+        decks = model_bench.code_decks()
+        codes = [code for deck in decks for code in deck]
+        self.assertEqual(codes, list(range(31, -1, -1)))
+        self.assertEqual(len(decks), model_bench.AC_DECKS)
+        self.assertLessEqual(max(map(len, decks)) - min(map(len, decks)), 1)
+
+    def test_blocks_ac_control(self):
+        text = model_bench.blocks_ac_control([6, 5])
+        self.assertEqual(text.count("ac dec 20 1k 10g"), 2)
+        self.assertIn("wrdata blocks_c6 f_src_r f_src_i", text)
+        for name in ("dac_level", "front_noise", "back_noise", "first_cell_noise"):
+            self.assertEqual(text.count(f'echo "{name} 5 '), 1)
+        # code 6 is bits 1 and 2, code 5 bits 0 and 2
+        first, second = text.split("wrdata blocks_c6")
+        self.assertEqual(first.count("let level = 1 * supply"), 2)
+        self.assertIn("let level = 1 * supply\nalter vb1 dc", first)
+        self.assertIn("let level = 1 * supply\nalter vb0 dc", second)
+        self.assertIn("let level = 0 * supply\nalter vb1 dc", second)
+
+    def test_in_parallel_keeps_order_and_raises(self):
+        self.assertEqual(model_bench.in_parallel([(pow, (2, k)) for k in range(8)]), [2 ** k for k in range(8)])
+
+        def fails():
+            raise Unusable("a deck failed")
+        with self.assertRaises(Unusable):
+            model_bench.in_parallel([(pow, (2, 3)), (fails, ())])
+
     def test_printed_value(self):
         self.assertEqual(model_bench.printed_value("x\nchain_db = 3.7e+01\n", "chain_db", "t"), 37.0)
         for log in ("nothing\n", "chain_db = 1\nchain_db = 2\n", "chain_db = nan\n", "chain_db = x\n"):
