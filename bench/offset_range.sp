@@ -1,4 +1,4 @@
-* offset_range: gain and output offset with 20 mV of DC offset at the input, top code and code 0
+* offset_range: gain and output offset with 20 mV of DC offset at the input, at the first code of each front state and at code 0
 
 .include ../circuit/vga.spice
 .include drive.inc
@@ -15,7 +15,7 @@ setplot const
 let supply = op1.v(vdd)
 let gain_error_db = 0
 let vos_mv = 0
-foreach code 31 0
+foreach code 31 23 19 15 11 7 0
   let value = $code
   let level = (value - 2*floor(value/2)) * supply
   alter vc0 dc = $&level

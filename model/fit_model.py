@@ -26,6 +26,9 @@ P1DB_RATIO = 1.65
 # noise band of model/blocks_ac.inc
 NOISE_BAND = (10e6, 400e6)
 
+# band over which the blocks' phase beyond the model's filters gives the excess delay
+DELAY_BAND = (20e6, 400e6)
+
 # the DAC's step in model/blocks_ac.inc, from code 31 to code 0
 DAC_STEP_AT = 5.05e-9
 LEVEL_SPAN = 10e-3
@@ -162,6 +165,21 @@ def model_response(frequency, f0, q, fhp):
     low = 1 / (1 + s / (q * f0) + (s / f0) ** 2)
     high = (s / fhp) / (1 + s / fhp)
     return low * high
+
+
+def excess_delay(frequency, response, f0, q, fhp, band=DELAY_BAND):
+    """Delay in s that response has beyond the model's filters: the slope, by least squares,
+    of their phase difference against angular frequency over band."""
+    frequency = np.asarray(frequency, dtype=float)
+    picked = (frequency >= band[0]) & (frequency <= band[1])
+    if picked.sum() < 4:
+        raise Unusable(f"fewer than four points between {band[0]:g} and {band[1]:g} Hz")
+    ratio = np.asarray(response)[picked] / model_response(frequency[picked], f0, q, fhp)
+    slope, _ = np.polyfit(2 * np.pi * frequency[picked], np.unwrap(np.angle(ratio)), 1)
+    # A lead within a picosecond is the fit's rounding and counts as no delay.
+    if not -slope > -1e-12:
+        raise Unusable(f"the blocks lead the model's filters by {slope * 1e12:.3g} ps")
+    return max(-slope, 0.0)
 
 
 def band_edges(frequency, level_db, reference=REFERENCE):
@@ -314,7 +332,7 @@ def fit_limit(levels, span=(0.05, 2.0)):
             return linear_limit(first_out, max(out for out, _ in drops), span[0])
         # The front at code 0 expands a little and then collapses within one step of the
         # sweep, so the fit takes the first segment past the span on its own.
-        used = [min(beyond)]
+        used = beyond[:1]
 
     def cost(limit):
         total = 0.0
@@ -415,13 +433,14 @@ def fit(folder, limit_codes):
     codes = {}
     for code in range(CODES):
         frequency, values = blocks[code]
-        forward, _ = chain_of_blocks(values)
+        forward, loop = chain_of_blocks(values)
         back_gain = 10 ** (gain_at(frequency, values["b_out"] / values["b_s1"]) / 20)
         chain_gain = 10 ** (gain_at(frequency, forward) / 20)
         figure = per_code[code]
         noise = noise_density(figure["front_noise"], figure["back_noise"], figure["first_cell_noise"],
                               back_gain, chain_gain)
-        codes[code] = rows[code] + (front_limits[code], back_limits[code], noise, figure["dac_level"])
+        delay = excess_delay(frequency, closed_loop(forward, loop), *rows[code][1:4])
+        codes[code] = rows[code] + (front_limits[code], back_limits[code], noise, figure["dac_level"], delay)
     check_levels([codes[code][9] for code in range(CODES)], "the block runs")
 
     # The loop cancels what reaches s3, so the buffer's own offset is what stays at the output.
@@ -461,14 +480,14 @@ GLOBALS = ("reference_hz", "offset_v", "dac_tau_s")
 
 def params_text(model, first_line):
     lines = [f"# {first_line}",
-             "# code gain_db f0_hz q fhp_hz front_db cell1_db limit1_v limit2_v noise_v_rthz vctrl_v",
+             "# code gain_db f0_hz q fhp_hz front_db cell1_db limit1_v limit2_v noise_v_rthz vctrl_v delay_s",
              f"reference_hz {model['reference_hz']:.6g}",
              f"offset_v {model['offset_v']:.6g}",
              f"dac_tau_s {model['dac_tau_s']:.6g}"]
     for code in range(CODES):
-        gain, f0, q, fhp, front, cell1, limit1, limit2, noise, level = model["codes"][code]
+        gain, f0, q, fhp, front, cell1, limit1, limit2, noise, level, delay = model["codes"][code]
         lines.append(f"code {code} {gain:.4f} {f0:.6g} {q:.4f} {fhp:.6g} {front:.4f} {cell1:.4f} "
-                     f"{limit1:.6g} {limit2:.6g} {noise:.6g} {level:.6g}")
+                     f"{limit1:.6g} {limit2:.6g} {noise:.6g} {level:.6g} {delay:.6g}")
     return "\n".join(lines) + "\n"
 
 
@@ -483,12 +502,12 @@ def read_params(path):
         if not words or words[0].startswith("#"):
             continue
         try:
-            if words[0] == "code" and len(words) == 12:
+            if words[0] == "code" and len(words) == 13:
                 code = int(words[1])
                 if not 0 <= code < CODES or code in codes:
                     raise ValueError
                 codes[code] = tuple(float(word) for word in words[2:])
-                if min(codes[code][6], codes[code][7]) <= 0 or codes[code][8] < 0:
+                if min(codes[code][6], codes[code][7]) <= 0 or codes[code][8] < 0 or codes[code][10] < 0:
                     raise ValueError
             elif words[0] in GLOBALS and len(words) == 2:
                 if words[0] in model:

@@ -15,7 +15,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
-from measure import Unusable, column, fundamental, p1db_figures, printed_value, read_table  # noqa: E402
+from measure import (Unusable, column, fundamental, p1db_figures, printed_value, pulse_figures,  # noqa: E402
+                     read_table)
 from netlist import pick, subcircuits  # noqa: E402
 import fit_model  # noqa: E402
 
@@ -47,6 +48,11 @@ P1DB_CODES = (0, 31)
 BLOCK_NODES = (("f_src", "v(f_sp) - v(f_sn)"), ("f_s0", "v(f_s0p) - v(f_s0n)"), ("f_s1", "v(f_s1p) - v(f_s1n)"),
                ("b_s1", "v(b_s1p) - v(b_s1n)"), ("b_s2", "v(b_s2p) - v(b_s2n)"), ("b_s3", "v(b_s3p) - v(b_s3n)"),
                ("b_out", "v(b_outp) - v(b_outn)"), ("r_s0", "v(r_s0p) - v(r_s0n)"))
+
+# the pulse of bench/pulse_drive.inc: its start and width, and the end of its run
+PULSE_START = 10e-9
+PULSE_WIDTH = 2e-9
+PULSE_STOP_NS = 80
 
 # block transients: the first segment's output peak at the measured node
 BLOCK_FIRST_PEAK = 0.06
@@ -239,6 +245,18 @@ def block_amplitudes(blocks, codes):
     return amplitudes
 
 
+def pulse_pair(folder, params, code):
+    """Pulse figures of the chain's run (chain_pulse) and of the model driven by the same source."""
+    table = read_table(folder / "pulse")
+    time_axis, source = column(table, "time"), column(table, "vsrc")
+    chain = pulse_figures(time_axis, source, column(table, "vout"), PULSE_START, PULSE_WIDTH)
+    path = folder / "pulse_source"
+    path.write_text("".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(time_axis, source)))
+    time_axis, source, output = simulate_model(folder, params, code, "model_pulse",
+                                               [f"+source={path}", f"+stop_ns={PULSE_STOP_NS}"])
+    return chain, pulse_figures(time_axis, source, output, PULSE_START, PULSE_WIDTH)
+
+
 def input_at_1db(vout_ppd, gain_db):
     """Input peak of a sine whose output is vout_ppd at a gain 1 dB below gain_db."""
     return vout_ppd / 2 / 10 ** ((gain_db - 1) / 20)
@@ -263,10 +281,12 @@ def main():
     jobs = [(ngspice, (folder, f"blocks_ac_{k}", [header, netlist] + blocks_ac, blocks_ac_control(codes)))
             for k, codes in enumerate(decks)]
     jobs += [(ngspice, (folder, "dac_step", [header, netlist] + blocks_ac, dac_step_control())),
-             (ngspice, (folder, "chain_ac", includes + [ROOT / "model" / "chain_ac.inc"], vga_subcircuits()))]
+             (ngspice, (folder, "chain_ac", includes + [ROOT / "model" / "chain_ac.inc"], vga_subcircuits())),
+             (ngspice, (folder, "chain_pulse", includes + [ROOT / "model" / "chain_pulse.inc",
+                                                           ROOT / "bench" / "pulse_drive.inc"], vga_subcircuits()))]
     logs = in_parallel(jobs)
     (folder / "blocks_ac.log").write_text("".join(logs[:len(decks)]))
-    chain = logs[-1]
+    chain = logs[len(decks) + 1]
     blocks = fit_model.read_blocks(folder)
     amplitudes = block_amplitudes(blocks, LIMIT_CODES)
     logs = in_parallel([(ngspice, (folder, f"blocks_tran_c{code}",
@@ -304,6 +324,7 @@ def main():
         chain_steps[code] = [factor * input_at_1db(swing, codes[code][0]) for factor in CHAIN_STEPS]
     model_swings = {code: model_p1db(folder, quiet, code, steps, CHAIN_SEGMENT, CHAIN_SETTLE, f"model_p1db_c{code}")
                     for code, steps in chain_steps.items()}
+    chain_pulse, model_pulse = pulse_pair(folder, quiet, top)
 
     # the whole chain
     chain_gains = {code: printed_value(chain, f"chain_db_c{code}", "chain_ac") for code in GAIN_CODES}
@@ -336,6 +357,13 @@ def main():
         figures[f"model_p1db_c{code}_vppd"] = model_swings[code]
         figures[f"chain_p1db_c{code}_vppd"] = chain_swings[code]
     figures |= {
+        "pulse_gain_error_db": gain_error(model_pulse["gain_db"], chain_pulse["gain_db"]),
+        "pulse_peak_error_db": swing_error(model_pulse["peak_mv"], chain_pulse["peak_mv"]),
+        "pulse_delay_error_ps": abs(model_pulse["delay_ps"] - chain_pulse["delay_ps"]),
+        "model_pulse_gain_db": model_pulse["gain_db"],
+        "chain_pulse_gain_db": chain_pulse["gain_db"],
+        "model_pulse_delay_ps": model_pulse["delay_ps"],
+        "chain_pulse_delay_ps": chain_pulse["delay_ps"],
         "model_range_db": gains[-1] - gains[0],
         "model_min_step_db": min(b - a for a, b in zip(gains, gains[1:])),
         "model_f_high_mhz": model_high / 1e6,

@@ -1,7 +1,8 @@
 `timescale 1ps / 1ps
 
-// Real-number model of the VGA, differential volts in and out. Every STEP_PS it adds seeded
-// white input-referred noise of the present code to vin, passes the sum through the offset
+// Real-number model of the VGA, differential volts in and out. Every STEP_PS it delays vin by
+// the present code's excess delay, adds seeded
+// white input-referred noise of the present code, passes the sum through the offset
 // loop's first-order high-pass and the chain's second-order low-pass of that code, and then
 // through two gain stages, each limited by a tanh: the front (input stage and first cell) and
 // the back (second and third cells and buffer). The input stage's gain follows the code at
@@ -17,6 +18,7 @@ module vga_model #(
 
   localparam real STEP = STEP_PS * 1.0e-12;
   localparam real PI = 3.14159265358979;
+  localparam integer DELAY_SLOTS = 4096;
 
   // per code
   real gain_db [0:31];
@@ -29,6 +31,7 @@ module vga_model #(
   real limit2_v [0:31];
   real noise_v_rthz [0:31];
   real vctrl_v [0:31];
+  real delay_s [0:31];
   integer by_level [0:31];
 
   // global
@@ -42,12 +45,15 @@ module vga_model #(
   real lp_b0, lp_b1, lp_b2, lp_a1, lp_a2;
   real sigma;
   real own_first, own_rest;
+  integer delay_steps;
   integer active;
 
   // states
   real x1, hp1;
   real u1, u2, lp1, lp2;
   real vctrl, settle;
+  real history [0:DELAY_SLOTS-1];
+  integer head;
   integer seed;
 
   initial vout = 0.0;
@@ -59,7 +65,7 @@ module vga_model #(
     reg [8*64-1:0] key;
     reg [8*64-1:0] junk;
     integer fd, count, number, index, given;
-    real value, gain, f0, quality, fhp, front, cell1, limit1, limit2, noise, level;
+    real value, gain, f0, quality, fhp, front, cell1, limit1, limit2, noise, level, delay;
     reg [31:0] seen;
     reg [2:0] globals;
     begin
@@ -79,9 +85,9 @@ module vga_model #(
         if (count == 0 || $sscanf(line, "%s", key) != 1 || is_comment(line))
           ;
         else if (key == "code") begin
-          given = $sscanf(line, "%s %d %f %f %f %f %f %f %f %f %f %f %s", key, index, gain, f0, quality, fhp,
-                          front, cell1, limit1, limit2, noise, level, junk);
-          if (given != 12 || index < 0 || index > 31)
+          given = $sscanf(line, "%s %d %f %f %f %f %f %f %f %f %f %f %f %s", key, index, gain, f0, quality, fhp,
+                          front, cell1, limit1, limit2, noise, level, delay, junk);
+          if (given != 13 || index < 0 || index > 31)
             $fatal(1, "vga_model: %0s line %0d: garbled code line", path, number);
           if (seen[index])
             $fatal(1, "vga_model: %0s line %0d: code %0d given twice", path, number, index);
@@ -89,6 +95,8 @@ module vga_model #(
             $fatal(1, "vga_model: %0s line %0d: code %0d has an unusable pole", path, number, index);
           if (limit1 <= 0.0 || limit2 <= 0.0 || noise < 0.0)
             $fatal(1, "vga_model: %0s line %0d: code %0d has a limit or noise out of range", path, number, index);
+          if (delay < 0.0 || delay / STEP > DELAY_SLOTS - 1)
+            $fatal(1, "vga_model: %0s line %0d: code %0d has a delay out of range", path, number, index);
           seen[index] = 1'b1;
           gain_db[index] = gain;
           f0_hz[index] = f0;
@@ -100,6 +108,7 @@ module vga_model #(
           limit2_v[index] = limit2;
           noise_v_rthz[index] = noise;
           vctrl_v[index] = level;
+          delay_s[index] = delay;
         end
         else begin
           given = $sscanf(line, "%s %f %s", key, value, junk);
@@ -204,6 +213,7 @@ module vga_model #(
 
       // white noise over the step's Nyquist band, so its density is the file's
       sigma = noise_v_rthz[index] * $sqrt(1.0 / (2.0 * STEP));
+      delay_steps = $rtoi(delay_s[index] / STEP + 0.5);
       table_gains(vctrl_v[index], own_first, own_rest);
       active = index;
     end
@@ -247,7 +257,7 @@ module vga_model #(
 
   initial begin : run
     real x, hp, lp, y, first_db, back_db, front_gain, rest_gain, v1;
-    integer base;
+    integer base, slot;
     reg warned;
 
     read_params;
@@ -264,6 +274,9 @@ module vga_model #(
     u2 = 0.0;
     lp1 = 0.0;
     lp2 = 0.0;
+    head = 0;
+    for (slot = 0; slot < DELAY_SLOTS; slot = slot + 1)
+      history[slot] = 0.0;
     forever begin
       #(STEP_PS);
 
@@ -283,7 +296,9 @@ module vga_model #(
       if (active < 0)
         vout = offset_v + OFFSET_V;
       else begin
-        x = vin;
+        history[head] = vin;
+        x = history[(head - delay_steps + DELAY_SLOTS) % DELAY_SLOTS];
+        head = (head + 1) % DELAY_SLOTS;
         if (sigma > 0.0)
           x = x + sigma * gaussian(0);
 
