@@ -23,7 +23,7 @@ XMP2 int mir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=3 nf=2 ad=0.87 as=1.74 pd
 * way. The drop is taken from iota, which follows the bench's ibias: a constant-gm current
 * in the resistor gave 0.55 V at ss_cold but 1.0 V at ff_hot, and int then ran out of room.
 XMIR ref iota vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; 4 uA
-XRR vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=128 ; 125 kOhm, 0.5 V
+XRR vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=128 ; 125 kOhm, 0.5 V, one narrow strip where the 1 kOhm unit would take 125 in series
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 ; terminates the bias output, unused
 
 * integrator and reference capacitors

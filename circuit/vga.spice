@@ -14,6 +14,8 @@ xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n s3n s3p vctrl ib_c1
 + vcmb vcmb hold hold mirror mirror vdd vss vga_core
 xc1 s0p s0n s1p s1n vctrl cm1 cm1 ib_c1 vdd vss gain_cell
 xc2 s1p s1n s2p s2n vctrl cm2 cm2 ib_c2 vdd vss gain_cell
+* Cell 3 stays at its top gain, its Rf gate on vdd: it carries the largest swing and
+* compressed first once its Rf conducted.
 xc3 s2p s2n s3p s3n vdd cm3 cm3 ib_c3 vdd vss gain_cell
 CWS1P s1p vss 5f
 CWS1N s1n vss 5f

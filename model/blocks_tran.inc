@@ -20,7 +20,7 @@ xdf_c3 f_ib_c3 f_ib_c3 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.3
 xdf_out f_ib_out f_ib_out 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the buffer's own diode
 cwf_vcm f_vcm 0 10f
 
-* bias of the back, the unused outputs into diodes as in their blocks
+* bias of the back and its return
 ibp vdd p_ibias 100u
 rbp vdd p_ibias 1meg
 xbp p_ibias p_ib_in p_ib_c1 p_ib_c2 p_ib_c3 p_ib_out p_ib_dac p_ib_oc p_iota p_vcm vdd 0 bias_gen
