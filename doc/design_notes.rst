@@ -67,12 +67,15 @@ Cell loads and currents
    cell draws about 2.8 mA at tt, against the plan's 4.2 mA.
 
 Band limit
-   An 11.5 fF MIM across each Rf puts each cell's dominant pole at
-   1/(2 pi Rf Cf) at the top code, so the chain's band edge is a kit resistor
-   times a kit capacitor and tracks over the corners (687 to 1033 MHz). At the
+   A MIM across each Rf (2.0 um, 9.2 fF in the drawn cell) puts each cell's
+   dominant pole at 1/(2 pi Rf Cf) at the top code, so the chain's band edge
+   is a kit resistor times a kit capacitor and tracks over the corners (597 to
+   889 MHz, ``ac`` on the extracted cell, CI run of commit 8c7cc82). At the
    lower codes the PMOS lowers Rf and the loop stays damped. Neutralization
-   still sets the input capacitance, but the chain's peaking now depends little
-   on Cc (0.69 to 1.09 dB with Cc at 0.7 and 1.3).
+   still sets the input capacitance. With Cc scaled to 0.7 and 1.3 the
+   chain's worst peaking is 2.17 dB (``ac_cc``, ss_cold, schematic cell, same
+   run). The schematic cell's 11.5 fF MIM and its band are under "Band and
+   peaking with the drawn node capacitances".
 
 Bias core
    The core runs in strong inversion with a density ratio of 27 (M1 two units
@@ -84,31 +87,53 @@ Bias core
    section "Bias core" below describes it with its start-up.
 
 Input stage
-   The lvt pair is W=120 on a 3.2 mA tail with loads of four units, about
-   13 dB of gain. The gm keeps the pair's own noise near 2 nV/rtHz, so the
-   first cell adds little behind it.
+   The plan's input stage has a fixed gain and leaves all gain control to the
+   cells. Ours takes most of the range at the front. The lvt pair (W=90,
+   L=0.15) runs on split tails of 1.2 mA per side into loads of four units,
+   and a symmetric ladder of res_high_po rungs between the two sources is
+   switched in five steps of about 4.3 dB by a thermometer decode of b2 to b4.
+   The stage's gain is 10.2 dB at codes 24 to 31 and -10.6 dB at codes 0 to 7
+   in the tt block runs of the ``model`` bench (``model/vga_model_tt.params``).
+   An auxiliary pair (W=30, 0.4 mA per side) on the same loads takes the
+   offset correction, so each load carries 1.6 mA whatever the code or the
+   correction. At 1.2 mA the pair's gm keeps the input-referred noise at
+   4.65 nV/rtHz at ss_hot (``noise``, CI run of commit 8c7cc82). The section
+   "Front end and offset range" gives the ladder's trim and the failures met.
 
 Offset loop
-   The integrator (13.6 pF) and the reference capacitor (1.7 pF) both return to
-   vdd, like the reference diode, so a ripple on vdd moves both correction
-   gates together and reaches the input loads as common mode only. The
-   integrator therefore starts at vdd at power-up, not at vss. The OTA runs at
+   The loop senses the third cell as planned, but it corrects through the
+   input stage's auxiliary pair, in front of the switched degeneration, so the
+   stored correction scales with the front's gain. Its gates are ``int`` and
+   ``ref`` of ``offset_loop``. ``ref`` sits 0.5 V below vdd on a 125 kOhm
+   resistor fed with 4 uA from ``iota``, in place of the plan's replica diode,
+   because the auxiliary pair needs its gates near the input's common mode,
+   which a PMOS diode cannot give at ss_cold. The integrator and the reference
+   capacitor are both 13.6 pF to vdd, and each gate is fed from vdd (the OTA's
+   PMOS, the resistor), so a ripple on vdd moves both gates together and
+   reaches the input loads as common mode only. The integrator therefore
+   starts at vdd at power-up, not at vss. Supply rejection is at least
+   62.6 dB (``supply``, ff_cold, CI run of commit 8c7cc82). The OTA runs at
    4 uA with a W=6 L=3 mirror, whose pole near 15 MHz lies far above the
    crossover. With the plan's W=20 L=10 mirror the loop lagged by 20 to 30
    degrees near 2 MHz and lifted the passband by 0.9 dB there.
 
 Code-0 servo
-   Two Rf-sized PMOS devices in series (the replica, gate on ``vlow``) and two
-   load units in series (the reference) each take 21 uA from ``vcmb``. A
-   two-stage amplifier with an 800 um^2 input pair compares their lower ends
-   and integrates on a 5.4 pF hold capacitor, and a flipped-voltage follower
-   folded into a 1:10 mirror drives ``vlow``, the string bottom, with 3.6 pF
-   on it. Each Rf device's code-0 conductance is then N P / S unit
-   conductances (N replica devices, P reference strings of S units), here one
-   unit. The ratio is the knob for the code-0 gain, and the Rf width sets how
-   far ``vlow`` sits above vss at ``ss_hot_rlow``. The compared drop is 42 mV
-   at tt, and the replica's overdrive is more than nine times it. The DAC
-   draws about 0.5 mA, against the plan's 0.4 mA.
+   Two Rf-sized PMOS devices in series (the replica, gate on ``vlow``) and
+   three parallel strings of eight load units (the reference) each take 21 uA
+   from ``vcmb``, so the compared drop is about 56 mV at tt. A two-stage
+   amplifier with an 800 um^2 input pair compares their lower ends and
+   integrates on a 5.4 pF hold capacitor, and a flipped-voltage follower
+   folded into a 1:10 mirror drives ``vlow``, the string bottom, with 5.4 pF
+   on it. At ``vlow`` each Rf device then conducts N P / S unit conductances
+   (N replica devices, P reference strings of S units), here 2 x 3 / 8 =
+   0.75. In the plan code 0 sits at ``vlow``, so the ratio sets the code-0
+   gain. Here code 0 has its own tap above ``vlow``, placed for the range at
+   ``ss_hot_rlow``, and the ratio sets how high ``vlow`` sits. Below one unit
+   ``vlow`` rises, which keeps the driver's sink saturated at ``ss_hot_rlow``
+   (``vlow`` 183 mV and the DAC's saturation margin 74.0 mV there). The third 1.8 pF capacitor on ``vlow`` holds the driver's
+   phase margin at ``ff_cold_rhigh``, where ``vlow`` sits highest (51.2 deg).
+   These are ``stability`` figures from the CI run of commit 8c7cc82, and
+   "String taper and DAC headroom" gives the attempts.
 
 DAC replica and code 31
    Codes 30 and 31 share the replica's leaf of the transmission-gate tree, and
@@ -117,6 +142,18 @@ DAC replica and code 31
    nodes sit at vdd and kicked ``vctrl`` by 140 mV on the 15 to 16 step. The
    replica (40 Rf devices wide) has its gate one segment down the string, so
    code 30 sits just below the Rf threshold.
+
+Cell 3 at its top gain
+   Only cells 1 and 2 follow ``vctrl``. Cell 3's Rf gate is tied to vdd in
+   ``vga``, its code-31 state, so cell 3 stays at its top gain at every code.
+   It keeps its Rf PMOS, held off at every code, so all three cells are the
+   same drawn cell. The plan drives all six Rf gates from one ``vctrl``, and
+   the specification's requirement 1 gives each cell a triode PMOS feedback
+   resistor for gain control. Cell 3 carries the largest swing, and it was
+   the first stage to compress once its Rf PMOS conducted. The range now
+   comes from the front's five steps and the string on cells 1 and 2 (see
+   "Front end and offset range", where cell 1 alone on ``vctrl`` gave only
+   28.7 dB).
 
 Plain-neutralization comparison
 -------------------------------
@@ -809,7 +846,7 @@ Chain headroom at the hot, low-supply crossings (not fixed)
    currents at 1.3 times tt at ss_hot_rlow and at ff_hot with 1.62 V. The
    core now gives 1.7 times tt there, and the cells' Gm1 tails, the
    ``vcm`` replica's sink and the DAC lose headroom. Bench ``stability``:
-   ``sat_margin`` is -41 mV at ss_hot_rlow (``xc1`` tail ``xmt1``; 106 mV
+   ``sat_margin`` is -25 mV at ss_hot_rlow on the schematic cell (``xc1`` tail ``xmt1``; 106 mV
    before) and 17 mV at ff_hot with 1.62 V (93.5 mV before),
    ``dac_sat_margin`` -52 mV (``xmk``; 57 mV before) and ``vlow_margin``
    75 mV (168 mV before) at ss_hot_rlow.
