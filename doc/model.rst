@@ -35,13 +35,14 @@ instances never share their noise even with equal ``SEED``.
 Equations
 ---------
 
-At step n the model takes ``vin``, adds input-referred noise of the present code and passes
-the sum through the offset loop's high-pass and the chain's low-pass of that code, scaled
-to unity at the reference frequency (100 MHz):
+At step n the model takes ``vin`` from a delay line, adds input-referred noise of the
+present code and passes the sum through the offset loop's high-pass and the chain's
+low-pass of that code, scaled to unity at the reference frequency (100 MHz):
 
 .. math::
 
-   x_n = v_{in,n} + \sigma_c\,g_n, \qquad \sigma_c = e_c \sqrt{1 / (2T)}
+   x_n = v_{in,n-D_c} + \sigma_c\,g_n, \qquad D_c = \mathrm{round}(d_c / T), \qquad
+   \sigma_c = e_c \sqrt{1 / (2T)}
 
    H_c(s) = \frac{s}{s + \omega_{hp}} \cdot \frac{\omega_0^2}{s^2 + s\,\omega_0/Q + \omega_0^2},
    \qquad y = \frac{H_c * x}{|H_c(j\,2\pi f_{ref})|}
@@ -55,22 +56,28 @@ the first cell, the back for the second and third cells and the buffer:
    v_{out} = L_{2,c} \tanh\!\left(\frac{A_2(v_{ctrl})\,v_1}{L_{2,c}}\right) + V_{os} + V_{os,inst}
 
 Here T is the step, g a standard normal sample (Box-Muller on ``$random``), c the present
-code, e_c its noise density, A_in,c the input stage's gain at the code, and L_1,c and
-L_2,c the limits at the first cell's output and at the chain's output. A_1 and A_2 are the
-first cell's gain and the back's gain, taken from the DAC's level ``vctrl``. The DAC's map
-is a sawtooth, where the string climbs back up at each of the input stage's switches and
-several codes share a tap, so the cells' gains are tabled against the level and not the
-code. The model sorts the 32 codes by their levels and interpolates A_1 and A_2 linearly in
-dB between neighbouring levels. It then adds the table's move away from the present code's
-own level to that code's own A_1 and A_2. Settled at code c the three gains therefore
-multiply to exactly the code's gain G_c, even where two codes on one tap have slightly
-different cell gains in the block runs, so the file's gain column is the gain that the
-``ac`` bench reads. The low-pass is discretised by the bilinear transform prewarped at f0,
-the high-pass by the plain bilinear transform.
+code, d_c its excess delay and D_c that delay in whole steps, e_c its noise density, A_in,c
+the input stage's gain at the code, and L_1,c and L_2,c the limits at the first cell's
+output and at the chain's output. A_1 and A_2 are the first cell's gain and the back's
+gain, taken from the DAC's level ``vctrl``. The DAC's map is a sawtooth, where the string
+climbs back up at each of the input stage's switches and several codes share a tap, so the
+cells' gains are tabled against the level and not the code. The model sorts the 32 codes by
+their levels and interpolates A_1 and A_2 linearly in dB between neighbouring levels. It
+then adds the table's move away from the present code's own level to that code's own A_1
+and A_2. Settled at code c the three gains therefore multiply to exactly the code's gain
+G_c, even where two codes on one tap have slightly different cell gains in the block runs,
+so the file's gain column is the gain that the ``ac`` bench reads. The low-pass is
+discretised by the bilinear transform prewarped at f0, the high-pass by the plain bilinear
+transform.
 
-A code change takes effect on the next step. The filters, the noise density, the limits
-and the input stage's gain switch at once, as the input stage's switched degeneration
-does. The DAC's level moves towards the new code's level as a first-order lag,
+The excess delay stands for the phase that the blocks show beyond the model's two filters,
+which a second-order low-pass and a first-order high-pass cannot carry. Without it the
+model's output would lead the chain's. The delay line holds 4096 steps, so at the default
+10 ps step a code may carry up to about 41 ns.
+
+A code change takes effect on the next step. The filters, the delay, the noise density,
+the limits and the input stage's gain switch at once, as the input stage's switched
+degeneration does. The DAC's level moves towards the new code's level as a first-order lag,
 v_ctrl += (v_c - v_ctrl)(1 - exp(-T/tau)), so the cells' gains follow the DAC's settling.
 For example, a step from code 31 to code 3 switches the input stage's five steps in at
 once and drops the level from the supply to code 3's tap. The cells' gain stays near the
@@ -89,7 +96,8 @@ Parameter file
 Plain text, one entry a line. Blank lines and lines starting with ``#`` are skipped, and
 every other line must be exactly one of these. Each global is given once and every code
 from 0 to 31 once, in any order. No DAC level may lie below zero, and the fit also refuses
-levels that span less than 10 mV.
+levels that span less than 10 mV. A code line without the delay, a negative delay or one
+longer than the delay line is refused.
 
 .. list-table::
    :header-rows: 1
@@ -102,10 +110,11 @@ levels that span less than 10 mV.
      - static output offset, differential volts
    * - ``dac_tau_s T``
      - time constant of the DAC's settling
-   * - ``code N G F0 Q FHP AIN A1 L1 L2 E VCTRL``
+   * - ``code N G F0 Q FHP AIN A1 L1 L2 E VCTRL DELAY``
      - code N: gain G in dB, low-pass f0 in Hz and Q, high-pass corner in Hz, the input
        stage's and the first cell's gains in dB, the limits at the first cell's output and
-       at the output in V, input noise density in V/rtHz, and the DAC's level in V
+       at the output in V, input noise density in V/rtHz, the DAC's level in V, and the
+       excess delay in s (``delay_s``)
 
 ``model/vga_model_tt.params`` holds the tt corner and is written by ``make model-params``
 (its first line says so). The bench writes the file of every corner into its own run
@@ -115,15 +124,24 @@ Where each parameter comes from
 -------------------------------
 
 The ``model`` bench (``model/model_bench.py``) runs at each corner from the blocks' own
-netlists and never simulates the closed chain for the fit. Two ngspice runs feed the fit
-(``model/fit_model.py``). Every per-code figure comes from a block run at that code, so a
-gain step in the input stage shows up in the input stage's own column.
+netlists and never simulates the closed chain for the fit. Every per-code figure comes from
+a block run at that code, so a gain step in the input stage shows up in the input stage's
+own column.
 
-``blocks_ac`` holds three separate benches. Each has its own ``bias_gen`` (unused
-outputs into mirror diodes). The cells share one ``gain_dac`` driven by DC levels on its
-code inputs, and the same levels b2 to b4 switch every input stage's degeneration, as in
-``vga_core``. Every third cell has its Rf gate on vdd as in the chain, and the other cells
-follow ``vctrl``.
+The bench runs its ngspice decks side by side, up to six at once, each on one thread.
+First come six ``blocks_ac`` decks, which split the 32 codes between them, the DAC's step
+(``dac_step``), the chain's AC (``chain_ac``) and the chain's pulse (``chain_pulse``). Then
+each code of the block transients has a ``blocks_tran`` deck of its own. The fit
+(``model/fit_model.py``) reads the block decks. After the model's own runs in Icarus, each
+code of the 1 dB comparison has a chain transient of its own (``chain_tran``).
+
+``blocks_ac`` holds three benches, the front, the back and the return. Two ``bias_gen``
+instances serve them. One biases the front and also feeds the DAC and the return's first
+cell, and the other biases the back and also feeds the return's offset loop and input
+stage. Outputs that no block takes end in mirror diodes. The cells share one ``gain_dac``
+driven by DC levels on its code inputs, and the same levels b2 to b4 switch every input
+stage's degeneration, as in ``vga_core``. Every third cell has its Rf gate on vdd as in the
+chain, and the other cells follow ``vctrl``.
 
 - The front is the 100 ohm source, the input stage, the first cell and the second cell as
   its load. The offset loop's sense is held at the cells' common mode, and both of the
@@ -136,12 +154,13 @@ follow ``vctrl``.
   auxiliary pair (``int`` and ``ref``) of a copy of the front, which is an input stage with
   its source at rest and a first cell as load.
 
-At every code the run takes an AC sweep from 1 kHz to 10 GHz, the operating point of
-``vctrl``, and three ``.noise`` runs over 10 to 400 MHz: the front referred to its
-source, and the back at its output and at its first cell's output. After the codes, a
-transient steps every code bit from 1 to 0 at 5 ns (code 31 to 0) and records ``vctrl``.
-Note that the DAC there drives the Rf gates of five cells (the front's two, the back's
-first two and the return's), where the chain's ``vctrl`` drives those of two.
+At each of its codes a ``blocks_ac`` deck takes an AC sweep from 1 kHz to 10 GHz, the
+operating point of ``vctrl``, and three ``.noise`` runs over 10 to 400 MHz: the front
+referred to its source, and the back at its output and at its first cell's output. The
+``dac_step`` deck holds the same benches and steps every code bit from 1 to 0 at 5 ns
+(code 31 to 0), recording ``vctrl``. Note that the DAC there drives the Rf gates of five
+cells (the front's two, the back's first two and the return's), where the chain's
+``vctrl`` drives those of two.
 
 ``blocks_tran`` drives the front from its source and the back through its first cell,
 each with a 100 MHz sine in eight segments of 25 ns, each 1.65 times the one before. The
@@ -173,6 +192,10 @@ an input stage at rest, whose inputs have a 100 ohm source of their own.
        the chain's gain, summed in power and divided by the root of the band
    * - DAC level, each code
      - ``vctrl`` at the operating point
+   * - excess delay, each code
+     - least-squares slope, over 20 to 400 MHz, of the phase of the blocks' closed-loop
+       product divided by the model's filters, against angular frequency. A lead of more
+       than 1 ps stops the fit, and a smaller one counts as no delay
    * - DAC time constant
      - time from the step to 63% of the way to the final level (the level must have
        settled to 1% over the last 5 ns)
@@ -209,6 +232,19 @@ segment as the small-signal gain, 10 ns of settling in each segment).
 steps are fine around the model's point and coarse beyond it, so a chain that compresses
 up to about 10 dB later than the model is still read.
 
+The pulse is compared in time. The ``chain_pulse`` deck runs the whole chain at the top
+code with the ``pulse`` bench's own drive (``bench/pulse_drive.inc``, a 1 mV differential
+pulse 2 ns wide at half height, starting at 10 ns, in 10 ps steps). The model, noise off,
+is then driven at the top code by the same source wave, read from the chain's run and
+followed linearly between its points. Both outputs are reduced as the ``pulse`` bench
+reduces its own: the plateau gain (the output's mean over the later part of the pulse
+against the source's), the peak, and the delay between the source's and the output's
+half-height crossings. The bench prints ``pulse_gain_error_db`` (magnitude of the model's
+plateau gain less the chain's), ``pulse_peak_error_db`` (magnitude in dB of the model's
+peak over the chain's) and ``pulse_delay_error_ps`` (magnitude of the model's delay less
+the chain's), with both gains and both delays beside them. No row judges these figures
+yet.
+
 .. list-table::
    :header-rows: 1
 
@@ -228,7 +264,9 @@ Results
 Each corner comes from its own ``signoff sim signoff/vga.toml model --corner CORNER
 --samples 0 --out build/try/model_CORNER`` (tt, ss_cold and ff_cold_rhigh), with the gain
 cell's extracted netlist and the other blocks from their schematics. Two corners ran at
-once, each on one core. The other four corners were not run on this front end.
+once, each on one core. These runs predate the DAC's retapered string (design notes,
+"String taper and DAC headroom"), the excess delay and the pulse comparison, so the table
+shows none of them.
 
 .. list-table::
    :header-rows: 1
@@ -324,6 +362,13 @@ and the 1 dB point at code 31 is within 0.14 dB. At code 0 the model's swing lie
 design notes ("Model's 1 dB point at code 0 on the new front") give the cause as far as it
 was found and three refits.
 
+The sign-off configuration runs the bench at all seven corners. In the CI run of commit
+8c7cc82 it stopped at ff_hot and ss_hot_rlow, where the fit found no segment in its span
+(design notes, "Benches that could not measure in the CI run"). After that mend,
+``signoff sim signoff/vga.toml model`` on commit e07c5ff at those two corners measured
+every model row: the gains within 0.27 dB (code 0, ss_hot_rlow), the top code within
+0.06 dB and its 1 dB point within 0.48 dB, and the code-0 1 dB point 0.35 and 2.53 dB off.
+
 The tt parameter file, ``model/vga_model_tt.params``, is the tt run's
 ``vga_model.params``. Some of its rows show how the code is split between the input stage
 and the DAC's sawtooth:
@@ -395,11 +440,17 @@ and the DAC's sawtooth:
      - 3.37 nV/rtHz
      - 1.800 V
 
-Codes 7, 15 and 23 sit on one tap (0.895 V) in three front states, and codes 23 and 24
-show the string climbing back down by one front step less one code step. The limits at
-the codes between the fitted ones (0, 8, 15, 23, 30 and 31) are interpolated across the
-front switches, so they are rough there. At code 0 the input-referred noise is 48 nV/rtHz,
-because the input stage's gain there is below one.
+The file was written before the string was retapered, when codes 7, 11, 15, 19 and 23
+shared one tap (0.895 V at tt), and before the delay column existed, so the model refuses
+it until ``make model-params`` writes it again. On the present string (the tap map in
+``circuit/gain_dac.spice``) codes 7, 15 and 23 sit on taps 10, 17 and 15, counted up from
+``vlow``, and code 15 is held on a high tap because the Rf devices compress most in mid
+range. A tap still serves codes in several front states (tap 10 serves codes 7, 13, 16, 21
+and 25), and at each front switch the string climbs back up, for example from tap 8 at code
+24 to tap 15 at code 23. No run has given the present string's levels in this file yet. The
+limits at the codes between the fitted ones (0, 8, 15, 23, 30 and 31) are interpolated
+across the front switches, so they are rough there. At code 0 the input-referred noise is
+48 nV/rtHz, because the input stage's gain there is below one.
 
 Fault
 -----
