@@ -193,9 +193,9 @@ an input stage at rest, whose inputs have a 100 ohm source of their own.
    * - DAC level, each code
      - ``vctrl`` at the operating point
    * - excess delay, each code
-     - least-squares slope, over 20 to 400 MHz, of the phase of the blocks' closed-loop
-       product divided by the model's filters, against angular frequency. A lead of more
-       than 1 ps stops the fit, and a smaller one counts as no delay
+     - the phase of the blocks' closed-loop product over the model's filters, fitted by
+       least squares as a delay against angular frequency over 20 to 400 MHz. A lead of
+       1 ps or more stops the fit, and a smaller one counts as no delay
    * - DAC time constant
      - time from the step to 63% of the way to the final level (the level must have
        settled to 1% over the last 5 ns)
