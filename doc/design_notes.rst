@@ -518,34 +518,30 @@ Latch-up distance
    a tap, which Magic's rules refuse beyond 15 um.
    Fix: a tap stripe along the top and the bottom of every row of transistors.
 
-Aims that are not met
----------------------
+Aims that no row judges
+-----------------------
 
 These are the plan's budgets, not rows, and nothing judges them in CI.
 
 Stage gains over the corners
-   The plan budgets each stage within 1 dB of its tt gain. The cells (7.8 to
-   8.9 dB against 8.7) and the buffer hold it, but the input stage, which is
-   not degenerated, falls 1.3 dB at ff_hot and 1.9 dB at ff_hot with 1.62 V.
-   Degenerating it would fix this, but the integrated noise (113 uV against
-   120 at that crossing) has no room for it. The top gain still holds 33.1 dB
-   there.
+   The plan budgets each stage within 1 dB of its tt gain. The first cut met it
+   in the cells and the buffer, and missed it in the undegenerated input stage
+   (1.9 dB down at ff_hot with 1.62 V). The input stage is now degenerated and
+   switched with the code, and the stage gains have not been tabulated over the
+   corners again on the present front end.
 
 Code-0 gain within 3 dB of tt
-   The code-0 gain is 2.2 dB at tt and -1.4 to 2.7 dB elsewhere, so
-   ``ss_hot_rlow`` lies 3.6 dB below tt. The servo holds the range within
-   34.9 to 35.6 dB at every corner and crossing, and the code-0 gain follows
-   the top gain, which is 3.8 dB under tt there. Three attempts on the first
-   cut's cells (sinks at 25 uA, resistor sinks, and 29 uA sinks with a larger
-   pair) gave spreads of 18, 21 and 17 dB before the cells were degenerated.
+   The code-0 gain of the whole chain is 2.16 dB at tt and 0.92 to 2.83 dB at
+   the six other corners (``model``, the chain's AC at 100 MHz, runs on the
+   netlist of the model's pulse comparison), so the aim holds. Under mismatch at ss_cold the code-0 gain of one sample lay 3.8 dB
+   above its nominal value (row ``gain_range_mismatch``, pending).
 
 Correction range of the offset loop
-   The plan asks for plus or minus 60 mV at the input stage output. A swept
-   input offset, run with the first cut's cells, found the loop holding the
-   output up to about plus or minus 40 mV there at tt and 27 to 37 mV at
-   ss_cold. The four-unit input loads since make that range about 1.5 times
-   smaller referred to the input. No sweep has been run on the present cells. The worst of 30 samples still ends at 10.1 mV of
-   output offset at the top code.
+   The plan asks for plus or minus 60 mV at the input stage output. The row
+   ``offset_range`` holds plus and minus 20 mV of DC offset at the input at the
+   first code of each front state and at code 0, at every corner (worst gain
+   change 0.15 dB at ss_cold, worst output offset 9.8 mV at ss_hot_rlow). A
+   sweep to the loop's own limit has not been run on the present front end.
 
 Sequencer and model
 -------------------
@@ -671,6 +667,21 @@ Noise of the model
    of the front already, so its output noise times the back's gain from there is taken
    off the back's output noise before the two are summed. At tt the density is 2.50
    nV/rtHz at code 31 and 6.68 nV/rtHz at code 0.
+
+Model against the pulse bench in time
+   The model's gain table and pole pair matched the chain at 100 MHz, but it
+   took the pulse bench's 2 ns pulse through with 297 ps of delay at half
+   height where the chain takes 674 ps (``model`` at tt, with the chain's own
+   run of the pulse bench's drive). The pole pair carries only part of the
+   chain's phase: every stage adds its own poles above the band, and together
+   they act as a delay. Each code's row now holds that excess delay, fitted
+   from the blocks' phase beyond the model's filters over 20 to 400 MHz, and
+   the model delays its input by it in whole steps. The delays fitted at tt run
+   from 247 ps at code 0 to 357 ps at code 31, since the low codes' degenerated
+   front is faster. The model's half-height delay then lies within 10 to 23 ps
+   of the chain's at each of the seven corners (``model``, this bench's runs on
+   the present netlist), with the plateau gain within 0.06 dB and the peak
+   within 0.11 dB. Rows of our own hold the three figures.
 
 Short shots
    The synchroniser's first flop sampled ``shot`` itself, so a shot that ended

@@ -1,9 +1,8 @@
 `timescale 1ps / 1ps
 
 // Real-number model of the VGA, differential volts in and out. Every STEP_PS it delays vin by
-// the present code's excess delay, adds seeded
-// white input-referred noise of the present code, passes the sum through the offset
-// loop's first-order high-pass and the chain's second-order low-pass of that code, and then
+// the present code's excess delay, adds seeded white input-referred noise of the present
+// code, passes the sum through the offset loop's first-order high-pass and the chain's second-order low-pass of that code, and then
 // through two gain stages, each limited by a tanh: the front (input stage and first cell) and
 // the back (second and third cells and buffer). The input stage's gain follows the code at
 // once, while the cells' gains follow the DAC's output, which settles exponentially towards
