@@ -378,7 +378,8 @@ Code 30 too low
    Cause: with wider Rf devices the replica voltage let them conduct, so the
    top step was 2.3 dB and the code-30 compression point 0.34 Vppd.
    Fix: the replica's gate taps the string one segment down, and the replica
-   is 40 Rf devices wide. Code 30 now compresses at 0.55 Vppd or more.
+   is 40 Rf devices wide. Code 30 then compressed at 0.55 Vppd or more (0.69 Vppd or more
+   in the CI run of 8c7cc82).
 
 Phase margin of the vcm buffer
    Cause: the larger replica and input pair brought the buffer down to 44
