@@ -684,6 +684,14 @@ Model against the pulse bench in time
    the present netlist), with the plateau gain within 0.06 dB and the peak
    within 0.11 dB. Rows of our own hold the three figures.
 
+DAC load of the model's step
+   The model's DAC time constant came from a step of the DAC in the block
+   runs, where it drives the Rf gates of five cells (the front's two, the
+   back's first two and the return's), against two in the chain. The step now
+   runs on the front alone, whose two cells are the chain's load on ``vctrl``.
+   The time constant fell from 1.10 to 0.80 ns at tt and from 2.28 to 1.73 ns
+   at ss_cold (``model``, before and after on the same netlist).
+
 Short shots
    The synchroniser's first flop sampled ``shot`` itself, so a shot that ended
    before the next rising edge was lost (8 of 12 phases at 2 ns). The shot now

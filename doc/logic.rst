@@ -140,7 +140,7 @@ starts its sequence three edges later.
 For the gain, the testbench places one doublet on ``vin`` in each step (up, then
 down by twice as much, 200 ps edges, about 4 ns per half) so that the offset
 loop keeps no charge from one step to the next. Each doublet starts 10 ns into
-its step, where the model's DAC has settled (its time constant is 1.10 ns at
+its step, where the model's DAC has settled (its time constant is 0.80 ns at
 tt, the ``dac_tau_s`` of ``model/vga_model_tt.params``, which is the tt run of
 ``make model-params``). The output level is sized to 0.1 V from the code's gain.
 The measured gain, from the difference of the two halves' mean output over 2 ns each, must

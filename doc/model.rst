@@ -157,10 +157,9 @@ chain, and the other cells follow ``vctrl``.
 At each of its codes a ``blocks_ac`` deck takes an AC sweep from 1 kHz to 10 GHz, the
 operating point of ``vctrl``, and three ``.noise`` runs over 10 to 400 MHz: the front
 referred to its source, and the back at its output and at its first cell's output. The
-``dac_step`` deck holds the same benches and steps every code bit from 1 to 0 at 5 ns
-(code 31 to 0), recording ``vctrl``. Note that the DAC there drives the Rf gates of five
-cells (the front's two, the back's first two and the return's), where the chain's
-``vctrl`` drives those of two.
+``dac_step`` deck holds the front alone (``model/blocks_front.inc``), so that the DAC drives
+the Rf gates of two cells as the chain's ``vctrl`` does, and steps every code bit from 1 to
+0 at 5 ns (code 31 to 0), recording ``vctrl``.
 
 ``blocks_tran`` drives the front from its source and the back through its first cell,
 each with a 100 MHz sine in eight segments of 25 ns, each 1.65 times the one before. The

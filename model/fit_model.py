@@ -23,13 +23,13 @@ P1DB_COUNT = 8
 P1DB_SETTLE = 5e-9
 P1DB_RATIO = 1.65
 
-# noise band of model/blocks_ac.inc
+# noise band of the blocks_ac decks
 NOISE_BAND = (10e6, 400e6)
 
 # band over which the blocks' phase beyond the model's filters gives the excess delay
 DELAY_BAND = (20e6, 400e6)
 
-# the DAC's step in model/blocks_ac.inc, from code 31 to code 0
+# the DAC's step in the dac_step deck, from code 31 to code 0
 DAC_STEP_AT = 5.05e-9
 LEVEL_SPAN = 10e-3
 

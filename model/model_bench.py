@@ -275,12 +275,12 @@ def main():
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # block runs, and the chain's small signal beside them
-    blocks_ac = [ROOT / "model" / "blocks_ac.inc"]
+    front = [header, netlist, ROOT / "model" / "blocks_front.inc"]
     includes = [header, netlist, cells, ROOT / "bench" / "drive.inc"]
     decks = code_decks()
-    jobs = [(ngspice, (folder, f"blocks_ac_{k}", [header, netlist] + blocks_ac, blocks_ac_control(codes)))
+    jobs = [(ngspice, (folder, f"blocks_ac_{k}", front + [ROOT / "model" / "blocks_ac.inc"], blocks_ac_control(codes)))
             for k, codes in enumerate(decks)]
-    jobs += [(ngspice, (folder, "dac_step", [header, netlist] + blocks_ac, dac_step_control())),
+    jobs += [(ngspice, (folder, "dac_step", front + [ROOT / "model" / "dac_step.inc"], dac_step_control())),
              (ngspice, (folder, "chain_ac", includes + [ROOT / "model" / "chain_ac.inc"], vga_subcircuits())),
              (ngspice, (folder, "chain_pulse", includes + [ROOT / "model" / "chain_pulse.inc",
                                                            ROOT / "bench" / "pulse_drive.inc"], vga_subcircuits()))]
