@@ -689,7 +689,7 @@ DAC load of the model's step
    runs, where it drives the Rf gates of five cells (the front's two, the
    back's first two and the return's), against two in the chain. The step now
    runs on the front alone, whose two cells are the chain's load on ``vctrl``.
-   The time constant fell from 1.10 to 0.80 ns at tt and from 2.28 to 1.73 ns
+   The time constant fell from 1.10 to 0.80 ns at tt and from 2.21 to 1.73 ns
    at ss_cold (``model``, before and after on the same netlist).
 
 Short shots
