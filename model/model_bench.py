@@ -314,25 +314,30 @@ def main():
     quiet.write_text(fit_model.params_text(model | {"codes": silent},
                                            f"Written by model/model_bench.py at {corner}: the parameters with noise off."))
     compile_model(folder)
-    model_gains = {code: run_model(folder, quiet, code) for code in GAIN_CODES}
     wide = [BLOCK_FIRST_PEAK * fit_model.P1DB_RATIO ** k for k in range(fit_model.P1DB_COUNT)]
-    chain_steps = {}
-    for code in P1DB_CODES:
-        level = 10 ** (codes[code][0] / 20)
-        swing = model_p1db(folder, quiet, code, [peak / level for peak in wide], fit_model.P1DB_SEGMENT,
-                           fit_model.P1DB_SETTLE, f"model_wide_c{code}")
-        chain_steps[code] = [factor * input_at_1db(swing, codes[code][0]) for factor in CHAIN_STEPS]
-    model_swings = {code: model_p1db(folder, quiet, code, steps, CHAIN_SEGMENT, CHAIN_SETTLE, f"model_p1db_c{code}")
-                    for code, steps in chain_steps.items()}
-    chain_pulse, model_pulse = pulse_pair(folder, quiet, top)
+    jobs = [(run_model, (folder, quiet, code)) for code in GAIN_CODES]
+    jobs += [(model_p1db, (folder, quiet, code, [peak / 10 ** (codes[code][0] / 20) for peak in wide],
+                           fit_model.P1DB_SEGMENT, fit_model.P1DB_SETTLE, f"model_wide_c{code}"))
+             for code in P1DB_CODES]
+    jobs += [(pulse_pair, (folder, quiet, top))]
+    results = in_parallel(jobs)
+    model_gains = dict(zip(GAIN_CODES, results[:len(GAIN_CODES)]))
+    wide_swings = dict(zip(P1DB_CODES, results[len(GAIN_CODES):len(GAIN_CODES) + len(P1DB_CODES)]))
+    chain_pulse, model_pulse = results[-1]
+    chain_steps = {code: [factor * input_at_1db(wide_swings[code], codes[code][0]) for factor in CHAIN_STEPS]
+                   for code in P1DB_CODES}
 
-    # the whole chain
+    # the whole chain's stepped sines, beside the model's
+    jobs = [(model_p1db, (folder, quiet, code, steps, CHAIN_SEGMENT, CHAIN_SETTLE, f"model_p1db_c{code}"))
+            for code, steps in chain_steps.items()]
+    jobs += [(ngspice, (folder, f"chain_tran_c{code}", includes + [ROOT / "model" / "chain_tran.inc"],
+                        vga_subcircuits() + "\n" + chain_tran_control({code: steps})))
+             for code, steps in chain_steps.items()]
+    results = in_parallel(jobs)
+    model_swings = dict(zip(chain_steps, results[:len(chain_steps)]))
     chain_gains = {code: printed_value(chain, f"chain_db_c{code}", "chain_ac") for code in GAIN_CODES}
     sweep = read_table(folder / "chain_sweep", least=10)
     chain_low, chain_high = fit_model.band_edges(column(sweep, "frequency"), column(sweep, "gdb"))
-    in_parallel([(ngspice, (folder, f"chain_tran_c{code}", includes + [ROOT / "model" / "chain_tran.inc"],
-                            vga_subcircuits() + "\n" + chain_tran_control({code: steps})))
-                 for code, steps in chain_steps.items()])
     chain_swings = {}
     for code in P1DB_CODES:
         table = read_table(folder / f"chain_p1db_c{code}")
