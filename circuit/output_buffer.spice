@@ -7,9 +7,20 @@ XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58
 XMTA outp ib vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.2 ; 1.5 mA
 XMTB outn ib vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.2
 
+* noise filter
+* Each follower is the amplifier of a unity-gain Sallen-Key low-pass, with its own gate
+* capacitance as the grounded capacitor. It cuts the noise that the chain passes above
+* 1 GHz at the fast, hot crossings while it costs the band at ss_hot only about 10 MHz.
+XR1A inp mida vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR2A mida gatea vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XC1A mida outp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 0.12 pF sets Q near 0.8, a larger one peaks at ss_hot
+XR1B inn midb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XR2B midb gateb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+XC1B midb outn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
 * followers
-XMFA vdd inp outp vss sky130_fd_pr__nfet_01v8_lvt W=120 L=0.25 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4 ; lvt and W=120 keep the output 0.36 V up at ff, 125 C, 1.62 V, and L=0.25 for offset
-XMFB vdd inn outn vss sky130_fd_pr__nfet_01v8_lvt W=120 L=0.25 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4
+XMFA vdd gatea outp vss sky130_fd_pr__nfet_01v8_lvt W=120 L=0.25 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4 ; lvt and W=120 keep the output 0.36 V up at ff, 125 C, 1.62 V, and L=0.25 for offset
+XMFB vdd gateb outn vss sky130_fd_pr__nfet_01v8_lvt W=120 L=0.25 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4
 
 * wire loads
 CWA outp vss 10f
