@@ -13,7 +13,7 @@ XMTB outn ib vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=40 ad=34.8 as=36.54 
 * 1 GHz at the fast, hot crossings while it costs the band at ss_hot only about 10 MHz.
 XR1A inp mida vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XR2A mida gatea vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XC1A mida outp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 0.12 pF sets Q near 0.8, a larger one peaks at ss_hot
+XC1A mida outp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 0.12 pF puts the pole pair near 1 GHz with Q 0.77 to 0.91, a larger one peaks the chain at ss_hot
 XR1B inn midb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XR2B midb gateb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XC1B midb outn sky130_fd_pr__cap_mim_m3_1 w=8 l=8

@@ -1112,6 +1112,64 @@ Integrated output noise
    the cells and the buffer, behind that node. Not fixed: pending with the
    cell's redraw, which sets the cells' band.
 
+Noise filter in the output buffer
+   We split the output noise of the ``noise`` deck at ``ss_hot_rlow`` by
+   device and by band (a copy of the deck with the noise analysis's
+   per-device summary, 1 MHz to 10 GHz). Of the output noise power, 43% lies
+   below 400 MHz, 18% from 400 to 600 MHz, 25% from 600 MHz to 1 GHz and 13%
+   above 1 GHz. By block, cell 1 gives 50%, the input stage 39% (its input
+   pair alone 24%), cell 2 9%, cell 3 2%, the buffer 0.15% and the offset
+   loop 0.07%, and the share above 1 GHz is the same front noise carried by
+   the chain. The buffer's own noise plays no part. At ``ss_hot`` the same
+   front noise gives 119.5 uV because the band ends at 597 MHz there and
+   only 4% lies above 1 GHz, while ``ss_hot_rlow`` and ``ff_hot`` with
+   1.62 V reach 803 and 785 MHz and pass the 0.6 to 1 GHz part.
+
+   Fix: each buffer follower now closes a unity-gain Sallen-Key low-pass
+   (two res_high_po units in series into the gate, 0.12 pF MIM from their
+   midpoint to the follower's output, the follower's own gate capacitance as
+   the grounded capacitor). Its pole pair lies near 1.0 GHz with a Q of
+   about 0.87 at tt, 1.1 GHz and 0.77 at ``ss_hot_rlow``, and 0.76 GHz and
+   0.91 at ``ss_hot`` (the buffer alone, from an ac run of the chain), and it
+   falls at 40 dB per decade above. At ``ss_hot`` the buffer rises by
+   0.46 dB near 600 MHz, which fills the chain's own droop there, so that
+   edge moves by only 10 MHz while the hot crossings lose the 0.6 to 1 GHz
+   noise. Reading the stored spectra through an ideal single pole, one that
+   gives the same noise at ``ff_hot`` with 1.62 V would put the ``ss_hot``
+   edge near 550 MHz. On the deck copy, a differential MIM across the
+   follower gates or a third resistor unit cost far more band (``ss_hot``
+   under 530 MHz). The figures below come from ``signoff sim`` with
+   ``--samples 0``, the chain with the extracted cell except ``stability``
+   (schematic), before and after the filter.
+
+   =============================  ================  ======  =====
+   Figure                         Corner            Before  After
+   =============================  ================  ======  =====
+   ``noise.vn_out_uv`` (uV)       ss_hot_rlow       123.9   114.7
+   ``noise.vn_out_uv`` (uV)       ff_hot, 1.62 V    128.5   118.6
+   ``noise.vn_out_uv`` (uV)       ss_hot            119.5   115.6
+   ``noise.vn_out_uv`` (uV)       tt                96.7    93.6
+   ``ac.f_high_mhz``              tt                730.9   722.5
+   ``ac.f_high_mhz``              ss_hot            596.6   586.7
+   ``ac.f_high_mhz``              ss_hot_rlow       803.1   718.6
+   ``ac.f_high_mhz``              ff_hot            829.9   782.8
+   ``ac.peaking_db`` (code 0)     tt                1.10    1.12
+   ``ac.peaking_db`` (code 0)     ss_hot            1.19    1.22
+   ``pulse.ring_pct``             tt                1.17    1.12
+   ``pulse.delay_ps``             tt                674     885
+   ``p1db.vout_ppd``              ss_hot_rlow       0.887   0.883
+   ``p1db.vout_ppd_code30``       ss_hot_rlow       0.721   0.718
+   ``stability.cmfb_pm_deg``      ss_hot_rlow       69.5    69.1
+   ``stability.dcoc_pm_deg``      ss_hot_rlow       87.8    87.8
+   =============================  ================  ======  =====
+
+   Both noise rows are met. The ``ss_hot`` edge was already under the
+   600 MHz stretch and moves 10 MHz further from it. The filter adds about
+   0.2 ns of delay and no row judges delay. The ``model`` bench after the
+   change at tt and ``ss_hot_rlow`` meets every model row it met before
+   (``model_agreement`` 0.06 dB at ``ss_hot_rlow``). Not run after the
+   change: ``noise`` and ``ac`` at the cold corners and the mismatch rows.
+
 The code step across the front switches (30 transients of 25 ns) took about
 35 minutes at ``ss_cold`` as one deck, against a 30-minute bound, so it is
 split into three decks that run side by side (``codestep_front``,
