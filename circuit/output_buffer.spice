@@ -13,10 +13,10 @@ XMTB outn ib vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=40 ad=34.8 as=36.54 
 * 1 GHz at the fast, hot crossings while it costs the band at ss_hot only about 10 MHz.
 XR1A inp mida vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XR2A mida gatea vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XC1A mida outp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 0.12 pF puts the pole pair near 1 GHz with Q 0.77 to 0.91, a larger one peaks the chain at ss_hot
+XC1A mida outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 90 fF puts the pole pair near 1 GHz with Q 0.7 to 0.9, and 0.12 pF peaked the chain at ss_cold by 1.37 dB
 XR1B inn midb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XR2B midb gateb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XC1B midb outn sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XC1B midb outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * followers
 XMFA vdd gatea outp vss sky130_fd_pr__nfet_01v8_lvt W=120 L=0.25 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4 ; lvt and W=120 keep the output 0.36 V up at ff, 125 C, 1.62 V, and L=0.25 for offset
