@@ -1126,49 +1126,77 @@ Noise filter in the output buffer
    1.62 V reach 803 and 785 MHz and pass the 0.6 to 1 GHz part.
 
    Fix: each buffer follower now closes a unity-gain Sallen-Key low-pass
-   (two res_high_po units in series into the gate, 0.12 pF MIM from their
-   midpoint to the follower's output, the follower's own gate capacitance as
-   the grounded capacitor). Its pole pair lies near 1.0 GHz with a Q of
-   about 0.87 at tt, 1.1 GHz and 0.77 at ``ss_hot_rlow``, and 0.76 GHz and
-   0.91 at ``ss_hot`` (the buffer alone, from an ac run of the chain), and it
-   falls at 40 dB per decade above. At ``ss_hot`` the buffer rises by
-   0.46 dB near 600 MHz, which fills the chain's own droop there, so that
-   edge moves by only 10 MHz while the hot crossings lose the 0.6 to 1 GHz
-   noise. Reading the stored spectra through an ideal single pole, one that
-   gives the same noise at ``ff_hot`` with 1.62 V would put the ``ss_hot``
-   edge near 550 MHz. On the deck copy, a differential MIM across the
-   follower gates or a third resistor unit cost far more band (``ss_hot``
-   under 530 MHz). The figures below come from ``signoff sim`` with
-   ``--samples 0``, the chain with the extracted cell except ``stability``
-   (schematic), before and after the filter.
+   (two res_high_po units in series into the gate, a MIM from their midpoint
+   to the follower's output, the follower's own gate capacitance as the
+   grounded capacitor). The buffer alone then has a pole pair near 1 GHz
+   that falls at 40 dB per decade above, and it rises by a few tenths of a
+   dB near 500 MHz, which fills the chain's own droop at ``ss_hot``. So the
+   hot crossings lose their 0.6 to 1 GHz noise while the ``ss_hot`` edge
+   moves little. Reading the stored spectra through an ideal single pole,
+   one that gives the same noise at ``ff_hot`` with 1.62 V would put the
+   ``ss_hot`` edge near 550 MHz. On the deck copy, a differential MIM across
+   the follower gates or a third resistor unit cost far more band
+   (``ss_hot`` under 530 MHz).
 
-   =============================  ================  ======  =====
-   Figure                         Corner            Before  After
-   =============================  ================  ======  =====
-   ``noise.vn_out_uv`` (uV)       ss_hot_rlow       123.9   114.7
-   ``noise.vn_out_uv`` (uV)       ff_hot, 1.62 V    128.5   118.6
-   ``noise.vn_out_uv`` (uV)       ss_hot            119.5   115.6
-   ``noise.vn_out_uv`` (uV)       tt                96.7    93.6
-   ``ac.f_high_mhz``              tt                730.9   722.5
-   ``ac.f_high_mhz``              ss_hot            596.6   586.7
-   ``ac.f_high_mhz``              ss_hot_rlow       803.1   718.6
-   ``ac.f_high_mhz``              ff_hot            829.9   782.8
-   ``ac.peaking_db`` (code 0)     tt                1.10    1.12
-   ``ac.peaking_db`` (code 0)     ss_hot            1.19    1.22
-   ``pulse.ring_pct``             tt                1.17    1.12
-   ``pulse.delay_ps``             tt                674     885
-   ``p1db.vout_ppd``              ss_hot_rlow       0.887   0.883
-   ``p1db.vout_ppd_code30``       ss_hot_rlow       0.721   0.718
-   ``stability.cmfb_pm_deg``      ss_hot_rlow       69.5    69.1
-   ``stability.dcoc_pm_deg``      ss_hot_rlow       87.8    87.8
-   =============================  ================  ======  =====
+   The first size, a 0.12 pF MIM (8 um), met both noise rows, but the
+   buffer alone peaked by 0.67 dB at ``ss_cold`` and lifted the chain's
+   peaking there from 0.94 to 1.37 dB against 1.5. The MIM is therefore
+   7 um (about 90 fF). The buffer then peaks by 0.46 dB at ``ss_cold`` and
+   0.22 dB at tt, the chain peaks less than it did before at tt and
+   ``ss_hot``, and the ``ss_hot`` edge loses 16 MHz. The figures below come
+   from ``signoff sim`` with ``--samples 0``, the chain with the extracted
+   cell except ``stability``, ``ac_cc`` and ``pulse_cc`` (schematic).
+   Peaking is the worst over the codes (code 0 in every run), and ``ac_cc``
+   and ``pulse_cc`` give the worse of Cc scaled by 0.7 and 1.3.
 
-   Both noise rows are met. The ``ss_hot`` edge was already under the
-   600 MHz stretch and moves 10 MHz further from it. The filter adds about
-   0.2 ns of delay and no row judges delay. The ``model`` bench after the
-   change at tt and ``ss_hot_rlow`` meets every model row it met before
-   (``model_agreement`` 0.06 dB at ``ss_hot_rlow``). Not run after the
-   change: ``noise`` and ``ac`` at the cold corners and the mismatch rows.
+   ===========================  ==============  ======  =======  =====
+   Figure                       Corner          Before  0.12 pF  90 fF
+   ===========================  ==============  ======  =======  =====
+   ``noise.vn_out_uv`` (uV)     ss_hot_rlow     123.9   114.7    114.4
+   ``noise.vn_out_uv`` (uV)     ff_hot, 1.62 V  128.5   118.6    118.2
+   ``noise.vn_out_uv`` (uV)     ss_hot          119.5   115.6    115.1
+   ``noise.vn_out_uv`` (uV)     tt              96.7    93.6     93.0
+   ``noise.vn_out_uv`` (uV)     ff_hot          118.3   111.7    110.9
+   ``noise.vn_out_uv`` (uV)     ss_cold         84.9    83.6     83.1
+   ``noise.vn_out_uv`` (uV)     ff_cold         84.0    80.7     80.1
+   ``noise.vn_out_uv`` (uV)     ff_cold_rhigh   80.8    79.2     78.6
+   ``ac.f_high_mhz``            tt              730.9   722.5    711.1
+   ``ac.f_high_mhz``            ss_hot          596.6   586.7    580.8
+   ``ac.f_high_mhz``            ss_hot_rlow     803.1   718.6    711.5
+   ``ac.f_high_mhz``            ff_hot          829.9   782.8    764.2
+   ``ac.f_high_mhz``            ss_cold         619.1   633.2    623.4
+   ``ac.f_high_mhz``            ff_cold_rhigh   636.2   651.8    639.9
+   ``ac.f_high_mhz``            ff_cold         889.3   863.3    841.5
+   ``ac.peaking_db``            tt              1.10    1.12     0.91
+   ``ac.peaking_db``            ss_hot          1.19    1.22     1.03
+   ``ac.peaking_db``            ss_hot_rlow     0.88    0.34     0.28
+   ``ac.peaking_db``            ff_hot          0.71    0.47     0.33
+   ``ac.peaking_db``            ss_cold         0.94    1.37     1.15
+   ``ac.peaking_db``            ff_cold_rhigh   0.52    1.00     0.74
+   ``ac.peaking_db``            ff_cold         0.85    0.78     0.57
+   ``ac_cc.peaking_db``         ss_cold         2.17    1.73     1.51
+   ``ac_cc.peaking_db``         ff_hot          1.81    0.58     0.39
+   ``pulse.ring_pct``           tt              1.17    1.12     1.13
+   ``pulse.ring_pct``           ff_cold_rhigh   1.30    1.23     1.25
+   ``pulse_cc.ring_pct``        ff_hot          1.11    1.07     1.08
+   ``pulse.delay_ps``           tt              674     885      870
+   ``p1db.vout_ppd``            ss_hot_rlow     0.887   0.883    0.883
+   ``p1db.vout_ppd_code30``     ss_hot_rlow     0.721   0.718    0.718
+   ``stability.cmfb_pm_deg``    ss_hot_rlow     69.5    69.1     69.2
+   ``stability.dcoc_pm_deg``    ss_hot_rlow     87.8    87.8     87.8
+   ===========================  ==============  ======  =======  =====
+
+   Both noise rows are met. The gain rows at 100 MHz (``ac`` and ``pulse``)
+   move by less than 0.07 dB, and ``sat_margin`` stays at -24.8 mV at
+   ``ss_hot_rlow`` (pending, from the cells' tails). The ``ss_hot`` edge was
+   already under the 600 MHz stretch and moves 16 MHz further from it. The
+   filter adds about 0.2 ns of delay, and no row judges delay. The
+   ``model`` bench with the 7 um MIM at tt and ``ss_hot_rlow`` meets every
+   model row it met before (``model_agreement`` 0.06 dB at
+   ``ss_hot_rlow``, ``model_p1db_code0`` 2.55 dB there, as pending), and
+   ``supply.psrr_db`` stays at 64.2 dB at tt, 63.0 dB at ``ss_hot_rlow`` and
+   63.4 dB at ``ff_hot`` with 1.62 V. Not run with the filter: every row
+   under mismatch, ``codestep``, ``power``, ``startup`` and ``offset``.
 
 The code step across the front switches (30 transients of 25 ns) took about
 35 minutes at ``ss_cold`` as one deck, against a 30-minute bound, so it is
