@@ -37,8 +37,7 @@ XRLB4 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 * Switch k shorts the ladder at rung k, so the outermost closed switch sets the degeneration and
 * each opened switch takes about 4.3 dB. No DC current flows in the ladder, so switching moves no
 * bias point. The rung lengths were trimmed on the chain at tt for steps of 4.28, 4.29, 4.25,
-* 4.54 and 3.45 dB, and the last rung then grew by 0.4 dB for the range under mismatch at
-* ss_cold; three and two parallel units in the first rungs keep their length above the
+* 4.54 and 3.45 dB; three and two parallel units in the first rungs keep their length above the
 * kit's minimum. Switch widths fall with the rung's resistance so each on-resistance stays under
 * a tenth of its rung. Keep the switches small: their junctions, with the tails', bypass the ladder above a
 * few hundred MHz and lift the low codes' peaking.
@@ -56,8 +55,8 @@ XRM3A0 Ma2 Ma3 vss sky130_fd_pr__res_high_po w=5.73 l=0.8
 XRM3B0 Mb2 Mb3 vss sky130_fd_pr__res_high_po w=5.73 l=0.8
 XRM4A0 Ma3 Ma4 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
 XRM4B0 Mb3 Mb4 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
-XRM5A0 Ma4 Mc vss sky130_fd_pr__res_high_po w=5.73 l=6.3 ; 0.4 dB more than 5.43 um for the range under mismatch; 8 um peaked 1.69 dB at ss_hot
-XRM5B0 Mb4 Mc vss sky130_fd_pr__res_high_po w=5.73 l=6.3
+XRM5A0 Ma4 Mc vss sky130_fd_pr__res_high_po w=5.73 l=5.43
+XRM5B0 Mb4 Mc vss sky130_fd_pr__res_high_po w=5.73 l=5.43
 XSM0 sa sw0 sb vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 XSM1 Ma1 sw1 Mb1 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XSM2 Ma2 sw2 Mb2 vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
@@ -75,8 +74,8 @@ XRX3A0 Xa2 Xa3 vss sky130_fd_pr__res_high_po w=1.41 l=5.01
 XRX3B0 Xb2 Xb3 vss sky130_fd_pr__res_high_po w=1.41 l=5.01
 XRX4A0 Xa3 Xa4 vss sky130_fd_pr__res_high_po w=1.41 l=11.34
 XRX4B0 Xb3 Xb4 vss sky130_fd_pr__res_high_po w=1.41 l=11.34
-XRX5A0 Xa4 Xc vss sky130_fd_pr__res_high_po w=1.41 l=21.21 ; twelve times the main rung's squares
-XRX5B0 Xb4 Xc vss sky130_fd_pr__res_high_po w=1.41 l=21.21
+XRX5A0 Xa4 Xc vss sky130_fd_pr__res_high_po w=1.41 l=18.64
+XRX5B0 Xb4 Xc vss sky130_fd_pr__res_high_po w=1.41 l=18.64
 XSX0 Xfa sw0 Xfb vss sky130_fd_pr__nfet_01v8_lvt W=6.67 L=0.15 nf=1 ad=1.934 as=1.934 pd=13.92 ps=13.92
 XSX1 Xa1 sw1 Xb1 vss sky130_fd_pr__nfet_01v8_lvt W=3.33 L=0.15 nf=1 ad=0.966 as=0.966 pd=7.24 ps=7.24
 XSX2 Xa2 sw2 Xb2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
