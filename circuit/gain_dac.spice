@@ -16,9 +16,9 @@ XMCB casc casc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1.5 nf=1 ad=0.87 as=0.8
 * common-mode replica of the cells
 * The Rf sources sit on the cells' outputs, so the servo's reference has to follow their common
 * mode. Under mismatch vcm spread by about 17 mV against it at ss_cold, through the bias core's
-* small mirrors. This Gm1 half circuit at 1/24 of a cell's current hangs on the long bias mirror
-* instead. Alone it misses the L=0.5 tails' loss of current at ff_hot, so the buffer copies
-* the mean of the two.
+* small mirrors. This Gm1 half circuit at 1/24 of a cell's Gm1 tail current hangs on the long
+* bias mirror instead. Alone it misses the L=0.5 tails' loss of current at ff_hot, so the
+* buffer copies the mean of the two.
 XMVR vcmr vcmr vsr vss sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; wider than the pair's density, so vcmr sits below vcm at ss_hot_rlow, where the sink leaves saturation as XMT1 does
 * six units for the pair's source legs
 XRCS1 vsr csr1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
