@@ -1071,14 +1071,124 @@ Misses
    27.09 dB at worst, with two samples of 30 under 30 dB. The code-0 gain of
    the worst sample is 3.8 dB above the nominal one. Before these changes the
    same bench gave 28.39 dB at worst with eight samples under 30 dB, so the
-   spread was there already. Its source was not traced. The samples are not
-   comparable one by one, since the string's instances changed.
+   spread was there already. The samples are not comparable one by one, since
+   the string's instances changed. Its source is traced in "Range under
+   mismatch" below.
 
 Not run
    ``servo_error`` under mismatch,
    ``stability`` at the other corners, ``p1db``, ``p1db_low`` at corners other
    than ss_cold, ``codestep`` at corners other than ss_cold, ``codestep_front``,
    and the full ``signoff run``.
+
+Range under mismatch
+~~~~~~~~~~~~~~~~~~~~
+
+The code-0 gain spread under mismatch comes from the common mode that the Rf
+devices see. Their sources sit on the cells' outputs, while the servo and the
+string refer every tap to ``vcmb``, the DAC's copy of ``vcm``. Any difference
+between a cell's output common mode and ``vcmb`` adds straight to the Rf
+device's gate-source voltage. At ss_cold each cell's code-0 gain moves by about
+0.043 dB per millivolt of it.
+
+We traced it in copies of the ``offset`` deck of the run folders (ss_cold, 30
+samples, extracted cell), which printed the operating point and each stage's
+gain at code 0. A ``.param MC_MM_SWITCH=0`` line inside one block's subcircuit
+removes that block's mismatch and leaves the other blocks' draws in place. With
+it in every block, the deck gives the nominal code-0 gain of 0.92 dB again.
+
+* In the worst sample (27, range 27.09 dB) ``vcm`` came out 49 mV high. The
+  bias core's ``vcm`` replica carried 18% less current than nominal, because
+  its output mirror XMO8 sat 5.8 mV above the core's diode XMP2 in threshold
+  (12% less current) and the replica's own mirror XMVD to XMVS lost another 9%. The
+  cells' outputs did not follow, so cells 1 and 2 each gained 2.2 dB at code 0.
+* With only the bias core's mismatch, that sample's code-0 gain rose by 2.4 dB
+  and its top gain fell by 1.1 dB. With every block's mismatch but the bias
+  core's, its range was 30.47 dB.
+* Over the 30 samples ``vcmb`` varied by 17.5 mV (sigma) and the two cells'
+  output common modes by 15.2 and 14.7 mV. Between each cell and ``vcmb`` the
+  spread was 17.8 and 16.7 mV. The servo itself held ``vcmb`` less code 0's
+  ``vctrl`` to 3.7 mV (sigma).
+
+Part of each cell's spread is shared with ``vcm``, since all of them hang on the
+bias core's current. The rest comes from the cells' own tail mirrors and the
+bias core's output mirrors, which the DAC cannot see. The DAC now makes its own
+copy of a cell's common mode (``vcmr``) from a Gm1 half circuit at 1/24 of a
+cell's Gm1 tail current, on the DAC's long bias mirror and with 18 load units
+for R1. Alone, this copy ran 32 mV below ``vcm`` at ff_hot, because it lacks the short tails' loss
+of current there. Half of the buffer's input device therefore sits on ``vcm``
+and half on ``vcmr``, so ``vcmb`` is their mean. On the draws of the second
+attempt below, the spread between the mean of the cells' common modes and the
+reference was 14.9 mV against ``vcm``, 11.1 mV against ``vcmr`` and 11.0 mV
+against the mean. The 11 mV that remain belong to the cells.
+
+Results with ``signoff sim`` (chain with the extracted cell, ``stability`` on the
+schematic cell):
+
+======================  ==========================  ======================================================
+bench                   corners                     figure
+======================  ==========================  ======================================================
+``offset``, 30 samples  ss_cold                     range 28.93 to 33.68 dB (sigma 1.11), three samples under 30
+``offset``, 30 samples  ss_hot_rlow                 range 30.43 to 32.15 dB (sigma 0.39)
+``ac``                  tt, ss_cold, ss_hot,        range 31.35 (ss_hot_rlow) to 32.81 dB, steps 0.34
+                        ff_cold, ff_hot,            (ss_hot_rlow) to 1.94 dB (ff_hot, code 30 to 31)
+                        ss_hot_rlow, ff_cold_rhigh
+``ac``                  the same                    peaking at most 1.20 dB (ss_hot), band at least 596.6 MHz (ss_hot)
+``front_steps``         tt, ss_cold, ff_hot,        front step 0.34 (ss_hot_rlow) to 1.75 dB (ss_cold)
+                        ss_hot_rlow
+``p1db_low``            tt, ss_cold, ff_hot,        code 15: 0.790, 0.553, 1.047 and 0.630 Vppd
+                        ss_hot_rlow
+``p1db_low``            tt, ss_cold, ff_hot,        code 0: 0.661, 0.380, 1.246 and 0.998 Vppd
+                        ss_hot_rlow
+``stability``           tt, ss_cold, ff_hot,        buffer 80.5 deg (ss_hot_rlow), servo 48.9 deg (ff_hot),
+                        ss_hot_rlow                 ``vlow`` driver 79.6 deg (tt)
+``stability``           tt, ss_cold, ff_hot,        ``vlow`` 179.8 mV (ss_hot_rlow), DAC saturation margin
+                        ss_hot_rlow                 56.6 mV (ss_cold)
+======================  ==========================  ======================================================
+
+Against the design before, ``ac`` gave a range of 31.21 dB and a largest step of
+1.87 dB, and ``p1db_low`` gave 0.548 and 0.380 Vppd at ss_cold. ``vcmb`` now sits
+a few millivolts off its old value at each corner (from -3.0 mV at ff_hot and
+ss_hot_rlow to +6.1 mV at ff_cold_rhigh), which moves each tap by as much.
+
+Attempts
+   First, ``vcmr`` alone as the buffer's input (sink W=48, diode W=4). The
+   ``offset`` bench gave at least 30.12 dB at ss_cold and 30.34 dB at
+   ss_hot_rlow over 30 samples, but ``vcmr`` sat 32 mV below ``vcm`` at ff_hot,
+   and the step from code 30 to 31 grew to 2.75 dB there (``ac``).
+
+   Second, the mean of ``vcm`` and ``vcmr``, with the sink at W=46 and the diode
+   at W=7 so that ``vcmr`` stays within 6 mV of ``vcm`` at ff_hot and
+   ss_hot_rlow. The range was at least 28.93 dB at ss_cold (three samples under
+   30 dB, sigma 1.11 against 1.55 before) and 30.43 dB at ss_hot_rlow.
+
+   Third, the second with the input stage's last rung lengthened from 5.43 to
+   6.3 um (and the auxiliary rung with it), which took about 0.4 dB more out
+   of codes 7 to 0 at every corner. The range was at least 29.31 dB at ss_cold
+   (one sample under 30 dB) and 30.68 dB at ss_hot_rlow, and the peaking rose to
+   1.38 dB at ss_hot (an 8 um rung gave 1.69 dB). The step across the front
+   switch from code 7 to 8 grew to 2.09 dB at ff_cold_rhigh, against 0.60 dB at
+   ss_hot_rlow. Moving code 7 one tap up mended the first and reversed the
+   second (-0.01 dB), and no tap lies between, so the rung went back and the
+   second attempt is the design above.
+
+   The samples of the first run and of the attempts are not comparable one by
+   one, since the DAC's new instances shift the later draws. The second and
+   third attempts share their draws.
+
+Misses
+   The row ``gain_range_mismatch`` still fails at ss_cold, at 28.93 dB in the
+   worst of 30 samples, three of them under 30 dB. The cells' own common-mode
+   spread (about 11 mV on the mean of cells 1 and 2) and the top gain's spread
+   are out of the DAC's reach. Lowering code 0 further costs the code-0 1 dB
+   point, a longer last rung costs peaking and the front switch's step, and at
+   ff_hot the step from code 30 to 31 has 0.06 dB left. A mend needs the cells'
+   common mode at the servo, or larger tail and bias output mirrors.
+
+Not run
+   ``offset`` under mismatch at other corners, ``servo_error`` under mismatch,
+   ``codestep`` and ``codestep_front``, ``p1db``, ``noise``, ``supply``, the
+   crossings of ``ac``, and the full ``signoff run``.
 
 Joining the front end and the bias core
 ---------------------------------------
