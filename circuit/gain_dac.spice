@@ -13,44 +13,8 @@ XMTC casc ib vss vss sky130_fd_pr__nfet_01v8 W=24 L=6 nf=2 ad=3.48 as=6.96 pd=24
 XMPB pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; 1:2.5 with the fold source, so the fold carries 62 uA
 XMCB casc casc vdd vdd sky130_fd_pr__pfet_01v8_lvt W=3 L=1.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; weak diode, sets the fold about 0.4 V below vdd
 
-* common-mode replica of the cells
-* The Rf sources sit on the cells' outputs, so the servo's reference has to follow their common
-* mode. Under mismatch vcm spread by about 17 mV against it at ss_cold, through the bias core's
-* small mirrors. This Gm1 half circuit at 1/24 of a cell's Gm1 tail current hangs on the long
-* bias mirror instead. Alone it misses the L=0.5 tails' loss of current at ff_hot, so the
-* buffer copies the mean of the two.
-XMVR vcmr vcmr vsr vss sky130_fd_pr__nfet_01v8_lvt W=7 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; wider than the pair's density, so vcmr sits below vcm at ss_hot_rlow, where the sink leaves saturation as XMT1 does
-* six units for the pair's source legs
-XRCS1 vsr csr1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCS2 csr1 csr2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCS3 csr2 csr3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCS4 csr3 csr4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCS5 csr4 csr5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCS6 csr5 tailr vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XMTR tailr ib vss vss sky130_fd_pr__nfet_01v8 W=46 L=6 nf=4 ad=6.67 as=10 pd=47.16 ps=70.74 ; 24 uA, which holds vcmr within 6 mV of vcm at ff_hot; 0.2 mV sigma
-* 18 load units drop what R1 drops in a cell
-XRCM1 vdd cmr1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM2 cmr1 cmr2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM3 cmr2 cmr3 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM4 cmr3 cmr4 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM5 cmr4 cmr5 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM6 cmr5 cmr6 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM7 cmr6 cmr7 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM8 cmr7 cmr8 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM9 cmr8 cmr9 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM10 cmr9 cmr10 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM11 cmr10 cmr11 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM12 cmr11 cmr12 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM13 cmr12 cmr13 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM14 cmr13 cmr14 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM15 cmr14 cmr15 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM16 cmr15 cmr16 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM17 cmr16 cmr17 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-XRCM18 cmr17 vcmr vss sky130_fd_pr__res_high_po w=1.41 l=3.2
-
 * vcm buffer, two stages
-XM1 first vcm tail vss sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; half the input device on each reference, so vcmb is their mean
-XM1R first vcmr tail vss sky130_fd_pr__nfet_01v8 W=12 L=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XM1 first vcm tail vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; large pair and load, about 2 mV offset sigma
 XM2 mirror_b feedback tail vss sky130_fd_pr__nfet_01v8 W=24 L=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XML1 mirror_b mirror_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; lvt leaves the pair 0.3 V at ss_cold
 XML2 first mirror_b vdd vdd sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
