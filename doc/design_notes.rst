@@ -1064,8 +1064,8 @@ keeps the sink XMK saturated at ss_hot_rlow. Code 0 sits on its own tap above
 at ff_cold_rhigh (to 0.93 V), where the driver's phase margin was already
 46 deg, a third 1.8 pF capacitor went onto ``vlow``.
 
-Results with ``signoff sim`` (chain with the extracted cell, ``stability`` on the
-schematic cell):
+Results of the second attempt with ``signoff sim`` (chain with the extracted
+cell, ``stability`` on the schematic cell):
 
 ==================  ==============================  ====================================================
 bench               corners                         figure
@@ -1169,8 +1169,8 @@ it in every block, the deck gives the nominal code-0 gain of 0.92 dB again.
 
 Part of each cell's spread is shared with ``vcm``, since all of them hang on the
 bias core's current. The rest comes from the cells' own tail mirrors and the
-bias core's output mirrors, which the DAC cannot see. The DAC now makes its own
-copy of a cell's common mode (``vcmr``) from a Gm1 half circuit at 1/24 of a
+bias core's output mirrors, which the DAC cannot see. The attempts below gave
+the DAC its own copy of a cell's common mode (``vcmr``) from a Gm1 half circuit at 1/24 of a
 cell's Gm1 tail current, on the DAC's long bias mirror and with 18 load units
 for R1. Alone, this copy ran 32 mV below ``vcm`` at ff_hot, because it lacks the short tails' loss
 of current there. Half of the buffer's input device therefore sits on ``vcm``
@@ -1179,8 +1179,8 @@ attempt below, the spread between the mean of the cells' common modes and the
 reference was 14.9 mV against ``vcm``, 11.1 mV against ``vcmr`` and 11.0 mV
 against the mean. The 11 mV that remain belong to the cells.
 
-Results with ``signoff sim`` (chain with the extracted cell, ``stability`` on the
-schematic cell):
+Results of the second attempt with ``signoff sim`` (chain with the extracted
+cell, ``stability`` on the schematic cell):
 
 ======================  ==========================  ======================================================
 bench                   corners                     figure
@@ -1203,7 +1203,7 @@ bench                   corners                     figure
                         ss_hot_rlow                 56.6 mV (ss_cold)
 ======================  ==========================  ======================================================
 
-Against the design before, ``ac`` gave a range of 31.21 dB and a largest step of
+Against the design without the copy, ``ac`` gave a range of 31.21 dB and a largest step of
 1.87 dB, and ``p1db_low`` gave 0.548 and 0.380 Vppd at ss_cold. ``vcmb`` now sits
 a few millivolts off its old value at each corner (from -3.0 mV at ff_hot and
 ss_hot_rlow to +6.1 mV at ff_cold_rhigh), which moves each tap by as much.
@@ -1226,16 +1226,22 @@ Attempts
    1.38 dB at ss_hot (an 8 um rung gave 1.69 dB). The step across the front
    switch from code 7 to 8 grew to 2.09 dB at ff_cold_rhigh, against 0.60 dB at
    ss_hot_rlow. Moving code 7 one tap up mended the first and reversed the
-   second (-0.01 dB), and no tap lies between, so the rung went back and the
-   second attempt is the design above.
+   second (-0.01 dB), and no tap lies between, so the rung went back.
+
+   The second attempt was then not kept. Its copy's sink XMTR, which follows
+   a cell's Gm1 tail, sat 59 mV out of saturation at ss_hot_rlow and 20 mV out
+   at ff_hot with 1.62 V (``stability`` with XMTR among the tails), where the
+   cells' own tails sit 25 mV out and 21 mV in, and the copy draws 24 uA more.
+   It would have made the pending ``sat_margin`` rows worse for a row that it
+   does not meet either, so the DAC stays as it was before these attempts.
 
    The samples of the first run and of the attempts are not comparable one by
    one, since the DAC's new instances shift the later draws. The second and
    third attempts share their draws.
 
 Misses
-   The row ``gain_range_mismatch`` still fails at ss_cold, at 28.93 dB in the
-   worst of 30 samples, three of them under 30 dB. The cells' own common-mode
+   The row ``gain_range_mismatch`` still fails at ss_cold, at 27.09 dB in the
+   worst of 30 samples as built (28.93 dB with the second attempt, not kept). The cells' own common-mode
    spread (about 11 mV on the mean of cells 1 and 2) and the top gain's spread
    are out of the DAC's reach. Lowering code 0 further costs the code-0 1 dB
    point, a longer last rung costs peaking and the front switch's step, and at
