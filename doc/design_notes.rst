@@ -155,6 +155,14 @@ Cell 3 at its top gain
    "Front end and offset range", where cell 1 alone on ``vctrl`` gave only
    28.7 dB).
 
+Output buffer's noise filter
+   The plan puts the buffer's pole above 2.5 GHz. Each follower is now the
+   amplifier of a unity-gain Sallen-Key low-pass with its pole pair near
+   1 GHz, which keeps the output noise integrated to 10 GHz under 120 uV at
+   the fast, hot crossings where the saturated bias core speeds the cells up.
+   It costs the band at ss_hot about 16 MHz (see "Noise filter in the output
+   buffer").
+
 Plain-neutralization comparison
 -------------------------------
 
@@ -1281,9 +1289,8 @@ Integrated output noise
    ``ff_hot`` with 1.62 V against 120. A differential MIM across the input
    stage's loads was tried at two sizes: 0.2 pF gave 121.7 and 126.9 uV, and
    0.8 pF gave 115.7 and 122.0 uV but puts a pole near 400 MHz on the input
-   stage, which the band cannot afford. The noise above the band comes from
-   the cells and the buffer, behind that node. Not fixed: pending with the
-   cell's redraw, which sets the cells' band.
+   stage, which the band cannot afford. Fixed by a noise filter in the
+   output buffer, below.
 
 Noise filter in the output buffer
    We split the output noise of the ``noise`` deck at ``ss_hot_rlow`` by
