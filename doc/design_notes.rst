@@ -1408,10 +1408,10 @@ another, and the per-code model bench took about 10 minutes a corner. Four
 changes bring the run back toward its 30-minute aim. They move the figures they
 touch by less than 0.2%, or by less than 0.005 dB.
 
-The model bench runs its decks side by side, six at once, each ngspice on one
-thread. ``blocks_ac`` is split by code into six decks, with the DAC's step and
+The model bench runs its decks side by side, eight at once, each ngspice on one
+thread. ``blocks_ac`` is split by code into eight decks, with the DAC's step and
 the chain's AC beside them, and each block transient and each chain transient
-is a deck of its own. At tt the bench took 89 s against 334 s with the same
+is a deck of its own. At tt the bench took 89 s with six decks at once against 334 s with the same
 decks run in turn, and printed the same figures to the last digit shown.
 
 The stepped-sine transients (``p1db``, ``p1db_low``, the model's block and chain

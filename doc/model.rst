@@ -128,9 +128,9 @@ netlists and never simulates the closed chain for the fit. Every per-code figure
 a block run at that code, so a gain step in the input stage shows up in the input stage's
 own column.
 
-The bench runs its ngspice decks side by side, up to six at once, each on one thread.
-First come six ``blocks_ac`` decks, which split the 32 codes between them, the DAC's step
-(``dac_step``), the chain's AC (``chain_ac``) and the chain's pulse (``chain_pulse``). Then
+The bench runs its ngspice decks side by side, up to eight at once, each on one thread.
+First come the chain's pulse (``chain_pulse``), the chain's AC (``chain_ac``), the DAC's
+step (``dac_step``) and eight ``blocks_ac`` decks, which split the 32 codes between them. Then
 each code of the block transients has a ``blocks_tran`` deck of its own. The fit
 (``model/fit_model.py``) reads the block decks. After the model's own runs in Icarus, each
 code of the 1 dB comparison has a chain transient of its own (``chain_tran``).

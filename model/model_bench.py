@@ -23,9 +23,10 @@ import fit_model  # noqa: E402
 SPICE_TIMEOUT = 600
 
 # The block and chain decks of one stage are independent, so they run side by side, each
-# ngspice on one thread; the codes of blocks_ac are split over several decks for that.
-WORKERS = 6
-AC_DECKS = 6
+# ngspice on one thread, the longest first; the codes of blocks_ac are split over several
+# decks for that.
+WORKERS = 8
+AC_DECKS = 8
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -278,15 +279,15 @@ def main():
     front = [header, netlist, ROOT / "model" / "blocks_front.inc"]
     includes = [header, netlist, cells, ROOT / "bench" / "drive.inc"]
     decks = code_decks()
-    jobs = [(ngspice, (folder, f"blocks_ac_{k}", front + [ROOT / "model" / "blocks_ac.inc"], blocks_ac_control(codes)))
-            for k, codes in enumerate(decks)]
-    jobs += [(ngspice, (folder, "dac_step", front + [ROOT / "model" / "dac_step.inc"], dac_step_control())),
-             (ngspice, (folder, "chain_ac", includes + [ROOT / "model" / "chain_ac.inc"], vga_subcircuits())),
-             (ngspice, (folder, "chain_pulse", includes + [ROOT / "model" / "chain_pulse.inc",
-                                                           ROOT / "bench" / "pulse_drive.inc"], vga_subcircuits()))]
+    jobs = [(ngspice, (folder, "chain_pulse", includes + [ROOT / "model" / "chain_pulse.inc",
+                                                       ROOT / "bench" / "pulse_drive.inc"], vga_subcircuits())),
+            (ngspice, (folder, "chain_ac", includes + [ROOT / "model" / "chain_ac.inc"], vga_subcircuits())),
+            (ngspice, (folder, "dac_step", front + [ROOT / "model" / "dac_step.inc"], dac_step_control()))]
+    jobs += [(ngspice, (folder, f"blocks_ac_{k}", front + [ROOT / "model" / "blocks_ac.inc"], blocks_ac_control(codes)))
+             for k, codes in enumerate(decks)]
     logs = in_parallel(jobs)
-    (folder / "blocks_ac.log").write_text("".join(logs[:len(decks)]))
-    chain = logs[len(decks) + 1]
+    chain = logs[1]
+    (folder / "blocks_ac.log").write_text("".join(logs[3:]))
     blocks = fit_model.read_blocks(folder)
     amplitudes = block_amplitudes(blocks, LIMIT_CODES)
     logs = in_parallel([(ngspice, (folder, f"blocks_tran_c{code}",
