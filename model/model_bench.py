@@ -246,16 +246,36 @@ def block_amplitudes(blocks, codes):
     return amplitudes
 
 
+def polarity(time, source, output, start=PULSE_START, width=PULSE_WIDTH):
+    """+1 where the output's pulse has the source's sign, -1 where it is inverted: the sign of
+    the two swings' product summed over the pulse and 5 ns after it."""
+    window = [i for i, t in enumerate(time) if start <= t <= start + width + 5e-9]
+    before = [i for i, t in enumerate(time) if start - 4e-9 <= t <= start - 0.5e-9]
+    if len(window) < 10 or len(before) < 2:
+        raise Unusable("too few points around the pulse")
+    base_in = sum(source[i] for i in before) / len(before)
+    base_out = sum(output[i] for i in before) / len(before)
+    total = sum((source[i] - base_in) * (output[i] - base_out) for i in window)
+    if not max(abs(output[i] - base_out) for i in window) > 1e-6:
+        raise Unusable("no pulse at the output")
+    return 1 if total > 0 else -1
+
+
 def pulse_pair(folder, params, code):
-    """Pulse figures of the chain's run (chain_pulse) and of the model driven by the same source."""
+    """Pulse figures and polarity of the chain's run (chain_pulse) and of the model driven by
+    the same source. Each is read with its own polarity, so that an inverted chain is a
+    disagreement and not a run that fails."""
     table = read_table(folder / "pulse")
-    time_axis, source = column(table, "time"), column(table, "vsrc")
-    chain = pulse_figures(time_axis, source, column(table, "vout"), PULSE_START, PULSE_WIDTH)
+    time_axis, source, output = column(table, "time"), column(table, "vsrc"), column(table, "vout")
+    sign = polarity(time_axis, source, output)
+    chain = pulse_figures(time_axis, source, [sign * v for v in output], PULSE_START, PULSE_WIDTH) | {"polarity": sign}
     path = folder / "pulse_source"
     path.write_text("".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(time_axis, source)))
     time_axis, source, output = simulate_model(folder, params, code, "model_pulse",
                                                [f"+source={path}", f"+stop_ns={PULSE_STOP_NS}"])
-    return chain, pulse_figures(time_axis, source, output, PULSE_START, PULSE_WIDTH)
+    sign = polarity(time_axis, source, output)
+    model = pulse_figures(time_axis, source, [sign * v for v in output], PULSE_START, PULSE_WIDTH) | {"polarity": sign}
+    return chain, model
 
 
 def input_at_1db(vout_ppd, gain_db):
@@ -366,6 +386,7 @@ def main():
         "pulse_gain_error_db": gain_error(model_pulse["gain_db"], chain_pulse["gain_db"]),
         "pulse_peak_error_db": swing_error(model_pulse["peak_mv"], chain_pulse["peak_mv"]),
         "pulse_delay_error_ps": abs(model_pulse["delay_ps"] - chain_pulse["delay_ps"]),
+        "pulse_polarity_error": int(model_pulse["polarity"] != chain_pulse["polarity"]),
         "model_pulse_gain_db": model_pulse["gain_db"],
         "chain_pulse_gain_db": chain_pulse["gain_db"],
         "model_pulse_delay_ps": model_pulse["delay_ps"],

@@ -453,6 +453,16 @@ class BenchHelpers(unittest.TestCase):
         with self.assertRaises(Unusable):
             model_bench.in_parallel([(pow, (2, 3)), (fails, ())])
 
+    def test_polarity(self):
+        time = [k * 1e-10 for k in range(300)]
+        source = [1e-3 if 10e-9 <= t <= 12e-9 else 0.0 for t in time]
+        later = [0.05 if 10.5e-9 <= t <= 13e-9 else 0.0 for t in time]
+        self.assertEqual(model_bench.polarity(time, source, [v + 0.3 for v in later]), 1)
+        self.assertEqual(model_bench.polarity(time, source, [0.3 - v for v in later]), -1)
+        for output in ([0.3] * len(time), [0.3] * 50):
+            with self.assertRaises((Unusable, IndexError)):
+                model_bench.polarity(time[:len(output)], source[:len(output)], output)
+
     def test_printed_value(self):
         self.assertEqual(model_bench.printed_value("x\nchain_db = 3.7e+01\n", "chain_db", "t"), 37.0)
         for log in ("nothing\n", "chain_db = 1\nchain_db = 2\n", "chain_db = nan\n", "chain_db = x\n"):
