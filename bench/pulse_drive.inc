@@ -8,7 +8,7 @@ vsn sn 0 pwl(0 1.1 10n 1.1 10.3n 1.0995 12n 1.0995 12.3n 1.1)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 80n
+tran 20p 80n
 linearize v(sp) v(sn) v(outp) v(outn)
 let vsrc = v(sp) - v(sn)
 let vout = v(outp) - v(outn)

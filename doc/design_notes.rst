@@ -684,13 +684,17 @@ Model against the pulse bench in time
    run of the pulse bench's drive). The pole pair carries only part of the
    chain's phase: every stage adds its own poles above the band, and together
    they act as a delay. Each code's row now holds that excess delay, fitted
-   from the blocks' phase beyond the model's filters over 20 to 400 MHz, and
-   the model delays its input by it in whole steps. The delays fitted at tt run
+   from the blocks' phase beyond the model's filters, and the model delays its
+   input by it in whole steps. Fitted over 20 to 400 MHz, the delays at tt ran
    from 247 ps at code 0 to 357 ps at code 31, since the low codes' degenerated
-   front is faster. The model's half-height delay then lies within 10 to 23 ps
-   of the chain's at each of the seven corners (``model``, this bench's runs on
-   the present netlist), with the plateau gain within 0.06 dB and the peak
-   within 0.11 dB. Rows of our own hold the three figures.
+   front is faster, and the model's half-height delay lay within 10 to 23 ps
+   of the chain's at the seven corners. The output buffer's noise filter then
+   added a pole pair near 1 GHz, and the model fell 35 ps short at tt. The fit
+   now reaches 800 MHz, near the chain's band edge, and the model's delay lies
+   within 3 to 19 ps of the chain's at the seven corners, with the plateau gain
+   within 0.15 dB and the peak within 0.28 dB (``model``, runs of the commit
+   that set the fit's band). Rows of our own hold the three figures and the
+   pulse's polarity.
 
 DAC load of the model's step
    The model's DAC time constant came from a step of the DAC in the block
@@ -1414,12 +1418,17 @@ the chain's AC beside them, and each block transient and each chain transient
 is a deck of its own. At tt the bench took 89 s with six decks at once against 334 s with the same
 decks run in turn, and printed the same figures to the last digit shown.
 
-The stepped-sine transients (``p1db``, ``p1db_low``, the model's block and chain
-runs) take 50 ps steps instead of 20 ps, which is still 200 points a period at
-100 MHz. ``p1db`` at tt gave 1.4098 Vppd at code 31 and 0.9882 at code 30 with
+The stepped-sine transients of ``p1db`` and ``p1db_low`` take 50 ps steps
+instead of 20 ps, which is still 200 points a period at 100 MHz. ``p1db`` at tt gave 1.4098 Vppd at code 31 and 0.9882 at code 30 with
 50 ps, against 1.4086 and 0.9865 with 20 ps (100 ps gave 1.4108 and 0.9909,
-which moves the code-30 figure by 0.45%, so 50 ps was kept). The model's 1 dB errors at tt
-were 2.373 and 0.151 dB, against 2.364 and 0.140 dB. The code-step transients
+which moves the code-30 figure by 0.45%, so 50 ps was kept). The model's own block and chain
+transients take 100 ps, since it compares the model with its own chain run:
+at tt, with the output buffer's noise filter, the model's 1 dB errors read
+2.415 and 0.198 dB against 2.381 and 0.161 dB with 50 ps, and the fitted
+limits moved by 0.2%. The pulse transients (``pulse``, ``pulse_cc`` and the
+model's chain pulse) take 20 ps instead of 5 ps: ``pulse`` at tt gave 35.074 dB
+and 1.134% of ringing against 35.079 dB and 1.134% with 10 ps (before the
+filter, 10 ps and 5 ps agreed to 0.001 dB). The code-step transients
 take 10 ps instead of 5 ps: ``codestep`` at ss_cold read 0.0409 dB and a
 ``vctrl`` error of 0.159%, against 0.0400 dB and 0.159%, and the three front
 switch decks at ss_cold read 0.046, 0.040 and 0.024 dB against 0.050, 0.036

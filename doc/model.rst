@@ -193,7 +193,7 @@ an input stage at rest, whose inputs have a 100 ohm source of their own.
      - ``vctrl`` at the operating point
    * - excess delay, each code
      - the phase of the blocks' closed-loop product over the model's filters, fitted by
-       least squares as a delay against angular frequency over 20 to 400 MHz. A lead of
+       least squares as a delay against angular frequency over 20 to 800 MHz. A lead of
        1 ps or more stops the fit, and a smaller one counts as no delay
    * - DAC time constant
      - time from the step to 63% of the way to the final level (the level must have

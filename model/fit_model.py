@@ -27,7 +27,7 @@ P1DB_RATIO = 1.65
 NOISE_BAND = (10e6, 400e6)
 
 # band over which the blocks' phase beyond the model's filters gives the excess delay
-DELAY_BAND = (20e6, 400e6)
+DELAY_BAND = (20e6, 800e6)
 
 # the DAC's step in the dac_step deck, from code 31 to code 0
 DAC_STEP_AT = 5.05e-9

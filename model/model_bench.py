@@ -210,7 +210,7 @@ def block_tran_control(amplitudes, rest=True):
     for code, (front, back) in sorted(amplitudes.items()):
         lines += [f"alterparam code = {code}", f"alterparam front_amp = {front:.6g}",
                   f"alterparam back_amp = {back:.6g}", "reset",
-                  f"tran 50p {fit_model.P1DB_COUNT * fit_model.P1DB_SEGMENT:.6g}",
+                  f"tran 100p {fit_model.P1DB_COUNT * fit_model.P1DB_SEGMENT:.6g}",
                   "linearize v(f_sp) v(f_sn) v(f_s1p) v(f_s1n) v(p_s1p) v(p_s1n) v(p_outp) v(p_outn)",
                   "let front_in = v(f_sp) - v(f_sn)", "let front_out = v(f_s1p) - v(f_s1n)",
                   "let back_in = v(p_s1p) - v(p_s1n)", "let back_out = v(p_outp) - v(p_outn)",
@@ -226,7 +226,7 @@ def chain_tran_control(steps):
             raise Unusable(f"{len(levels)} segments for code {code}, chain_tran holds {len(CHAIN_STEPS)}")
         lines.append(f"alterparam code = {code}")
         lines += [f"alterparam step{k} = {level:.6g}" for k, level in enumerate(levels)]
-        lines += ["reset", f"tran 50p {len(levels) * CHAIN_SEGMENT:.6g}",
+        lines += ["reset", f"tran 100p {len(levels) * CHAIN_SEGMENT:.6g}",
                   "linearize v(sp) v(sn) v(outp) v(outn)",
                   "let vsrc = v(sp) - v(sn)", "let vout = v(outp) - v(outn)",
                   f"wrdata chain_p1db_c{code} vsrc vout", "destroy all"]
