@@ -64,9 +64,12 @@ model-params:
 	-signoff sim $(CONFIG) model --corner tt --out build/model_params -j 2
 	cp build/model_params/spec/model/tt/vga_model.params model/vga_model_tt.params
 
-# the datasheet's tables and plots from the last signoff run of signoff/vga.toml (needs matplotlib)
+# the datasheet's tables and plots, and the model's results tables, from the last signoff run
+# of signoff/vga.toml (needs matplotlib): make datasheet RUN="the CI run of commit 1234567"
+RUN ?= the last signoff run of signoff/vga.toml
 datasheet:
 	python3 doc/datasheet.py --runs build/signoff/vga/spec --out doc
+	python3 doc/model_results.py --runs build/signoff/vga/spec --params model/vga_model_tt.params --run-name "$(RUN)" --out doc/model_results.inc
 
 clean:
 	rm -rf build

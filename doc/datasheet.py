@@ -128,7 +128,8 @@ def results_table(rows, values):
             other_text = (other_text + "; " if other_text else "") + f"worst of {len(samples)} samples"
         if not measured:
             other_text = "not measured"
-        lines += [f"   * - {spec.get('about', spec['name'])} (``{spec['name']}``)",
+        about = spec.get("about", spec["name"]).replace("|", "\\|")
+        lines += [f"   * - {about} (``{spec['name']}``)",
                   f"     - {limit_text(spec)}"]
         lines += [f"     - {cell}" for cell in cells]
         lines += [f"     - {other_text}", f"     - {netlist_of(bench)}"]

@@ -42,7 +42,9 @@ cell's output and drives an auxiliary pair inside the input stage. That pair run
 input pair's current density on the same loads, and its sources are degenerated and
 switched with the main pair's, so the stored correction scales with the front's gain and
 the loads' current stays fixed. The loop makes the chain a high-pass below about 1 MHz.
-The output buffer is an NMOS follower pair with current sinks. One gain cell is drawn
+The output buffer is an NMOS follower pair with current sinks, each follower the
+amplifier of a unity-gain Sallen-Key low-pass (pole pair near 1 GHz) that limits the noise
+the chain passes above its band. One gain cell is drawn
 (``layout/gain_cell.py``), and every chain figure below except the rows that scale Cc,
 the neutralization comparison and the loop margins is taken with its extracted netlist in
 all three places.
@@ -167,14 +169,10 @@ Results
 -------
 
 Every figure below comes from one run of ``signoff run signoff/vga.toml`` in CI, on a
-clean clone of commit 8c7cc82 (2026-12-22), whose circuits and benches this datasheet
-describes but for the two mends named below. The run ended ``SIGNOFF FAIL`` because two
-benches could not measure at some corners: ``model`` at ff_hot and ss_hot_rlow and
-``p1db_low`` at ss_hot, ff_hot and ss_hot_rlow (its sweep ended before code 15 fell by
-1 dB). Both are mended in the next commit, and the README names the runs that checked the
-mends (the model at ff_hot and ss_hot_rlow, ``p1db_low`` at four corners). Every
-specification row passed at every corner, the 600 MHz stretch edge is missed
-at ss_hot, and the rows of our own that miss stand on the pending list ("Open items").
+clean clone of commit 9669127 (2026-12-23) with an empty HOME, whose circuits and benches
+this datasheet describes. The run ended ``SIGNOFF OPEN``: every specification row passed
+at every corner, the 600 MHz stretch edge is missed at ss_hot, every planted fault was
+caught, and the rows of our own that miss stand on the pending list ("Open items").
 Each cell holds the worst value at that corner (over the 30 mismatch samples where the
 row has them). ``make datasheet`` remakes the tables and plots from the last run's folder
 with ``doc/datasheet.py``. The logic and flow rows have no corner, and the table files
@@ -242,7 +240,7 @@ still count eight. After each step a 1 mV, 2 ns pulse arrives early, 2 to 10 ns 
 step while the DAC settles (printed, not judged), and another one late, which the rows
 judge against the code's AC gain.
 
-.. list-table:: Sequencer on the whole chain, tt (CI run of commit 8c7cc82)
+.. list-table:: Sequencer on the whole chain, tt (CI run of commit 9669127)
    :header-rows: 1
 
    * - Step
@@ -253,55 +251,55 @@ judge against the code's AC gain.
      - Early pulse error (dB)
    * - 0
      - 3
-     - 4.81
-     - 4.86
+     - 4.74
+     - 4.87
      - 2.4
-     - +1.85
+     - +1.83
    * - 1
      - 7
-     - 7.79
-     - 7.83
+     - 7.71
+     - 7.85
      - 3.4
-     - -0.19
+     - -0.28
    * - 2
      - 11
-     - 12.86
-     - 12.88
+     - 12.80
+     - 12.90
      - 4.4
-     - +0.06
+     - -0.01
    * - 3
      - 15
-     - 18.91
-     - 18.93
+     - 18.87
+     - 18.94
      - 5.4
-     - -0.03
+     - -0.09
    * - 4
      - 19
-     - 22.09
-     - 22.11
+     - 22.03
+     - 22.13
      - 6.4
-     - +0.01
+     - -0.07
    * - 5
      - 23
-     - 26.37
-     - 26.41
+     - 26.32
+     - 26.42
      - 7.4
-     - -0.04
+     - -0.11
    * - 6
      - 27
-     - 30.95
-     - 31.01
+     - 30.90
+     - 31.03
      - 8.4
-     - -0.07
+     - -0.14
    * - 7
      - 30
-     - 33.96
-     - 34.01
+     - 33.91
+     - 34.03
      - 9.4
-     - -0.06
+     - -0.12
 
 Over the seven corners every run stepped eight times, and the worst late pulse lay
-0.13 dB from its code's AC gain (ss_hot), against the specification's 1.5 dB. With 3 mV
+0.25 dB from its code's AC gain (ss_hot), against the specification's 1.5 dB. With 3 mV
 in series with the offset OTA's input, the output baseline moved at most 4.3 mV from its
 value before the shot (ff_hot). The early pulse of step 0, 2.4 ns after the step from
 code 31 to 3, reads 1.8 dB high at tt, because the DAC has not settled yet.
@@ -326,31 +324,33 @@ bench fits all of it from block runs at each corner, never from the chain it is 
 with, and compares the model's gain at codes 0, 15, 30 and 31 and its 1 dB point at codes
 0 and 31 with the whole chain's.
 
-In the CI run the model bench measured at five corners and stopped at ff_hot and
-ss_hot_rlow, where one block stayed linear over its stepped sine and the fit found no
-compressed segment (mended in the next commit, see "Results"). At the five corners the
-gains agreed within 0.017 dB at codes 0, 15, 30 and 31 (ss_hot), against 0.7 dB, and the
-1 dB point within 0.17 dB at code 31 (ff_cold). At code 0 the model compresses 0.24 to
-2.65 dB later than the chain (ff_cold_rhigh), against 1 dB: every stage of the chain
-loses gain nearly in proportion to its amplitude there, which a tanh does not follow.
-That row stands on the pending list. With the output buffer planted on the second cell's
-outputs, the chain fell far under the model, so ``model_agreement`` caught that fault in
-the runs made while the model was rebuilt (8.67 dB at tt).
+In the CI run the model bench measured at all seven corners. The gains agreed within
+0.27 dB at codes 0, 15, 30 and 31 (code 0, ss_hot_rlow), against 0.7 dB, and the 1 dB
+point within 0.42 dB at code 31 (ff_hot). Each code also carries the chain's excess delay,
+so the model takes the pulse bench's 2 ns pulse through within 19 ps of the chain's delay
+at half height (ss_hot), with its plateau gain within 0.15 dB and its peak within 0.28 dB.
+At code 0 the model compresses 0.30 to 2.71 dB later than the chain (ff_cold_rhigh),
+against 1 dB: every stage of the chain loses gain nearly in proportion to its amplitude
+there, which a tanh does not follow. That row stands on the pending list. With the
+output buffer planted on the second cell's outputs the chain fell far under the model, and
+that fault was caught in the same CI run.
 
 Open items
 ----------
 
 Every row not met stands in ``signoff/pending`` with its best figure, and the CI run
 ended ``SIGNOFF OPEN`` for that reason. Of the specification's own rows, only the 600 MHz
-stretch edge is missed (596.6 MHz at ss_hot). The rows of our own that miss are:
+stretch edge is missed (580.8 MHz at ss_hot, 596.6 MHz before the buffer's noise filter).
+The rows of our own that miss are:
 
 - the output 1 dB point at code 0 at ss_cold (0.38 Vppd against 0.5), where the first two
   cells compress at their code-0 taps;
-- the gain range under mismatch at ss_cold (27.1 dB in the worst of 30 samples, against
-  30), whose cause is not traced yet;
-- the saturation margin of the cells' tails and the integrated output noise at the slow,
-  hot, low-supply crossing and at ff_hot with 1.62 V, where the bias core now gives its
-  full constant-gm current (1.7 times tt) to cells that were sized on less;
+- the gain range under mismatch at ss_cold (29.4 dB in the worst of 30 samples, against
+  30), where the Rf devices see each cell's output common mode against the DAC's copy of
+  ``vcm``, which the bias core's mirrors and the cells' tail mirrors spread;
+- the saturation margin of the cells' tails at the slow, hot, low-supply crossing
+  (-25 mV) and at ff_hot with 1.62 V (21 mV), where the bias core now gives its full
+  constant-gm current (1.7 times tt) to cells that were sized on less;
 - the model's 1 dB point at code 0 (see "Real-number model").
 
 signoff's report calls the chain rows "on the schematic" while the blocks other than the

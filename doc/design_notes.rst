@@ -674,8 +674,11 @@ Noise of the model
    The noise density was the front's alone at the top code, used at every code. It is now
    taken at every code, and the back adds its share. The back's own first cell is part
    of the front already, so its output noise times the back's gain from there is taken
-   off the back's output noise before the two are summed. At tt the density is 2.50
-   nV/rtHz at code 31 and 6.68 nV/rtHz at code 0.
+   off the back's output noise before the two are summed. At tt the density was
+   2.50 nV/rtHz at code 31 and 6.68 nV/rtHz at code 0 on the cell-only gain
+   control, and it is 3.38 and 49.6 nV/rtHz on the present front, whose
+   degeneration sets the input noise at the low codes (``model`` at tt, the
+   run that set the delay fit's band).
 
 Model against the pulse bench in time
    The model's gain table and pole pair matched the chain at 100 MHz, but it
@@ -1253,7 +1256,10 @@ Attempts
 
 Misses
    The row ``gain_range_mismatch`` still fails at ss_cold, at 27.09 dB in the
-   worst of 30 samples as built (28.93 dB with the second attempt, not kept). The cells' own common-mode
+   worst of 30 samples as built (28.93 dB with the second attempt, not kept).
+   With the output buffer's noise filter, whose new devices also shift the
+   samples' draws, the CI run of 9669127 gives 29.38 dB, one sample under
+   30 dB. The cells' own common-mode
    spread (about 11 mV on the mean of cells 1 and 2) and the top gain's spread
    are out of the DAC's reach. Lowering code 0 further costs the code-0 1 dB
    point, a longer last rung costs peaking and the front switch's step, and at

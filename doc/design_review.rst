@@ -494,10 +494,13 @@ reviewed in turn (P1 to P5).
        DAC settling and a fixed 10 ps step.
      - moderate
      - Limits and noise per code, a seed and an offset per instance, the
-       DAC's settling and the step as parameters, the front's gain per code.
+       DAC's settling and the step as parameters, the front's gain per code,
+       and each code's excess delay, so that the model also agrees with the
+       ``pulse`` bench in time.
      - Own rows ``model_gain_code0``, ``model_gain_code15``,
-       ``model_gain_code30``, ``model_p1db_code0`` (missed, pending) and
-       ``model_p1db_code31``.
+       ``model_gain_code30``, ``model_p1db_code0`` (missed, pending),
+       ``model_p1db_code31``, ``model_pulse_gain``, ``model_pulse_peak``,
+       ``model_pulse_polarity`` and ``model_pulse_delay``.
    * - H11
      - The flow times the inputs against an ideal clock (38 hold buffers on
        the inputs), bounds no code-bit window (2.19 to 2.88 ns at slow), and

@@ -260,203 +260,37 @@ yet.
 Results
 -------
 
-Each corner comes from its own ``signoff sim signoff/vga.toml model --corner CORNER
---samples 0 --out build/try/model_CORNER`` (tt, ss_cold and ff_cold_rhigh), with the gain
-cell's extracted netlist and the other blocks from their schematics. Two corners ran at
-once, each on one core. These runs predate the DAC's retapered string (design notes,
-"String taper and DAC headroom"), the excess delay and the pulse comparison, so the table
-shows none of them.
+The tables come from the ``model`` bench of the CI run of commit 9669127, at every corner,
+with the gain cell's extracted netlist and the other blocks from their schematics, and from
+``model/vga_model_tt.params``, which ``make model-params`` wrote on the same netlist. Both
+are written by ``doc/model_results.py`` (``make datasheet``).
 
-.. list-table::
-   :header-rows: 1
+.. include:: model_results.inc
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_cold_rhigh
-   * - ``chain_gain_c0_db``
-     - 3.232
-     - 2.476
-     - 4.134
-   * - ``gain_error_c0_db``
-     - 0.002
-     - 0.001
-     - 0.000
-   * - ``chain_gain_c15_db``
-     - 18.706
-     - 17.681
-     - 19.968
-   * - ``gain_error_c15_db``
-     - 0.003
-     - 0.007
-     - 0.001
-   * - ``chain_gain_c30_db``
-     - 33.829
-     - 31.985
-     - 34.584
-   * - ``gain_error_c30_db``
-     - 0.005
-     - 0.015
-     - 0.011
-   * - ``chain_gain_db`` (code 31)
-     - 35.151
-     - 32.744
-     - 35.606
-   * - ``gain_error_db`` (code 31)
-     - 0.004
-     - 0.014
-     - 0.008
-   * - ``model_p1db_c0_vppd``
-     - 0.928
-     - 0.539
-     - 0.740
-   * - ``chain_p1db_c0_vppd``
-     - 0.708
-     - 0.412
-     - 0.547
-   * - ``p1db_error_c0_db``
-     - 2.35
-     - 2.33
-     - 2.63
-   * - ``model_p1db_c31_vppd``
-     - 1.429
-     - 0.849
-     - 1.180
-   * - ``chain_p1db_c31_vppd``
-     - 1.406
-     - 0.839
-     - 1.175
-   * - ``p1db_error_c31_db``
-     - 0.14
-     - 0.10
-     - 0.04
-   * - ``model_f_high_mhz``, ``chain_f_high_mhz``
-     - 734, 732
-     - 617, 620
-     - 636, 637
-   * - ``model_f_low_mhz``, ``chain_f_low_mhz``
-     - 1.04, 1.03
-     - 0.75, 0.85
-     - 1.12, 1.12
-   * - ``model_dac_tau_ns``
-     - 1.12
-     - 2.28
-     - 0.67
-   * - ``model_noise_c0_nv``
-     - 47.8
-     - 44.7
-     - 45.9
-   * - ``model_noise_c31_nv``
-     - 3.37
-     - 3.19
-     - 2.99
-   * - ``bench_s``
-     - 712
-     - 627
-     - 738
+Every gain row holds at every corner, the worst being 0.27 dB (code 0, ss_hot_rlow), and
+the 1 dB point at code 31 is within 0.42 dB (ff_hot). The pulse's delay at half height
+agrees within 19 ps (ss_hot), its plateau gain within 0.15 dB and its peak within 0.28 dB.
+At code 0 the model's swing lies 0.30 to 2.71 dB above the chain's, so
+``model_p1db_code0`` is missed at five corners. The design notes ("Model's 1 dB point at
+code 0 on the new front") give the cause as far as it was found and three refits.
 
-Every gain row holds at the three corners, the worst being 0.015 dB (code 30, ss_cold),
-and the 1 dB point at code 31 is within 0.14 dB. At code 0 the model's swing lies 2.3 to
-2.6 dB above the chain's, so ``model_p1db_code0`` is missed at all three corners. The
-design notes ("Model's 1 dB point at code 0 on the new front") give the cause as far as it
-was found and three refits.
-
-The sign-off configuration runs the bench at all seven corners. In the CI run of commit
-8c7cc82 it stopped at ff_hot and ss_hot_rlow, where the fit found no segment in its span
-(design notes, "Benches that could not measure in the CI run"). After that mend,
-``signoff sim signoff/vga.toml model`` on commit e07c5ff at those two corners measured
-every model row: the gains within 0.27 dB (code 0, ss_hot_rlow), the top code within
-0.06 dB and its 1 dB point within 0.48 dB, and the code-0 1 dB point 0.35 and 2.53 dB off.
-
-The tt parameter file, ``model/vga_model_tt.params``, is the tt run's
-``vga_model.params``. Some of its rows show how the code is split between the input stage
-and the DAC's sawtooth:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Code
-     - Gain
-     - Input stage
-     - L1 (first cell's output)
-     - L2 (output)
-     - Noise density
-     - ``vctrl``
-   * - 0
-     - 3.23 dB
-     - -10.61 dB
-     - 1.125 V
-     - 0.743 V
-     - 47.81 nV/rtHz
-     - 0.755 V
-   * - 7
-     - 10.72 dB
-     - -10.61 dB
-     - 0.523 V
-     - 0.741 V
-     - 42.72 nV/rtHz
-     - 0.895 V
-   * - 8
-     - 11.71 dB
-     - -7.16 dB
-     - 0.469 V
-     - 0.740 V
-     - 29.44 nV/rtHz
-     - 0.844 V
-   * - 15
-     - 18.71 dB
-     - -2.62 dB
-     - 0.469 V
-     - 0.763 V
-     - 16.64 nV/rtHz
-     - 0.895 V
-   * - 23
-     - 27.25 dB
-     - 5.91 dB
-     - 0.462 V
-     - 0.763 V
-     - 5.76 nV/rtHz
-     - 0.895 V
-   * - 24
-     - 28.23 dB
-     - 10.18 dB
-     - 0.471 V
-     - 0.774 V
-     - 3.65 nV/rtHz
-     - 0.828 V
-   * - 30
-     - 33.83 dB
-     - 10.18 dB
-     - 0.526 V
-     - 0.844 V
-     - 3.40 nV/rtHz
-     - 0.969 V
-   * - 31
-     - 35.15 dB
-     - 10.18 dB
-     - 1.201 V
-     - 1.134 V
-     - 3.37 nV/rtHz
-     - 1.800 V
-
-The file was written before the string was retapered, when codes 7, 11, 15, 19 and 23
-shared one tap (0.895 V at tt), and before the delay column existed, so the model refuses
-it until ``make model-params`` writes it again. On the present string (the tap map in
-``circuit/gain_dac.spice``) codes 7, 15 and 23 sit on taps 10, 17 and 15, counted up from
-``vlow``, and code 15 is held on a high tap because the Rf devices compress most in mid
-range. A tap still serves codes in several front states (tap 10 serves codes 7, 13, 16, 21
-and 25), and at each front switch the string climbs back up, for example from tap 8 at code
-24 to tap 15 at code 23. No run has given the present string's levels in this file yet. The
-limits at the codes between the fitted ones (0, 8, 15, 23, 30 and 31) are interpolated
-across the front switches, so they are rough there. At code 0 the input-referred noise is
-48 nV/rtHz, because the input stage's gain there is below one.
+On the present string (the tap map in ``circuit/gain_dac.spice``) codes 7, 15 and 23 sit
+on taps 10, 17 and 15, counted up from ``vlow``, and code 15 is held on a high tap because
+the Rf devices compress most in mid range. A tap still serves codes in several front
+states (tap 10 serves codes 7, 13, 16, 21 and 25), and at each front switch the string
+climbs back up, for example from tap 8 at code 24 to tap 15 at code 23. The limits at the
+codes between the fitted ones (0, 8, 15, 23, 30 and 31) are interpolated across the front
+switches, so they are rough there. At code 0 the input-referred noise is about 50 nV/rtHz,
+because the input stage's gain there is below one.
 
 Fault
 -----
 
 ``tests/faults/buffer_on_second_cell.patch`` wires the output buffer to the second cell's
-outputs in ``vga``. The chain loses the third cell's gain, and the block-fitted model keeps
-it. With the patch applied to a copy of the project, ``signoff sim signoff/vga.toml model
---corner tt --samples 0`` gave 26.48 dB for the chain against 35.15 dB for the model, so
-``gain_error_db`` was 8.67 dB and ``model_agreement`` failed as it should. Every other model
-row failed too (the 1 dB point at code 31 by 1.25 dB).
+outputs in ``vga``. The chain loses the third cell's gain and its output turns over, while
+the block-fitted model keeps both. With the patch applied to a copy of the project (commit
+c7db226, before the delay fit's band was widened), ``signoff sim signoff/vga.toml
+model --corner tt --samples 0`` gave 26.49 dB for the chain against 35.16 dB for the model,
+so ``gain_error_db`` was 8.67 dB and ``model_agreement`` failed as it should. Every other
+model row failed too, the pulse's polarity among them. Each pulse is read with its own
+polarity, so an inverted chain gives figures that fail rather than a run that stops.

@@ -42,54 +42,47 @@ so the correction scales with the front's gain.
 
 The whole chain on transistors, its model and its sequencer, from the CI run of
 `signoff run signoff/gain_cell.toml` and `signoff run signoff/vga.toml` on a clean clone of
-commit 8c7cc82 with an empty HOME (`.ci/run` on 8 cores; the rows below were all judged within 33 minutes, and the run was still rerunning its planted faults after 68 minutes, when this was written), at the five corners
-of the specification (`tt`, `ss_hot`, `ff_cold`, `ss_cold`, `ff_hot`) and at the two
-crossings of our own (`ss_hot_rlow`: ss, 1.62 V, 125 C, low passives; `ff_cold_rhigh`: ff,
-1.98 V, -40 C, high passives). Each figure is the worst over the corners named. The gain
-cell is drawn: where the last column says "extracted cell", all three cells are its
-extracted netlist (Magic, capacitance only, fingers merged) and the other blocks are
-schematics with junction areas and estimated wire loads. signoff's report calls those
-rows "on the schematic", because the other blocks are undrawn (see `signoff/pending`).
-Rows marked "own" are the project's, the others the specification's.
+commit 9669127 with an empty HOME (`.ci/run` on 8 cores, 28 minutes 35 seconds in all), at
+the five corners of the specification (`tt`, `ss_hot`, `ff_cold`, `ss_cold`, `ff_hot`) and
+at the two crossings of our own (`ss_hot_rlow`: ss, 1.62 V, 125 C, low passives;
+`ff_cold_rhigh`: ff, 1.98 V, -40 C, high passives). Each figure is the worst over the
+corners named. The gain cell is drawn: where the last column says "extracted cell", all
+three cells are its extracted netlist (Magic, capacitance only, fingers merged) and the
+other blocks are schematics with junction areas and estimated wire loads. signoff's report
+calls those rows "on the schematic", because the other blocks are undrawn (see
+`signoff/pending`). Rows marked "own" are the project's, the others the specification's.
 
-The drawn cell's configuration ended `SIGNOFF PASS`. The chain's ended `SIGNOFF FAIL`, for
-two benches that could not measure at some corners, not for a missed specification row.
-The `model` bench stopped at ff_hot and ss_hot_rlow, where the front at code 0 falls by
-3.7 dB within one step of its stepped sine and the fit found no segment in its span, and
-`p1db_low` stopped at ss_hot, ff_hot and ss_hot_rlow, where its sweep ended before code 15
-fell by 1 dB. Both are mended in later commits: the fit takes the first segment past its
-span, or the smallest limit that a linear sweep allows, and the sweep runs two segments
-further. `signoff sim signoff/vga.toml p1db_low` on commit 6e34137 at ss_hot, ff_hot,
-ss_hot_rlow and ss_cold gave 0.55 to 1.05 Vppd at code 15 (row met) and 0.38 to 1.23 Vppd
-at code 0 (missed at ss_cold only, as pending). `signoff sim signoff/vga.toml model` on commit e07c5ff at ff_hot and ss_hot_rlow measured every model row: the gains within 0.27 dB (code 0, ss_hot_rlow), the top code within 0.06 dB and its 1 dB point within 0.48 dB, and the code-0 1 dB point 0.35 and 2.53 dB off (pending). The whole CI was not run again
-after the mends. Every other row of the specification passed at every corner, and the
-rows of our own that fail are on the pending list, with their reasons, below the table.
+The drawn cell's configuration ended `SIGNOFF PASS`. The chain's ended `SIGNOFF OPEN`:
+every row of the specification passed at every corner, all five planted faults were
+caught, and the rows of our own that fail are on the pending list, with their reasons,
+below the table.
 
 | figure | limit | result | bench, corner, netlist |
 | --- | --- | --- | --- |
 | pulse gain of the whole chain at the top code, typical corner | at least 28 dB | 35.1 | `pulse`, tt (worst of 1), extracted cell |
 | pulse gain of the whole chain at the top code | at least 28 dB | 32.4 | `pulse`, ss_hot_rlow (worst of 7), extracted cell |
 | lower -3 dB edge at the top code | at most 2 MHz | 1.41 | `ac`, ff_cold (worst of 7), extracted cell |
-| upper -3 dB edge at the top code | at least 400 MHz | 597 | `ac`, ss_hot (worst of 7), extracted cell |
-| upper -3 dB edge at the top code | at least 600 MHz (stretch) | 597, missed | `ac`, ss_hot (worst of 7), extracted cell |
-| worst gain peaking over every code | at most 1.5 dB | 1.19 | `ac`, ss_hot (worst of 7), extracted cell |
+| upper -3 dB edge at the top code | at least 400 MHz | 581 | `ac`, ss_hot (worst of 7), extracted cell |
+| upper -3 dB edge at the top code | at least 600 MHz (stretch) | 581, missed | `ac`, ss_hot (worst of 7), extracted cell |
+| worst gain peaking over every code | at most 1.5 dB | 1.15 | `ac`, ss_cold (worst of 7), extracted cell |
 | gain at 100 MHz, top code | at least 28 dB | 32.4 | `ac`, ss_hot_rlow (worst of 7), extracted cell |
 | top-code gain less bottom-code gain at 100 MHz | at least 30 dB | 31.2 | `ac`, ss_hot_rlow (worst of 7), extracted cell |
 | smallest gain step between neighbouring codes | at least 0 dB | 0.341 | `ac`, ss_hot_rlow (worst of 7), extracted cell |
-| worst gain peaking over every code, Cc scaled, schematic | at most 2.5 dB | 2.17 | `ac_cc`, ss_cold cc_scale=1.3 (worst of 4), schematic |
-| peaking spread of the follower-buffered cell over Cc 0.7, 1.0 and 1.3 (recorded) | recorded dB (stretch) | 0.357 | `neutral`, ss_cold (worst of 2), schematic |
-| peaking spread of the plain-neutralization cell over Cc 0.7, 1.0 and 1.3 (recorded) | recorded dB (stretch) | 0.0426 | `neutral`, ss_cold (worst of 2), schematic |
+| worst gain peaking over every code, Cc scaled, schematic | at most 2.5 dB | 1.51 | `ac_cc`, ss_cold cc_scale=1.3 (worst of 4), schematic |
+| peaking spread of the follower-buffered cell over Cc 0.7, 1.0 and 1.3 (recorded) | recorded dB (stretch) | 0.135 | `neutral`, ss_cold (worst of 2), schematic |
+| peaking spread of the plain-neutralization cell over Cc 0.7, 1.0 and 1.3 (recorded) | recorded dB (stretch) | 0.0122 | `neutral`, ss_cold (worst of 2), schematic |
 | input-referred noise of the amplifier, source resistance excluded, rms average over 10 to 400 MHz, top code | at most 6 nV/rtHz | 4.65 | `noise`, ss_hot (worst of 1), extracted cell |
-| output swing at 1 dB gain compression, 100 MHz, top code | at least 0.5 Vppd | 0.837 | `p1db`, ss_cold (worst of 7), extracted cell |
+| output swing at 1 dB gain compression, 100 MHz, top code | at least 0.5 Vppd | 0.841 | `p1db`, ss_cold (worst of 7), extracted cell |
 | supply power, averaged over an idle transient | at most 40 mW | 28.3 | `power`, tt (worst of 1), extracted cell |
-| largest output excursion 20 to 60 ns after the pulse, as a share of the pulse peak | at most 5 % | 1.58 | `pulse`, ff_cold (worst of 7), extracted cell |
-| ring after the pulse with Cc scaled, schematic | at most 5 % | 1.11 | `pulse_cc`, ff_hot cc_scale=0.7 (worst of 4), schematic |
-| worst phase margin of the gain cells' common-mode loops over the codes swept | at least 45 deg | 64 | `stability`, ff_cold_rhigh (worst of 7), schematic |
+| largest output excursion 20 to 60 ns after the pulse, as a share of the pulse peak | at most 5 % | 1.55 | `pulse`, ff_cold (worst of 7), extracted cell |
+| ring after the pulse with Cc scaled, schematic | at most 5 % | 1.08 | `pulse_cc`, ff_hot cc_scale=0.7 (worst of 4), schematic |
+| worst phase margin of the gain cells' common-mode loops over the codes swept | at least 45 deg | 63.5 | `stability`, ff_cold_rhigh (worst of 7), schematic |
 | phase margin of the offset-cancellation loop, top code | at least 45 deg | 86.7 | `stability`, ff_cold (worst of 7), schematic |
 | from the end of the supply ramp until the output stays within 10 mV and every cell's common mode within 50 mV of their final values | at most 10 us | 5.58 | `startup`, ss_hot (worst of 7), extracted cell |
-| magnitude of the output offset, offset loop closed, top code | at most 15 mV (stretch) | 7.96 | `offset`, tt sample 3 (worst of 30), extracted cell |
-| top-code gain at 100 MHz under mismatch, offset loop closed | at least 28 dB | 34.6 | `offset`, tt sample 27 (worst of 30), extracted cell |
-| worst pulse gain against its code's gain, co-simulated sequencer on the whole chain | at most 1.5 dB | 0.127 | `sequencer`, ss_hot (worst of 7), extracted cell |
+| magnitude of the output offset, offset loop closed, top code | at most 15 mV (stretch) | 8.86 | `offset`, tt sample 12 (worst of 30), extracted cell |
+| top-code gain at 100 MHz under mismatch, offset loop closed | at least 28 dB | 34.2 | `offset`, tt sample 25 (worst of 30), extracted cell |
+| model top-code gain less the whole transistor chain's, magnitude | at most 0.7 dB | 0.0612 | `model`, ss_hot_rlow (worst of 7), model against extracted cell |
+| worst pulse gain against its code's gain, co-simulated sequencer on the whole chain | at most 1.5 dB | 0.246 | `sequencer`, ss_hot (worst of 7), extracted cell |
 | code steps within 500 ns of the shot, 200 MHz clock | at least 8 steps | 8 | `sequencer`, tt (worst of 7), extracted cell |
 | failed checks of the self-checking sequencer bench around the model | at most 0 failures | 0 | `logic`, tt (worst of 1), RTL, Icarus |
 | sequencer outputs unknown after reset, Icarus | at most 0 outputs | 0 | `logic`, tt (worst of 1), RTL, Icarus |
@@ -102,54 +95,67 @@ rows of our own that fail are on the pending list, with their reasons, below the
 | own: smallest |Vds| - |Vdsat| of the amplifier devices, tails, sinks and current sources of the chain | at least 50 mV | -24.8, missed | `stability`, ss_hot_rlow (worst of 5), schematic |
 | own: smallest |Vds| - |Vdsat| of the amplifier devices, tails, sinks and current sources, fast transistors, 125 C, 1.62 V | at least 50 mV | 20.8, missed | `stability`, ff_hot vdd=1.62 (worst of 1), schematic |
 | own: pulse gain of the whole chain at the top code, fast transistors, 125 C, 1.62 V | at least 28 dB | 32.3 | `pulse`, ff_hot vdd=1.62 (worst of 1), extracted cell |
-| own: output 1 dB compression at 100 MHz, top code, fast transistors, 125 C, 1.62 V | at least 0.5 Vppd | 0.969 | `p1db`, ff_hot vdd=1.62 (worst of 1), extracted cell |
-| own: output noise from 1 MHz to 10 GHz, source resistors noiseless, over the gain at 100 MHz, top code | at most 120 uV | 124, missed | `noise`, ss_hot_rlow (worst of 7), extracted cell |
-| own: output noise from 1 MHz to 10 GHz over the gain at 100 MHz, top code, fast transistors, 125 C, 1.62 V | at most 120 uV | 129, missed | `noise`, ff_hot vdd=1.62 (worst of 1), extracted cell |
-| own: top-code gain at 100 MHz under mismatch, offset loop closed, fast and cold | at least 28 dB | 35.1 | `offset`, ff_cold sample 13 (worst of 30), extracted cell |
+| own: output 1 dB compression at 100 MHz, top code, fast transistors, 125 C, 1.62 V | at least 0.5 Vppd | 0.965 | `p1db`, ff_hot vdd=1.62 (worst of 1), extracted cell |
+| own: output noise from 1 MHz to 10 GHz, source resistors noiseless, over the gain at 100 MHz, top code | at most 120 uV | 115 | `noise`, ss_hot (worst of 7), extracted cell |
+| own: output noise from 1 MHz to 10 GHz over the gain at 100 MHz, top code, fast transistors, 125 C, 1.62 V | at most 120 uV | 118 | `noise`, ff_hot vdd=1.62 (worst of 1), extracted cell |
+| own: top-code gain at 100 MHz under mismatch, offset loop closed, fast and cold | at least 28 dB | 34.6 | `offset`, ff_cold sample 25 (worst of 30), extracted cell |
 | own: input-referred differential rejection of a ripple on vdd, worst of 1, 10 and 100 MHz, top code | at least 50 dB | 62.6 | `supply`, ff_cold (worst of 7), extracted cell |
 | own: input-referred differential rejection of a ripple on vdd, worst of 1, 10 and 100 MHz, top code, fast transistors, 125 C, 1.62 V | at least 50 dB | 63.4 | `supply`, ff_hot vdd=1.62 (worst of 1), extracted cell |
 | own: top-code gain at 100 MHz with the input common mode at 1.0 and 1.3 V, against 1.1 V, largest change; the output common mode is printed beside it | at most 0.5 dB | 0.49 | `common_mode`, ss_hot_rlow (worst of 7), extracted cell |
 | own: supply power of the idle chain at the top code, fast transistors, 125 C, 1.98 V | at most 40 mW (stretch) | 55.8, missed | `power`, ff_hot (worst of 1), extracted cell |
-| own: gain of a 1 mV pulse 10 ns after a step from code 31 to 0 and to 15, against the same code held, magnitude | at most 0.5 dB | 0.04 | `codestep`, ss_cold (worst of 1), extracted cell |
+| own: gain of a 1 mV pulse 10 ns after a step from code 31 to 0 and to 15, against the same code held, magnitude | at most 0.5 dB | 0.0438 | `codestep`, ss_cold (worst of 1), extracted cell |
 | own: vctrl's distance from its held value 10 ns after a step from code 31 to 0 and to 15, share of the step | at most 1 % | 0.477 | `codestep`, ss_hot (worst of 7), extracted cell |
 | own: worst phase margin of the DAC's vcm buffer at codes 31, 15 and 0 | at least 45 deg | 81.3 | `stability`, ss_hot_rlow (worst of 7), schematic |
 | own: worst phase margin of the code-0 servo, opened between its hold capacitor and the vlow driver | at least 45 deg | 48.9 | `stability`, ff_hot (worst of 7), schematic |
 | own: worst phase margin of the vlow driver's own loop, opened at its sink gate | at least 45 deg | 51.2 | `stability`, ff_cold_rhigh (worst of 7), schematic |
 | own: height of the servoed string bottom vlow above vss | at least 100 mV | 183 | `stability`, ss_hot_rlow (worst of 7), schematic |
 | own: smallest |Vds| - |Vdsat| of the DAC's amplifier, tail, sink and driver devices | at least 50 mV | 58.2 | `stability`, ss_cold (worst of 7), schematic |
-| own: sigma over mismatch of the replica stack's resistance against the reference's, the servo's own error | at most 1 % | 0.63 | `stability`, ff_cold_rhigh, sigma of 30 samples (worst of 1), schematic |
-| own: top-code gain less code-0 gain at 100 MHz under mismatch | at least 30 dB | 27.1, missed | `offset`, ss_cold sample 27 (worst of 60), extracted cell |
+| own: sigma over mismatch of the replica stack's resistance against the reference's, the servo's own error | at most 1 % | 0.566 | `servo`, ff_cold_rhigh, sigma of 30 samples (worst of 1), extracted cell |
+| own: top-code gain less code-0 gain at 100 MHz under mismatch | at least 30 dB | 29.4, missed | `offset`, ss_cold sample 23 (worst of 60), extracted cell |
 | own: largest shift of the output baseline at any step of the ramp from its value before the shot, 3 mV in series with the offset OTA's input | at most 15 mV | 4.26 | `sequencer`, ff_hot (worst of 7), extracted cell |
-| own: largest move of the top-code gain at 100 MHz for the bench's bias current at 80 and 120 uA, against 100 uA | at most 0.3 dB | 0.167 | `bias_tolerance`, ss_cold (worst of 7), extracted cell |
+| own: largest move of the top-code gain at 100 MHz for the bench's bias current at 80 and 120 uA, against 100 uA | at most 0.3 dB | 0.166 | `bias_tolerance`, ss_cold (worst of 7), extracted cell |
 | own: from the end of a 30 us supply ramp until the output stays within 10 mV and every cell's common mode within 50 mV of their final values | at most 10 us | 0 | `startup_slow`, ss_cold (worst of 1), extracted cell |
 | own: smallest |Vds| - |Vdsat| of the bias core's M2 units, whose margin keeps the core's current independent of ibias | at least 100 mV | 104 | `stability`, ss_cold (worst of 7), schematic |
 | own: 2 ns shots, spread evenly over the clock period, that start no sequence | at most 0 shots | 0 | `logic`, tt (worst of 1), RTL, Icarus |
 | own: clock phases at which the logic bench fires a 2 ns shot | at least 12 phases | 16 | `logic`, tt (worst of 1), RTL, Icarus |
 | own: latest less earliest arrival of any code bit at its port, the worse of slow and fast, 5% derate | at most 1 ns | 0.65 | `flow`, tt (worst of 1), stock flow, sky130hd |
-| own: output 1 dB compression at 100 MHz, code 30, the string's top tap | at least 0.5 Vppd | 0.688 | `p1db`, ss_cold (worst of 7), extracted cell |
+| own: model gain at code 0 less the whole transistor chain's at 100 MHz, magnitude | at most 0.7 dB | 0.269 | `model`, ss_hot_rlow (worst of 7), model against extracted cell |
+| own: model gain at code 15 less the whole transistor chain's at 100 MHz, magnitude | at most 0.7 dB | 0.255 | `model`, ss_hot_rlow (worst of 7), model against extracted cell |
+| own: model gain at code 30 less the whole transistor chain's at 100 MHz, magnitude | at most 0.7 dB | 0.169 | `model`, ss_hot_rlow (worst of 7), model against extracted cell |
+| own: model output 1 dB compression swing at code 0 over the whole chain's, 100 MHz, magnitude in dB | at most 1 dB | 2.71, missed | `model`, ff_cold_rhigh (worst of 7), model against extracted cell |
+| own: model output 1 dB compression swing at code 31 over the whole chain's, 100 MHz, magnitude in dB | at most 1 dB | 0.422 | `model`, ff_hot (worst of 7), model against extracted cell |
+| own: model plateau gain of the pulse bench's 2 ns, 1 mV pulse at the top code less the whole chain's, magnitude | at most 0.7 dB | 0.148 | `model`, ss_hot (worst of 7), model against extracted cell |
+| own: model output peak of the pulse bench's pulse over the whole chain's, magnitude in dB | at most 0.7 dB | 0.282 | `model`, ss_cold (worst of 7), model against extracted cell |
+| own: 1 where the model's pulse and the whole chain's have opposite signs, else 0 | at most 0 pulses | 0 | `model`, tt (worst of 7), model against extracted cell |
+| own: model delay at half height of the pulse bench's pulse less the whole chain's, magnitude; 50 ps is 7.5 mm of range | at most 50 ps | 19.2 | `model`, ss_hot (worst of 7), model against extracted cell |
+| own: output 1 dB compression at 100 MHz, code 30, the string's top tap | at least 0.5 Vppd | 0.692 | `p1db`, ss_cold (worst of 7), extracted cell |
+| own: output 1 dB compression at 100 MHz, code 15, front degenerated by three steps | at least 0.5 Vppd | 0.546 | `p1db_low`, ss_cold (worst of 7), extracted cell |
+| own: output 1 dB compression at 100 MHz, code 0, front fully degenerated | at least 0.5 Vppd | 0.38, missed | `p1db_low`, ss_cold (worst of 7), extracted cell |
 | own: largest gain step between neighbouring codes at 100 MHz | at most 2 dB | 1.87 | `ac`, ff_hot (worst of 7), extracted cell |
 | own: smallest gain step of the chain across a switch of the input stage's degeneration (codes 24, 20, 16, 12, 8 against the code below) | at least 0 dB | 0.341 | `front_steps`, ss_hot_rlow (worst of 7), extracted cell |
 | own: largest gain step of the chain across a switch of the input stage's degeneration | at most 2 dB | 1.69 | `front_steps`, ss_cold (worst of 7), extracted cell |
-| own: smallest gain step across a front switch under mismatch | at least 0 dB | 0.562 | `front_steps`, ss_cold sample 7 (worst of 60), extracted cell |
-| own: gain at 100 MHz with +20 and -20 mV of DC offset at the input against the offset-free gain, top code and code 0, magnitude | at most 0.5 dB | 0.147 | `offset_range`, ss_cold (worst of 7), extracted cell |
-| own: output offset with +20 and -20 mV of DC offset at the input, offset loop closed, top code and code 0, magnitude | at most 15 mV | 9.76 | `offset_range`, ss_hot_rlow (worst of 7), extracted cell |
-| own: gain of a 1 mV pulse 10 ns after a step across the front switches (24 to 23 and 20 to 19) with +20 and -20 mV of DC input offset, against the same code held, magnitude | at most 0.5 dB | 0.0496 | `codestep_front`, ss_cold (worst of 1), extracted cell |
-| own: gain of a 1 mV pulse 10 ns after a step across the front switches (16 to 15 and 12 to 11) with +20 and -20 mV of DC input offset, against the same code held, magnitude | at most 0.5 dB | 0.036 | `codestep_front_mid`, ss_cold (worst of 1), extracted cell |
-| own: gain of a 1 mV pulse 10 ns after a step across the front switch from 8 to 7 with +20 and -20 mV of DC input offset, against the same code held, magnitude | at most 0.5 dB | 0.0234 | `codestep_front_low`, ss_cold (worst of 1), extracted cell |
+| own: smallest gain step across a front switch under mismatch | at least 0 dB | 0.308 | `front_steps`, ss_cold sample 25 (worst of 60), extracted cell |
+| own: gain at 100 MHz with +20 and -20 mV of DC offset at the input against the offset-free gain, at the first code of each front state (31, 23, 19, 15, 11, 7) and at code 0, magnitude | at most 0.5 dB | 0.147 | `offset_range`, ss_cold (worst of 7), extracted cell |
+| own: output offset with +20 and -20 mV of DC offset at the input, offset loop closed, at the first code of each front state and at code 0, magnitude | at most 15 mV | 9.76 | `offset_range`, ss_hot_rlow (worst of 7), extracted cell |
+| own: gain of a 1 mV pulse 10 ns after a step across the front switches (24 to 23 and 20 to 19) with +20 and -20 mV of DC input offset, against the same code held, magnitude | at most 0.5 dB | 0.0427 | `codestep_front`, ss_cold (worst of 1), extracted cell |
+| own: gain of a 1 mV pulse 10 ns after a step across the front switches (16 to 15 and 12 to 11) with +20 and -20 mV of DC input offset, against the same code held, magnitude | at most 0.5 dB | 0.0394 | `codestep_front_mid`, ss_cold (worst of 1), extracted cell |
+| own: gain of a 1 mV pulse 10 ns after a step across the front switch from 8 to 7 with +20 and -20 mV of DC input offset, against the same code held, magnitude | at most 0.5 dB | 0.0205 | `codestep_front_low`, ss_cold (worst of 1), extracted cell |
 | drawn cell: DRC (KLayout and Magic) and LVS (netgen) | clean | clean, 7330 um^2 | `signoff/gain_cell.toml` |
-| drawn cell: own band in the chain's second place | at least 800 MHz | 964 MHz | `cell`, ss_hot (worst of 7), extracted cell |
+| drawn cell: own band in the chain's second place | at least 800 MHz | 954 MHz | `cell`, ss_hot (worst of 7), extracted cell |
 
 Open in `signoff/pending`, each with its best figure and the attempts made: the 600 MHz
-stretch edge (596.6 MHz at ss_hot); the output 1 dB point at code 0 at ss_cold (0.38
-Vppd, where cells 1 and 2 compress at their code-0 taps); the range under mismatch at
-ss_cold (27.1 dB in the worst of 30 samples); the saturation margin of the cells' tails
-and the integrated output noise at the slow, hot, low-supply crossing and at ff_hot with
-1.62 V, where the saturated bias core now gives its full constant-gm current to cells that
-were sized on less; the model's 1 dB point at code 0; a tool row on signoff's label of the
-chain rows; and the review findings on the drawn cell and the second channel that wait for
-the blocks to be drawn and the channel to be added. The CI run took longer than its
-30-minute aim (over 68 minutes), mostly in the model bench (about 12 minutes a corner) and the
-code steps across the front switches.
+stretch edge (580.8 MHz at ss_hot, 596.6 MHz before the output buffer's noise filter); the
+output 1 dB point at code 0 at ss_cold (0.38 Vppd, where cells 1 and 2 compress at their
+code-0 taps); the range under mismatch at ss_cold (29.4 dB in the worst of 30 samples,
+from the common mode that the Rf devices see against the DAC's copy of `vcm`); the
+saturation margin of the cells' tails at the slow, hot, low-supply crossing and at ff_hot
+with 1.62 V, where the saturated bias core now gives its full constant-gm current to cells
+that were sized on less; the model's 1 dB point at code 0; a tool row on signoff's label of
+the chain rows; and the review findings on the drawn cell and the second channel that wait
+for the blocks to be drawn and the channel to be added. The chain's sign-off took 19.6
+minutes for its rows and 7.7 minutes for its planted faults, within the 30-minute aim of
+the whole CI run; the longest bench is the real-number model's (about 6 minutes of CPU
+time a corner, its decks run side by side).
 
 The datasheet (`doc/datasheet.rst`) gives every row at every corner from that run, the
 operating ranges (input and output common mode, input offset, bias current and power at
@@ -178,7 +184,7 @@ make test    # the scripts' tests, the layout, then signoff run on every configu
 draws the gain cell into `build/gds/gain_cell.gds` and writes its extracted netlists, and
 `make layout-picture` renders `doc/gain_cell_layout.png`. `make sequencer CORNER=tt`, `make logic`
 and `make flow` run the sequencer's benches by hand, `make model-params` remakes the model's
-parameter file at tt, and `make datasheet` remakes the datasheet's tables and plots from the
+parameter file at tt, and `make datasheet` remakes the datasheet's and the model's tables and plots from the
 last `signoff run` of the chain.
 
 ## Files
@@ -193,4 +199,4 @@ last `signoff run` of the chain.
 | `layout/` | the gain cell's klayout.db script, the finger merge of its extracted netlist and the picture script |
 | `signoff/` | the configurations of the chain and of the drawn cell, the locked limits (an unchanged copy) and the pending list |
 | `tests/` | tests of the measurement, fit and report scripts, their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet with its generator and plots, design review findings, design notes, the layout, the crossings, the model, the sequencer and its co-simulation |
+| `doc/` | the datasheet and the model's results tables with their generators, the plots, design review findings, design notes, the layout, the crossings, the model, the sequencer and its co-simulation |
