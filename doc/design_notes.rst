@@ -1448,3 +1448,10 @@ mismatch on both benches).
 
 The longest benches come first in the configuration, so that the run does not
 end on one of them.
+
+Two runs of ``.ci/run`` on clean clones with an empty HOME then took 28 min
+35 s (commit 9669127: 19.6 min for the chain's rows, 7.7 min for its planted
+faults) and 30 min 57 s (commit 841c4d5, which changed documents only: 20.1
+and 9.6 min). The fault that plants the buffer on the second cell reruns the
+model bench at every corner, about 85 s each, and is the longest of the faults.
+The aim is met only narrowly, so it stands on the pending list.

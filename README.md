@@ -153,9 +153,11 @@ with 1.62 V, where the saturated bias core now gives its full constant-gm curren
 that were sized on less; the model's 1 dB point at code 0; a tool row on signoff's label of
 the chain rows; and the review findings on the drawn cell and the second channel that wait
 for the blocks to be drawn and the channel to be added. The chain's sign-off took 19.6
-minutes for its rows and 7.7 minutes for its planted faults, within the 30-minute aim of
-the whole CI run; the longest bench is the real-number model's (about 6 minutes of CPU
-time a corner, its decks run side by side).
+minutes for its rows and 7.7 minutes for its planted faults in that run, and the whole CI
+run 28 min 35 s; a second run on the next commit (documents only) took 30 min 57 s, so
+the 30-minute aim is met only narrowly and stands on the pending list too. The longest
+bench is the real-number model's (about 6 minutes of CPU time a corner, its decks run side
+by side), and its planted fault reruns it at every corner.
 
 The datasheet (`doc/datasheet.rst`) gives every row at every corner from that run, the
 operating ranges (input and output common mode, input offset, bias current and power at
