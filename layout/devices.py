@@ -1,0 +1,209 @@
+"""Device-drawing functions that the block scripts share: islands of fingers, tap stripes,
+res_high_po units and MIM capacitors in sky130A layers."""
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+    "lvtn": (125, 44), "met3_label": (70, 5), "met3_pin": (70, 16),
+}
+
+# Devices: one island is a row of fingers on one diffusion. strips holds the net of each
+# source or drain strip from left to right and gates the net of each finger between them.
+# Gates leave downwards to the channel below the row, strips upwards to the channel above.
+GAP = 0.08  # licon to gate
+LICON = 0.17
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+class Cell:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {name: self.layout.layer(*pair) for name, pair in LAYERS.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        self.top.shapes(self.index[layer]).insert(
+            db.Box(round(grid(x1) * 1000), round(grid(y1) * 1000), round(grid(x2) * 1000), round(grid(y2) * 1000)))
+
+    def text(self, layer, name, x, y):
+        self.top.shapes(self.index[layer]).insert(db.Text(name, db.Trans(round(x * 1000), round(y * 1000))))
+
+
+class Row:
+    """Shapes and terminals of one row, in coordinates relative to the row's bottom."""
+
+    def __init__(self, name):
+        self.name = name
+        self.shapes = []
+        self.terminals = []  # (net, x, y, direction, width)
+        self.cursor = 0.0
+
+    def add(self, layer, x1, y1, x2, y2):
+        self.shapes.append((layer, x1, y1, x2, y2))
+
+    def terminal(self, net, x, y, direction, width):
+        self.terminals.append((net, x, y, direction, width))
+
+
+def contacts(start, stop, size, pitch, margin):
+    """Centres of a column of square cuts between start and stop with the given end margin."""
+    count = int((stop - start - 2 * margin - size) / pitch + 1e-9) + 1
+    span = (count - 1) * pitch
+    first = (start + stop) / 2 - span / 2
+    return [grid(first + k * pitch) for k in range(count)]
+
+
+def island(row, kind, width, length, strips, gates, base=0.6):
+    """Fingers on one diffusion at the row's cursor; kind is n, nlvt or plvt."""
+    x0 = row.cursor
+    pitch = length + LICON + 2 * GAP
+    count = len(gates)
+    assert len(strips) == count + 1
+    right = x0 + 0.29 + count * pitch
+    top = base + width
+    row.add("diff", x0, base, right, top)
+    row.add("psdm" if kind == "plvt" else "nsdm", x0 - 0.125, base - 0.125, right + 0.125, top + 0.125)
+
+    rows = contacts(base, top, LICON, 0.34, 0.06)
+    cuts = contacts(rows[0] - 0.165, rows[-1] + 0.165, LICON, 0.36, 0.0)
+    for index, net in enumerate(strips):
+        centre = x0 + 0.145 + index * pitch
+        for y in rows:
+            row.add("licon", centre - 0.085, y - 0.085, centre + 0.085, y + 0.085)
+        row.add("li", centre - 0.085, rows[0] - 0.165, centre + 0.085, rows[-1] + 0.165)
+        for y in cuts:
+            row.add("mcon", centre - 0.085, y - 0.085, centre + 0.085, y + 0.085)
+        row.add("met1", centre - 0.115, cuts[0] - 0.145, centre + 0.115, cuts[-1] + 0.145)
+        row.terminal(net, centre, cuts[0] - 0.145, "up", 0.23)
+
+    # gate fingers and one bar for each run of fingers on the same net
+    left_edges = [x0 + 0.23 + GAP + k * pitch for k in range(count)]
+    for left in left_edges:
+        row.add("poly", left, base - 0.19, left + length, top + 0.13)
+    start = 0
+    while start < count:
+        stop = start
+        while stop + 1 < count and gates[stop + 1] == gates[start]:
+            stop += 1
+        bar_left = left_edges[start]
+        bar_right = left_edges[stop] + length
+        centres = [left + length / 2 for left in left_edges[start:stop + 1]]
+        bar_left = min(bar_left, centres[0] - 0.135)
+        bar_right = max(bar_right, centres[-1] + 0.135)
+        if bar_right - bar_left < 0.33:
+            middle = (bar_left + bar_right) / 2
+            bar_left, bar_right = middle - 0.165, middle + 0.165
+        row.add("poly", bar_left, base - 0.52, bar_right, base - 0.19)
+        for x in centres:
+            row.add("licon", x - 0.085, base - 0.44, x + 0.085, base - 0.27)
+        row.add("li", centres[0] - 0.165, base - 0.44, centres[-1] + 0.165, base - 0.27)
+        middle = centres[len(centres) // 2]
+        row.add("mcon", middle - 0.085, base - 0.44, middle + 0.085, base - 0.27)
+        row.add("met1", middle - 0.145, base - 0.47, middle + 0.145, base - 0.24)
+        row.terminal(gates[start], middle, base - 0.24, "down", 0.29)
+        start = stop + 1
+
+    # one npc over every gate contact of the island, since separate ones would sit too close
+    first = left_edges[0] + length / 2
+    last = left_edges[-1] + length / 2
+    row.add("npc", first - 0.185, base - 0.54, last + 0.185, base - 0.17)
+    if kind in ("nlvt", "plvt"):
+        row.add("lvtn", left_edges[0] - 0.18, base - 0.18, left_edges[-1] + length + 0.18, top + 0.18)
+    row.cursor = right + 0.7
+    return x0, right
+
+
+def tap_stripes(row, kind, net, base=0.6):
+    """Tap stripes along the row above its diffusions and below its gate bars, so that every
+    diffusion lies within the latch-up distance of a tap; kind p ties the substrate, n the
+    n-well. Each stripe is tied to net at both ends, above the row for the upper stripe and
+    below it for the lower."""
+    diffs = [shape for shape in row.shapes if shape[0] == "diff"]
+    left = min(shape[1] for shape in diffs) - 1.0
+    right = max(shape[3] for shape in diffs) + 1.0
+    top = max(shape[4] for shape in diffs)
+    implant = "nsdm" if kind == "n" else "psdm"
+    for bottom, direction in ((top + 0.4, "up"), (base - 1.3, "down")):
+        row.add("tap", left, bottom, right, bottom + 0.41)
+        row.add(implant, left - 0.125, bottom - 0.125, right + 0.125, bottom + 0.535)
+        middle = bottom + 0.205
+        for x in contacts(left, right, LICON, 0.34, 0.12):
+            row.add("licon", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
+        row.add("li", left + 0.04, middle - 0.085, right - 0.04, middle + 0.085)
+        for x in (left + 0.205, right - 0.205):
+            row.add("mcon", x - 0.085, middle - 0.085, x + 0.085, middle + 0.085)
+            row.add("met1", x - 0.145, middle - 0.115, x + 0.145, middle + 0.115)
+            y = middle + 0.115 if direction == "up" else middle - 0.115
+            row.terminal(net, x, y, direction, 0.29)
+
+
+def resistor(row, bottom, top, length=3.2):
+    """One res_high_po unit, w=1.41, standing upright; its ends leave down and up."""
+    x0 = row.cursor
+    head = 2.08
+    total = length + 2 * head
+    row.add("poly", x0, 0, x0 + 1.41, total)
+    row.add("polyres", x0, head, x0 + 1.41, head + length)
+    for y1, y2 in ((0.08, head), (head + length, total - 0.08)):
+        for x in (0.255, 0.965):
+            row.add("licon", x0 + x, y1, x0 + x + 0.19, y2)
+    for y1, y2 in ((0, head + 0.08), (head + length - 0.08, total)):
+        row.add("li", x0, y1, x0 + 1.41, y2)
+        for y in contacts(y1, y2, LICON, 0.36, 0.0):
+            for x in (0.08, 0.44, 0.8, 1.16):
+                row.add("mcon", x0 + x, y - 0.085, x0 + x + 0.17, y + 0.085)
+        row.add("met1", x0 + 0.05, y1 + 0.03, x0 + 1.36, y2 - 0.03)
+    row.terminal(bottom, x0 + 0.705, 0.03, "down", 0.6)
+    row.terminal(top, x0 + 0.705, total - 0.03, "up", 0.6)
+    row.cursor = x0 + 2.2
+    return x0
+
+
+def resistor_markers(row, first, last, length=3.2):
+    """Implant, resistor and npc markers over a group of units from first to last (left edges)."""
+    total = length + 4.16
+    row.add("psdm", first - 0.11, -0.11, last + 1.52, total + 0.11)
+    row.add("rpm", first - 0.2, -0.2, last + 1.61, total + 0.2)
+    row.add("npc", first - 0.095, -0.095, last + 1.505, total + 0.095)
+
+
+def capacitor(cell, x0, y0, size, top_net, side):
+    """A cap_mim_m3_1 with its bottom plate at (x0, y0). The top plate's met4 runs out on side
+    (-1 left, +1 right) to a via3 on the top net's spine; returns that via's place."""
+    cell.box("capm", x0, y0, x0 + size, y0 + size)
+    cell.box("met3", x0 - 0.14, y0 - 0.14, x0 + size + 0.14, y0 + size + 0.14)
+    centres = contacts(x0, x0 + size, 0.2, 0.4, 0.34)
+    for x in centres:
+        for y in contacts(y0, y0 + size, 0.2, 0.4, 0.34):
+            cell.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cell.box("met4", x0 + 0.195, y0 + 0.195, x0 + size - 0.195, y0 + size - 0.195)
+    # the top net's spine keeps 1.2 um from the bottom plate
+    edge = x0 + size + 0.14 if side > 0 else x0 - 0.14
+    spine = edge + side * 1.6
+    middle = y0 + size / 2
+    inner = x0 + size / 2
+    cell.box("met4", inner, middle - 0.25, spine + side * 0.25, middle + 0.25)
+    cell.box("via3", spine - 0.1, middle - 0.1, spine + 0.1, middle + 0.1)
+    return spine, middle
+
+
+def transistor_row(name, tap, rail, islands):
+    """One row of islands (kind, finger width, length, strips, gates) from the left, with a
+    dummy of the end islands' kind at each end, tap stripes and the rail."""
+    row = Row(name)
+    row.cursor = 1.5
+    first, last = islands[0][:3], islands[-1][:3]
+    for kind, width, length, strips, gates in [(*first, [rail, rail], [rail])] + islands + [(*last, [rail, rail], [rail])]:
+        island(row, kind, width, length, strips, gates)
+    tap_stripes(row, tap, rail)
+    return row
