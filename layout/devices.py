@@ -63,8 +63,16 @@ def contacts(start, stop, size, pitch, margin):
     return [grid(first + k * pitch) for k in range(count)]
 
 
-def island(row, kind, width, length, strips, gates, base=0.6):
-    """Fingers on one diffusion at the row's cursor; kind is n, nlvt or plvt."""
+def island(row, kind, width, length, strips, gates, base=0.6, dummy=None):
+    """Fingers on one diffusion at the row's cursor; kind is n, nlvt or plvt. With dummy (the
+    net of their gates), one dummy finger ends the diffusion at each side, shorted to the end
+    strip's net, so that the outer fingers of a matched island see the same diffusion beyond
+    them as the inner ones; the schematic carries each dummy as a device with its drain and
+    source on that net. Two single-finger runs of different gates side by side at L=0.15 put
+    their bars and contacts too close; give such a device two fingers."""
+    if dummy is not None:
+        strips = [strips[0]] + list(strips) + [strips[-1]]
+        gates = [dummy] + list(gates) + [dummy]
     x0 = row.cursor
     pitch = length + LICON + 2 * GAP
     count = len(gates)
@@ -86,23 +94,32 @@ def island(row, kind, width, length, strips, gates, base=0.6):
         row.add("met1", centre - 0.115, cuts[0] - 0.145, centre + 0.115, cuts[-1] + 0.145)
         row.terminal(net, centre, cuts[0] - 0.145, "up", 0.23)
 
-    # gate fingers and one bar for each run of fingers on the same net
+    # gate fingers and one bar for each run of fingers on the same net; a dummy's bar and
+    # contact lean outwards, away from the next run's
     left_edges = [x0 + 0.23 + GAP + k * pitch for k in range(count)]
     for left in left_edges:
         row.add("poly", left, base - 0.19, left + length, top + 0.13)
+    contacted = []
     start = 0
     while start < count:
         stop = start
         while stop + 1 < count and gates[stop + 1] == gates[start]:
             stop += 1
-        bar_left = left_edges[start]
-        bar_right = left_edges[stop] + length
         centres = [left + length / 2 for left in left_edges[start:stop + 1]]
-        bar_left = min(bar_left, centres[0] - 0.135)
-        bar_right = max(bar_right, centres[-1] + 0.135)
-        if bar_right - bar_left < 0.33:
-            middle = (bar_left + bar_right) / 2
-            bar_left, bar_right = middle - 0.165, middle + 0.165
+        if dummy is not None and start == stop == 0:
+            bar_right = left_edges[0] + length
+            bar_left = min(left_edges[0], bar_right - 0.33)
+            centres = [bar_right - 0.165]
+        elif dummy is not None and start == stop == count - 1:
+            bar_left = left_edges[-1]
+            bar_right = max(bar_left + length, bar_left + 0.33)
+            centres = [bar_left + 0.165]
+        else:
+            bar_left = min(left_edges[start], centres[0] - 0.135)
+            bar_right = max(left_edges[stop] + length, centres[-1] + 0.135)
+            if bar_right - bar_left < 0.33:
+                middle = (bar_left + bar_right) / 2
+                bar_left, bar_right = middle - 0.165, middle + 0.165
         row.add("poly", bar_left, base - 0.52, bar_right, base - 0.19)
         for x in centres:
             row.add("licon", x - 0.085, base - 0.44, x + 0.085, base - 0.27)
@@ -111,12 +128,11 @@ def island(row, kind, width, length, strips, gates, base=0.6):
         row.add("mcon", middle - 0.085, base - 0.44, middle + 0.085, base - 0.27)
         row.add("met1", middle - 0.145, base - 0.47, middle + 0.145, base - 0.24)
         row.terminal(gates[start], middle, base - 0.24, "down", 0.29)
+        contacted += centres
         start = stop + 1
 
     # one npc over every gate contact of the island, since separate ones would sit too close
-    first = left_edges[0] + length / 2
-    last = left_edges[-1] + length / 2
-    row.add("npc", first - 0.185, base - 0.54, last + 0.185, base - 0.17)
+    row.add("npc", min(contacted) - 0.185, base - 0.54, max(contacted) + 0.185, base - 0.17)
     if kind in ("nlvt", "plvt"):
         row.add("lvtn", left_edges[0] - 0.18, base - 0.18, left_edges[-1] + length + 0.18, top + 0.18)
     row.cursor = right + 0.7
