@@ -4,7 +4,7 @@ CORNER ?= tt
 
 PYTHON_EXE ?= python3
 
-.PHONY: tt test unit gds layout layout-picture signoff sim sequencer crossings logic flow model-params datasheet clean
+.PHONY: tt test unit gds layout layout-picture current-density signoff sim sequencer crossings logic flow model-params datasheet clean
 
 # main job: the whole chain's pulse and small-signal results at one corner
 tt:
@@ -26,6 +26,14 @@ layout: gds
 	signoff extract signoff/gain_cell.toml gain_cell
 	mkdir -p build/merged
 	python3 layout/merge_fingers.py build/extracted/gain_cell.spice build/merged/gain_cell.spice
+
+# each drawn block's straps and via arrays against the kit's current limits at 125 C
+current-density: gds
+	@for table in layout/currents/*.toml; do \
+	  block=$$(basename $$table .toml); \
+	  echo "== current density of $$block"; \
+	  $(PYTHON_EXE) layout/current_density.py build/gds/$$block.gds $$table || exit 1; \
+	done
 
 layout-picture: gds
 	$(PYTHON_EXE) layout/picture.py build/gds/gain_cell.gds doc/gain_cell_layout.png
