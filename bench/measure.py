@@ -519,6 +519,54 @@ def neutral(folder, cells=("mended", "plain")):
     return neutral_figures(runs, cells)
 
 
+# neutral_band: each chain's top-code band with Cc as built, removed and 3 fF larger
+
+BAND_RUNS = ("built", "removed", "added")
+
+
+def upper_edge(frequency, gain, reference=100e6):
+    """The -3 dB point above the reference frequency, against the gain there."""
+    ascending(frequency, "frequency")
+    level = interpolate(frequency, gain, reference, log_x=True) - 3
+    start = min(range(len(frequency)), key=lambda i: abs(math.log10(frequency[i] / reference)))
+    high = first_crossing(frequency, gain, start, level, +1, log_x=True)
+    if high is None:
+        raise Unusable(f"the gain does not fall 3 dB above {reference:g} Hz within the sweep")
+    return high
+
+
+def neutral_band_figures(runs, cells=("mended", "plain")):
+    """runs: {run: (frequency, {cell: gain in dB})} for the runs built, removed and added. The band
+    bought is the built band over the band with Cc removed; the 3 fF figure is the change that
+    3 fF more at every Cc makes to the built band."""
+    missing = [run for run in BAND_RUNS if run not in runs]
+    if missing:
+        raise Unusable(f"no run with Cc {', '.join(missing)}")
+    figures = {}
+    for cell in cells:
+        edges = {}
+        for run in BAND_RUNS:
+            frequency, gains = runs[run]
+            if cell not in gains:
+                raise Unusable(f"Cc {run}: no gain of the {cell} chain")
+            edges[run] = upper_edge(frequency, gains[cell])
+            figures[f"{cell}_band_{run}_mhz"] = edges[run] / 1e6
+        figures[f"{cell}_band_bought_pct"] = 100 * (edges["built"] / edges["removed"] - 1)
+        figures[f"{cell}_band_3ff_pct"] = 100 * (edges["added"] / edges["built"] - 1)
+    return figures
+
+
+def neutral_band(folder, cells=("mended", "plain")):
+    runs = {}
+    for run in BAND_RUNS:
+        path = Path(folder) / f"neutral_band_{run}"
+        if not path.exists():
+            continue
+        table = read_table(path)
+        runs[run] = (column(table, "frequency", path), {cell: column(table, cell, path) for cell in cells})
+    return neutral_band_figures(runs, cells)
+
+
 def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -551,6 +599,7 @@ def main(arguments=None):
     one.add_argument("--width", type=float, required=True)
     one.add_argument("--step", type=float, required=True)
     sub.add_parser("neutral").add_argument("folder")
+    sub.add_parser("neutral_band").add_argument("folder")
     args = parser.parse_args(arguments)
     try:
         if args.bench == "ac":
@@ -566,6 +615,8 @@ def main(arguments=None):
             figures = codestep(args.folder, args.start, args.width, args.step)
         elif args.bench == "neutral":
             figures = neutral(args.folder)
+        elif args.bench == "neutral_band":
+            figures = neutral_band(args.folder)
         else:
             figures = startup(args.table, args.operating_point, args.ramp_end)
     except Unusable as error:

@@ -565,5 +565,56 @@ class Neutral(unittest.TestCase):
             self.assertEqual(measure.main(["neutral", folder]), 1)
 
 
+def edge(pole, reference=100e6):
+    """-3 dB point of a first-order low-pass against its gain at the reference frequency."""
+    return pole * math.sqrt(1 + 2 * (reference / pole) ** 2)
+
+
+class NeutralBand(unittest.TestCase):
+    def runs(self, built=1e9, removed=0.8e9, added=0.95e9):
+        return {run: neutral_run(band(30, 1e6, pole), band(30, 1e6, pole / 2))
+                for run, pole in (("built", built), ("removed", removed), ("added", added))}
+
+    def test_known_edges(self):
+        figures = measure.neutral_band_figures(self.runs())
+        self.assertAlmostEqual(figures["mended_band_built_mhz"], edge(1e9) / 1e6, delta=3)
+        self.assertAlmostEqual(figures["mended_band_removed_mhz"], edge(0.8e9) / 1e6, delta=3)
+        self.assertAlmostEqual(figures["mended_band_bought_pct"], 100 * (edge(1e9) / edge(0.8e9) - 1), delta=0.5)
+        self.assertAlmostEqual(figures["mended_band_3ff_pct"], 100 * (edge(0.95e9) / edge(1e9) - 1), delta=0.5)
+        self.assertAlmostEqual(figures["plain_band_built_mhz"], edge(0.5e9) / 1e6, delta=3)
+        self.assertAlmostEqual(figures["plain_band_bought_pct"], 100 * (edge(0.5e9) / edge(0.4e9) - 1), delta=0.5)
+
+    def test_runs_not_swapped(self):
+        figures = measure.neutral_band_figures(self.runs(built=0.8e9, removed=1e9, added=0.76e9))
+        self.assertAlmostEqual(figures["mended_band_bought_pct"], 100 * (edge(0.8e9) / edge(1e9) - 1), delta=0.5)
+        self.assertAlmostEqual(figures["mended_band_3ff_pct"], 100 * (edge(0.76e9) / edge(0.8e9) - 1), delta=0.5)
+
+    def test_missing_or_garbled_runs_fail(self):
+        runs = self.runs()
+        del runs["removed"]
+        with self.assertRaises(measure.Unusable):
+            measure.neutral_band_figures(runs)
+        runs = self.runs()
+        runs["added"] = (runs["added"][0], {"mended": runs["added"][1]["mended"]})
+        with self.assertRaises(measure.Unusable):
+            measure.neutral_band_figures(runs)
+        flat = [f for f in sweep() if f < 1e10]
+        with self.assertRaises(measure.Unusable):
+            measure.upper_edge(flat, [20.0] * len(flat))
+
+    def test_folder_of_tables(self):
+        with tempfile.TemporaryDirectory() as folder:
+            for run, pole in (("built", 1e9), ("removed", 0.8e9), ("added", 0.95e9)):
+                frequency, mended = band(20, 1e6, pole)
+                plain = band(20, 1e6, pole / 2)[1]
+                write(Path(folder, f"neutral_band_{run}"), ["frequency", "mended", "plain"], zip(frequency, mended, plain))
+            self.assertAlmostEqual(measure.neutral_band(folder)["mended_band_bought_pct"], 100 * (edge(1e9) / edge(0.8e9) - 1), delta=0.5)
+            self.assertEqual(measure.main(["neutral_band", folder]), 0)
+            Path(folder, "neutral_band_added").write_text("frequency mended plain\n1e6 20 20\n1e9 nan 20\n")
+            self.assertEqual(measure.main(["neutral_band", folder]), 1)
+            Path(folder, "neutral_band_added").unlink()
+            self.assertEqual(measure.main(["neutral_band", folder]), 1)
+
+
 if __name__ == "__main__":
     unittest.main()
