@@ -33,8 +33,8 @@ bsp in2p 0 v = v(vcm) + 0.5*pwl(time, 0,2m, 40n,2m, 40n,2.7m, 80n,2.7m, 80n,3.64
 bsn in2n 0 v = 2*v(vcm) - v(in2p)
 rs2p in2p s1p 100
 rs2n in2n s1n 100
-xc2 s1p s1n s2p s2n vctrl cm2 cm2 ib_c2 vdd 0 gain_cell_schematic
-xc3 s2p s2n s3p s3n vctrl cm3 cm3 ib_c3 vdd 0 gain_cell_schematic
+xc2 s1p s1n s2p s2n vctrl vdd cm2 cm2 ib_c2 vdd 0 gain_cell_schematic
+xc3 s2p s2n s3p s3n vctrl vdd cm3 cm3 ib_c3 vdd 0 gain_cell_schematic
 xout s3n s3p outp outn ib_out vdd 0 output_buffer
 xcsp outp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 xcsn outn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8

@@ -1,6 +1,6 @@
 * gain_cell: Cherry-Hooper cell, degenerated Gm1, triode PMOS feedback with a MIM across Rf, follower-buffered neutralization, DDA CMFB
 
-.subckt gain_cell inp inn outp outn vctrl cmo cmi ib vdd vss cc_scale=1 widening=0
+.subckt gain_cell inp inn outp outn vctrl ccen cmo cmi ib vdd vss cc_scale=1 widening=0
 
 * bias mirror, 25 uA reference
 * Every tail and sink is a multiple of the W=8 diode at L=0.5, 8 um per 25 uA.
@@ -64,15 +64,23 @@ XCFA outn xa sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 XCFB outp xb sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 
 * neutralization followers and Cc
-* Cc = Cgd(1+|Ad|)/(|Av Asf|-1) at the top code and tt: Cgd of a Gm1 device 10.7 fF,
-* Ad = 0.39 (input to X), Av = 2.75, Asf = 0.87, so Cc = 10.7 fF.
-* One side is scaled with the kit's widening taken out, so that cc_scale scales the
-* capacitance exactly: C = Ca (w+dw)(l+dw). The scaled rows pass cc_scale and the widening
-* (sw_cap_mim_dw in um) through the wrapper gain_cell_schematic; the defaults draw 2.17 um.
+* Cc cancels most of the cell's input capacitance at the top code, not only the Miller part
+* of Cgd that Cc = Cgd(1+|Ad|)/(|Av Asf|-1) gives (10.7 fF, Cgd of a Gm1 device, at tt): the
+* bootstrapped Cgs and the wiring dominate the input. At 42 fF, four times Cgd, the chain's
+* top-code band rises by about a fifth over Cc removed.
+* Below code 16 ccen (the code's top bit) switches Cc out. There the first two cells' gain is
+* too low for their followers to cancel anything (|Av Asf| < 1), and the third cell's Cc,
+* which does cancel, took the load off the second cell, whose wide loop then peaked the low
+* codes by 0.46 dB more at tt.
+* One side of each MIM is scaled with the kit's widening taken out, so that cc_scale scales
+* the capacitance exactly: C = Ca (w+dw)(l+dw). The scaled rows pass cc_scale and the widening
+* (sw_cap_mim_dw in um) through the wrapper gain_cell_schematic; the defaults draw 4.3 um.
 XMSA vdd outn fa vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; lvt, so its sink keeps 150 mV of margin at ss_hot_rlow
 XMSB vdd outp fb vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XCCA fa inp sky130_fd_pr__cap_mim_m3_1 w={(2.17+widening)*cc_scale-widening} l=2.17
-XCCB fb inn sky130_fd_pr__cap_mim_m3_1 w={(2.17+widening)*cc_scale-widening} l=2.17
+XMEA ca ccen fa vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 350 ohm at ss_cold, a pole near 10 GHz with Cc
+XMEB cb ccen fb vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XCCA ca inp sky130_fd_pr__cap_mim_m3_1 w={(4.3+widening)*cc_scale-widening} l=4.3
+XCCB cb inn sky130_fd_pr__cap_mim_m3_1 w={(4.3+widening)*cc_scale-widening} l=4.3
 
 * DDA CMFB, X common mode as reference
 * Its output cmo reaches the PMOS gates cmi outside the cell, where the stability bench opens the loop.

@@ -12,11 +12,11 @@
 * The offset loop senses the third cell crossed, since the cells are inverting by name.
 xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n s3n s3p vctrl ib_c1 ib_c2 ib_c3
 + vcmb vcmb hold hold mirror mirror vdd vss vga_core
-xc1 s0p s0n s1p s1n vctrl cm1 cm1 ib_c1 vdd vss gain_cell
-xc2 s1p s1n s2p s2n vctrl cm2 cm2 ib_c2 vdd vss gain_cell
+xc1 s0p s0n s1p s1n vctrl b4 cm1 cm1 ib_c1 vdd vss gain_cell
+xc2 s1p s1n s2p s2n vctrl b4 cm2 cm2 ib_c2 vdd vss gain_cell
 * Cell 3 stays at its top gain, its Rf gate on vdd: it carries the largest swing and
 * compressed first once its Rf conducted.
-xc3 s2p s2n s3p s3n vdd cm3 cm3 ib_c3 vdd vss gain_cell
+xc3 s2p s2n s3p s3n vdd b4 cm3 cm3 ib_c3 vdd vss gain_cell
 CWS1P s1p vss 5f
 CWS1N s1n vss 5f
 CWS2P s2p vss 5f
@@ -37,9 +37,9 @@ xopen inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n s3n s3p cm1 cm1 cm2 cm2 cm3
 + cm1o cm1i cm2o cm2i cm3o cm3i vcmb vcmfb hold follow mirror sink vdd vss
 xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n senp senn vctrl ib_c1 ib_c2 ib_c3
 + vcmb vcmfb hold follow mirror sink vdd vss vga_core
-xc1 s0p s0n s1p s1n vctrl cm1o cm1i ib_c1 vdd vss gain_cell_schematic
-xc2 s1p s1n s2p s2n vctrl cm2o cm2i ib_c2 vdd vss gain_cell_schematic
-xc3 s2p s2n s3p s3n vdd cm3o cm3i ib_c3 vdd vss gain_cell_schematic
+xc1 s0p s0n s1p s1n vctrl b4 cm1o cm1i ib_c1 vdd vss gain_cell_schematic
+xc2 s1p s1n s2p s2n vctrl b4 cm2o cm2i ib_c2 vdd vss gain_cell_schematic
+xc3 s2p s2n s3p s3n vdd b4 cm3o cm3i ib_c3 vdd vss gain_cell_schematic
 CWS1P s1p vss 5f
 CWS1N s1n vss 5f
 CWS2P s2p vss 5f

@@ -17,13 +17,13 @@ vbp b_sp b_vcm dc 0 ac 0.5
 vbn b_sn b_vcm dc 0 ac -0.5
 rbp b_sp b_inp 100 noisy=0
 rbn b_sn b_inn 100 noisy=0
-xbc1 b_inp b_inn b_s1p b_s1n vctrl b_cm1 b_cm1 b_ib_c1 vdd 0 gain_cell
+xbc1 b_inp b_inn b_s1p b_s1n vctrl b4 b_cm1 b_cm1 b_ib_c1 vdd 0 gain_cell
 cb1p b_s1p 0 5f
 cb1n b_s1n 0 5f
-xbc2 b_s1p b_s1n b_s2p b_s2n vctrl b_cm2 b_cm2 b_ib_c2 vdd 0 gain_cell
+xbc2 b_s1p b_s1n b_s2p b_s2n vctrl b4 b_cm2 b_cm2 b_ib_c2 vdd 0 gain_cell
 cb2p b_s2p 0 5f
 cb2n b_s2n 0 5f
-xbc3 b_s2p b_s2n b_s3p b_s3n vdd b_cm3 b_cm3 b_ib_c3 vdd 0 gain_cell
+xbc3 b_s2p b_s2n b_s3p b_s3n vdd b4 b_cm3 b_cm3 b_ib_c3 vdd 0 gain_cell
 cb3p b_s3p 0 12f
 cb3n b_s3n 0 12f
 xbout b_s3n b_s3p b_outp b_outn b_ib_out vdd 0 output_buffer
@@ -39,6 +39,6 @@ rrn r_src r_inn 100
 xrin r_inp r_inn r_s0p r_s0n b2 b3 b4 r_ref r_int r_ib_in vdd 0 input_stage
 cr0p r_s0p 0 8f
 cr0n r_s0n 0 8f
-xrc1 r_s0p r_s0n r_s1p r_s1n vctrl r_cm1 r_cm1 r_ib_c1 vdd 0 gain_cell
+xrc1 r_s0p r_s0n r_s1p r_s1n vctrl b4 r_cm1 r_cm1 r_ib_c1 vdd 0 gain_cell
 cr1p r_s1p 0 5f
 cr1n r_s1n 0 5f

@@ -38,9 +38,9 @@ xfin f_inp f_inn f_s0p f_s0n b2 b3 b4 f_ref f_ref f_ib_in vdd 0 input_stage
 xfoc f_vcm f_vcm f_int f_ref f_ib_oc f_iota vdd 0 offset_loop
 cf0p f_s0p 0 8f
 cf0n f_s0n 0 8f
-xfc1 f_s0p f_s0n f_s1p f_s1n vctrl f_cm1 f_cm1 f_ib_c1 vdd 0 gain_cell
+xfc1 f_s0p f_s0n f_s1p f_s1n vctrl b4 f_cm1 f_cm1 f_ib_c1 vdd 0 gain_cell
 cf1p f_s1p 0 5f
 cf1n f_s1n 0 5f
-xfc2 f_s1p f_s1n f_s2p f_s2n vctrl f_cm2 f_cm2 f_ib_c2 vdd 0 gain_cell
+xfc2 f_s1p f_s1n f_s2p f_s2n vctrl b4 f_cm2 f_cm2 f_ib_c2 vdd 0 gain_cell
 cf2p f_s2p 0 5f
 cf2n f_s2n 0 5f

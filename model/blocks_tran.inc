@@ -49,10 +49,10 @@ xfin f_inp f_inn f_s0p f_s0n b2 b3 b4 f_ref f_ref f_ib_in vdd 0 input_stage
 xfoc f_vcm f_vcm f_int f_ref f_ib_oc f_iota vdd 0 offset_loop
 cf0p f_s0p 0 8f
 cf0n f_s0n 0 8f
-xfc1 f_s0p f_s0n f_s1p f_s1n vctrl f_cm1 f_cm1 f_ib_c1 vdd 0 gain_cell
+xfc1 f_s0p f_s0n f_s1p f_s1n vctrl b4 f_cm1 f_cm1 f_ib_c1 vdd 0 gain_cell
 cf1p f_s1p 0 5f
 cf1n f_s1n 0 5f
-xfc2 f_s1p f_s1n f_s2p f_s2n vctrl f_cm2 f_cm2 f_ib_c2 vdd 0 gain_cell
+xfc2 f_s1p f_s1n f_s2p f_s2n vctrl b4 f_cm2 f_cm2 f_ib_c2 vdd 0 gain_cell
 cf2p f_s2p 0 5f
 cf2n f_s2n 0 5f
 
@@ -62,13 +62,13 @@ bsp p_sp 0 v = v(p_vcm) + 0.5*{back_amp}*pwl(time, 0n,1, 25n,1, 25n,1.65, 50n,1.
 bsn p_sn 0 v = 2*v(p_vcm) - v(p_sp)
 rsp p_sp p_inp 100
 rsn p_sn p_inn 100
-xc1 p_inp p_inn p_s1p p_s1n vctrl p_cm1 p_cm1 p_ib_c1 vdd 0 gain_cell
+xc1 p_inp p_inn p_s1p p_s1n vctrl b4 p_cm1 p_cm1 p_ib_c1 vdd 0 gain_cell
 cp1p p_s1p 0 5f
 cp1n p_s1n 0 5f
-xc2 p_s1p p_s1n p_s2p p_s2n vctrl p_cm2 p_cm2 p_ib_c2 vdd 0 gain_cell
+xc2 p_s1p p_s1n p_s2p p_s2n vctrl b4 p_cm2 p_cm2 p_ib_c2 vdd 0 gain_cell
 cp2p p_s2p 0 5f
 cp2n p_s2n 0 5f
-xc3 p_s2p p_s2n p_s3p p_s3n vdd p_cm3 p_cm3 p_ib_c3 vdd 0 gain_cell
+xc3 p_s2p p_s2n p_s3p p_s3n vdd b4 p_cm3 p_cm3 p_ib_c3 vdd 0 gain_cell
 cp3p p_s3p 0 12f
 cp3n p_s3n 0 12f
 xout p_s3n p_s3p p_outp p_outn p_ib_out vdd 0 output_buffer

@@ -3,9 +3,9 @@
 .subckt vga inp inn outp outn b0 b1 b2 b3 b4 ibias vdd vss
 xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n s3n s3p vctrl ib_c1 ib_c2 ib_c3
 + vcmb vcmb hold hold mirror mirror vdd vss vga_core
-xc1 s0p s0n s1p s1n vctrl cm1 cm1 ib_c1 vdd vss gain_cell
-xc2 s1p s1n s2p s2n vctrl cm2 cm2 ib_c2 vdd vss gain_cell
-xc3 s2p s2n s3p s3n vdd cm3 cm3 ib_c3 vdd vss gain_cell
+xc1 s0p s0n s1p s1n vctrl b4 cm1 cm1 ib_c1 vdd vss gain_cell
+xc2 s1p s1n s2p s2n vctrl b4 cm2 cm2 ib_c2 vdd vss gain_cell
+xc3 s2p s2n s3p s3n vdd b4 cm3 cm3 ib_c3 vdd vss gain_cell
 .ends vga
 
 .subckt vga_core inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n senp senn vctrl ib_c1 ib_c2 ib_c3
