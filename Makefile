@@ -25,7 +25,7 @@ gds:
 layout: gds
 	signoff extract signoff/gain_cell.toml gain_cell
 	mkdir -p build/merged
-	python3 layout/merge_fingers.py build/extracted/gain_cell.spice build/merged/gain_cell.spice
+	python3 layout/merge_fingers.py build/extracted/gain_cell.spice build/merged/gain_cell.spice circuit/gain_cell.spice
 
 layout-picture: gds
 	$(PYTHON_EXE) layout/picture.py build/gds/gain_cell.gds doc/gain_cell_layout.png

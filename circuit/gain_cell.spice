@@ -87,4 +87,42 @@ XMDL2 cmo d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=1 nf=4 ad=2.9 as=4.35 pd
 XMPA outn cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 XMPB outp cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
+* end-of-diffusion dummies
+* Every matched island ends in a dummy finger on its own diffusion, so that its outer fingers
+* see the same diffusion beyond them as its inner ones. Each dummy is a device on that diffusion,
+* with its drain and source on the end strip's net and its gate on the rail, and is listed here
+* so that LVS matches the layout.
+XDT1 ib vss ib vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDT2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDTFA fa vss fa vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDTDA ta vss ta vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDT3 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDT4 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDTDB tb vss tb vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDTFB fb vss fb vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDSA1 vdd vss vdd vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
+XDSA2 fa vss fa vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
+XDSB1 vdd vss vdd vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
+XDSB2 fb vss fb vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
+XDDA1 d1 vss d1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XDDA2 d1 vss d1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XDDB1 d1 vss d1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XDDB2 d1 vss d1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XD1A1 s1a vss s1a vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29
+XD1A2 s1a vss s1a vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29
+XD1B1 s1b vss s1b vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29
+XD1B2 s1b vss s1b vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29
+XD21 t2 vss t2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XD22 t2 vss t2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDL1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XDL2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XDL3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XDL4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XDFA1 xa vdd xa vdd sky130_fd_pr__pfet_01v8_lvt W=5.335 L=0.35 nf=1 ad=0.7736 as=0.7736 pd=5.625 ps=5.625
+XDFA2 outn vdd outn vdd sky130_fd_pr__pfet_01v8_lvt W=5.335 L=0.35 nf=1 ad=0.7736 as=0.7736 pd=5.625 ps=5.625
+XDFB1 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt W=5.335 L=0.35 nf=1 ad=0.7736 as=0.7736 pd=5.625 ps=5.625
+XDFB2 xb vdd xb vdd sky130_fd_pr__pfet_01v8_lvt W=5.335 L=0.35 nf=1 ad=0.7736 as=0.7736 pd=5.625 ps=5.625
+XDP1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29
+XDP2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29
+
 .ends gain_cell

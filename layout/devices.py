@@ -46,6 +46,7 @@ class Row:
         self.name = name
         self.shapes = []
         self.terminals = []  # (net, x, y, direction, width)
+        self.fingers = []  # (gate, left strip, right strip, gate left, gate right, diffusion left, diffusion right)
         self.cursor = 0.0
 
     def add(self, layer, x1, y1, x2, y2):
@@ -63,7 +64,7 @@ def contacts(start, stop, size, pitch, margin):
     return [grid(first + k * pitch) for k in range(count)]
 
 
-def island(row, kind, width, length, strips, gates, base=0.6, dummy=None):
+def island(row, kind, width, length, strips, gates, base=0.6, dummy=None, strap=0.23):
     """Fingers on one diffusion at the row's cursor; kind is n, nlvt or plvt. With dummy (the
     net of their gates), one dummy finger ends the diffusion at each side, shorted to the end
     strip's net, so that the outer fingers of a matched island see the same diffusion beyond
@@ -91,14 +92,15 @@ def island(row, kind, width, length, strips, gates, base=0.6, dummy=None):
         row.add("li", centre - 0.085, rows[0] - 0.165, centre + 0.085, rows[-1] + 0.165)
         for y in cuts:
             row.add("mcon", centre - 0.085, y - 0.085, centre + 0.085, y + 0.085)
-        row.add("met1", centre - 0.115, cuts[0] - 0.145, centre + 0.115, cuts[-1] + 0.145)
-        row.terminal(net, centre, cuts[0] - 0.145, "up", 0.23)
+        row.add("met1", centre - strap / 2, cuts[0] - 0.145, centre + strap / 2, cuts[-1] + 0.145)
+        row.terminal(net, centre, cuts[0] - 0.145, "up", strap)
 
     # gate fingers and one bar for each run of fingers on the same net; a dummy's bar and
     # contact lean outwards, away from the next run's
     left_edges = [x0 + 0.23 + GAP + k * pitch for k in range(count)]
-    for left in left_edges:
+    for index, left in enumerate(left_edges):
         row.add("poly", left, base - 0.19, left + length, top + 0.13)
+        row.fingers.append((gates[index], strips[index], strips[index + 1], left, left + length, x0, right))
     contacted = []
     start = 0
     while start < count:

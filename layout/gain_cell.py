@@ -1,9 +1,55 @@
-"""Draws the gain cell in sky130A layers and writes build/gds/gain_cell.gds."""
+"""Draws the gain cell in sky130A layers: gain_cell.py [OUT.gds]."""
 
+import math
 import sys
 from pathlib import Path
 
-from devices import Cell, Row, capacitor, grid, resistor, resistor_markers, transistor_row
+from devices import Cell, Row, capacitor, island, resistor, resistor_markers, tap_stripes
+
+# Every row is drawn as its A half from the left edge, its common islands on the axis and the
+# B half as the mirror image of the A half with each net swapped for its partner.
+PARTNER = {"xa": "xb", "outn": "outp", "inp": "inn", "s1a": "s1b", "fa": "fb", "ta": "tb",
+           "r1a1": "r1b1", "r1a2": "r1b2", "r1a3": "r1b3", "r1a4": "r1b4", "rfa1": "rfb1", "rfa2": "rfb2"}
+PARTNER.update({b: a for a, b in list(PARTNER.items())})
+SUPPLIES = ("vdd", "vss")
+PORTS = ["inp", "inn", "outp", "outn", "vctrl", "cmo", "cmi", "ib", "vdd", "vss"]
+
+# current limits at Tj = 90 C from the standard cells' technology LEF (mA per cut, mA per um of
+# width), derated to 125 C by Black's equation with Ea = 0.7 eV and n = 2: exp(0.7 eV / 2k
+# (1/398 K - 1/363 K)) = 0.37
+DERATING = 0.37
+LIMIT = {layer: value * DERATING for layer, value in {
+    "mcon": 0.36, "via1": 0.29, "via2": 0.48, "via3": 0.48,
+    "met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8}.items()}
+
+# branch currents, mA at tt per finger or per resistor unit, and the ff_hot factor on them,
+# since the bias core gives about 1.8 times the tt currents there
+FF_HOT = 1.8
+TAIL, GM1, GM2, FOLLOWER, DDA, SOURCE = 0.025, 0.6 / 16, 2.0 / 24, 0.075, 0.025 / 4, 0.7 / 8
+R1_UNIT, R2_UNIT, LEG_UNIT = 0.15, 0.3, 0.15
+
+# name, top plate, bottom plate, drawn side, room kept for it (um)
+CAPACITORS = [("xcca", "fa", "inp", 2.17, 4.5), ("xcfa", "outn", "xa", 2.0, 2.0)]
+
+
+def swap(net):
+    return PARTNER.get(net, net)
+
+
+def mirror_item(item):
+    if item[0] == "resistor":
+        _, bottom, top, current = item
+        return ("resistor", swap(bottom), swap(top), current)
+    kind, device, width, length, strips, gates, current, strap = item
+    return (kind, device, width, length, [swap(n) for n in reversed(strips)],
+            [swap(n) for n in reversed(gates)], current, strap)
+
+
+def halves(units):
+    """A/B order of units on one shared strip: the A half on the left, B on the right. An
+    interleaved order would run each side's tracks across the axis beside its partner's, and
+    no stack of tracks then treats the two alike."""
+    return "A" * (units // 2) + "B" * (units // 2)
 
 
 def pair_strips(pattern, shared, sides):
@@ -17,230 +63,416 @@ def pair_strips(pattern, shared, sides):
     return strips, gates
 
 
+def draw_row(name, rail, tap, half, centre, flip=False):
+    """Draws the A half, the centre and the mirrored B half; loads holds the current of each
+    terminal (mA at ff_hot)."""
+    row = Row(name)
+    row.loads = []
+    row.cursor = 1.5
+    items = list(half) + list(centre) + [mirror_item(item) for item in reversed(half)]
+    first_resistor = None
+    for item in items:
+        start = len(row.terminals)
+        if item[0] == "resistor":
+            _, bottom, top, current = item
+            left = resistor(row, bottom, top)
+            first_resistor = left if first_resistor is None else first_resistor
+            last_resistor = left
+            row.loads += [current * FF_HOT] * 2
+            continue
+        _, kind, width, length, strips, gates, current, strap = item
+        island(row, kind, width, length, strips, gates, dummy=rail, strap=strap)
+        fingers = [0.0, 0.0] + [current * FF_HOT] * len(gates) + [0.0, 0.0]
+        row.loads += [fingers[k] + fingers[k + 1] for k in range(len(gates) + 3)]
+        row.loads += [0.0] * (len(row.terminals) - start - len(gates) - 3)
+    if first_resistor is not None:
+        resistor_markers(row, first_resistor, last_resistor)
+        row.cursor += 0.5
+    else:
+        tap_stripes(row, tap, rail)
+    row.loads += [0.0] * (len(row.terminals) - len(row.loads))
+    row.nwell = tap == "n"
+    if flip:
+        row.shapes = [(layer, x1, -y2, x2, -y1) for layer, x1, y1, x2, y2 in row.shapes]
+        row.terminals = [(net, x, -y, "down" if d == "up" else "up", w) for net, x, y, d, w in row.terminals]
+    return row
+
+
 def build():
-    # rows A1 and A2: every tail and sink, gate ib, in 8 um fingers like the diode, so that the
-    # mirror ratios are the schematic's; each large tail is split over the two rows
-    tails = ["t2", "vss"] * 20 + ["t1", "vss"] * 6
-    sinks = ["fa", "vss", "fa", "vss"] + tails + ["fb", "vss", "fb"]
-    tail = ("n", 8, 0.5)
-    rows = [
-        transistor_row("tails1", "p", "vss", [(*tail, ["vss"] + tails, ["ib"] * len(tails))]),
-        transistor_row("tails2", "p", "vss", [
-            (*tail, ["ta", "vss", "ib"], ["ib"] * 2),
-            (*tail, sinks, ["ib"] * (len(sinks) - 1)),
-            (*tail, ["vss", "tb"], ["ib"]),
-        ]),
-    ]
+    rows = []
 
-    # row B: Gm2 pair, common centroid ABBA ABBA ABBA on one shared tail strip
-    strips, gates = pair_strips("ABBAABBAABBA", "t2", {"A": ("outn", "xa"), "B": ("outp", "xb")})
-    rows.append(transistor_row("gm2", "p", "vss", [("n", 8, 0.25, strips, gates)]))
+    # tails, gate ib, 8 um fingers like the diode so that the mirror ratios are the schematic's;
+    # the diode ends the lower bank and the sinks end the upper one
+    bank = ["ib", "vss"] + ["t2", "vss"] * 11 + ["t1", "vss"] * 6 + ["t2", "vss"] * 11
+    rows.append(draw_row("tails1", "vss", "p", [], [("island", "n", 8, 0.5, bank, ["ib"] * (len(bank) - 1), TAIL, 0.23)]))
+    bank = ["vss"] + ["t1", "vss"] * 3 + ["t2", "vss"] * 18 + ["t1", "vss"] * 3
+    rows.append(draw_row("tails2", "vss", "p",
+                         [("island", "n", 8, 0.5, ["fa", "vss", "fa", "vss", "ta"], ["ib"] * 4, TAIL, 0.23)],
+                         [("island", "n", 8, 0.5, bank, ["ib"] * (len(bank) - 1), TAIL, 0.23)]))
 
-    # row C: Gm1 pair, lvt, A BB AA BB A; the two sides have their own source legs
-    islands = []
-    for side, units in (("A", 1), ("B", 2), ("A", 2), ("B", 2), ("A", 1)):
-        source, drain, gate = ("s1a", "xa", "inp") if side == "A" else ("s1b", "xb", "inn")
-        islands.append(("nlvt", 6, 0.15, [source] + [drain, source] * units, [gate] * (2 * units)))
-    rows.append(transistor_row("gm1", "p", "vss", islands))
+    # resistors: R1 strings and Rf0 end on X at the top, R2 and the Gm1 legs beside the axis
+    rows.append(draw_row("resistors", "vss", None, [
+        ("resistor", "vdd", "r1a3", R1_UNIT), ("resistor", "r1a4", "r1a3", R1_UNIT), ("resistor", "r1a4", "xa", R1_UNIT),
+        ("resistor", "vdd", "r1a1", R1_UNIT), ("resistor", "r1a2", "r1a1", R1_UNIT), ("resistor", "r1a2", "xa", R1_UNIT),
+        ("resistor", "rfa2", "xa", 0.0), ("resistor", "rfa2", "rfa1", 0.0), ("resistor", "outn", "rfa1", 0.0),
+        ("resistor", "t1", "s1a", LEG_UNIT), ("resistor", "t1", "s1a", LEG_UNIT),
+        ("resistor", "vdd", "outn", R2_UNIT),
+    ], []))
 
-    # row D: followers outside, DDA pairs inside, each pair ABBA about its own tail
-    follower, dda = ("nlvt", 3, 0.15), ("n", 2, 1.0)
-    rows.append(transistor_row("dda", "p", "vss", [
-        (*follower, ["fa", "vdd"], ["outn"]),
-        (*dda, ["vss", "vss"], ["vss"]),
-        (*dda, ["d1", "ta", "cmo", "ta", "d1"], ["outp", "xa", "xa", "outp"]),
-        (*dda, ["d1", "tb", "cmo", "tb", "d1"], ["outn", "xb", "xb", "outn"]),
-        (*dda, ["vss", "vss"], ["vss"]),
-        (*follower, ["vdd", "fb"], ["outp"]),
-    ]))
+    # NMOS core, drawn upside down so that its strips meet the resistors' tops: follower, DDA
+    # pair, Gm1 half, and the Gm2 pair on the axis
+    strips, gates = pair_strips(halves(12), "t2", {"A": ("outn", "xa"), "B": ("outp", "xb")})
+    rows.append(draw_row("core", "vss", "p", [
+        ("island", "nlvt", 3, 0.15, ["vdd", "fa"], ["outn"], FOLLOWER, 0.23),
+        ("island", "n", 2, 1.0, ["d1", "ta", "cmo", "ta", "d1"], ["outp", "xa", "xa", "outp"], DDA, 0.23),
+        ("island", "nlvt", 6, 0.15, ["s1a", "xa"] * 4 + ["s1a"], ["inp"] * 8, GM1, 0.23),
+    ], [("island", "n", 8, 0.25, strips, gates, GM2, 0.23)], flip=True))
 
-    # row E: resistors, R1 and R2 interdigitated, the A and B halves mirrored
-    row = Row("resistors")
-    row.cursor = 1.0
-    units = [
-        ("t1", "s1a"), ("t1", "s1a"),
-        ("rfa1", "outn"), ("rfa1", "rfa2"), ("xa", "rfa2"),
-        ("r1a1", "vdd"), ("r1a1", "r1a2"), ("xa", "r1a2"),
-        ("r1b1", "vdd"), ("r1b1", "r1b2"), ("xb", "r1b2"),
-        ("outn", "vdd"), ("outp", "vdd"),
-        ("xb", "r1b4"), ("r1b3", "r1b4"), ("r1b3", "vdd"),
-        ("xa", "r1a4"), ("r1a3", "r1a4"), ("r1a3", "vdd"),
-        ("xb", "rfb2"), ("rfb1", "rfb2"), ("rfb1", "outp"),
-        ("t1", "s1b"), ("t1", "s1b"),
-    ]
-    first = row.cursor
-    for bottom, top in units:
-        last = resistor(row, bottom, top)
-    resistor_markers(row, first, last)
-    row.cursor += 0.5
-    rows.append(row)
-
-    # row F: PMOS in one n-well; sources ABBA ABBA, DDA loads ABBA, Rf devices outside
-    rf = ("plvt", 5.335, 0.35)
-    strips, gates = pair_strips("ABBAABBA", "vdd", {"A": ("outn", "cmi"), "B": ("outp", "cmi")})
-    rows.append(transistor_row("pmos", "n", "vdd", [
-        (*rf, ["xa", "outn", "xa", "outn"], ["vctrl"] * 3),
-        ("plvt", 5, 1.0, ["vdd", "d1", "vdd", "cmo", "vdd", "cmo", "vdd", "d1", "vdd"], ["d1"] * 8),
-        ("plvt", 12, 0.5, strips, gates),
-        (*rf, ["outp", "xb", "outp", "xb"], ["vctrl"] * 3),
-    ]))
+    # PMOS in one n-well, upside down too: DDA loads, the Rf device and the sources on the axis
+    strips, gates = pair_strips(halves(8), "vdd", {"A": ("outn", "cmi"), "B": ("outp", "cmi")})
+    rows.append(draw_row("pmos", "vdd", "n", [
+        ("island", "plvt", 5, 1.0, ["vdd", "d1", "vdd", "cmo", "vdd"], ["d1"] * 4, DDA, 0.23),
+        ("island", "plvt", 5.335, 0.35, ["xa", "outn", "xa", "outn"], ["vctrl"] * 3, 0.0, 0.23),
+    ], [("island", "plvt", 12, 0.5, strips, gates, SOURCE, 0.23)], flip=True))
     return rows
 
 
-TRACK_WIDTH = {"vss": 0.6, "vdd": 0.6, "t1": 0.5, "t2": 0.5}
-SPINE_WIDTH = {"vss": 1.6, "vdd": 1.6, "t2": 0.8, "t1": 0.6}
-PORTS = ["inp", "inn", "outp", "outn", "vctrl", "cmo", "cmi", "ib", "vdd", "vss"]
-CAPACITORS = [  # name, top plate, bottom plate, size, side of the top net's spine
-    ("xcca", "fa", "inp", 2.17, -1), ("xcfa", "outn", "xa", 2.0, -1),
-    ("xcfb", "outp", "xb", 2.0, 1), ("xccb", "fb", "inn", 2.17, 1),
-]
+# supply spines at both edges, centre and width (um)
+EDGE = {"vss": (1.0, 1.6), "vdd": (3.2, 1.6)}
+MARGIN = 4.8
+TRACK = 0.32
+SPINE = 0.4
 
 
-def track_heights(nets):
-    """Offsets of the tracks of one zone, bottom up, and the zone's height."""
-    offsets, y = {}, 0.0
-    for net in nets:
-        width = TRACK_WIDTH.get(net, 0.32)
-        offsets[net] = y + width / 2
-        y += width + 0.2
-    return offsets, y
+def cuts_needed(current, layer):
+    return max(1, math.ceil(current / LIMIT[layer] - 1e-9))
 
 
-def assemble(cell, rows):
-    """Stacks the rows over channels of met2 tracks and returns the tracks and met1 stubs."""
-    extents = {row.name: (min(shape[1] for shape in row.shapes), max(shape[3] for shape in row.shapes)) for row in rows}
-    width = max(right - left for left, right in extents.values()) + 2.0
-    for row in rows:
-        left, right = extents[row.name]
-        shift = (width - (right - left)) / 2 - left
+class Net:
+    def __init__(self, name):
+        self.name = name
+        self.zones = {}  # channel, zone -> [(x, load, width, y, row)]
+        self.spines = []  # x
+        self.width = SPINE
+        self.reach = None  # top of a capacitor's connection
+
+
+def side(net):
+    if net in ("xa", "outn", "inp", "s1a", "fa", "ta") or net.startswith(("r1a", "rfa")):
+        return "A"
+    if net in PARTNER:
+        return "B"
+    return "common"
+
+
+def place(rows):
+    """Centres the rows and gathers each net's terminals by channel and zone."""
+    extents = [(min(s[1] for s in row.shapes), max(s[3] for s in row.shapes)) for row in rows]
+    width = round((max(right - left for left, right in extents) + 2 * MARGIN) / 0.01) * 0.01
+    axis = width / 2
+    nets = {}
+    for index, (row, (left, right)) in enumerate(zip(rows, extents)):
+        shift = axis - (left + right) / 2
         row.shapes = [(layer, x1 + shift, y1, x2 + shift, y2) for layer, x1, y1, x2, y2 in row.shapes]
         row.terminals = [(net, x + shift, y, d, w) for net, x, y, d, w in row.terminals]
+        row.fingers = [(g, a, b, l + shift, r + shift, dl + shift, dr + shift) for g, a, b, l, r, dl, dr in row.fingers]
+        for (net, x, y, direction, w), load in zip(row.terminals, row.loads):
+            zone = (index + 1, "lower") if direction == "up" else (index, "upper")
+            nets.setdefault(net, Net(net)).zones.setdefault(zone, []).append((x, load, w, y, row))
+    return width, axis, nets
 
-    # Each channel's lower zone takes the strips from the row below, its upper zone the gates
-    # from the row above, so that their stubs never cross.
-    placed = []  # (net, y, row, direction)
+
+def place_capacitors(width, axis, nets):
+    """Cf beside the axis, Cc beyond it, each spine on its plate or its strap; B mirrors A."""
+    mean = {name: sum(t[0] for zone in net.zones.values() for t in zone) / sum(len(zone) for zone in net.zones.values())
+            for name, net in nets.items()}
+    placed = []
+    cf_name, cf_top, cf_bottom, cf_size, cf_room = CAPACITORS[1]
+    x0 = min(mean[cf_bottom] - cf_size / 2, axis - 1.2 - cf_size)
+    placed.append((cf_name, cf_top, cf_bottom, cf_size, x0))
+    cc_name, cc_top, cc_bottom, cc_size, cc_room = CAPACITORS[0]
+    right = x0 - 0.14 - 1.6 - SPINE / 2 - 1.5
+    placed.append((cc_name, cc_top, cc_bottom, cc_size, right - cc_size))
+    return placed
+
+
+def clear(spines, x, w, low, high):
+    for ox, ow, olow, ohigh in spines:
+        if abs(x - ox) < (w + ow) / 2 + 0.4 and low <= ohigh and olow <= high:
+            return False
+    return True
+
+
+def place_spines(width, axis, nets, capacitors, channels):
+    taken = []  # x, width, lowest channel, highest channel
+    wanted = {}
+    for name, net in nets.items():
+        if len(net.zones) > 1 or name in PORTS or any(name in c[1:3] for c in capacitors):
+            low = min(c for c, _ in net.zones)
+            high = max(c for c, _ in net.zones)
+            wanted[name] = [low, high]
+
+    # widths from the largest current that a spine can carry between its tracks
+    for name in wanted:
+        net = nets[name]
+        sums = [sum(t[1] for t in zone) for zone in net.zones.values()]
+        current = max(max(sums), sum(sums) / 2)
+        net.current = current
+        count = 2 if name in EDGE or side(name) == "common" and name != "t2" else 1
+        net.width = max(EDGE[name][1] if name in EDGE else SPINE, current / count / LIMIT["met3"] + 0.1)
+        net.width = round(net.width / 0.01) * 0.01
+
+    for name, (x, w) in EDGE.items():
+        nets[name].spines = [x, width - x]
+        low, high = wanted[name]
+        taken += [(x, w, low, high), (width - x, w, low, high)]
+
+    for cap, top, bottom, size, x0 in capacitors:
+        for net_name, x in ((top, x0 - 0.14 - 1.6), (bottom, x0 + size / 2)):
+            for name, position in ((net_name, x), (PARTNER[net_name], width - x)):
+                wanted[name][1] = channels
+                nets[name].spines = [position]
+                taken.append((position, nets[name].width, wanted[name][0], channels))
+
+    order = sorted((n for n in wanted if not nets[n].spines and side(n) != "B"),
+                   key=lambda n: (n != "t2", side(n) == "common", -(wanted[n][1] - wanted[n][0])))
+    for name in order:
+        net, (low, high) = nets[name], wanted[name]
+        terminals = [t[0] for zone in net.zones.values() for t in zone]
+        if side(name) == "A":
+            middle = min(sum(terminals) / len(terminals), axis - net.width / 2 - 0.5)
+            for step in range(4000):
+                for x in (middle - step * 0.05, middle + step * 0.05):
+                    x = round(x / 0.01) * 0.01
+                    mirror = width - x
+                    if x < axis - net.width / 2 - 0.3 and x > 4.5 and clear(taken, x, net.width, low, high) \
+                            and clear(taken, mirror, net.width, low, high):
+                        net.spines = [x]
+                        nets[PARTNER[name]].spines = [mirror]
+                        nets[PARTNER[name]].width = net.width
+                        taken += [(x, net.width, low, high), (mirror, net.width, low, high)]
+                        break
+                if net.spines:
+                    break
+        else:
+            if clear(taken, axis, net.width, low, high) and name == "t2":
+                net.spines = [axis]
+                taken.append((axis, net.width, low, high))
+            else:
+                for step in range(4000):
+                    x = round((axis - 0.5 - step * 0.05) / 0.01) * 0.01
+                    if x > 4.5 and clear(taken, x, net.width, low, high) and clear(taken, width - x, net.width, low, high):
+                        net.spines = [x, width - x]
+                        taken += [(x, net.width, low, high), (width - x, net.width, low, high)]
+                        break
+        if not net.spines:
+            raise SystemExit(f"no place for the spine of {name}")
+    return wanted
+
+
+class Track:
+    def __init__(self, net, terminals, spines):
+        self.net = net
+        self.terminals = terminals
+        self.spines = spines
+        xs = [t[0] for t in terminals] + spines
+        self.x1, self.x2 = min(xs) - 0.3, max(xs) + 0.3
+        self.junctions = {x: 0.0 for x in spines}
+        through = 0.0 if spines else sum(t[1] for t in terminals) / 2
+        for x in spines:
+            nearest = [t for t in terminals if min(spines, key=lambda s: abs(s - t[0])) == x]
+            self.junctions[x] = sum(t[1] for t in nearest)
+            left = sum(t[1] for t in nearest if t[0] < x)
+            through = max(through, left, self.junctions[x] - left)
+        self.width = max(TRACK, through / LIMIT["met2"] + 0.05)
+        self.stubs = []
+        for x, load, w, y, row in terminals:
+            count = cuts_needed(load, "via1") if load > 0 else 1
+            widest = 1.28 if row.name == "resistors" else max(w, 0.32)
+            columns = max(1, min(count, int((widest - 0.32) / 0.32 + 1e-9) + 1))
+            lines = math.ceil(count / columns)
+            stub = max(w, columns * 0.32, load / LIMIT["met1"] + 0.02)
+            self.stubs.append((x, y, row, stub, columns, lines))
+            self.width = max(self.width, lines * 0.32)
+            self.x1 = min(self.x1, x - max(stub / 2, columns * 0.16) - 0.1)
+            self.x2 = max(self.x2, x + max(stub / 2, columns * 0.16) + 0.1)
+        self.arrays = {}
+        for x, current in self.junctions.items():
+            count = cuts_needed(current, "via2") if current > 0 else 1
+            self.arrays[x] = count
+        self.level = None
+
+
+def via2_grid(count, spine_width):
+    columns = max(1, min(count, int((spine_width - 0.33) / 0.4 + 1e-9) + 1))
+    return columns, math.ceil(count / columns)
+
+
+LOOP = ("xa", "outn", "xb", "outp")
+
+
+def rank(name):
+    if name in SUPPLIES:
+        return 5
+    if name in LOOP:
+        return 0 if side(name) == "A" else 4
+    return {"A": 1, "common": 2, "B": 3}[side(name)]
+
+
+def lanes_of(zone_tracks, axis, width, nearest_first):
+    """Packs the tracks of one zone into lanes, the loop nodes nearest the row and the supplies
+    farthest, so that few stubs cross the loop's tracks. Partners that stay on their own side
+    share a lane; a track of one half never lies next to its partner's without a shield."""
+    units = []
+    paired = set()
+    for track in zone_tracks:
+        name = track.net.name
+        if name in paired:
+            continue
+        partner = next((t for t in zone_tracks if t.net.name == PARTNER.get(name)), None)
+        if partner and side(name) == "A" and track.x2 < axis - 0.2:
+            units.append((rank(name), [track, partner]))
+            paired.add(partner.net.name)
+        else:
+            units.append((rank(name), [track]))
+    units.sort(key=lambda unit: (unit[0], unit[1][0].net.name))
+    lanes = []
+    for _, unit in units:
+        for lane in lanes:
+            if all(t.x2 + 0.4 < u.x1 or u.x2 + 0.4 < t.x1 for t in lane for u in unit):
+                lane.extend(unit)
+                break
+        else:
+            lanes.append(list(unit))
+    if not nearest_first:
+        lanes.reverse()
+
+    # shields between partners that would face each other
+    result = []
+    for lane in lanes:
+        if result:
+            below = result[-1]
+            facing = [(t, u) for t in below for u in lane if PARTNER.get(t.net.name) == u.net.name
+                      and not (t.x2 < u.x1 or u.x2 < t.x1)]
+            if facing:
+                result.append(["shield"])
+        result.append(lane)
+    return result
+
+
+def assemble(cell, rows, width, axis, nets, wanted, capacitors):
+    channels = len(rows)
+    zones = {}
+    for name, net in nets.items():
+        for zone, terminals in net.zones.items():
+            spines = net.spines if name in wanted else []
+            zones.setdefault(zone, []).append(Track(net, terminals, spines))
+    for tracks in zones.values():
+        for track in tracks:
+            for x in track.spines:
+                columns, lines = via2_grid(track.arrays[x], track.net.width)
+                track.width = max(track.width, lines * 0.4 - 0.2 + 0.17)
+                track.x1 = min(track.x1, x - track.net.width / 2 - 0.1)
+                track.x2 = max(track.x2, x + track.net.width / 2 + 0.1)
+
+    shields = []
     y = 0.0
-    for index in range(len(rows) + 1):
-        below = rows[index - 1] if index > 0 else None
-        above = rows[index] if index < len(rows) else None
-        for row, direction in ((below, "up"), (above, "down")):
-            nets = sorted({t[0] for t in row.terminals if t[3] == direction}) if row else []
-            offsets, height = track_heights(nets)
+    bounds = {}
+    for index in range(channels + 1):
+        start = y
+        for part in ("lower", "upper"):
             y += 0.4
-            placed += [(net, y + offsets[net], row, direction) for net in nets]
-            y += height
+            for lane in lanes_of(zones.get((index, part), []), axis, width, part == "lower"):
+                if lane == ["shield"]:
+                    shield = Track(nets["vss"], [], nets["vss"].spines)
+                    shield.x1, shield.x2 = 0.2, width - 0.2
+                    shield.level = y + TRACK / 2
+                    shields.append(shield)
+                    y += TRACK + 0.3
+                    continue
+                height = max(t.width for t in lane)
+                for t in lane:
+                    t.level = y + height / 2
+                y += height + 0.3
         y += 0.4
-        if above:
-            above.y = y - min(shape[2] for shape in above.shapes)
-            y = above.y + max(shape[4] for shape in above.shapes)
+        bounds[index] = (start, y)
+        if index < channels:
+            row = rows[index]
+            row.y = y - min(s[2] for s in row.shapes)
+            y = row.y + max(s[4] for s in row.shapes)
 
     for row in rows:
         for layer, x1, y1, x2, y2 in row.shapes:
             cell.box(layer, x1, y1 + row.y, x2, y2 + row.y)
-    tracks, stubs = [], []
-    for net, level, row, direction in placed:
-        ends = [t for t in row.terminals if t[0] == net and t[3] == direction]
-        tracks.append([net, level, min(t[1] for t in ends), max(t[1] for t in ends)])
-        stubs += [(net, t[1], t[2] + row.y, level, t[4]) for t in ends]
-    return width, y, tracks, stubs
-
-
-def place_spines(width, tracks, fixed):
-    """One met3 spine for each net that has more than one track, a port or a capacitor plate.
-    fixed holds the spines that the capacitors set: net -> (x, top). The others take the free
-    place nearest their tracks' middle; returns net -> (x, bottom, top)."""
-    levels = {}
-    for net, level, x1, x2 in tracks:
-        levels.setdefault(net, []).append((level, x1, x2))
-    wanted = [net for net in levels if len(levels[net]) > 1 or net in PORTS or net in fixed]
-    spines = {}
-
-    def clear(x, bottom, top, net):
-        half = SPINE_WIDTH.get(net, 0.4) / 2
-        for other, (ox, obottom, otop) in spines.items():
-            ohalf = SPINE_WIDTH.get(other, 0.4) / 2
-            if abs(x - ox) < half + ohalf + 0.3 and bottom < otop + 0.3 and obottom < top + 0.3:
-                return False
-        return 0.5 + half <= x <= width - 0.5 - half
-
-    order = sorted(wanted, key=lambda net: (net not in fixed, -len(levels[net])))
-    for net in order:
-        bottom = min(level for level, _, _ in levels[net]) - 0.3
-        top = max(level for level, _, _ in levels[net]) + 0.3
-        if net in fixed:
-            x, reach = fixed[net]
-            top = max(top, reach)
-            if not clear(x, bottom, top, net):
-                raise SystemExit(f"spine of {net} at x={x:.2f} collides with another")
-            spines[net] = (x, bottom, top)
-            continue
-        middle = sum((x1 + x2) / 2 for _, x1, x2 in levels[net]) / len(levels[net])
-        for step in range(int(width / 0.05)):
-            candidates = [middle + step * 0.05, middle - step * 0.05]
-            found = [x for x in candidates if clear(grid(x), bottom, top, net)]
-            if found:
-                spines[net] = (grid(found[0]), bottom, top)
-                break
-        else:
-            raise SystemExit(f"no place for the spine of {net}")
-    return spines
-
-
-def draw(cell, width, height, tracks, stubs, rows):
-    # capacitors above the channels, mirrored about the middle; each bottom plate's net
-    # rises to it on its own spine
-    y0 = height + 2.0
-    fixed = {}
-    sizes = [size + 0.28 for _, _, _, size, _ in CAPACITORS]
-    gaps = [3.4, 1.6, 3.4]
-    span = sum(sizes) + sum(gaps)
-    x = (width - span) / 2
-    for (name, top_net, bottom_net, size, side), gap in zip(CAPACITORS, gaps + [0]):
-        x0 = x + 0.14
-        spine, middle = capacitor(cell, x0, y0, size, top_net, side)
-        fixed[top_net] = (spine, middle + 0.3)
-        fixed[bottom_net] = (x0 + size / 2, y0)
-        x += size + 0.28 + gap
-    spines = place_spines(width, tracks, fixed)
-
-    # spines, tracks, stubs and their vias
-    for net, (x, bottom, top) in spines.items():
-        half = SPINE_WIDTH.get(net, 0.4) / 2
-        cell.box("met3", x - half, bottom, x + half, top)
-    for net, level, x1, x2 in tracks:
-        half = TRACK_WIDTH.get(net, 0.32) / 2
-        if net in spines:
-            x = spines[net][0]
-            x1, x2 = min(x1, x), max(x2, x)
-            cell.box("via2", x - 0.1, level - 0.1, x + 0.1, level + 0.1)
-        cell.box("met2", x1 - 0.2, level - half, x2 + 0.2, level + half)
-    for net, x, start, level, stub in stubs:
-        cell.box("met1", x - stub / 2, min(start, level - 0.16), x + stub / 2, max(start, level + 0.16))
-        cell.box("met1", x - 0.16, level - 0.16, x + 0.16, level + 0.16)
-        cell.box("via1", x - 0.075, level - 0.075, x + 0.075, level + 0.075)
-
-    # n-well over the PMOS row
-    for row in rows:
-        active = [s for s in row.shapes if s[0] in ("diff", "tap")] if row.name == "pmos" else []
-        if active:
+        if row.nwell:
+            active = [s for s in row.shapes if s[0] in ("diff", "tap")]
             cell.box("nwell", min(s[1] for s in active) - 0.3, min(s[2] for s in active) + row.y - 0.3,
                      max(s[3] for s in active) + 0.3, max(s[4] for s in active) + row.y + 0.3)
 
-    # port labels on their spines
-    for net in PORTS:
-        x, bottom, top = spines[net]
-        y = (bottom + top) / 2
-        cell.box("met3_pin", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        cell.text("met3_label", net, x, y)
-        cell.text("met3_pin", net, x, y)
+    # capacitors above the top channel
+    top = y + 2.0
+    for cap, top_net, bottom_net, size, x0 in capacitors:
+        for x, net, direction in ((x0, top_net, -1), (width - x0 - size, PARTNER[top_net], 1)):
+            spine, middle = capacitor(cell, x, top, size, net, direction)
+            nets[net].reach = middle + 0.3
+            nets[PARTNER[bottom_net] if direction > 0 else bottom_net].reach = top + 0.3
+
+    # tracks, stubs and vias
+    all_tracks = [t for tracks in zones.values() for t in tracks] + shields
+    for track in all_tracks:
+        half = track.width / 2
+        cell.box("met2", track.x1, track.level - half, track.x2, track.level + half)
+        for x in track.spines:
+            count = track.arrays.get(x, 1)
+            columns, lines = via2_grid(count, track.net.width)
+            for column in range(columns):
+                for line in range(lines):
+                    cx = x + (column - (columns - 1) / 2) * 0.4
+                    cy = track.level + (line - (lines - 1) / 2) * 0.4
+                    cell.box("via2", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
+        for (x, y0, row, stub, columns, lines) in track.stubs:
+            start = y0 + row.y
+            cell.box("met1", x - stub / 2, min(start, track.level), x + stub / 2, max(start, track.level))
+            pad_half_x = max(stub / 2, columns * 0.16)
+            cell.box("met1", x - pad_half_x, track.level - lines * 0.16, x + pad_half_x, track.level + lines * 0.16)
+            for column in range(columns):
+                for line in range(lines):
+                    cx = x + (column - (columns - 1) / 2) * 0.32
+                    cy = track.level + (line - (lines - 1) / 2) * 0.32
+                    cell.box("via1", cx - 0.075, cy - 0.075, cx + 0.075, cy + 0.075)
+
+    # spines from their lowest to their highest track, or up to a capacitor
+    levels = {}
+    for track in all_tracks:
+        levels.setdefault(track.net.name, []).append(track)
+    for name in wanted:
+        net = nets[name]
+        tracks = levels[name]
+        bottom = min(t.level - t.width / 2 for t in tracks)
+        top_end = max(t.level + t.width / 2 for t in tracks)
+        if top_end - bottom < 1.0:
+            bottom, top_end = (bottom + top_end) / 2 - 0.5, (bottom + top_end) / 2 + 0.5
+        for x in net.spines:
+            cell.box("met3", x - net.width / 2, bottom, x + net.width / 2, top_end)
+            if net.reach is not None:
+                cell.box("met3", x - SPINE / 2, top_end - 0.5, x + SPINE / 2, net.reach)
+        if name in PORTS:
+            for x in net.spines:
+                middle = (bottom + top_end) / 2
+                cell.box("met3_pin", x - 0.2, middle - 0.2, x + 0.2, middle + 0.2)
+                cell.text("met3_label", name, x, middle)
+                cell.text("met3_pin", name, x, middle)
+    return y
 
 
 def main(arguments):
     out = Path(arguments[0] if arguments else "build/gds/gain_cell.gds")
     cell = Cell("gain_cell")
     rows = build()
-    width, height, tracks, stubs = assemble(cell, rows)
-    draw(cell, width, height, tracks, stubs, rows)
+    width, axis, nets = place(rows)
+    capacitors = place_capacitors(width, axis, nets)
+    wanted = place_spines(width, axis, nets, capacitors, len(rows))
+    assemble(cell, rows, width, axis, nets, wanted, capacitors)
     out.parent.mkdir(parents=True, exist_ok=True)
     cell.layout.write(str(out))
     box = cell.top.bbox()
