@@ -57,7 +57,7 @@ def mismatch(totals, pairs=PAIRS):
     """Each pair's difference in percent of its smaller side, and the worst pair."""
     result = {}
     for first, second in pairs:
-        if totals[first] <= 0 or totals[second] <= 0:
+        if totals.get(first, 0) <= 0 or totals.get(second, 0) <= 0:
             raise Unusable(f"no capacitance on {first} or {second}")
         result[(first, second)] = 100 * abs(totals[first] - totals[second]) / min(totals[first], totals[second])
     worst = max(result, key=result.get)
