@@ -64,7 +64,7 @@ def contacts(start, stop, size, pitch, margin):
     return [grid(first + k * pitch) for k in range(count)]
 
 
-def island(row, kind, width, length, strips, gates, base=0.6, dummy=None, strap=0.23):
+def island(row, kind, width, length, strips, gates, base=0.6, dummy=None, strap=0.23, lean="right"):
     """Fingers on one diffusion at the row's cursor; kind is n, nlvt or plvt. With dummy (the
     net of their gates), one dummy finger ends the diffusion at each side, shorted to the end
     strip's net, so that the outer fingers of a matched island see the same diffusion beyond
@@ -127,6 +127,8 @@ def island(row, kind, width, length, strips, gates, base=0.6, dummy=None, strap=
             row.add("licon", x - 0.085, base - 0.44, x + 0.085, base - 0.27)
         row.add("li", centres[0] - 0.165, base - 0.44, centres[-1] + 0.165, base - 0.27)
         middle = centres[len(centres) // 2]
+        if len(centres) % 2 == 0 and (lean == "left" or lean == "inward" and middle > (x0 + right) / 2):
+            middle = centres[len(centres) // 2 - 1]
         row.add("mcon", middle - 0.085, base - 0.44, middle + 0.085, base - 0.27)
         row.add("met1", middle - 0.145, base - 0.47, middle + 0.145, base - 0.24)
         row.terminal(gates[start], middle, base - 0.24, "down", 0.29)

@@ -69,9 +69,10 @@ def draw_row(name, rail, tap, half, centre, flip=False):
     row = Row(name)
     row.loads = []
     row.cursor = 1.5
-    items = list(half) + list(centre) + [mirror_item(item) for item in reversed(half)]
+    items = [(item, "right") for item in half] + [(item, "inward") for item in centre] \
+        + [(mirror_item(item), "left") for item in reversed(half)]
     first_resistor = None
-    for item in items:
+    for item, lean in items:
         start = len(row.terminals)
         if item[0] == "resistor":
             _, bottom, top, current = item
@@ -81,7 +82,7 @@ def draw_row(name, rail, tap, half, centre, flip=False):
             row.loads += [current * FF_HOT] * 2
             continue
         _, kind, width, length, strips, gates, current, strap = item
-        island(row, kind, width, length, strips, gates, dummy=rail, strap=strap)
+        island(row, kind, width, length, strips, gates, dummy=rail, strap=strap, lean=lean)
         fingers = [0.0, 0.0] + [current * FF_HOT] * len(gates) + [0.0, 0.0]
         row.loads += [fingers[k] + fingers[k + 1] for k in range(len(gates) + 3)]
         row.loads += [0.0] * (len(row.terminals) - start - len(gates) - 3)
@@ -183,17 +184,15 @@ def place(rows):
 
 
 def place_capacitors(width, axis, nets):
-    """Cf beside the axis, Cc beyond it, each spine on its plate or its strap; B mirrors A."""
-    mean = {name: sum(t[0] for zone in net.zones.values() for t in zone) / sum(len(zone) for zone in net.zones.values())
-            for name, net in nets.items()}
-    placed = []
-    cf_name, cf_top, cf_bottom, cf_size, cf_room = CAPACITORS[1]
-    x0 = min(mean[cf_bottom] - cf_size / 2, axis - 1.2 - cf_size)
-    placed.append((cf_name, cf_top, cf_bottom, cf_size, x0))
+    """Cf with its top plate's spine just outside the Gm2 half, so that the output's tracks do
+    not run over Gm1, and its bottom plate over X's spine; Cc beyond it in room for its largest
+    size. Returns (name, top, bottom, size, left edge, side of the top spine) of the A half."""
+    cf_name, cf_top, cf_bottom, cf_size, _ = CAPACITORS[1]
+    strips = [t[0] for zone in nets[cf_top].zones.values() for t in zone if t[1] > 0]
+    x0 = min(strips) - 0.8 - 1.74 - cf_size
     cc_name, cc_top, cc_bottom, cc_size, cc_room = CAPACITORS[0]
-    right = x0 - 0.14 - 1.6 - SPINE / 2 - 1.5
-    placed.append((cc_name, cc_top, cc_bottom, cc_size, right - cc_size))
-    return placed
+    right = x0 - 0.14 - 1.5 - 0.14
+    return [(cf_name, cf_top, cf_bottom, cf_size, x0, 1), (cc_name, cc_top, cc_bottom, cc_size, right - cc_size, -1)]
 
 
 def clear(spines, x, w, low, high):
@@ -227,8 +226,9 @@ def place_spines(width, axis, nets, capacitors, channels):
         low, high = wanted[name]
         taken += [(x, w, low, high), (width - x, w, low, high)]
 
-    for cap, top, bottom, size, x0 in capacitors:
-        for net_name, x in ((top, x0 - 0.14 - 1.6), (bottom, x0 + size / 2)):
+    for cap, top, bottom, size, x0, direction in capacitors:
+        edge = x0 + size + 0.14 if direction > 0 else x0 - 0.14
+        for net_name, x in ((top, edge + direction * 1.6), (bottom, x0 + size / 2)):
             for name, position in ((net_name, x), (PARTNER[net_name], width - x)):
                 wanted[name][1] = channels
                 nets[name].spines = [position]
@@ -347,15 +347,17 @@ def lanes_of(zone_tracks, axis, width, nearest_first):
     if not nearest_first:
         lanes.reverse()
 
-    # shields between partners that would face each other
+    # shields between partners that would face each other, and room between X and the output
+    # of one half, whose coupling lies across Rf like the MIM
     result = []
     for lane in lanes:
         if result:
             below = result[-1]
-            facing = [(t, u) for t in below for u in lane if PARTNER.get(t.net.name) == u.net.name
-                      and not (t.x2 < u.x1 or u.x2 < t.x1)]
-            if facing:
+            overlapping = [(t.net.name, u.net.name) for t in below for u in lane if not (t.x2 < u.x1 or u.x2 < t.x1)]
+            if any(PARTNER.get(a) == b for a, b in overlapping):
                 result.append(["shield"])
+            elif any({a, b} in ({"xa", "outn"}, {"xb", "outp"}) for a, b in overlapping):
+                result.append(["gap"])
         result.append(lane)
     return result
 
@@ -383,6 +385,9 @@ def assemble(cell, rows, width, axis, nets, wanted, capacitors):
         for part in ("lower", "upper"):
             y += 0.4
             for lane in lanes_of(zones.get((index, part), []), axis, width, part == "lower"):
+                if lane == ["gap"]:
+                    y += 0.7
+                    continue
                 if lane == ["shield"]:
                     shield = Track(nets["vss"], [], nets["vss"].spines)
                     shield.x1, shield.x2 = 0.2, width - 0.2
@@ -411,11 +416,12 @@ def assemble(cell, rows, width, axis, nets, wanted, capacitors):
 
     # capacitors above the top channel
     top = y + 2.0
-    for cap, top_net, bottom_net, size, x0 in capacitors:
-        for x, net, direction in ((x0, top_net, -1), (width - x0 - size, PARTNER[top_net], 1)):
-            spine, middle = capacitor(cell, x, top, size, net, direction)
+    for cap, top_net, bottom_net, size, x0, direction in capacitors:
+        for x, net, bottom, turn in ((x0, top_net, bottom_net, direction),
+                                     (width - x0 - size, PARTNER[top_net], PARTNER[bottom_net], -direction)):
+            spine, middle = capacitor(cell, x, top, size, net, turn)
             nets[net].reach = middle + 0.3
-            nets[PARTNER[bottom_net] if direction > 0 else bottom_net].reach = top + 0.3
+            nets[bottom].reach = top + 0.3
 
     # tracks, stubs and vias
     all_tracks = [t for tracks in zones.values() for t in tracks] + shields
