@@ -1,4 +1,5 @@
-"""Known answers, unequal fingers in both orders, and bad input for layout/merge_fingers.py."""
+"""Known answers, unequal fingers in both orders, the finger check against the schematic, and bad
+input for layout/merge_fingers.py."""
 
 import sys
 import tempfile
@@ -70,6 +71,65 @@ class MergeFingers(unittest.TestCase):
             with self.assertRaises(SystemExit):
                 merge_fingers.main([str(empty), str(target)])
             self.assertFalse(target.exists())
+
+
+SCHEMATIC = """* schematic
+.subckt cell a b g vss
+XM1 a g vss vss sky130_fd_pr__nfet_01v8 W=24 L=0.5 nf=3 ad=1 as=1 pd=1 ps=1 ; three fingers
+XM2 b g vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1 as=1 pd=1 ps=1
+XR1 a b vss sky130_fd_pr__res_high_po w=1.41 l=3.2
+.ends cell
+"""
+
+
+class FingerCheck(unittest.TestCase):
+    def merged(self, netlist=NETLIST):
+        return merge_fingers.subcircuit(merge_fingers.merge(netlist.splitlines())[0], "cell")
+
+    def test_same_fingers_pass(self):
+        merge_fingers.compare(self.merged(), merge_fingers.subcircuit(SCHEMATIC.splitlines(), "cell"))
+
+    def test_finger_width_within_one_percent_passes(self):
+        schematic = SCHEMATIC.replace("W=24 L=0.5 nf=3", "W=24.1 L=0.5 nf=3")
+        merge_fingers.compare(self.merged(), merge_fingers.subcircuit(schematic.splitlines(), "cell"))
+
+    def test_same_width_in_other_fingers_fails_in_either_order(self):
+        # 24 um as three 8 um fingers against two 12 um or six 4 um, in the schematic and in the layout
+        for schematic in (SCHEMATIC.replace("W=24 L=0.5 nf=3", "W=24 L=0.5 nf=2"),
+                          SCHEMATIC.replace("W=24 L=0.5 nf=3", "W=24 L=0.5 nf=6")):
+            with self.assertRaises(merge_fingers.Unusable):
+                merge_fingers.compare(self.merged(), merge_fingers.subcircuit(schematic.splitlines(), "cell"))
+        wide = NETLIST.replace("X2 a g vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=8",
+                               "X2 a g vss vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=6 w=4")
+        with self.assertRaises(merge_fingers.Unusable):
+            merge_fingers.compare(self.merged(wide), merge_fingers.subcircuit(SCHEMATIC.splitlines(), "cell"))
+
+    def test_device_missing_from_either_side_fails(self):
+        schematic = SCHEMATIC.replace("XM2 b g", "XM2 b vss")
+        with self.assertRaises(merge_fingers.Unusable):
+            merge_fingers.compare(self.merged(), merge_fingers.subcircuit(schematic.splitlines(), "cell"))
+
+    def test_garbled_schematic_fails(self):
+        with self.assertRaises(merge_fingers.Unusable):
+            merge_fingers.fingers(["XM1 a g vss vss sky130_fd_pr__nfet_01v8 W=2x4 L=0.5 nf=3"], "w", "l")
+        with self.assertRaises(merge_fingers.Unusable):
+            merge_fingers.subcircuit(["* nothing"], "cell")
+
+    def test_missing_schematic_or_mismatch_stops_the_build(self):
+        with tempfile.TemporaryDirectory() as folder:
+            extracted = Path(folder) / "extracted.spice"
+            extracted.write_text(NETLIST)
+            target = Path(folder) / "merged.spice"
+            with self.assertRaises(SystemExit):
+                merge_fingers.main([str(extracted), str(target), str(Path(folder) / "absent.spice")])
+            schematic = Path(folder) / "schematic.spice"
+            schematic.write_text(SCHEMATIC.replace("nf=3", "nf=2"))
+            with self.assertRaises(SystemExit):
+                merge_fingers.main([str(extracted), str(target), str(schematic)])
+            self.assertFalse(target.exists())
+            schematic.write_text(SCHEMATIC)
+            merge_fingers.main([str(extracted), str(target), str(schematic)])
+            self.assertTrue(target.exists())
 
 
 if __name__ == "__main__":
