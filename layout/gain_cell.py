@@ -28,7 +28,8 @@ FF_HOT = 1.8
 TAIL, GM1, GM2, FOLLOWER, DDA, SOURCE = 0.025, 0.6 / 16, 2.0 / 24, 0.075, 0.025 / 4, 0.7 / 8
 R1_UNIT, R2_UNIT, LEG_UNIT = 0.15, 0.3, 0.15
 
-# name, top plate, bottom plate, drawn side, room kept for it (um)
+# name, top plate, bottom plate, drawn side, and the side it may grow to (um), at which the
+# cell was drawn once and passed DRC; Cc grows leftwards, away from Cf
 CAPACITORS = [("xcca", "fa", "inp", 2.17, 4.5), ("xcfa", "outn", "xa", 2.0, 2.0)]
 
 
@@ -190,7 +191,7 @@ def place_capacitors(width, axis, nets):
     cf_name, cf_top, cf_bottom, cf_size, _ = CAPACITORS[1]
     strips = [t[0] for zone in nets[cf_top].zones.values() for t in zone if t[1] > 0]
     x0 = min(strips) - 0.8 - 1.74 - cf_size
-    cc_name, cc_top, cc_bottom, cc_size, cc_room = CAPACITORS[0]
+    cc_name, cc_top, cc_bottom, cc_size, _ = CAPACITORS[0]
     right = x0 - 0.14 - 1.5 - 0.14
     return [(cf_name, cf_top, cf_bottom, cf_size, x0, 1), (cc_name, cc_top, cc_bottom, cc_size, right - cc_size, -1)]
 
