@@ -25,7 +25,7 @@ gds:
 layout: gds
 	signoff extract signoff/gain_cell.toml gain_cell
 	mkdir -p build/merged
-	python3 layout/merge_fingers.py build/extracted/gain_cell.spice build/merged/gain_cell.spice
+	python3 layout/merge_fingers.py build/extracted/gain_cell.spice build/merged/gain_cell.spice circuit/gain_cell.spice
 
 # each drawn block's straps and via arrays against the kit's current limits at 125 C
 current-density: gds
