@@ -63,13 +63,14 @@ def contacts(start, stop, size, pitch, margin):
     return [grid(first + k * pitch) for k in range(count)]
 
 
-def island(row, kind, width, length, strips, gates, base=0.6, dummy=None):
-    """Fingers on one diffusion at the row's cursor; kind is n, nlvt or plvt. With dummy (the
+def island(row, kind, width, length, strips, gates, base=0.6, dummy=None, strip=0.23):
+    """Fingers on one diffusion at the row's cursor; kind is n, nlvt, p or plvt. With dummy (the
     net of their gates), one dummy finger ends the diffusion at each side, shorted to the end
     strip's net, so that the outer fingers of a matched island see the same diffusion beyond
     them as the inner ones; the schematic carries each dummy as a device with its drain and
-    source on that net. Two single-finger runs of different gates side by side at L=0.15 put
-    their bars and contacts too close; give such a device two fingers."""
+    source on that net. strip is the width of each strip's met1, wider for a strip that carries
+    more than the kit's current per um. Two single-finger runs of different gates side by side
+    at L=0.15 put their bars and contacts too close; give such a device two fingers."""
     if dummy is not None:
         strips = [strips[0]] + list(strips) + [strips[-1]]
         gates = [dummy] + list(gates) + [dummy]
@@ -80,7 +81,7 @@ def island(row, kind, width, length, strips, gates, base=0.6, dummy=None):
     right = x0 + 0.29 + count * pitch
     top = base + width
     row.add("diff", x0, base, right, top)
-    row.add("psdm" if kind == "plvt" else "nsdm", x0 - 0.125, base - 0.125, right + 0.125, top + 0.125)
+    row.add("psdm" if kind in ("p", "plvt") else "nsdm", x0 - 0.125, base - 0.125, right + 0.125, top + 0.125)
 
     rows = contacts(base, top, LICON, 0.34, 0.06)
     cuts = contacts(rows[0] - 0.165, rows[-1] + 0.165, LICON, 0.36, 0.0)
@@ -91,8 +92,8 @@ def island(row, kind, width, length, strips, gates, base=0.6, dummy=None):
         row.add("li", centre - 0.085, rows[0] - 0.165, centre + 0.085, rows[-1] + 0.165)
         for y in cuts:
             row.add("mcon", centre - 0.085, y - 0.085, centre + 0.085, y + 0.085)
-        row.add("met1", centre - 0.115, cuts[0] - 0.145, centre + 0.115, cuts[-1] + 0.145)
-        row.terminal(net, centre, cuts[0] - 0.145, "up", 0.23)
+        row.add("met1", centre - strip / 2, cuts[0] - 0.145, centre + strip / 2, cuts[-1] + 0.145)
+        row.terminal(net, centre, cuts[0] - 0.145, "up", strip)
 
     # gate fingers and one bar for each run of fingers on the same net; a dummy's bar and
     # contact lean outwards, away from the next run's
@@ -163,34 +164,37 @@ def tap_stripes(row, kind, net, base=0.6):
             row.terminal(net, x, y, direction, 0.29)
 
 
-def resistor(row, bottom, top, length=3.2):
-    """One res_high_po unit, w=1.41, standing upright; its ends leave down and up."""
+def resistor(row, bottom, top, length=3.2, width=1.41):
+    """One res_high_po unit standing upright; its ends leave down and up."""
     x0 = row.cursor
     head = 2.08
     total = length + 2 * head
-    row.add("poly", x0, 0, x0 + 1.41, total)
-    row.add("polyres", x0, head, x0 + 1.41, head + length)
+    row.add("poly", x0, 0, x0 + width, total)
+    row.add("polyres", x0, head, x0 + width, head + length)
+    slots = contacts(x0, x0 + width, 0.19, 0.71, 0.255)
+    columns = contacts(x0 + 0.05, x0 + width - 0.05, 0.17, 0.36, 0.03)
     for y1, y2 in ((0.08, head), (head + length, total - 0.08)):
-        for x in (0.255, 0.965):
-            row.add("licon", x0 + x, y1, x0 + x + 0.19, y2)
+        for x in slots:
+            row.add("licon", x - 0.095, y1, x + 0.095, y2)
     for y1, y2 in ((0, head + 0.08), (head + length - 0.08, total)):
-        row.add("li", x0, y1, x0 + 1.41, y2)
+        row.add("li", x0, y1, x0 + width, y2)
         for y in contacts(y1, y2, LICON, 0.36, 0.0):
-            for x in (0.08, 0.44, 0.8, 1.16):
-                row.add("mcon", x0 + x, y - 0.085, x0 + x + 0.17, y + 0.085)
-        row.add("met1", x0 + 0.05, y1 + 0.03, x0 + 1.36, y2 - 0.03)
-    row.terminal(bottom, x0 + 0.705, 0.03, "down", 0.6)
-    row.terminal(top, x0 + 0.705, total - 0.03, "up", 0.6)
-    row.cursor = x0 + 2.2
+            for x in columns:
+                row.add("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        row.add("met1", x0 + 0.05, y1 + 0.03, x0 + width - 0.05, y2 - 0.03)
+    row.terminal(bottom, x0 + width / 2, 0.03, "down", 0.6)
+    row.terminal(top, x0 + width / 2, total - 0.03, "up", 0.6)
+    row.cursor = x0 + width + 0.79
     return x0
 
 
-def resistor_markers(row, first, last, length=3.2):
-    """Implant, resistor and npc markers over a group of units from first to last (left edges)."""
+def resistor_markers(row, first, last, length=3.2, width=1.41):
+    """Implant, resistor and npc markers over a group of units from first to last (left edges);
+    width is the last unit's and length the longest one's."""
     total = length + 4.16
-    row.add("psdm", first - 0.11, -0.11, last + 1.52, total + 0.11)
-    row.add("rpm", first - 0.2, -0.2, last + 1.61, total + 0.2)
-    row.add("npc", first - 0.095, -0.095, last + 1.505, total + 0.095)
+    row.add("psdm", first - 0.11, -0.11, last + width + 0.11, total + 0.11)
+    row.add("rpm", first - 0.2, -0.2, last + width + 0.2, total + 0.2)
+    row.add("npc", first - 0.095, -0.095, last + width + 0.095, total + 0.095)
 
 
 def capacitor(cell, x0, y0, size, top_net, side):
