@@ -202,7 +202,7 @@ def ladder_rows():
     ])
     long = resistor_row("ladder_long", [
         res("Xa1", "Xfa", 7.03), res("xa", "Xfa", 5.64),
-        res("Ma2", "Ma3", 0.8), res("Ma4", "Ma3", 2.95), res("Ma4", "Mc", 5.43),
+        res("Ma3", "Ma2", 0.8), res("Ma3", "Ma4", 2.95), res("Mc", "Ma4", 5.43),
     ])
     # the auxiliary ladder's long rungs in series units of one width, which LVS adds up
     narrow = resistor_row("ladder_narrow", [
@@ -288,12 +288,12 @@ def build():
     seven_b = fet(pair, ["sb", "outp"] * 4, ["inn"] * 7, finger, "vss", 0.32)
     two = fet(pair, ["xa", "outn", "xa"], ["auxp"] * 2, finger, "vss", 0.32)
     three_b = fet(pair, ["xb", "outp", "xb", "outp"], ["auxn"] * 3, finger, "vss", 0.32)
-    rows = decode_rows()
-    rows.append(switch_row())
-    rows += ladder_rows()
-    rows.append(tail_row())
-    rows.append(pair_row("auxiliary", [two, three_b], None, "auxp", "auxn"))
+    # the main ladder's rows on both sides of the switches, the tails and the pair above them
+    # so that sa and sb stay short; the auxiliary ladder carries only the slow correction
+    short, long, narrow = ladder_rows()
+    rows = decode_rows() + [narrow, long, switch_row(), short, tail_row()]
     rows.append(pair_row("pair", [four, seven_b, four], 2, "inp", "inn"))
+    rows.append(pair_row("auxiliary", [two, three_b], None, "auxp", "auxn"))
     rows.append(load_row())
     return rows
 
@@ -316,10 +316,11 @@ def via1_rows(current, width):
 
 
 def order(nets):
-    """A side first, common nets in the middle, B side last in the mirror order of A."""
-    names = sorted({n if n in SIDE_A or n not in PARTNER else mirror(n) for n in nets if n in PARTNER})
+    """A side first, common nets in the middle, B side last in the same order as A, so that
+    the stubs of each side cross the same kinds of track."""
+    names = sorted({n if n in SIDE_A else mirror(n) for n in nets if n in PARTNER})
     first = [n for n in names if n in nets]
-    last = [mirror(n) for n in reversed(names) if mirror(n) in nets]
+    last = [mirror(n) for n in names if mirror(n) in nets]
     middle = sorted(n for n in nets if n not in PARTNER)
     if first and last and not middle:
         middle = ["vss"]
@@ -327,17 +328,21 @@ def order(nets):
 
 
 class Track:
-    def __init__(self, net, x1, x2, current, stubs):
+    def __init__(self, net, x1, x2, current, stubs, segment=None, floor=0.0):
+        """current enters the spine; segment is the most that any piece of the track carries
+        (all of current until the spines are known)."""
         self.net, self.x1, self.x2, self.current, self.stubs = net, x1, x2, current, stubs
+        self.segment = current if segment is None else segment
         need = max([via1_rows(s[3], s[2]) for s in stubs] or [1])
-        self.width = max(0.32, current / limit("met2"), need * 0.32 - 0.17 + 0.17)
+        self.width = max(0.32, self.segment / limit("met2"), need * 0.32 - 0.17 + 0.17, floor)
         self.width = grid(self.width + 0.0049)
         self.y = 0.0
 
 
-def channel(below, above):
+def channel(below, above, sizes):
     """The tracks of one channel, bottom up: the strips of the row below, then the gates and
-    lower ends of the row above."""
+    lower ends of the row above. sizes maps a net to the largest current in one piece of its
+    track and the track's least width, from a first pass."""
     tracks = []
     for row, direction in ((below, "up"), (above, "down")):
         if row is None:
@@ -346,21 +351,26 @@ def channel(below, above):
         for index, (net, x, y, way, width) in enumerate(row.terminals):
             if way == direction:
                 nets.setdefault(net, []).append((x, y, width, row.current.get(index, 0.0), row))
-        for net in order(set(nets) | ({"vss"} if len({n for n in nets if n in PARTNER}) > 0 else set())):
-            stubs = nets.get(net, [])
+        placed = set()
+        for net in order(set(nets)):
+            stubs = nets.get(net, []) if net not in placed else []
+            placed.add(net)
             current = sum(s[3] for s in stubs)
             if net in POWER:
                 current /= 2
             xs = [s[0] for s in stubs] or [0.0]
-            tracks.append(Track(net, min(xs), max(xs), current, stubs))
+            segment, floor = sizes.get((direction, net), (None, 0.0))
+            tracks.append(Track(net, min(xs), max(xs), current, stubs, segment, floor))
+            tracks[-1].zone = direction
     # a shield between partners that meet at the zones' boundary
     for index in range(len(tracks) - 1, 0, -1):
         if PARTNER.get(tracks[index].net) == tracks[index - 1].net:
             tracks.insert(index, Track("vss", 0.0, 0.0, 0.0, []))
+            tracks[index].zone = "shield"
     return tracks
 
 
-def assemble(rows):
+def assemble(rows, sizes=None):
     for row in rows:
         shift = -row.axis
         row.shapes = [(layer, x1 + shift, y1, x2 + shift, y2) for layer, x1, y1, x2, y2 in row.shapes]
@@ -370,7 +380,7 @@ def assemble(rows):
     for index in range(len(rows) + 1):
         below = rows[index - 1] if index > 0 else None
         above = rows[index] if index < len(rows) else None
-        tracks = channel(below, above)
+        tracks = channel(below, above, (sizes or {}).get(index, {}))
         y += 0.5
         previous = None
         for track in tracks:
@@ -389,29 +399,47 @@ def assemble(rows):
 
 
 class Spine:
-    def __init__(self, net, x, bottom, top, width):
+    def __init__(self, net, x, bottom, top, width, keep=None):
+        """keep is the width kept clear of other spines, which takes the via2 pads."""
         self.net, self.x, self.bottom, self.top, self.width = net, x, bottom, top, width
+        self.keep = max(width, keep or 0.0)
+
+
+def pad_width(track, width):
+    rows = len(contacts(track.y - track.width / 2, track.y + track.width / 2, 0.2, 0.4, 0.07))
+    return grid(max(width, math.ceil(cuts_needed(track.current, "via2") / rows) * 0.4 - 0.2 + 0.17) + 0.0049)
 
 
 def clear(spines, net, x, bottom, top, width, edge):
     if abs(x) + width / 2 > edge:
         return False
     for other in spines:
-        if abs(x - other.x) < (width + other.width) / 2 + 0.3 and bottom < other.top + 0.3 and other.bottom < top + 0.3:
+        if abs(x - other.x) < (width + other.keep) / 2 + 0.3 and bottom < other.top + 0.3 and other.bottom < top + 0.3:
             return False
     return True
 
 
 def spine_width(net, tracks):
     current = max(t.current for t in tracks)
-    width = max(0.4, current / limit("met3"))
-    # widen until every junction holds the via2 cuts for its track's current
-    while True:
-        columns = len(contacts(-width / 2, width / 2, 0.2, 0.4, 0.085))
-        if all(columns * len(contacts(-t.width / 2, t.width / 2, 0.2, 0.4, 0.085)) >= cuts_needed(t.current, "via2")
-               for t in tracks):
-            return grid(width + 0.0049)
-        width += 0.4
+    return grid(max(0.4, current / limit("met3")) + 0.0049)
+
+
+def sizing(channels, spines):
+    """For each track, the largest current in one piece of it with the spines where they now
+    lie, and the width that its via2 array into a spine needs."""
+    spine_of = {}
+    for spine in spines:
+        spine_of.setdefault(spine.net, []).append(spine)
+    sizes = {}
+    for index, tracks in enumerate(channels):
+        for track in tracks:
+            if track.net in POWER or track.net not in spine_of or not track.stubs:
+                continue
+            spine = spine_of[track.net][0]
+            left = sum(s[3] for s in track.stubs if s[0] < spine.x)
+            right = sum(s[3] for s in track.stubs if s[0] >= spine.x)
+            sizes.setdefault(index, {})[(track.zone, track.net)] = (max(left, right), 0.0)
+    return sizes
 
 
 def place_spines(channels, edge):
@@ -440,6 +468,7 @@ def place_spines(channels, edge):
     for net in sorted(pairs, key=lambda n: -(extent(n)[1] - extent(n)[0])):
         partner = mirror(net)
         width = max(spine_width(net, by_net[net]), spine_width(partner, by_net[partner]))
+        keep = max(pad_width(t, width) for t in by_net[net] + by_net[partner])
         bottom = min(extent(net)[0], extent(partner)[0])
         top = max(extent(net)[1], extent(partner)[1])
         start = max(1.2, (abs(middle(net)) + abs(middle(partner))) / 2)
@@ -447,19 +476,20 @@ def place_spines(channels, edge):
             x = grid(start + (step // 2) * 0.05 * (1 if step % 2 == 0 else -1))
             if x < 1.2:
                 continue
-            if clear(spines, net, -x, bottom, top, width, edge) and clear(spines, partner, x, bottom, top, width, edge):
-                spines += [Spine(net, -x, bottom, top, width), Spine(partner, x, bottom, top, width)]
+            if clear(spines, net, -x, bottom, top, keep, edge) and clear(spines, partner, x, bottom, top, keep, edge):
+                spines += [Spine(net, -x, bottom, top, width, keep), Spine(partner, x, bottom, top, width, keep)]
                 break
         else:
             raise SystemExit(f"no place for the spines of {net} and {partner}")
     for net in sorted(singles, key=lambda n: -(extent(n)[1] - extent(n)[0])):
         width = spine_width(net, by_net[net])
+        keep = max(pad_width(t, width) for t in by_net[net])
         bottom, top = extent(net)
         start = middle(net)
         for step in range(4000):
             x = grid(start + (step // 2) * 0.05 * (1 if step % 2 == 0 else -1))
-            if clear(spines, net, x, bottom, top, width, edge):
-                spines.append(Spine(net, x, bottom, top, width))
+            if clear(spines, net, x, bottom, top, keep, edge):
+                spines.append(Spine(net, x, bottom, top, width, keep))
                 break
         else:
             raise SystemExit(f"no place for the spine of {net}")
@@ -475,11 +505,10 @@ def via_array(cell, layer, x1, y1, x2, y2, size, pitch, margin):
     return count
 
 
-def draw(cell, rows, channels, height):
+def all_spines(rows, channels, height):
     half = max(max(abs(s[1]), abs(s[3])) for row in rows for s in row.shapes)
-    edge = half + 0.5
     supply = {"vss": grid(half + 1.8), "vdd": grid(half + 4.6)}
-    spines = place_spines(channels, edge)
+    spines = place_spines(channels, half + 0.5)
     power = {}
     for tracks in channels:
         for track in tracks:
@@ -489,6 +518,11 @@ def draw(cell, rows, channels, height):
         width = grid(max(1.6, power[net] / limit("met3")) + 0.0049)
         for side in (-1, 1):
             spines.append(Spine(net, side * x, 0.0, height, width))
+    return spines
+
+
+def draw(cell, rows, channels, height):
+    spines = all_spines(rows, channels, height)
     spine_of = {}
     for spine in spines:
         spine_of.setdefault(spine.net, []).append(spine)
@@ -502,8 +536,23 @@ def draw(cell, rows, channels, height):
                      max(s[3] for s in active) + 0.3, max(s[4] for s in active) + row.y + 0.3)
 
     shortfall = []
-    for tracks in channels:
+    final = sizing(channels, spines)
+    for index, tracks in enumerate(channels):
         for track in tracks:
+            if (track.zone, track.net) in final.get(index, {}):
+                segment, floor = final[index][(track.zone, track.net)]
+                if track.width + 1e-6 < segment / limit("met2"):
+                    shortfall.append(f"{track.net} met2 {track.width:.2f} um for {segment:.2f} mA")
+    for tracks in channels:
+        # each stub reaches as far as its partner's, so that the stubs of the two sides run
+        # beside their neighbours for the same length
+        level = {(t.zone, t.net): t for t in tracks}
+        for track in tracks:
+            partner = level.get((track.zone, PARTNER.get(track.net)))
+            reach = track
+            if partner:
+                up = track.zone == "up"
+                reach = max(track, partner, key=lambda t: t.y) if up else min(track, partner, key=lambda t: t.y)
             ends = [track.x1, track.x2] + [s.x for s in spine_of.get(track.net, [])]
             x1, x2 = min(ends), max(ends)
             for x, _, width, current, _ in track.stubs:
@@ -512,10 +561,15 @@ def draw(cell, rows, channels, height):
             top, bottom = track.y + track.width / 2, track.y - track.width / 2
             for spine in spine_of.get(track.net, []):
                 if spine.bottom <= track.y <= spine.top:
-                    x1, x2 = min(x1, spine.x - spine.width / 2), max(x2, spine.x + spine.width / 2)
+                    # a met3 pad along the track beside the spine holds the via2 array
                     need = cuts_needed(track.current, "via2")
-                    got = via_array(cell, "via2", spine.x - spine.width / 2, bottom, spine.x + spine.width / 2, top,
-                                    0.2, 0.4, 0.085)
+                    half = pad_width(track, spine.width) / 2
+                    others = [o for o in spines if o is not spine]
+                    if not clear(others, track.net, spine.x, bottom, top, 2 * half, 1e9):
+                        shortfall.append(f"{track.net} via2 pad at x={spine.x:.2f} meets another spine")
+                    cell.box("met3", spine.x - half, bottom, spine.x + half, top)
+                    x1, x2 = min(x1, spine.x - half), max(x2, spine.x + half)
+                    got = via_array(cell, "via2", spine.x - half, bottom, spine.x + half, top, 0.2, 0.4, 0.07)
                     if got < need:
                         shortfall.append(f"{track.net} via2 {got} < {need}")
             cell.box("met2", x1 - 0.2, bottom, x2 + 0.2, top)
@@ -523,7 +577,8 @@ def draw(cell, rows, channels, height):
                 stub = max(width, grid(current / limit("met1") + 0.0049))
                 start = y + row.y
                 pad = max(stub, 0.32)
-                cell.box("met1", x - stub / 2, min(start, bottom), x + stub / 2, max(start, top))
+                far_top, far_bottom = reach.y + reach.width / 2, reach.y - reach.width / 2
+                cell.box("met1", x - stub / 2, min(start, bottom, far_bottom), x + stub / 2, max(start, top, far_top))
                 cell.box("met1", x - pad / 2, bottom, x + pad / 2, top)
                 need = cuts_needed(current, "via1")
                 got = via_array(cell, "via1", x - pad / 2, bottom, x + pad / 2, top, 0.15, 0.32, 0.085)
@@ -547,8 +602,22 @@ def draw(cell, rows, channels, height):
 def main(arguments):
     out = Path(arguments[0] if arguments else "build/gds/input_stage.gds")
     cell = Cell("input_stage")
-    rows = build()
-    channels, height = assemble(rows)
+    # Each pass places the spines and sizes every track for the current in each piece of it
+    # with the spines where they lie; a piece's size never shrinks, so the passes settle.
+    sizes = {}
+    for _ in range(6):
+        rows = build()
+        channels, height = assemble(rows, sizes)
+        found = sizing(channels, all_spines(rows, channels, height))
+        grown = False
+        for index, table in found.items():
+            for key, (segment, floor) in table.items():
+                old = sizes.setdefault(index, {}).get(key, (0.0, 0.0))
+                if segment > old[0] + 1e-9:
+                    sizes[index][key] = (segment, floor)
+                    grown = True
+        if not grown:
+            break
     draw(cell, rows, channels, height)
     out.parent.mkdir(parents=True, exist_ok=True)
     cell.layout.write(str(out))
