@@ -599,11 +599,11 @@ def draw(cell, rows, channels, height):
     return spines
 
 
-def main(arguments):
-    out = Path(arguments[0] if arguments else "build/gds/input_stage.gds")
+def drawn():
+    """The drawn cell. Each pass places the spines and sizes every track for the current in
+    each piece of it with the spines where they lie; a piece's size never shrinks, so the
+    passes settle."""
     cell = Cell("input_stage")
-    # Each pass places the spines and sizes every track for the current in each piece of it
-    # with the spines where they lie; a piece's size never shrinks, so the passes settle.
     sizes = {}
     for _ in range(6):
         rows = build()
@@ -619,6 +619,12 @@ def main(arguments):
         if not grown:
             break
     draw(cell, rows, channels, height)
+    return cell
+
+
+def main(arguments):
+    out = Path(arguments[0] if arguments else "build/gds/input_stage.gds")
+    cell = drawn()
     out.parent.mkdir(parents=True, exist_ok=True)
     cell.layout.write(str(out))
     box = cell.top.bbox()
