@@ -66,8 +66,8 @@ XCFB outp xb sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 * neutralization followers and Cc
 * Cc cancels most of the cell's input capacitance at the top code, not only the Miller part
 * of Cgd that Cc = Cgd(1+|Ad|)/(|Av Asf|-1) gives (10.7 fF, Cgd of a Gm1 device, at tt): the
-* bootstrapped Cgs and the wiring dominate the input. At 42 fF, four times Cgd, the chain's
-* top-code band rises by about a fifth over Cc removed.
+* bootstrapped Cgs and the wiring dominate the input. At 39.6 fF (tt), 3.7 times Cgd, the
+* chain's top-code band is 19 to 23% above its band with Cc removed, on the schematic.
 * Below code 16 ccen (the code's top bit) switches Cc out. There the first two cells' gain is
 * too low for their followers to cancel anything (|Av Asf| < 1), and the third cell's Cc,
 * which does cancel, took the load off the second cell, whose wide loop then peaked the low
@@ -77,7 +77,7 @@ XCFB outp xb sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
 * (sw_cap_mim_dw in um) through the wrapper gain_cell_schematic; the defaults draw 4.3 um.
 XMSA vdd outn fa vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; lvt, so its sink keeps 150 mV of margin at ss_hot_rlow
 XMSB vdd outp fb vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMEA ca ccen fa vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 350 ohm at ss_cold, a pole near 10 GHz with Cc
+XMEA ca ccen fa vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; W=4 and W=16 both bought less band at ss_cold, by their resistance and by their junctions on fa
 XMEB cb ccen fb vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XCCA ca inp sky130_fd_pr__cap_mim_m3_1 w={(4.3+widening)*cc_scale-widening} l=4.3
 XCCB cb inn sky130_fd_pr__cap_mim_m3_1 w={(4.3+widening)*cc_scale-widening} l=4.3
