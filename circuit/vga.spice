@@ -46,6 +46,21 @@ CWS2P s2p vss 5f
 CWS2N s2n vss 5f
 .ends vga_schematic_open
 
+* The chain on the drawn cells with the same loops brought out, for the loop margins of the
+* extracted netlist; its ports are vga_schematic_open's.
+.subckt vga_open inp inn outp outn b0 b1 b2 b3 b4 ibias s3p s3n senp senn
++ cm1o cm1i cm2o cm2i cm3o cm3i vcmb vcmfb hold follow mirror sink vdd vss
+xcore inp inn outp outn b0 b1 b2 b3 b4 ibias s0p s0n s3p s3n senp senn vctrl ib_c1 ib_c2 ib_c3
++ vcmb vcmfb hold follow mirror sink vdd vss vga_core
+xc1 s0p s0n s1p s1n vctrl b4 cm1o cm1i ib_c1 vdd vss gain_cell
+xc2 s1p s1n s2p s2n vctrl b4 cm2o cm2i ib_c2 vdd vss gain_cell
+xc3 s2p s2n s3p s3n vdd b4 cm3o cm3i ib_c3 vdd vss gain_cell
+CWS1P s1p vss 5f
+CWS1N s1n vss 5f
+CWS2P s2p vss 5f
+CWS2N s2n vss 5f
+.ends vga_open
+
 * Every block but the gain cells, with the DAC's loops brought out open.
 * s0p s0n: input stage output, into the first cell
 * s3p s3n: third cell output, into the buffer; senp senn: offset loop input
