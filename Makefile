@@ -17,15 +17,18 @@ test: unit layout signoff
 unit:
 	python3 -m unittest discover -s tests -v
 
-# the drawn gain cell (GDS and netlists, never committed): Magic's extraction through
+# the drawn blocks (GDS and netlists, never committed): Magic's extraction through
 # signoff, with each transistor's fingers merged for the chain's simulations
 gds:
 	$(PYTHON_EXE) layout/gain_cell.py build/gds/gain_cell.gds
+	$(PYTHON_EXE) layout/output_buffer.py build/gds/output_buffer.gds
 
 layout: gds
 	signoff extract signoff/gain_cell.toml gain_cell
+	signoff extract signoff/output_buffer.toml output_buffer
 	mkdir -p build/merged
 	python3 layout/merge_fingers.py build/extracted/gain_cell.spice build/merged/gain_cell.spice
+	python3 layout/merge_fingers.py build/extracted/output_buffer.spice build/merged/output_buffer.spice
 
 layout-picture: gds
 	$(PYTHON_EXE) layout/picture.py build/gds/gain_cell.gds doc/gain_cell_layout.png

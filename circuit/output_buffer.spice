@@ -22,7 +22,17 @@ XC1B midb outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMFA vdd gatea outp vss sky130_fd_pr__nfet_01v8_lvt W=120 L=0.25 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4 ; lvt and W=120 keep the output 0.36 V up at ff, 125 C, 1.62 V, and L=0.25 for offset
 XMFB vdd gateb outn vss sky130_fd_pr__nfet_01v8_lvt W=120 L=0.25 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.4
 
-* wire loads
-CWA outp vss 10f
-CWB outn vss 10f
+* dummy fingers
+* Each island of the layout ends in a dummy finger on its own diffusion, gate on vss, its
+* drain and source on the end strip's net.
+XMDF1 vdd vss vdd vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMDF2 vdd vss vdd vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.25 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMDT1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMDT2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMDT3 vss vss vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMDT4 vss vss vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMDT5 vss vss vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMDT6 vss vss vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMDB1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDB2 ib vss ib vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends output_buffer
