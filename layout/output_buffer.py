@@ -35,14 +35,16 @@ SPINES = {
 }
 PORTS = ["inp", "inn", "outp", "outn", "ib", "vdd", "vss"]
 
-# tracks of each channel, bottom up; a row's terminals take the nearest level holding their net.
-# The rows on either side of a channel never share a track, since their stubs would meet.
+# tracks of each channel, bottom up; a row's terminals take the nearest level holding their net,
+# and a level that no terminal takes is a shield across the channel. The rows on either side of
+# a channel never share a track, since their stubs would meet.
 CHANNELS = [
     [["outp"], ["vss"], ["outn"], ["ib"]],
     [["vss"], ["ib"], ["ib"], ["vss"]],
     [["outp"], ["vss"], ["outn"], ["outn"], ["vdd"], ["outp"], ["vss"]],
-    [["gatea"], ["vss"], ["gateb"], ["inp", "gatea", "gateb", "inn"]],
+    [["vss"], ["gatea"], ["vss"], ["gateb"], ["vss"], ["inp", "gatea", "gateb", "inn"]],
 ]
+PARTNERS = [("outp", "outn"), ("gatea", "gateb"), ("mida", "midb"), ("inp", "inn")]
 
 
 def width_for(current, layer, least):
@@ -181,6 +183,7 @@ def assemble(cell, rows, currents):
     for index, above in enumerate(rows):
         below = rows[index - 1] if index > 0 else None
         levels = CHANNELS[index]
+        opened = len(stubs)
         entering = [(t, below, 0) for t in below.terminals if t[3] == "up"] if below else []
         entering += [(t, above, 1) for t in above.terminals if t[3] == "down"]
 
@@ -193,6 +196,13 @@ def assemble(cell, rows, currents):
                 raise SystemExit(f"{row.name}: no track for {terminal[0]} in channel {index}")
             current = currents.get((row.name, terminal[0], round(terminal[1], 3)), 0.0)
             members.setdefault((level, terminal[0]), []).append((terminal, row, current))
+
+        # shields across the rows
+        left = min(min(shape[1] for shape in row.shapes) for row in (below, above) if row)
+        right = max(max(shape[3] for shape in row.shapes) for row in (below, above) if row)
+        shields = [(level, net) for level, nets in enumerate(levels) for net in nets if (level, net) not in members]
+        for key in shields:
+            members[key] = [((key[1], x, None, None, None), None, 0.0) for x in (left, right)]
 
         # track widths from current, via1 columns and via2 arrays
         sizes = {}
@@ -214,8 +224,21 @@ def assemble(cell, rows, currents):
                 xs = [t[1] for t, _, _ in group] + [x + sign * spine_width(net) / 2 for x in SPINES.get(net, []) for sign in (-1, 1)]
                 tracks.append((net, centre, min(xs) - 0.2, max(xs) + 0.2, height, sizes[(level, net)][4]))
                 for terminal, row, current in group:
-                    stubs.append((net, terminal[1], terminal[2], row, centre, terminal[4], current, sizes[(level, net)][3]))
+                    if row is None:
+                        continue
+                    stubs.append([net, terminal[1], terminal[2], row, centre, terminal[4], current, sizes[(level, net)][3], centre])
             y += height + 0.3
+
+        # the follower gates' stubs all reach the farther gate track, so that each crosses the
+        # other's track alike; on the outputs the longer stubs would cost more than they balance
+        for first, second in [("gatea", "gateb")]:
+            for row in (below, above):
+                group = [stub for stub in stubs[opened:] if stub[3] is row and stub[0] in (first, second)]
+                if row is None or not group:
+                    continue
+                far = max(stub[4] for stub in group) if row is below else min(stub[4] for stub in group)
+                for stub in group:
+                    stub[8] = far
         y += 0.1
         above.y = y - min(shape[2] for shape in above.shapes)
         y = above.y + max(shape[4] for shape in above.shapes)
@@ -230,16 +253,17 @@ def assemble(cell, rows, currents):
     for row in rows:
         for layer, x1, y1, x2, y2 in row.shapes:
             cell.box(layer, x1, y1 + row.y, x2, y2 + row.y)
-    return tracks, [(net, x, start + row.y, level, width, current, cuts) for net, x, start, row, level, width, current, cuts in stubs], y
+    return tracks, [(net, x, start + row.y, level, width, current, cuts, reach)
+                    for net, x, start, row, level, width, current, cuts, reach in stubs], y
 
 
 def draw_stubs(cell, stubs):
     """Met1 from each terminal to its track, with a column of via1 cuts for its current."""
     shapes = []
-    for net, x, start, level, width, current, cuts in stubs:
+    for net, x, start, level, width, current, cuts, reach in stubs:
         half = max(width_for(abs(current), "met1", width), 0.26) / 2
         span = 0.32 * (cuts - 1) / 2
-        low, high = min(start, level - span - 0.16), max(start, level + span + 0.16)
+        low, high = min(start, level - span - 0.16, reach - 0.16), max(start, level + span + 0.16, reach + 0.16)
         cell.box("met1", x - half, low, x + half, high)
         shapes.append((net, x - half, low, x + half, high))
         for k in range(cuts):
@@ -283,15 +307,19 @@ def draw(cell, rows, tracks, stubs, height):
     # spines over their tracks; the outputs rise into their plates and vdd runs to the top
     # between the two halves
     reach = {"outp": y0 + 1.0, "outn": y0 + 1.0, "vdd": top}
+    for net in SPINES:
+        if net not in extents:
+            levels = [(level, width) for name, level, _, _, width, _ in tracks if name == net]
+            extents[net] = (min(level - max(width / 2, 0.3) for level, width in levels),
+                            max(reach.get(net, 0.0), max(level + max(width / 2, 0.3) for level, width in levels)))
+    # partners' spines reach equally far, so that each crosses the same tracks
+    for first, second in PARTNERS:
+        both = extents[first] + extents[second]
+        extents[first] = extents[second] = (min(both), max(both))
     spines = []
     for net, positions in SPINES.items():
-        levels = [(level, width) for name, level, _, _, width, _ in tracks if name == net]
+        bottom, upper = extents[net]
         for x in positions:
-            if net in extents:
-                bottom, upper = extents[net]
-            else:
-                bottom = min(level - max(width / 2, 0.3) for level, width in levels)
-                upper = max(reach.get(net, 0.0), max(level + max(width / 2, 0.3) for level, width in levels))
             half = spine_width(net) / 2
             cell.box("met3", x - half, bottom, x + half, upper)
             spines.append((net, x - half, bottom, x + half, upper))
