@@ -37,12 +37,14 @@ PORTS = ["inp", "inn", "outp", "outn", "ib", "vdd", "vss"]
 
 # tracks of each channel, bottom up; a row's terminals take the nearest level holding their net,
 # and a level that no terminal takes is a shield across the channel. The rows on either side of
-# a channel never share a track, since their stubs would meet.
+# a channel never share a track, since their stubs would meet. The follower gates get one shield
+# only: the filter's grounded capacitor is the follower's own gate, and every femtofarad on it
+# lowers the pole pair.
 CHANNELS = [
     [["outp"], ["vss"], ["outn"], ["ib"]],
     [["vss"], ["ib"], ["ib"], ["vss"]],
     [["outp"], ["vss"], ["outn"], ["outn"], ["vdd"], ["outp"], ["vss"]],
-    [["vss"], ["gatea"], ["vss"], ["gateb"], ["vss"], ["inp", "gatea", "gateb", "inn"]],
+    [["gatea"], ["vss"], ["gateb"], ["inp", "gatea", "gateb", "inn"]],
 ]
 PARTNERS = [("outp", "outn"), ("gatea", "gateb"), ("mida", "midb"), ("inp", "inn")]
 
