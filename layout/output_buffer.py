@@ -34,6 +34,7 @@ SPINES = {
     "gatea": [-2.0], "gateb": [2.0], "mida": [-3.1], "midb": [3.1],
 }
 PORTS = ["inp", "inn", "outp", "outn", "ib", "vdd", "vss"]
+FILTER_LENGTH = 2.2
 
 # tracks of each channel, bottom up; a row's terminals take the nearest level holding their net,
 # and a level that no terminal takes is a shield across the channel. The rows on either side of
@@ -148,9 +149,9 @@ def build(currents):
     row = Row("resistors")
     for centre, bottom, top in ((-4.2, "inp", "mida"), (-2.0, "gatea", "mida"), (2.0, "gateb", "midb"), (4.2, "inn", "midb")):
         row.cursor = centre - 0.705
-        resistor(row, bottom, top)
-    resistor_markers(row, -4.905, -2.705)
-    resistor_markers(row, 1.295, 3.495)
+        resistor(row, bottom, top, FILTER_LENGTH)
+    resistor_markers(row, -4.905, -2.705, FILTER_LENGTH)
+    resistor_markers(row, 1.295, 3.495, FILTER_LENGTH)
     rows.append(row)
     return rows
 
@@ -291,20 +292,21 @@ def via2_array(cell, net, x, level, cuts):
 def draw(cell, rows, tracks, stubs, height):
     # capacitors above the resistors, mirrored; each top plate reaches its filter node's spine
     resistors = rows[-1]
+    head = resistors.y + FILTER_LENGTH + 4.16
     y0 = resistors.y + max(shape[4] for shape in resistors.shapes) + 1.8
     extents = {}
     for x0, top_net, side in ((-11.84, "mida", 1), (4.84, "midb", -1)):
         spine, middle = capacitor(cell, x0, y0, 7.0, top_net, side)
         assert abs(spine - SPINES[top_net][0]) < 1e-6
-        extents[top_net] = (resistors.y + 6.55, middle + 0.3)
+        extents[top_net] = (head - 0.81, middle + 0.3)
     top = y0 + 7.0 + 0.64
 
     # filter nodes: the two resistor heads joined in met1, a via stack up to the spine
     for left, x in ((-4.855, -3.1), (1.345, 3.1)):
-        cell.box("met1", left, resistors.y + 6.2, left + 3.51, resistors.y + 7.33)
-        cell.box("via1", x - 0.075, resistors.y + 6.725, x + 0.075, resistors.y + 6.875)
-        cell.box("met2", x - 0.185, resistors.y + 6.615, x + 0.185, resistors.y + 6.985)
-        cell.box("via2", x - 0.1, resistors.y + 6.7, x + 0.1, resistors.y + 6.9)
+        cell.box("met1", left, head - 1.16, left + 3.51, head - 0.03)
+        cell.box("via1", x - 0.075, head - 0.635, x + 0.075, head - 0.485)
+        cell.box("met2", x - 0.185, head - 0.745, x + 0.185, head - 0.375)
+        cell.box("via2", x - 0.1, head - 0.66, x + 0.1, head - 0.46)
 
     # spines over their tracks; the outputs rise into their plates and vdd runs to the top
     # between the two halves
