@@ -180,7 +180,7 @@ def via2_columns(net):
 
 
 def assemble(cell, rows, currents):
-    """Stacks the rows over their channels; returns the tracks, stubs and height."""
+    """Stacks the rows over their channels; returns the tracks and the stubs."""
     tracks, stubs = [], []
     y = 0.0
     for index, above in enumerate(rows):
@@ -257,7 +257,7 @@ def assemble(cell, rows, currents):
         for layer, x1, y1, x2, y2 in row.shapes:
             cell.box(layer, x1, y1 + row.y, x2, y2 + row.y)
     return tracks, [(net, x, start + row.y, level, width, current, cuts, reach)
-                    for net, x, start, row, level, width, current, cuts, reach in stubs], y
+                    for net, x, start, row, level, width, current, cuts, reach in stubs]
 
 
 def draw_stubs(cell, stubs):
@@ -289,7 +289,7 @@ def via2_array(cell, net, x, level, cuts):
             cell.box("via2", cx - 0.1, cy - 0.1, cx + 0.1, cy + 0.1)
 
 
-def draw(cell, rows, tracks, stubs, height):
+def draw(cell, rows, tracks, stubs):
     # capacitors above the resistors, mirrored; each top plate reaches its filter node's spine
     resistors = rows[-1]
     head = resistors.y + FILTER_LENGTH + 4.16
@@ -353,8 +353,8 @@ def main(arguments):
     cell = Cell("output_buffer")
     currents = {}
     rows = build(currents)
-    tracks, stubs, height = assemble(cell, rows, currents)
-    draw(cell, rows, tracks, stubs, height)
+    tracks, stubs = assemble(cell, rows, currents)
+    draw(cell, rows, tracks, stubs)
     out.parent.mkdir(parents=True, exist_ok=True)
     cell.layout.write(str(out))
     box = cell.top.bbox()
