@@ -22,13 +22,16 @@ unit:
 gds:
 	$(PYTHON_EXE) layout/gain_cell.py build/gds/gain_cell.gds
 	$(PYTHON_EXE) layout/input_stage.py build/gds/input_stage.gds
+	$(PYTHON_EXE) layout/output_buffer.py build/gds/output_buffer.gds
 
 layout: gds
 	signoff extract signoff/gain_cell.toml gain_cell
 	signoff extract signoff/input_stage.toml input_stage
+	signoff extract signoff/output_buffer.toml output_buffer
 	mkdir -p build/merged
 	python3 layout/merge_fingers.py build/extracted/gain_cell.spice build/merged/gain_cell.spice circuit/gain_cell.spice
 	python3 layout/merge_fingers.py build/extracted/input_stage.spice build/merged/input_stage.spice circuit/input_stage.spice
+	python3 layout/merge_fingers.py build/extracted/output_buffer.spice build/merged/output_buffer.spice circuit/output_buffer.spice
 
 # each drawn block's straps and via arrays against the kit's current limits at 125 C
 current-density: gds
