@@ -81,7 +81,8 @@ def fingers(lines, width_key, length_key):
         fields = text.split()
         if len(fields) < 7 or "fet" not in fields[5]:
             raise Unusable(f"a transistor line that cannot be read: {line}")
-        name, drain, gate, source, bulk, model = fields[:6]
+        # SPICE names know no case, and Magic writes the schematic's Ma1 as ma1
+        name, drain, gate, source, bulk, model = [field.lower() for field in fields[:6]]
         values = {k.lower(): v for k, v in PARAMETER.findall(" ".join(fields[6:]))}
         if width_key not in values or length_key not in values:
             raise Unusable(f"{name} has no width or length")

@@ -89,6 +89,10 @@ class FingerCheck(unittest.TestCase):
     def test_same_fingers_pass(self):
         merge_fingers.compare(self.merged(), merge_fingers.subcircuit(SCHEMATIC.splitlines(), "cell"))
 
+    def test_net_names_in_either_case_pass(self):
+        schematic = SCHEMATIC.replace("XM2 b g vss vss", "XM2 B G VSS vss")
+        merge_fingers.compare(self.merged(), merge_fingers.subcircuit(schematic.splitlines(), "cell"))
+
     def test_finger_width_within_one_percent_passes(self):
         schematic = SCHEMATIC.replace("W=24 L=0.5 nf=3", "W=24.1 L=0.5 nf=3")
         merge_fingers.compare(self.merged(), merge_fingers.subcircuit(schematic.splitlines(), "cell"))
