@@ -225,6 +225,94 @@ band. At the top code and nominal Cc its upper edge is 1010 and 807 MHz at
 ff_hot and ss_cold, against 922 and 711 MHz for the plain chain, from the same
 run's tables.
 
+Neutralization sized for band
+-----------------------------
+
+Cc was first sized by the formula Cc = Cgd(1+\|Ad\|)/(\|Av Asf\|-1) at the top
+code, which gave Cgd itself (10.7 fF). That cancels only the Miller part of Cgd,
+while the input capacitance of a cell is mostly its bootstrapped Cgs and its
+wiring, so the chain's top-code band rose by only 5.1% over Cc removed (781 to
+821 MHz at tt, ``ac_cc`` with Cc scaled to 0.05 and 1, schematic, before the
+change). Scaling Cc on the schematic at tt gave 870 MHz at twice and 920 MHz at
+three times, but the peaking of codes 0 to 4 rose with it, from 0.93 dB with no Cc
+to 1.08, 1.26 and 1.46 dB, on its way past the specification's 1.5 dB.
+
+Two things made the low codes peak. In cells 1 and 2 the gain below code 16 is
+too low for the follower to cancel anything (\|Av Asf\| < 1), so Cc only loads
+the stage before. Cell 3 always runs at its top gain, and its Cc cancels part of
+cell 2's load, which lets cell 2's wide low-code loop peak. We found the second by
+removing each cell's Cc in turn at code 0 (tt, on a copy of the ``ac_cc`` deck
+run by hand, not kept): without the first two cells' Cc the peaking stayed at
+1.39 dB, and without cell 3's too it fell to 0.93 dB. Cc is therefore switched
+out below code 16 in every cell, by an NMOS lvt switch in series between the
+follower and Cc whose gate is the code's top bit (port ``ccen``). Above code 16
+the full Cc is in.
+
+The switch's width was swept at ss_cold with ``neutral_band``: W=4 bought 17.6%,
+W=8 19.0% and W=16 17.3%, the narrow one losing to its resistance and the wide
+one to its junctions on the follower output. W=8 was kept. A 4.6 um MIM in place
+of 4.3 um (``--at cc_scale=1.14``) raised the figure at ss_cold only from 19.0 to
+19.2% and at ss_hot_rlow from 18.7 to 20.0%, so the 4.3 um MIM (39.6 fF at tt,
+3.7 times Cgd) was kept.
+
+.. list-table:: Top-code band with Cc as built and removed, schematic, ``neutral_band`` at commit 73d9227
+   :header-rows: 1
+
+   * - Corner
+     - Cc (fF)
+     - Band with Cc (MHz)
+     - Band without (MHz)
+     - Bought
+     - 3 fF more
+   * - tt
+     - 39.6
+     - 953.9
+     - 780.6
+     - 22.2%
+     - +1.1%
+   * - ss_hot
+     - 46.1
+     - 764.7
+     - 633.7
+     - 20.7%
+     - +0.8%
+   * - ff_cold
+     - 33.8
+     - 1141.5
+     - 938.8
+     - 21.6%
+     - +1.6%
+   * - ss_cold
+     - 46.1
+     - 815.5
+     - 685.0
+     - 19.0%
+     - +0.7%
+   * - ff_hot
+     - 33.8
+     - 1026.5
+     - 847.2
+     - 21.2%
+     - +1.7%
+   * - ss_hot_rlow
+     - 33.8
+     - 931.9
+     - 785.4
+     - 18.7%
+     - +1.5%
+   * - ff_cold_rhigh
+     - 46.1
+     - 856.0
+     - 696.5
+     - 22.9%
+     - +1.0%
+
+The plain chain, whose Cc stays at Cgd, loses 0.8 to 1.3% of band with its Cc in,
+so its neutralization buys nothing at the top code. With the switch, the worst
+low-code peaking no longer moves with Cc (0.93 dB at tt and 1.25 dB at ss_cold, at
+Cc scaled 0.7, 1.0 and 1.3), and the scaled rows' worst is 1.26 dB at ss_cold
+(``ac_cc``, same commit), against 1.51 dB before.
+
 Failures met on the first cut
 -----------------------------
 
