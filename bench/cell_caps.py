@@ -8,7 +8,7 @@ from collections import Counter
 
 CELL = "gain_cell"
 LOOP = ["xa", "xb", "outp", "outn"]
-PAIRS = [("xa", "xb"), ("outn", "outp"), ("inp", "inn"), ("fa", "fb"), ("s1a", "s1b"), ("ta", "tb")]
+PAIRS = [("xa", "xb"), ("outn", "outp"), ("inp", "inn"), ("fa", "fb"), ("ca", "cb"), ("s1a", "s1b"), ("ta", "tb")]
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 

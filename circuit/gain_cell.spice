@@ -112,6 +112,10 @@ XDSA1 vdd vss vdd vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.
 XDSA2 fa vss fa vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
 XDSB1 vdd vss vdd vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
 XDSB2 fb vss fb vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
+XDEA1 fa vss fa vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XDEA2 fa vss fa vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XDEB1 fb vss fb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XDEB2 fb vss fb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
 XDDA1 d1 vss d1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XDDA2 d1 vss d1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
 XDDB1 d1 vss d1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29

@@ -9,10 +9,10 @@ from devices import Cell, Row, capacitor, island, resistor, resistor_markers, ta
 # Every row is drawn as its A half from the left edge, its common islands on the axis and the
 # B half as the mirror image of the A half with each net swapped for its partner.
 PARTNER = {"xa": "xb", "outn": "outp", "inp": "inn", "s1a": "s1b", "fa": "fb", "ta": "tb",
-           "r1a1": "r1b1", "r1a2": "r1b2", "r1a3": "r1b3", "r1a4": "r1b4", "rfa1": "rfb1", "rfa2": "rfb2"}
+           "r1a1": "r1b1", "r1a2": "r1b2", "r1a3": "r1b3", "r1a4": "r1b4", "rfa1": "rfb1", "rfa2": "rfb2", "ca": "cb"}
 PARTNER.update({b: a for a, b in list(PARTNER.items())})
 SUPPLIES = ("vdd", "vss")
-PORTS = ["inp", "inn", "outp", "outn", "vctrl", "cmo", "cmi", "ib", "vdd", "vss"]
+PORTS = ["inp", "inn", "outp", "outn", "vctrl", "ccen", "cmo", "cmi", "ib", "vdd", "vss"]
 
 # current limits at Tj = 90 C from the standard cells' technology LEF (mA per cut, mA per um of
 # width), derated to 125 C by Black's equation with Ea = 0.7 eV and n = 2: exp(0.7 eV / 2k
@@ -30,7 +30,7 @@ R1_UNIT, R2_UNIT, LEG_UNIT = 0.15, 0.3, 0.15
 
 # name, top plate, bottom plate, drawn side, and the side it may grow to (um), at which the
 # cell was drawn once and passed DRC; Cc grows leftwards, away from Cf
-CAPACITORS = [("xcca", "fa", "inp", 2.17, 4.5), ("xcfa", "outn", "xa", 2.0, 2.0)]
+CAPACITORS = [("xcca", "ca", "inp", 4.3, 4.8), ("xcfa", "outn", "xa", 2.0, 2.0)]
 
 
 def swap(net):
@@ -121,10 +121,11 @@ def build():
         ("resistor", "vdd", "outn", R2_UNIT),
     ], []))
 
-    # NMOS core, drawn upside down so that its strips meet the resistors' tops: follower, DDA
-    # pair, Gm1 half, and the Gm2 pair on the axis
+    # NMOS core, drawn upside down so that its strips meet the resistors' tops: Cc switch,
+    # follower, DDA pair, Gm1 half, and the Gm2 pair on the axis
     strips, gates = pair_strips(halves(12), "t2", {"A": ("outn", "xa"), "B": ("outp", "xb")})
     rows.append(draw_row("core", "vss", "p", [
+        ("island", "nlvt", 4, 0.15, ["fa", "ca", "fa"], ["ccen"] * 2, 0.0, 0.23),
         ("island", "nlvt", 3, 0.15, ["vdd", "fa"], ["outn"], FOLLOWER, 0.23),
         ("island", "n", 2, 1.0, ["d1", "ta", "cmo", "ta", "d1"], ["outp", "xa", "xa", "outp"], DDA, 0.23),
         ("island", "nlvt", 6, 0.15, ["s1a", "xa"] * 4 + ["s1a"], ["inp"] * 8, GM1, 0.23),
@@ -160,7 +161,7 @@ class Net:
 
 
 def side(net):
-    if net in ("xa", "outn", "inp", "s1a", "fa", "ta") or net.startswith(("r1a", "rfa")):
+    if net in ("xa", "outn", "inp", "s1a", "fa", "ta", "ca") or net.startswith(("r1a", "rfa")):
         return "A"
     if net in PARTNER:
         return "B"
@@ -207,7 +208,7 @@ def place_spines(width, axis, nets, capacitors, channels):
     taken = []  # x, width, lowest channel, highest channel
     wanted = {}
     for name, net in nets.items():
-        if len(net.zones) > 1 or name in PORTS or any(name in c[1:3] for c in capacitors):
+        if len(net.zones) > 1 or name in PORTS or any({name, swap(name)} & set(c[1:3]) for c in capacitors):
             low = min(c for c, _ in net.zones)
             high = max(c for c, _ in net.zones)
             wanted[name] = [low, high]
@@ -313,6 +314,9 @@ LOOP = ("xa", "outn", "xb", "outp")
 
 
 def rank(name):
+    # the switches' gate track runs the row's whole width, so vss shields it from the outputs
+    if name == "ccen":
+        return 6
     if name in SUPPLIES:
         return 5
     if name in LOOP:
@@ -463,11 +467,12 @@ def assemble(cell, rows, width, axis, nets, wanted, capacitors):
             cell.box("met3", x - net.width / 2, bottom, x + net.width / 2, top_end)
             if net.reach is not None:
                 cell.box("met3", x - SPINE / 2, top_end - 0.5, x + SPINE / 2, net.reach)
-        if name in PORTS:
-            for x in net.spines:
-                middle = (bottom + top_end) / 2
+        # every spine is labelled, since the current-density check finds its nets by name
+        for x in net.spines:
+            middle = (bottom + top_end) / 2
+            cell.text("met3_label", name, x, middle)
+            if name in PORTS:
                 cell.box("met3_pin", x - 0.2, middle - 0.2, x + 0.2, middle + 0.2)
-                cell.text("met3_label", name, x, middle)
                 cell.text("met3_pin", name, x, middle)
     return y
 

@@ -16,6 +16,7 @@ PAIRS = [
     (("cmi", {"outn", "vdd"}), ("cmi", {"outp", "vdd"})),
     (("vctrl", {"xa", "outn"}), ("vctrl", {"xb", "outp"})),
     (("outn", {"vdd", "fa"}), ("outp", {"vdd", "fb"})),
+    (("ccen", {"ca", "fa"}), ("ccen", {"cb", "fb"})),
     (("outp", {"d1", "ta"}), ("outn", {"d1", "tb"})),
     (("xa", {"cmo", "ta"}), ("xb", {"cmo", "tb"})),
     (("ib", {"fa", "vss"}), ("ib", {"fb", "vss"})),
