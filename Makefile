@@ -12,7 +12,7 @@ tt:
 	signoff sim $(CONFIG) ac --corner $(CORNER)
 
 # the project's tests, then sign-off of every configuration
-test: unit layout signoff
+test: unit layout current-density signoff
 
 unit:
 	python3 -m unittest discover -s tests -v

@@ -64,13 +64,14 @@ def contacts(start, stop, size, pitch, margin):
     return [grid(first + k * pitch) for k in range(count)]
 
 
-def island(row, kind, width, length, strips, gates, base=0.6, dummy=None, strap=0.23, lean="right"):
+def island(row, kind, width, length, strips, gates, base=0.6, dummy=None, strap=0.23, lean="right", pad=0.29):
     """Fingers on one diffusion at the row's cursor; kind is n, nlvt or plvt. With dummy (the
     net of their gates), one dummy finger ends the diffusion at each side, shorted to the end
     strip's net, so that the outer fingers of a matched island see the same diffusion beyond
     them as the inner ones; the schematic carries each dummy as a device with its drain and
     source on that net. Two single-finger runs of different gates side by side at L=0.15 put
-    their bars and contacts too close; give such a device two fingers."""
+    their bars and contacts too close; give such a device two fingers. pad is the width of the
+    met1 over each gate contact."""
     if dummy is not None:
         strips = [strips[0]] + list(strips) + [strips[-1]]
         gates = [dummy] + list(gates) + [dummy]
@@ -130,8 +131,8 @@ def island(row, kind, width, length, strips, gates, base=0.6, dummy=None, strap=
         if len(centres) % 2 == 0 and (lean == "left" or lean == "inward" and middle > (x0 + right) / 2):
             middle = centres[len(centres) // 2 - 1]
         row.add("mcon", middle - 0.085, base - 0.44, middle + 0.085, base - 0.27)
-        row.add("met1", middle - 0.145, base - 0.47, middle + 0.145, base - 0.24)
-        row.terminal(gates[start], middle, base - 0.24, "down", 0.29)
+        row.add("met1", middle - pad / 2, base - 0.47, middle + pad / 2, base - 0.24)
+        row.terminal(gates[start], middle, base - 0.24, "down", pad)
         contacted += centres
         start = stop + 1
 

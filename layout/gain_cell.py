@@ -41,9 +41,9 @@ def mirror_item(item):
     if item[0] == "resistor":
         _, bottom, top, current = item
         return ("resistor", swap(bottom), swap(top), current)
-    kind, device, width, length, strips, gates, current, strap = item
+    kind, device, width, length, strips, gates, *sizes = item
     return (kind, device, width, length, [swap(n) for n in reversed(strips)],
-            [swap(n) for n in reversed(gates)], current, strap)
+            [swap(n) for n in reversed(gates)], *sizes)
 
 
 def halves(units):
@@ -82,8 +82,8 @@ def draw_row(name, rail, tap, half, centre, flip=False):
             last_resistor = left
             row.loads += [current * FF_HOT] * 2
             continue
-        _, kind, width, length, strips, gates, current, strap = item
-        island(row, kind, width, length, strips, gates, dummy=rail, strap=strap, lean=lean)
+        _, kind, width, length, strips, gates, current, strap, *pad = item
+        island(row, kind, width, length, strips, gates, dummy=rail, strap=strap, lean=lean, pad=pad[0] if pad else 0.29)
         fingers = [0.0, 0.0] + [current * FF_HOT] * len(gates) + [0.0, 0.0]
         row.loads += [fingers[k] + fingers[k + 1] for k in range(len(gates) + 3)]
         row.loads += [0.0] * (len(row.terminals) - start - len(gates) - 3)
@@ -106,11 +106,11 @@ def build():
     # tails, gate ib, 8 um fingers like the diode so that the mirror ratios are the schematic's;
     # the diode ends the lower bank and the sinks end the upper one
     bank = ["ib", "vss"] + ["t2", "vss"] * 11 + ["t1", "vss"] * 6 + ["t2", "vss"] * 11
-    rows.append(draw_row("tails1", "vss", "p", [], [("island", "n", 8, 0.5, bank, ["ib"] * (len(bank) - 1), TAIL, 0.23)]))
+    rows.append(draw_row("tails1", "vss", "p", [], [("island", "n", 8, 0.5, bank, ["ib"] * (len(bank) - 1), TAIL, 0.32)]))
     bank = ["vss"] + ["t1", "vss"] * 3 + ["t2", "vss"] * 18 + ["t1", "vss"] * 3
     rows.append(draw_row("tails2", "vss", "p",
                          [("island", "n", 8, 0.5, ["fa", "vss", "fa", "vss", "ta"], ["ib"] * 4, TAIL, 0.23)],
-                         [("island", "n", 8, 0.5, bank, ["ib"] * (len(bank) - 1), TAIL, 0.23)]))
+                         [("island", "n", 8, 0.5, bank, ["ib"] * (len(bank) - 1), TAIL, 0.32)]))
 
     # resistors: R1 strings and Rf0 end on X at the top, R2 and the Gm1 legs beside the axis
     rows.append(draw_row("resistors", "vss", None, [
@@ -126,22 +126,22 @@ def build():
     strips, gates = pair_strips(halves(12), "t2", {"A": ("outn", "xa"), "B": ("outp", "xb")})
     rows.append(draw_row("core", "vss", "p", [
         ("island", "nlvt", 4, 0.15, ["fa", "ca", "fa"], ["ccen"] * 2, 0.0, 0.23),
-        ("island", "nlvt", 3, 0.15, ["vdd", "fa"], ["outn"], FOLLOWER, 0.23),
-        ("island", "n", 2, 1.0, ["d1", "ta", "cmo", "ta", "d1"], ["outp", "xa", "xa", "outp"], DDA, 0.23),
+        ("island", "nlvt", 3, 0.15, ["vdd", "fa"], ["outn"], FOLLOWER, 0.23, 0.32),
+        ("island", "n", 2, 1.0, ["d1", "ta", "cmo", "ta", "d1"], ["outp", "xa", "xa", "outp"], DDA, 0.23, 0.32),
         ("island", "nlvt", 6, 0.15, ["s1a", "xa"] * 4 + ["s1a"], ["inp"] * 8, GM1, 0.23),
-    ], [("island", "n", 8, 0.25, strips, gates, GM2, 0.23)], flip=True))
+    ], [("island", "n", 8, 0.25, strips, gates, GM2, 0.32)], flip=True))
 
     # PMOS in one n-well, upside down too: DDA loads, the Rf device and the sources on the axis
     strips, gates = pair_strips(halves(8), "vdd", {"A": ("outn", "cmi"), "B": ("outp", "cmi")})
     rows.append(draw_row("pmos", "vdd", "n", [
         ("island", "plvt", 5, 1.0, ["vdd", "d1", "vdd", "cmo", "vdd"], ["d1"] * 4, DDA, 0.23),
         ("island", "plvt", 5.335, 0.35, ["xa", "outn", "xa", "outn"], ["vctrl"] * 3, 0.0, 0.23),
-    ], [("island", "plvt", 12, 0.5, strips, gates, SOURCE, 0.23)], flip=True))
+    ], [("island", "plvt", 12, 0.5, strips, gates, SOURCE, 0.34)], flip=True))
     return rows
 
 
 # supply spines at both edges, centre and width (um)
-EDGE = {"vss": (1.0, 1.6), "vdd": (3.2, 1.6)}
+EDGE = {"vss": (1.25, 2.1), "vdd": (3.75, 2.1)}
 MARGIN = 4.8
 TRACK = 0.32
 SPINE = 0.4
@@ -221,6 +221,9 @@ def place_spines(width, axis, nets, capacitors, channels):
         net.current = current
         count = 2 if name in EDGE or side(name) == "common" and name != "t2" else 1
         net.width = max(EDGE[name][1] if name in EDGE else SPINE, current / count / LIMIT["met3"] + 0.1)
+        if name in LOOP:
+            # wide enough for the via2 array in three lines, so that the gate tracks stay low
+            net.width = max(net.width, 0.33 + 0.4 * (math.ceil(cuts_needed(current, "via2") / 3) - 1) + 0.1)
         net.width = round(net.width / 0.01) * 0.01
 
     for name, (x, w) in EDGE.items():
@@ -277,8 +280,6 @@ class Track:
         self.net = net
         self.terminals = terminals
         self.spines = spines
-        xs = [t[0] for t in terminals] + spines
-        self.x1, self.x2 = min(xs) - 0.3, max(xs) + 0.3
         self.junctions = {x: 0.0 for x in spines}
         through = 0.0 if spines else sum(t[1] for t in terminals) / 2
         for x in spines:
@@ -286,10 +287,20 @@ class Track:
             self.junctions[x] = sum(t[1] for t in nearest)
             left = sum(t[1] for t in nearest if t[0] < x)
             through = max(through, left, self.junctions[x] - left)
+        self.through = through
+        self.via1 = max([cuts_needed(t[1], "via1") for t in terminals
+                         if t[1] > 0 and (net.name not in LOOP or t[4].name != "resistors")], default=1)
+        self.via2 = max([cuts_needed(c, "via2") for c in self.junctions.values() if c > 0], default=1)
+        self.level = None
+
+    def finish(self, through, via1, via2):
+        """Sizes the track, its stubs and its via arrays for the largest current of its net."""
+        xs = [t[0] for t in self.terminals] + self.spines
+        self.x1, self.x2 = min(xs) - 0.3, max(xs) + 0.3
         self.width = max(TRACK, through / LIMIT["met2"] + 0.05)
         self.stubs = []
-        for x, load, w, y, row in terminals:
-            count = cuts_needed(load, "via1") if load > 0 else 1
+        for x, load, w, y, row in self.terminals:
+            count = max(via1, cuts_needed(load, "via1")) if row.name == "resistors" else via1
             widest = 1.28 if row.name == "resistors" else max(w, 0.32)
             columns = max(1, min(count, int((widest - 0.32) / 0.32 + 1e-9) + 1))
             lines = math.ceil(count / columns)
@@ -298,11 +309,12 @@ class Track:
             self.width = max(self.width, lines * 0.32)
             self.x1 = min(self.x1, x - max(stub / 2, columns * 0.16) - 0.1)
             self.x2 = max(self.x2, x + max(stub / 2, columns * 0.16) + 0.1)
-        self.arrays = {}
-        for x, current in self.junctions.items():
-            count = cuts_needed(current, "via2") if current > 0 else 1
-            self.arrays[x] = count
-        self.level = None
+        self.arrays = {x: via2 for x in self.spines}
+        for x in self.spines:
+            columns, lines = via2_grid(via2, self.net.width)
+            self.width = max(self.width, lines * 0.4 - 0.2 + 0.17)
+            self.x1 = min(self.x1, x - self.net.width / 2 - 0.1)
+            self.x2 = max(self.x2, x + self.net.width / 2 + 0.1)
 
 
 def via2_grid(count, spine_width):
@@ -374,13 +386,18 @@ def assemble(cell, rows, width, axis, nets, wanted, capacitors):
         for zone, terminals in net.zones.items():
             spines = net.spines if name in wanted else []
             zones.setdefault(zone, []).append(Track(net, terminals, spines))
-    for tracks in zones.values():
-        for track in tracks:
-            for x in track.spines:
-                columns, lines = via2_grid(track.arrays[x], track.net.width)
-                track.width = max(track.width, lines * 0.4 - 0.2 + 0.17)
-                track.x1 = min(track.x1, x - track.net.width / 2 - 0.1)
-                track.x2 = max(track.x2, x + track.net.width / 2 + 0.1)
+
+    # Every strap and array of a net is sized for the net's largest current, because the
+    # current-density check holds each net's narrowest strap and smallest array to it. The
+    # loop nodes' tracks keep their own widths, since their long gate tracks carry no current
+    # and a wide one would load the loop, and their resistors' ends keep their own via1 arrays.
+    largest = {}
+    for track in (t for tracks in zones.values() for t in tracks):
+        sizes = largest.setdefault(track.net.name, [0.0, 1, 1])
+        sizes[:] = [max(sizes[0], track.through), max(sizes[1], track.via1), max(sizes[2], track.via2)]
+    for track in (t for tracks in zones.values() for t in tracks):
+        through, via1, via2 = largest[track.net.name]
+        track.finish(track.through if track.net.name in LOOP else through, via1, via2)
 
     shields = []
     y = 0.0
@@ -395,10 +412,11 @@ def assemble(cell, rows, width, axis, nets, wanted, capacitors):
                     continue
                 if lane == ["shield"]:
                     shield = Track(nets["vss"], [], nets["vss"].spines)
+                    shield.finish(*largest["vss"])
                     shield.x1, shield.x2 = 0.2, width - 0.2
-                    shield.level = y + TRACK / 2
+                    shield.level = y + shield.width / 2
                     shields.append(shield)
-                    y += TRACK + 0.3
+                    y += shield.width + 0.3
                     continue
                 height = max(t.width for t in lane)
                 for t in lane:
@@ -466,7 +484,9 @@ def assemble(cell, rows, width, axis, nets, wanted, capacitors):
         for x in net.spines:
             cell.box("met3", x - net.width / 2, bottom, x + net.width / 2, top_end)
             if net.reach is not None:
-                cell.box("met3", x - SPINE / 2, top_end - 0.5, x + SPINE / 2, net.reach)
+                # at most 0.8 um wide, so that it keeps 1.34 um from the other plate's capm
+                reach = min(net.width, 0.8)
+                cell.box("met3", x - reach / 2, top_end - 0.5, x + reach / 2, net.reach)
         # every spine is labelled, since the current-density check finds its nets by name
         for x in net.spines:
             middle = (bottom + top_end) / 2
