@@ -352,7 +352,15 @@ def lanes_of(zone_tracks, axis, width, nearest_first):
             paired.add(partner.net.name)
         else:
             units.append((rank(name), [track]))
-    units.sort(key=lambda unit: (unit[0], unit[1][0].net.name))
+    # X's track goes nearest the row where the output's track would otherwise lie across X's
+    # stubs (the Gm2 and DDA gates), because each crossing couples the loop's two nodes
+    named = {t.net.name: t for t in zone_tracks}
+    order = {}
+    if "xa" in named and "outn" in named:
+        x, out = named["xa"], named["outn"]
+        if sum(out.x1 < t[0] < out.x2 for t in x.terminals) > sum(x.x1 < t[0] < x.x2 for t in out.terminals):
+            order = {"outn": 0.5, "outp": 3.5}
+    units.sort(key=lambda unit: (order.get(unit[1][0].net.name, unit[0]), unit[1][0].net.name))
     lanes = []
     for _, unit in units:
         for lane in lanes:
