@@ -122,7 +122,11 @@ def build():
     ], []))
 
     # NMOS core, drawn upside down so that its strips meet the resistors' tops: Cc switch,
-    # follower, DDA pair, Gm1 half, and the Gm2 pair on the axis
+    # follower, DDA pair, Gm1 half, and the Gm2 pair on the axis.
+    # A Gm2 strip carries two fingers, 0.30 mA at ff_hot, and needs 0.29 um of met1 at 125 C
+    # (a PMOS-source strip 0.315 mA and 0.30 um), so those straps are 0.32 and 0.34 um. The
+    # check holds every met1 shape of a net to that, so the outputs' gate contacts get 0.32 um
+    # pads and the tail banks' t2 straps 0.32 um too.
     strips, gates = pair_strips(halves(12), "t2", {"A": ("outn", "xa"), "B": ("outp", "xb")})
     rows.append(draw_row("core", "vss", "p", [
         ("island", "nlvt", 4, 0.15, ["fa", "ca", "fa"], ["ccen"] * 2, 0.0, 0.23),
