@@ -9,10 +9,10 @@ from devices import Cell, Row, capacitor, island, resistor, resistor_markers, ta
 # Every row is drawn as its A half from the left edge, its common islands on the axis and the
 # B half as the mirror image of the A half with each net swapped for its partner.
 PARTNER = {"xa": "xb", "outn": "outp", "inp": "inn", "s1a": "s1b", "fa": "fb", "ta": "tb",
-           "r1a1": "r1b1", "r1a2": "r1b2", "r1a3": "r1b3", "r1a4": "r1b4", "rfa1": "rfb1", "rfa2": "rfb2"}
+           "r1a1": "r1b1", "r1a2": "r1b2", "r1a3": "r1b3", "r1a4": "r1b4", "rfa1": "rfb1", "rfa2": "rfb2", "ca": "cb"}
 PARTNER.update({b: a for a, b in list(PARTNER.items())})
 SUPPLIES = ("vdd", "vss")
-PORTS = ["inp", "inn", "outp", "outn", "vctrl", "cmo", "cmi", "ib", "vdd", "vss"]
+PORTS = ["inp", "inn", "outp", "outn", "vctrl", "ccen", "cmo", "cmi", "ib", "vdd", "vss"]
 
 # current limits at Tj = 90 C from the standard cells' technology LEF (mA per cut, mA per um of
 # width), derated to 125 C by Black's equation with Ea = 0.7 eV and n = 2: exp(0.7 eV / 2k
@@ -30,7 +30,7 @@ R1_UNIT, R2_UNIT, LEG_UNIT = 0.15, 0.3, 0.15
 
 # name, top plate, bottom plate, drawn side, and the side it may grow to (um), at which the
 # cell was drawn once and passed DRC; Cc grows leftwards, away from Cf
-CAPACITORS = [("xcca", "fa", "inp", 2.17, 4.5), ("xcfa", "outn", "xa", 2.0, 2.0)]
+CAPACITORS = [("xcca", "ca", "inp", 4.3, 4.8), ("xcfa", "outn", "xa", 2.0, 2.0)]
 
 
 def swap(net):
@@ -41,9 +41,9 @@ def mirror_item(item):
     if item[0] == "resistor":
         _, bottom, top, current = item
         return ("resistor", swap(bottom), swap(top), current)
-    kind, device, width, length, strips, gates, current, strap = item
+    kind, device, width, length, strips, gates, *sizes = item
     return (kind, device, width, length, [swap(n) for n in reversed(strips)],
-            [swap(n) for n in reversed(gates)], current, strap)
+            [swap(n) for n in reversed(gates)], *sizes)
 
 
 def halves(units):
@@ -82,8 +82,8 @@ def draw_row(name, rail, tap, half, centre, flip=False):
             last_resistor = left
             row.loads += [current * FF_HOT] * 2
             continue
-        _, kind, width, length, strips, gates, current, strap = item
-        island(row, kind, width, length, strips, gates, dummy=rail, strap=strap, lean=lean)
+        _, kind, width, length, strips, gates, current, strap, *pad = item
+        island(row, kind, width, length, strips, gates, dummy=rail, strap=strap, lean=lean, pad=pad[0] if pad else 0.29)
         fingers = [0.0, 0.0] + [current * FF_HOT] * len(gates) + [0.0, 0.0]
         row.loads += [fingers[k] + fingers[k + 1] for k in range(len(gates) + 3)]
         row.loads += [0.0] * (len(row.terminals) - start - len(gates) - 3)
@@ -106,11 +106,11 @@ def build():
     # tails, gate ib, 8 um fingers like the diode so that the mirror ratios are the schematic's;
     # the diode ends the lower bank and the sinks end the upper one
     bank = ["ib", "vss"] + ["t2", "vss"] * 11 + ["t1", "vss"] * 6 + ["t2", "vss"] * 11
-    rows.append(draw_row("tails1", "vss", "p", [], [("island", "n", 8, 0.5, bank, ["ib"] * (len(bank) - 1), TAIL, 0.23)]))
+    rows.append(draw_row("tails1", "vss", "p", [], [("island", "n", 8, 0.5, bank, ["ib"] * (len(bank) - 1), TAIL, 0.32)]))
     bank = ["vss"] + ["t1", "vss"] * 3 + ["t2", "vss"] * 18 + ["t1", "vss"] * 3
     rows.append(draw_row("tails2", "vss", "p",
                          [("island", "n", 8, 0.5, ["fa", "vss", "fa", "vss", "ta"], ["ib"] * 4, TAIL, 0.23)],
-                         [("island", "n", 8, 0.5, bank, ["ib"] * (len(bank) - 1), TAIL, 0.23)]))
+                         [("island", "n", 8, 0.5, bank, ["ib"] * (len(bank) - 1), TAIL, 0.32)]))
 
     # resistors: R1 strings and Rf0 end on X at the top, R2 and the Gm1 legs beside the axis
     rows.append(draw_row("resistors", "vss", None, [
@@ -121,26 +121,31 @@ def build():
         ("resistor", "vdd", "outn", R2_UNIT),
     ], []))
 
-    # NMOS core, drawn upside down so that its strips meet the resistors' tops: follower, DDA
-    # pair, Gm1 half, and the Gm2 pair on the axis
+    # NMOS core, drawn upside down so that its strips meet the resistors' tops: Cc switch,
+    # follower, DDA pair, Gm1 half, and the Gm2 pair on the axis.
+    # A Gm2 strip carries two fingers, 0.30 mA at ff_hot, and needs 0.29 um of met1 at 125 C
+    # (a PMOS-source strip 0.315 mA and 0.30 um), so those straps are 0.32 and 0.34 um. The
+    # check holds every met1 shape of a net to that, so the outputs' gate contacts get 0.32 um
+    # pads and the tail banks' t2 straps 0.32 um too.
     strips, gates = pair_strips(halves(12), "t2", {"A": ("outn", "xa"), "B": ("outp", "xb")})
     rows.append(draw_row("core", "vss", "p", [
-        ("island", "nlvt", 3, 0.15, ["vdd", "fa"], ["outn"], FOLLOWER, 0.23),
-        ("island", "n", 2, 1.0, ["d1", "ta", "cmo", "ta", "d1"], ["outp", "xa", "xa", "outp"], DDA, 0.23),
+        ("island", "nlvt", 4, 0.15, ["fa", "ca", "fa"], ["ccen"] * 2, 0.0, 0.23),
+        ("island", "nlvt", 3, 0.15, ["vdd", "fa"], ["outn"], FOLLOWER, 0.23, 0.32),
+        ("island", "n", 2, 1.0, ["d1", "ta", "cmo", "ta", "d1"], ["outp", "xa", "xa", "outp"], DDA, 0.23, 0.32),
         ("island", "nlvt", 6, 0.15, ["s1a", "xa"] * 4 + ["s1a"], ["inp"] * 8, GM1, 0.23),
-    ], [("island", "n", 8, 0.25, strips, gates, GM2, 0.23)], flip=True))
+    ], [("island", "n", 8, 0.25, strips, gates, GM2, 0.32)], flip=True))
 
     # PMOS in one n-well, upside down too: DDA loads, the Rf device and the sources on the axis
     strips, gates = pair_strips(halves(8), "vdd", {"A": ("outn", "cmi"), "B": ("outp", "cmi")})
     rows.append(draw_row("pmos", "vdd", "n", [
         ("island", "plvt", 5, 1.0, ["vdd", "d1", "vdd", "cmo", "vdd"], ["d1"] * 4, DDA, 0.23),
         ("island", "plvt", 5.335, 0.35, ["xa", "outn", "xa", "outn"], ["vctrl"] * 3, 0.0, 0.23),
-    ], [("island", "plvt", 12, 0.5, strips, gates, SOURCE, 0.23)], flip=True))
+    ], [("island", "plvt", 12, 0.5, strips, gates, SOURCE, 0.34)], flip=True))
     return rows
 
 
 # supply spines at both edges, centre and width (um)
-EDGE = {"vss": (1.0, 1.6), "vdd": (3.2, 1.6)}
+EDGE = {"vss": (1.25, 2.1), "vdd": (3.75, 2.1)}
 MARGIN = 4.8
 TRACK = 0.32
 SPINE = 0.4
@@ -160,7 +165,7 @@ class Net:
 
 
 def side(net):
-    if net in ("xa", "outn", "inp", "s1a", "fa", "ta") or net.startswith(("r1a", "rfa")):
+    if net in ("xa", "outn", "inp", "s1a", "fa", "ta", "ca") or net.startswith(("r1a", "rfa")):
         return "A"
     if net in PARTNER:
         return "B"
@@ -207,7 +212,7 @@ def place_spines(width, axis, nets, capacitors, channels):
     taken = []  # x, width, lowest channel, highest channel
     wanted = {}
     for name, net in nets.items():
-        if len(net.zones) > 1 or name in PORTS or any(name in c[1:3] for c in capacitors):
+        if len(net.zones) > 1 or name in PORTS or any({name, swap(name)} & set(c[1:3]) for c in capacitors):
             low = min(c for c, _ in net.zones)
             high = max(c for c, _ in net.zones)
             wanted[name] = [low, high]
@@ -220,6 +225,9 @@ def place_spines(width, axis, nets, capacitors, channels):
         net.current = current
         count = 2 if name in EDGE or side(name) == "common" and name != "t2" else 1
         net.width = max(EDGE[name][1] if name in EDGE else SPINE, current / count / LIMIT["met3"] + 0.1)
+        if name in LOOP:
+            # wide enough for the via2 array in three lines, so that the gate tracks stay low
+            net.width = max(net.width, 0.33 + 0.4 * (math.ceil(cuts_needed(current, "via2") / 3) - 1) + 0.1)
         net.width = round(net.width / 0.01) * 0.01
 
     for name, (x, w) in EDGE.items():
@@ -276,8 +284,6 @@ class Track:
         self.net = net
         self.terminals = terminals
         self.spines = spines
-        xs = [t[0] for t in terminals] + spines
-        self.x1, self.x2 = min(xs) - 0.3, max(xs) + 0.3
         self.junctions = {x: 0.0 for x in spines}
         through = 0.0 if spines else sum(t[1] for t in terminals) / 2
         for x in spines:
@@ -285,10 +291,20 @@ class Track:
             self.junctions[x] = sum(t[1] for t in nearest)
             left = sum(t[1] for t in nearest if t[0] < x)
             through = max(through, left, self.junctions[x] - left)
+        self.through = through
+        self.via1 = max([cuts_needed(t[1], "via1") for t in terminals
+                         if t[1] > 0 and (net.name not in LOOP or t[4].name != "resistors")], default=1)
+        self.via2 = max([cuts_needed(c, "via2") for c in self.junctions.values() if c > 0], default=1)
+        self.level = None
+
+    def finish(self, through, via1, via2):
+        """Sizes the track, its stubs and its via arrays for the largest current of its net."""
+        xs = [t[0] for t in self.terminals] + self.spines
+        self.x1, self.x2 = min(xs) - 0.3, max(xs) + 0.3
         self.width = max(TRACK, through / LIMIT["met2"] + 0.05)
         self.stubs = []
-        for x, load, w, y, row in terminals:
-            count = cuts_needed(load, "via1") if load > 0 else 1
+        for x, load, w, y, row in self.terminals:
+            count = max(via1, cuts_needed(load, "via1")) if row.name == "resistors" else via1
             widest = 1.28 if row.name == "resistors" else max(w, 0.32)
             columns = max(1, min(count, int((widest - 0.32) / 0.32 + 1e-9) + 1))
             lines = math.ceil(count / columns)
@@ -297,11 +313,12 @@ class Track:
             self.width = max(self.width, lines * 0.32)
             self.x1 = min(self.x1, x - max(stub / 2, columns * 0.16) - 0.1)
             self.x2 = max(self.x2, x + max(stub / 2, columns * 0.16) + 0.1)
-        self.arrays = {}
-        for x, current in self.junctions.items():
-            count = cuts_needed(current, "via2") if current > 0 else 1
-            self.arrays[x] = count
-        self.level = None
+        self.arrays = {x: via2 for x in self.spines}
+        for x in self.spines:
+            columns, lines = via2_grid(via2, self.net.width)
+            self.width = max(self.width, lines * 0.4 - 0.2 + 0.17)
+            self.x1 = min(self.x1, x - self.net.width / 2 - 0.1)
+            self.x2 = max(self.x2, x + self.net.width / 2 + 0.1)
 
 
 def via2_grid(count, spine_width):
@@ -313,6 +330,9 @@ LOOP = ("xa", "outn", "xb", "outp")
 
 
 def rank(name):
+    # the switches' gate track runs the row's whole width, so vss shields it from the outputs
+    if name == "ccen":
+        return 6
     if name in SUPPLIES:
         return 5
     if name in LOOP:
@@ -336,7 +356,15 @@ def lanes_of(zone_tracks, axis, width, nearest_first):
             paired.add(partner.net.name)
         else:
             units.append((rank(name), [track]))
-    units.sort(key=lambda unit: (unit[0], unit[1][0].net.name))
+    # X's track goes nearest the row where the output's track would otherwise lie across X's
+    # stubs (the Gm2 and DDA gates), because each crossing couples the loop's two nodes
+    named = {t.net.name: t for t in zone_tracks}
+    order = {}
+    if "xa" in named and "outn" in named:
+        x, out = named["xa"], named["outn"]
+        if sum(out.x1 < t[0] < out.x2 for t in x.terminals) > sum(x.x1 < t[0] < x.x2 for t in out.terminals):
+            order = {"outn": 0.5, "outp": 3.5}
+    units.sort(key=lambda unit: (order.get(unit[1][0].net.name, unit[0]), unit[1][0].net.name))
     lanes = []
     for _, unit in units:
         for lane in lanes:
@@ -370,13 +398,18 @@ def assemble(cell, rows, width, axis, nets, wanted, capacitors):
         for zone, terminals in net.zones.items():
             spines = net.spines if name in wanted else []
             zones.setdefault(zone, []).append(Track(net, terminals, spines))
-    for tracks in zones.values():
-        for track in tracks:
-            for x in track.spines:
-                columns, lines = via2_grid(track.arrays[x], track.net.width)
-                track.width = max(track.width, lines * 0.4 - 0.2 + 0.17)
-                track.x1 = min(track.x1, x - track.net.width / 2 - 0.1)
-                track.x2 = max(track.x2, x + track.net.width / 2 + 0.1)
+
+    # Every strap and array of a net is sized for the net's largest current, because the
+    # current-density check holds each net's narrowest strap and smallest array to it. The
+    # loop nodes' tracks keep their own widths, since their long gate tracks carry no current
+    # and a wide one would load the loop, and their resistors' ends keep their own via1 arrays.
+    largest = {}
+    for track in (t for tracks in zones.values() for t in tracks):
+        sizes = largest.setdefault(track.net.name, [0.0, 1, 1])
+        sizes[:] = [max(sizes[0], track.through), max(sizes[1], track.via1), max(sizes[2], track.via2)]
+    for track in (t for tracks in zones.values() for t in tracks):
+        through, via1, via2 = largest[track.net.name]
+        track.finish(track.through if track.net.name in LOOP else through, via1, via2)
 
     shields = []
     y = 0.0
@@ -391,10 +424,11 @@ def assemble(cell, rows, width, axis, nets, wanted, capacitors):
                     continue
                 if lane == ["shield"]:
                     shield = Track(nets["vss"], [], nets["vss"].spines)
+                    shield.finish(*largest["vss"])
                     shield.x1, shield.x2 = 0.2, width - 0.2
-                    shield.level = y + TRACK / 2
+                    shield.level = y + shield.width / 2
                     shields.append(shield)
-                    y += TRACK + 0.3
+                    y += shield.width + 0.3
                     continue
                 height = max(t.width for t in lane)
                 for t in lane:
@@ -462,12 +496,15 @@ def assemble(cell, rows, width, axis, nets, wanted, capacitors):
         for x in net.spines:
             cell.box("met3", x - net.width / 2, bottom, x + net.width / 2, top_end)
             if net.reach is not None:
-                cell.box("met3", x - SPINE / 2, top_end - 0.5, x + SPINE / 2, net.reach)
-        if name in PORTS:
-            for x in net.spines:
-                middle = (bottom + top_end) / 2
+                # at most 0.8 um wide, so that it keeps 1.34 um from the other plate's capm
+                reach = min(net.width, 0.8)
+                cell.box("met3", x - reach / 2, top_end - 0.5, x + reach / 2, net.reach)
+        # every spine is labelled, since the current-density check finds its nets by name
+        for x in net.spines:
+            middle = (bottom + top_end) / 2
+            cell.text("met3_label", name, x, middle)
+            if name in PORTS:
                 cell.box("met3_pin", x - 0.2, middle - 0.2, x + 0.2, middle + 0.2)
-                cell.text("met3_label", name, x, middle)
                 cell.text("met3_pin", name, x, middle)
     return y
 
