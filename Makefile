@@ -43,6 +43,8 @@ current-density: gds
 
 layout-picture: gds
 	$(PYTHON_EXE) layout/picture.py build/gds/gain_cell.gds doc/gain_cell_layout.png
+	$(PYTHON_EXE) layout/picture.py build/gds/input_stage.gds doc/input_stage_layout.png
+	$(PYTHON_EXE) layout/picture.py build/gds/output_buffer.gds doc/output_buffer_layout.png
 
 signoff: layout
 	@for config in signoff/*.toml; do \

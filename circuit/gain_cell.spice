@@ -48,10 +48,11 @@ XR2A vdd outn vss sky130_fd_pr__res_high_po w=1.41 l=3.2 ; R2 is one unit; the P
 XR2B vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 
 * feedback: Rf0 of three units parallel to the triode PMOS, and a MIM across each
-* The MIM (9.2 fF) and about 8 fF of drawn coupling between the output and X put the cell's
+* The MIM (7.6 fF) and about 11 fF of drawn coupling between the output and X put the cell's
 * dominant pole at 1/(2 pi Rf Cf) at the top code. The MIM was 11.5 fF before the cell was
-* drawn; the drawn node capacitances cost band at the top code, and a smaller MIM gives it
-* back, but below 2.0 um the low codes peak by more than 1.5 dB at ff_cold.
+* drawn and 9.2 fF in its first drawing; the redrawn cell and the switched Cc left the low
+* codes room to peak, and 1.8 um took the chain's band at ss_hot from 599 to 618 MHz while
+* the worst peaking rose from 0.89 to 1.01 dB (ss_cold).
 XRFA1 outn rfa1 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFA2 rfa1 rfa2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFA3 rfa2 xa vss sky130_fd_pr__res_high_po w=1.41 l=3.2
@@ -60,8 +61,8 @@ XRFB2 rfb1 rfb2 vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XRFB3 rfb2 xb vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 XMFA xa vctrl outn vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49 ; equal to each servo replica device; wider holds vlow higher at ss_hot_rlow, narrower peaks less at the low codes
 XMFB xb vctrl outp vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 nf=3 ad=3.093 as=3.093 pd=22.49 ps=22.49
-XCFA outn xa sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
-XCFB outp xb sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0
+XCFA outn xa sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCFB outp xb sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 
 * neutralization followers and Cc
 * Cc cancels most of the cell's input capacitance at the top code, not only the Miller part
@@ -97,43 +98,45 @@ XMPB outp cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.92 as=17
 
 * end-of-diffusion dummies
 * Every matched island ends in a dummy finger on its own diffusion, so that its outer fingers
-* see the same diffusion beyond them as its inner ones. Each dummy is a device on that diffusion,
-* with its drain and source on the end strip's net and its gate on the rail, and is listed here
-* so that LVS matches the layout.
-XDT1 ib vss ib vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+* see the same diffusion beyond them as its inner ones. Each dummy is an off device on that
+* diffusion, its drain on the end strip's net and its gate and outer strip on the rail, and is
+* listed here so that LVS matches the layout. Dummies with both strips on the end net were
+* dropped: the extraction gave each such dummy its node's whole diffusion on top of the other
+* devices' shares (22 um2 more on outn).
+XDT1 ib vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
 XDT2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XDTFA fa vss fa vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XDTDA ta vss ta vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDTFA fa vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDTDA ta vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
 XDT3 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
 XDT4 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XDTDB tb vss tb vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XDTFB fb vss fb vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XDSA1 vdd vss vdd vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
-XDSA2 fa vss fa vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
-XDSB1 vdd vss vdd vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
-XDSB2 fb vss fb vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
-XDEA1 fa vss fa vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
-XDEA2 fa vss fa vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
-XDEB1 fb vss fb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
-XDEB2 fb vss fb vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
-XDDA1 d1 vss d1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XDDA2 d1 vss d1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XDDB1 d1 vss d1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XDDB2 d1 vss d1 vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
-XD1A1 s1a vss s1a vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29
-XD1A2 s1a vss s1a vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29
-XD1B1 s1b vss s1b vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29
-XD1B2 s1b vss s1b vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29
-XD21 t2 vss t2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XD22 t2 vss t2 vss sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDTDB tb vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDTFB fb vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XDSA1 vdd vss vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
+XDSA2 fa vss vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
+XDSB1 vdd vss vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
+XDSB2 fb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.29 ps=3.29
+XDEA1 fa vss vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XDEA2 fa vss vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XDEB1 fb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XDEB2 fb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.29 ps=4.29
+XDDA1 d1 vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XDDA2 d1 vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XDDB1 d1 vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XDDB2 d1 vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.29 as=0.29 pd=2.29 ps=2.29
+XD1A1 s1a vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29
+XD1A2 s1a vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29
+XD1B1 s1b vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29
+XD1B2 s1b vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.29 ps=6.29
+XD21 t2 vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XD22 t2 vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29
 XDL1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XDL2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XDL3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XDL4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=1 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XDFA1 xa vdd xa vdd sky130_fd_pr__pfet_01v8_lvt W=5.335 L=0.35 nf=1 ad=0.7736 as=0.7736 pd=5.625 ps=5.625
-XDFA2 outn vdd outn vdd sky130_fd_pr__pfet_01v8_lvt W=5.335 L=0.35 nf=1 ad=0.7736 as=0.7736 pd=5.625 ps=5.625
-XDFB1 outp vdd outp vdd sky130_fd_pr__pfet_01v8_lvt W=5.335 L=0.35 nf=1 ad=0.7736 as=0.7736 pd=5.625 ps=5.625
-XDFB2 xb vdd xb vdd sky130_fd_pr__pfet_01v8_lvt W=5.335 L=0.35 nf=1 ad=0.7736 as=0.7736 pd=5.625 ps=5.625
+XDFA1 xa vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.335 L=0.35 nf=1 ad=0.7736 as=0.7736 pd=5.625 ps=5.625
+XDFA2 outn vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.335 L=0.35 nf=1 ad=0.7736 as=0.7736 pd=5.625 ps=5.625
+XDFB1 outp vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.335 L=0.35 nf=1 ad=0.7736 as=0.7736 pd=5.625 ps=5.625
+XDFB2 xb vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5.335 L=0.35 nf=1 ad=0.7736 as=0.7736 pd=5.625 ps=5.625
 XDP1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29
 XDP2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.29 ps=12.29
 

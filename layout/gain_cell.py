@@ -30,7 +30,7 @@ R1_UNIT, R2_UNIT, LEG_UNIT = 0.15, 0.3, 0.15
 
 # name, top plate, bottom plate, drawn side, and the side it may grow to (um), at which the
 # cell was drawn once and passed DRC; Cc grows leftwards, away from Cf
-CAPACITORS = [("xcca", "ca", "inp", 4.3, 4.8), ("xcfa", "outn", "xa", 2.0, 2.0)]
+CAPACITORS = [("xcca", "ca", "inp", 4.3, 4.8), ("xcfa", "outn", "xa", 1.8, 2.0)]
 
 
 def swap(net):
@@ -83,7 +83,8 @@ def draw_row(name, rail, tap, half, centre, flip=False):
             row.loads += [current * FF_HOT] * 2
             continue
         _, kind, width, length, strips, gates, current, strap, *pad = item
-        island(row, kind, width, length, strips, gates, dummy=rail, strap=strap, lean=lean, pad=pad[0] if pad else 0.29)
+        island(row, kind, width, length, strips, gates, dummy=rail, strap=strap, lean=lean, pad=pad[0] if pad else 0.29,
+               outer=rail)
         fingers = [0.0, 0.0] + [current * FF_HOT] * len(gates) + [0.0, 0.0]
         row.loads += [fingers[k] + fingers[k + 1] for k in range(len(gates) + 3)]
         row.loads += [0.0] * (len(row.terminals) - start - len(gates) - 3)
