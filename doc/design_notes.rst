@@ -615,6 +615,72 @@ Latch-up distance
    a tap, which Magic's rules refuse beyond 15 um.
    Fix: a tap stripe along the top and the bottom of every row of transistors.
 
+Failures met in the redrawn blocks
+----------------------------------
+
+The gain cell was redrawn by the plan's layout rules, and the input stage and the
+output buffer were drawn, each by its own script over ``layout/devices.py``.
+The figures below are from ``signoff sim`` runs on the extracted netlists at the
+commits named, and from ``signoff run`` of each block's configuration.
+
+Loop nodes spread over the cell
+   Cause: the first drawing put the nodes of each feedback loop in five of seven
+   rows (57 fF on ``xa``, 69 fF on ``outn``). Fix: five rows, with the Gm1 half,
+   Gm2 half, follower and DDA pair of each side in one core row, drawn upside
+   down so that its strips meet the resistors' tops, and the loop nodes' tracks in
+   the two channels beside it. ``xa`` fell to 46.9 fF. ``outn`` stayed near 70 fF,
+   most of it in the Gm2 and PMOS-source strips themselves.
+
+Interleaved pairs crossing the axis
+   Cause: Gm2 and the PMOS sources drawn ABBA ran each side's track across the
+   axis beside its partner's, and the outputs differed by 12.7%. Fix: the two
+   halves of each of these pairs side by side on one shared diffusion, mirrored,
+   so that each pair matches by symmetry and not by centroid.
+
+Output coupling across Rf
+   Cause: Cf's output spine on the far side of Gm1 ran the output tracks over the
+   Gm1 gates, and outn-xa reached 13.6 fF (521.8 MHz at ss_hot). Fix: the spine
+   beside the Gm2 half, X's track nearest the row where the output's track would
+   cross X's gate stubs, and room between each half's X and output tracks: 10.8 fF.
+
+Strips over the current limit
+   Cause: the Gm2 and PMOS-source strips carried 0.30 to 0.315 mA in 0.23 um of
+   met1, 1.30 to 1.37 mA/um against 1.036 at 125 C. Sizing every net's straps for
+   its largest current then loaded ``outn`` with 94 fF. Fix: 0.32 and 0.34 um
+   strips, and the loop nodes' tracks exempted from the net-wide sizing (their
+   spines and via arrays still carry the whole branch). ``make current-density``
+   passes with 0 of 49 strap layers over the limit.
+
+Shorted dummies in the extraction
+   Cause: dummies with both strips on the end strip's net were each given their
+   node's whole diffusion by the extraction, on top of the other devices' shares:
+   22 um2 more on ``outn``, 147 um2 more on ``t2``, 76 um2 on the input stage's
+   ``sa``. Fix: every dummy is an off device, its drain on the end strip's net and
+   its gate and outer strip on the rail (the ``outer`` option of the island). The
+   chain's band at ss_hot rose from 582.7 to 599.0 MHz (``ac`` at commit e70cafa,
+   and on the same cell with its dummies moved to the rail, Cf at 2.0 um).
+
+Cf after the redraw
+   With the dummies on the rail and Cc switched out below code 16, the low codes
+   had room to peak, and the Cf MIM went from 2.0 to 1.8 um: 617.6 MHz at ss_hot
+   and 1.01 dB worst peaking (ss_cold), against 599.0 MHz and 0.89 dB at 2.0 um
+   (``ac`` at every corner, commit 45b5484). At 1.6 um, on the cell with shorted
+   dummies, ss_cold peaked 1.18 dB.
+
+Drawn gates in the buffer's filter
+   Cause: the filter's grounded capacitor is each follower's gate, and the gate
+   wiring (17 to 19 fF) took the buffer from 959 to 798 MHz at ss_hot and the
+   chain from 581 to 522 MHz. Fix: one vss shield between the gate tracks instead
+   of three, and the filter resistors from l=3.2 to l=2.2 (797, 857, 891, 927 and
+   966 MHz at ss_hot for l=3.2, 2.8, 2.6, 2.4 and 2.2 on the extraction).
+
+Degeneration bypassed in the drawn input stage
+   Cause: the drawn sources ``sa`` and ``sb`` carried about 150 fF against the
+   schematic's 4 fF estimate, most of it in the tails' drains, the pair's source
+   strips, the widest switch and the shorted dummies. Above a few hundred MHz it
+   shorts the degeneration, and the chain's peaking rose from 0.91 to 4.75 dB at
+   tt (codes 0 to 7). See "Input stage on its extraction" for the fix.
+
 Aims that no row judges
 -----------------------
 
