@@ -450,36 +450,46 @@ reviewed in turn (P1 to P5).
        ``xa`` and 69 fF on ``outn`` against 3 and 6 fF estimated, and the band
        falls to 590 MHz at ss_hot.
      - serious
-     - Pending: the cell is redrawn with compact loops.
-     - Pending rows ``drawn_cell_loops`` and ``band_high_stretch_extracted``.
+     - Redrawn in five rows with each loop's nodes over one core row, the
+       output spine beside the Gm2 half, dummies off on the rail, and the Cf
+       MIM at 1.8 um.
+     - Stretch row ``band_high_stretch`` on the extracted chain at every
+       corner and crossing; the loop nodes' capacitances printed by the cell's
+       ``caps`` bench.
    * - H5
      - One via2 cut carries the Gm2 tail's 2 mA, 4.2 times the kit's 90 C
        limit per cut.
      - serious
-     - Pending: via arrays sized for 125 C and a current-density check of the
-       layout script.
-     - Pending row ``drawn_cell_current_density``.
+     - Via arrays and strap widths sized for each branch at 1.8 times tt and
+       the kit's limits taken to 125 C.
+     - ``make current-density`` in the tests (``layout/current_density.py``
+       with the cell's table of branch currents); fault
+       ``via_array_dropped``.
    * - H6
      - Every diffusion edge finger of the drawn pairs belongs to one side, so
        the kit's length-of-diffusion model gives 4 to 6 mV of offset that no
        extracted run carries.
      - serious
-     - Pending: dummy gates on shared diffusion at both ends of every matched
-       island.
-     - Pending row ``drawn_cell_diffusion_ends``.
+     - A dummy finger on the same diffusion ends every matched island, an off
+       device with its outer strip on the rail, listed in the schematic.
+     - The layout script's test that both halves of every matched pair see
+       the same diffusion distances; LVS with the dummies.
    * - H7
      - The drawn halves differ: ``xa`` 57.0 against ``xb`` 52.9 fF, and some
        couplings twentyfold.
      - moderate
-     - Pending: mirrored spines, common-mode nets on the axis.
-     - Pending row ``drawn_cell_balance``.
+     - The B half drawn as the mirror image of the A half, common-mode nets
+       on the axis or as mirrored pairs, partner tracks never adjacent.
+     - Own row ``pair_balance`` of the gain cell's configuration (each pair
+       within 5%); fault ``partners_on_own_lanes``.
    * - H8
      - Cc sized to Cgd buys 9 to 10% of band, and ``neutral`` compares two
        cells that their Cc barely moves.
      - serious
-     - Pending: Cc sized to cancel most of the input capacitance, and the band
-       each cell's neutralization buys printed.
-     - Pending row ``neutralization_band``.
+     - Cc at 3.7 times Cgd (39.6 fF at tt), switched out below code 16 by the
+       code's top bit, because it peaked the low codes.
+     - ``neutral_band`` with stretch rows of the band bought (aim 20%),
+       the plain chain's and the change for 3 fF more; the scaled-Cc rows.
    * - H9
      - A 2 ns shot between clock edges is lost: 8 of 12 phases started no
        sequence.
