@@ -28,7 +28,10 @@ layout: gds
 	signoff extract signoff/input_stage.toml input_stage
 	mkdir -p build/merged
 	python3 layout/merge_fingers.py build/extracted/gain_cell.spice build/merged/gain_cell.spice circuit/gain_cell.spice
-	python3 layout/merge_fingers.py build/extracted/input_stage.spice build/merged/input_stage.spice circuit/input_stage.spice
+	# the extraction names the ladder's nodes in lower case, so the finger check reads a
+	# lower-case copy of the schematic
+	tr 'A-Z' 'a-z' < circuit/input_stage.spice > build/merged/input_stage.schematic.spice
+	python3 layout/merge_fingers.py build/extracted/input_stage.spice build/merged/input_stage.spice build/merged/input_stage.schematic.spice
 
 # each drawn block's straps and via arrays against the kit's current limits at 125 C
 current-density: gds

@@ -64,16 +64,20 @@ def contacts(start, stop, size, pitch, margin):
     return [grid(first + k * pitch) for k in range(count)]
 
 
-def island(row, kind, width, length, strips, gates, base=0.6, dummy=None, strap=0.23, lean="right"):
+def island(row, kind, width, length, strips, gates, base=0.6, dummy=None, strap=0.23, lean="right",
+           outer=None):
     """Fingers on one diffusion at the row's cursor; kind is n, nlvt, p or plvt. With dummy (the
     net of their gates), one dummy finger ends the diffusion at each side, shorted to the end
     strip's net, so that the outer fingers of a matched island see the same diffusion beyond
     them as the inner ones; the schematic carries each dummy as a device with its drain and
-    source on that net. strip is the width of each strip's met1, wider for a strip that carries
+    source on that net. With outer as well, each dummy's outer strip goes to that net instead
+    (the rail, with dummy on it too), which makes the dummy an off device with its drain on the
+    end strip's net. strip is the width of each strip's met1, wider for a strip that carries
     more than the kit's current per um. Two single-finger runs of different gates side by side
     at L=0.15 put their bars and contacts too close; give such a device two fingers."""
     if dummy is not None:
-        strips = [strips[0]] + list(strips) + [strips[-1]]
+        ends = (strips[0], strips[-1]) if outer is None else (outer, outer)
+        strips = [ends[0]] + list(strips) + [ends[1]]
         gates = [dummy] + list(gates) + [dummy]
     x0 = row.cursor
     pitch = length + LICON + 2 * GAP

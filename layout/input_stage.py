@@ -46,10 +46,10 @@ def amps(row, start, per_finger, strips):
         row.current[start + index] = beside * per_finger
 
 
-def fingers(row, kind, width, length, strips, gates, per_finger=0.0, dummy=None, strip=0.23):
+def fingers(row, kind, width, length, strips, gates, per_finger=0.0, dummy=None, strip=0.23, outer=None):
     start = len(row.terminals)
     x0 = row.cursor
-    island(row, kind, width, length, strips, gates, dummy=dummy, strap=strip)
+    island(row, kind, width, length, strips, gates, dummy=dummy, strap=strip, outer=outer)
     offset = 1 if dummy is not None else 0
     amps(row, start + offset, per_finger, strips)
     pitch = length + 0.17 + 0.16
@@ -101,12 +101,12 @@ def draw_element(row, element):
         row.current[len(row.terminals) - 1] = values.get("current", 0.0)
     else:
         fingers(row, *values["device"], values["strips"], values["gates"], values.get("per_finger", 0.0),
-                values.get("dummy"), values.get("strip", 0.23))
+                values.get("dummy"), values.get("strip", 0.23), values.get("outer"))
 
 
-def fet(device, strips, gates, per_finger=0.0, dummy=None, strip=0.23):
+def fet(device, strips, gates, per_finger=0.0, dummy=None, strip=0.23, outer=None):
     return "fet", {"device": device, "strips": strips, "gates": gates, "per_finger": per_finger,
-                   "dummy": dummy, "strip": strip}
+                   "dummy": dummy, "strip": strip, "outer": outer}
 
 
 def res(bottom, top, length, width=5.73, current=0.0):
@@ -223,7 +223,7 @@ def tail_row():
     strips, gates = units("ABBA" * 3 + "CDDC", "vss", sides)
     left = fet(tail, strips, gates, finger, dummy="vss")
     draw_element(row, left)
-    draw_element(row, fet(("n", 4, 0.5), ["vss", "ib"], ["ib"], 0.025 * SCALE, dummy="vss"))
+    draw_element(row, fet(("n", 4, 0.5), ["vss", "ib"], ["ib"], 0.025 * SCALE, dummy="vss", outer="vss"))
     row.axis = None
     draw_element(row, flip(left))
     diffs = [s for s in row.shapes if s[0] == "diff"]
@@ -284,10 +284,10 @@ def load_row():
 def build():
     pair = ("nlvt", 6, 0.15)
     finger = 1.2 * SCALE / 15
-    four = fet(pair, ["sa", "outn", "sa", "outn", "sa"], ["inp"] * 4, finger, "vss", 0.32)
-    seven_b = fet(pair, ["sb", "outp"] * 4, ["inn"] * 7, finger, "vss", 0.32)
-    two = fet(pair, ["xa", "outn", "xa"], ["auxp"] * 2, finger, "vss", 0.32)
-    three_b = fet(pair, ["xb", "outp", "xb", "outp"], ["auxn"] * 3, finger, "vss", 0.32)
+    four = fet(pair, ["sa", "outn", "sa", "outn", "sa"], ["inp"] * 4, finger, "vss", 0.32, "vss")
+    seven_b = fet(pair, ["sb", "outp"] * 4, ["inn"] * 7, finger, "vss", 0.32, "vss")
+    two = fet(pair, ["xa", "outn", "xa"], ["auxp"] * 2, finger, "vss", 0.32, "vss")
+    three_b = fet(pair, ["xb", "outp", "xb", "outp"], ["auxn"] * 3, finger, "vss", 0.32, "vss")
     # the main ladder's rows on both sides of the switches, the tails and the pair above them
     # so that sa and sb stay short; the auxiliary ladder carries only the slow correction
     short, long, narrow = ladder_rows()
