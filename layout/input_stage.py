@@ -30,6 +30,7 @@ PARTNER.update({"Xa4_1": "Xb4_1", "Xa5_1": "Xb5_1", "Xa5_2": "Xb5_2"})
 PARTNER.update({b: a for a, b in list(PARTNER.items())})
 SIDE_A = {"outn", "sa", "xa", "inp", "auxp", "Xfa"} | {n for n in PARTNER if n.startswith(("Ma", "Xa"))}
 POWER = ("vss", "vdd")
+SOURCES = ("sa", "sb")
 PORTS = ["inp", "inn", "outp", "outn", "b2", "b3", "b4", "auxp", "auxn", "ib", "vdd", "vss"]
 
 
@@ -284,10 +285,10 @@ def load_row():
 def build():
     pair = ("nlvt", 6, 0.15)
     finger = 1.2 * SCALE / 15
-    four = fet(pair, ["sa", "outn", "sa", "outn", "sa"], ["inp"] * 4, finger, "vss", 0.32, "vss")
-    seven_b = fet(pair, ["sb", "outp"] * 4, ["inn"] * 7, finger, "vss", 0.32, "vss")
-    two = fet(pair, ["xa", "outn", "xa"], ["auxp"] * 2, finger, "vss", 0.32, "vss")
-    three_b = fet(pair, ["xb", "outp", "xb", "outp"], ["auxn"] * 3, finger, "vss", 0.32, "vss")
+    four = fet(pair, ["sa", "outn", "sa", "outn", "sa"], ["inp"] * 4, finger, "vss", 0.285, "vss")
+    seven_b = fet(pair, ["sb", "outp"] * 4, ["inn"] * 7, finger, "vss", 0.285, "vss")
+    two = fet(pair, ["xa", "outn", "xa"], ["auxp"] * 2, finger, "vss", 0.285, "vss")
+    three_b = fet(pair, ["xb", "outp", "xb", "outp"], ["auxn"] * 3, finger, "vss", 0.285, "vss")
     # the main ladder's rows on both sides of the switches, the tails and the pair above them
     # so that sa and sb stay short; the auxiliary ladder carries only the slow correction
     short, long, narrow = ladder_rows()
@@ -315,9 +316,14 @@ def via1_rows(current, width):
     return math.ceil(cuts_needed(current, "via1") / columns)
 
 
-def order(nets):
+def order(nets, direction="up"):
     """A side first, common nets in the middle, B side last in the same order as A, so that
-    the stubs of each side cross the same kinds of track."""
+    the stubs of each side cross the same kinds of track. The sources sa and sb take the two
+    tracks next to the row, because every femtofarad on them bypasses the degeneration."""
+    near = [n for n in SOURCES if n in nets]
+    if near:
+        rest = order(set(nets) - set(near), direction) if set(nets) - set(near) else []
+        return near + rest if direction == "up" else rest + near
     names = sorted({n if n in SIDE_A else mirror(n) for n in nets if n in PARTNER})
     first = [n for n in names if n in nets]
     last = [mirror(n) for n in names if mirror(n) in nets]
@@ -352,7 +358,7 @@ def channel(below, above, sizes):
             if way == direction:
                 nets.setdefault(net, []).append((x, y, width, row.current.get(index, 0.0), row))
         placed = set()
-        for net in order(set(nets)):
+        for net in order(set(nets), direction):
             stubs = nets.get(net, []) if net not in placed else []
             placed.add(net)
             current = sum(s[3] for s in stubs)
