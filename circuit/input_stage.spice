@@ -5,11 +5,13 @@
 * split tails, 64x the reference per side
 * Each load carries 1.6 mA whatever the code or the correction, 1.2 mA from the input half and
 * 0.4 mA from the auxiliary half, so cell 1's input common mode does not move.
-XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTA sa ib vss vss sky130_fd_pr__nfet_01v8 W=192 L=0.5 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 ; 1.2 mA
-XMTB sb ib vss vss sky130_fd_pr__nfet_01v8 W=192 L=0.5 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
-XMTXA xa ib vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 0.4 mA
-XMTXB xb ib vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* The tails are short (L=0.25 at the same W/L) because their drains sit on sa and sb, where
+* every femtofarad bypasses the degeneration and lifts the low codes' gain above a few hundred MHz.
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA sa ib vss vss sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 ; 1.2 mA
+XMTB sb ib vss vss sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+XMTXA xa ib vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 0.4 mA
+XMTXB xb ib vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * input pair
 * W=90 at 1.2 mA keeps gm near 15 mS at ss_hot for the noise row (4.7 nV/rtHz there); lvt leaves
@@ -139,10 +141,10 @@ XDX4 xb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 
 XDX5 xb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDX6 xb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XDX7 outp vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDT0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDT1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDT2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDT3 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDB0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDB1 ib vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDT0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDT1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDT2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDT3 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDB0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDB1 ib vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends input_stage

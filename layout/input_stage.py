@@ -215,16 +215,16 @@ def ladder_rows():
 
 
 def tail_row():
-    """Tails in units of two 8 um fingers on a shared vss strip, A B B A and XA XB XB XA in each
+    """Tails in units of two 4 um fingers on a shared vss strip, A B B A and XA XB XB XA in each
     half, the halves mirrored about the reference diode."""
-    tail = ("n", 8, 0.5)
+    tail = ("n", 4, 0.25)
     finger = 1.2 * SCALE / 24
     sides = {"A": ("sa", "ib"), "B": ("sb", "ib"), "C": ("xa", "ib"), "D": ("xb", "ib")}
     row = new_row("tails")
     strips, gates = units("ABBA" * 3 + "CDDC", "vss", sides)
     left = fet(tail, strips, gates, finger, dummy="vss")
     draw_element(row, left)
-    draw_element(row, fet(("n", 4, 0.5), ["vss", "ib"], ["ib"], 0.025 * SCALE, dummy="vss", outer="vss"))
+    draw_element(row, fet(("n", 2, 0.25), ["vss", "ib"], ["ib"], 0.025 * SCALE, dummy="vss", outer="vss"))
     row.axis = None
     draw_element(row, flip(left))
     diffs = [s for s in row.shapes if s[0] == "diff"]
