@@ -59,7 +59,7 @@ XRM4A0 Ma3 Ma4 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
 XRM4B0 Mb3 Mb4 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
 XRM5A0 Ma4 Mc vss sky130_fd_pr__res_high_po w=5.73 l=5.43
 XRM5B0 Mb4 Mc vss sky130_fd_pr__res_high_po w=5.73 l=5.43
-XSM0 sa sw0 sb vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+XSM0 sa sw0 sb vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XSM1 Ma1 sw1 Mb1 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XSM2 Ma2 sw2 Mb2 vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XSM3 Ma3 sw3 Mb3 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16

@@ -177,7 +177,7 @@ def switch_row():
     for element in left:
         draw_element(row, element)
     middle = row.cursor
-    draw_element(row, fet(("nlvt", 8.0, 0.15), ["sa", "sb"] * 5 + ["sa"], ["sw0"] * 10))
+    draw_element(row, fet(("nlvt", 8.0, 0.15), ["sa", "sb"] * 3, ["sw0"] * 5))
     row.axis = (middle + row.cursor - 0.7) / 2
     for element in right:
         draw_element(row, element)
