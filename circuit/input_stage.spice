@@ -84,6 +84,16 @@ XSX2 Xa2 sw2 Xb2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58
 XSX3 Xa3 sw3 Xb3 vss sky130_fd_pr__nfet_01v8_lvt W=1.33 L=0.15 nf=1 ad=0.386 as=0.386 pd=3.24 ps=3.24
 XSX4 Xa4 sw4 Xb4 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* output pole of the low codes
+* Below code 8 (sw4 open) the switch joins two MIM capacitors across the outputs. The drawn
+* capacitance on sa, sb and the ladder's nodes makes a zero with the ladder near 1 GHz at these
+* codes, and the pole that the capacitors add at the outputs cancels most of it. The switch
+* sits between the bottom plates, so an open switch leaves only the plates' own capacitance in
+* series on outn and outp.
+XCPA outn cpa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCPB outp cpb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XSP cpa sw4n cpb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * switch decode
 * sw0 closed from code 24, sw1 from 20, sw2 from 16, sw3 from 12, sw4 from 8
 XI4N b4n b4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

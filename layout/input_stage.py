@@ -23,12 +23,12 @@ BRANCHES = {
     "supply (vdd, vss)": 3.225,
 }
 
-PARTNER = {"outn": "outp", "sa": "sb", "xa": "xb", "inp": "inn", "auxp": "auxn", "Xfa": "Xfb"}
+PARTNER = {"outn": "outp", "sa": "sb", "xa": "xb", "inp": "inn", "auxp": "auxn", "Xfa": "Xfb", "cpa": "cpb"}
 PARTNER.update({f"Ma{k}": f"Mb{k}" for k in range(1, 5)})
 PARTNER.update({f"Xa{k}": f"Xb{k}" for k in range(1, 5)})
 PARTNER.update({"Xa4_1": "Xb4_1", "Xa5_1": "Xb5_1", "Xa5_2": "Xb5_2"})
 PARTNER.update({b: a for a, b in list(PARTNER.items())})
-SIDE_A = {"outn", "sa", "xa", "inp", "auxp", "Xfa"} | {n for n in PARTNER if n.startswith(("Ma", "Xa"))}
+SIDE_A = {"outn", "sa", "xa", "inp", "auxp", "Xfa", "cpa"} | {n for n in PARTNER if n.startswith(("Ma", "Xa"))}
 POWER = ("vss", "vdd")
 SOURCES = ("sa", "sb")
 PORTS = ["inp", "inn", "outp", "outn", "b2", "b3", "b4", "auxp", "auxn", "ib", "vdd", "vss"]
@@ -234,6 +234,15 @@ def tail_row():
     return row
 
 
+def output_switch_row():
+    """The switch between the bottom plates of the output capacitors, on the axis."""
+    row = new_row("output_switch")
+    draw_element(row, fet(("nlvt", 2.0, 0.15), ["cpa", "cpb"], ["sw4n"]))
+    row.axis = (row.cursor - 0.7) / 2
+    tap_stripes(row, "p", "vss")
+    return row
+
+
 def pair_row(name, left, gap_index, a_gate, b_gate):
     """A common-centroid pair: the left half's islands, then their mirror image. One gap of the
     left half (gap_index, or None for the gap on the axis) is widened until both sides share one
@@ -296,6 +305,7 @@ def build():
     rows.append(pair_row("pair", [four, seven_b, four], 2, "inp", "inn"))
     rows.append(pair_row("auxiliary", [two, three_b], None, "auxp", "auxn"))
     rows.append(load_row())
+    rows.append(output_switch_row())
     return rows
 
 
@@ -595,6 +605,8 @@ def draw(cell, rows, channels, height):
     if shortfall:
         raise SystemExit("current limits not met: " + ", ".join(shortfall))
 
+    output_capacitors(cell, channels[-1], spine_of)
+
     # port labels on their spines, the supplies on the left ones
     for net in PORTS:
         spine = min(spine_of[net], key=lambda s: s.x)
@@ -603,6 +615,47 @@ def draw(cell, rows, channels, height):
         cell.text("met3_label", net, spine.x, y)
         cell.text("met3_pin", net, spine.x, y)
     return spines
+
+
+CAPACITOR = 10.0  # side of each output capacitor (um)
+CAPACITOR_X = 14.0  # inner edge of each capacitor from the axis
+
+
+def output_capacitors(cell, tracks, spine_of):
+    """The two MIM capacitors of the low codes' output pole, in the switch row's channel and
+    mirrored about the axis. Each bottom plate has a tab on the end of its switch track, which
+    is carried out to it; each top plate runs on met4 to its output's spine."""
+    level = {t.net: t for t in tracks}
+    for side, bottom_net, top_net in ((-1, "cpa", "outn"), (1, "cpb", "outp")):
+        track = level[bottom_net]
+        inner = side * CAPACITOR_X
+        outer = side * (CAPACITOR_X + CAPACITOR)
+        x0, x1 = sorted((inner, outer))
+        y0 = track.y - track.width / 2 - 0.6
+        y1 = y0 + CAPACITOR
+        cell.box("capm", x0, y0, x1, y1)
+        cell.box("met3", x0 - 0.14, y0 - 0.14, x1 + 0.14, y1 + 0.14)
+        for x in contacts(x0, x1, 0.2, 0.4, 0.34):
+            for y in contacts(y0, y1, 0.2, 0.4, 0.34):
+                cell.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        cell.box("met4", x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
+
+        # bottom plate on the track's end, by a tab clear of the capacitor, since no via2 may
+        # sit under it
+        reach = track.x1 if side < 0 else track.x2
+        tab = inner - side * 1.6
+        cell.box("met3", inner, track.y - 0.3, tab, track.y + 0.3)
+        cell.box("met2", reach, track.y - track.width / 2, inner - side * 0.2, track.y + track.width / 2)
+        left, right = sorted((inner - side * 0.4, tab + side * 0.3))
+        via_array(cell, "via2", left, track.y - track.width / 2, right, track.y + track.width / 2, 0.2, 0.4, 0.065)
+
+        # top plate to the output's spine, near its upper end
+        spine = min(spine_of[top_net], key=lambda q: abs(q.x))
+        middle = (y0 + y1) / 2
+        cell.box("met4", spine.x - 0.4, middle - 0.25, inner + side * 0.7, middle + 0.25)
+        landing = spine.top - 0.6
+        cell.box("met4", spine.x - 0.4, landing - 0.4, spine.x + 0.4, middle + 0.25)
+        via_array(cell, "via3", spine.x - 0.4, landing - 0.4, spine.x + 0.4, landing + 0.4, 0.2, 0.4, 0.1)
 
 
 def drawn():
