@@ -631,7 +631,7 @@ def output_capacitors(cell, tracks, spine_of):
         inner = side * CAPACITOR_X
         outer = side * (CAPACITOR_X + CAPACITOR)
         x0, x1 = sorted((inner, outer))
-        y0 = track.y - track.width / 2 - 0.6
+        y0 = min(level[n].y - level[n].width / 2 for n in ("cpa", "cpb")) - 0.6
         y1 = y0 + CAPACITOR
         cell.box("capm", x0, y0, x1, y1)
         cell.box("met3", x0 - 0.14, y0 - 0.14, x1 + 0.14, y1 + 0.14)

@@ -1,11 +1,17 @@
 """Matching, diffusion ends and current sizing of layout/input_stage.py."""
 
+import re
 import sys
 import unittest
+from collections import Counter
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import devices  # noqa: E402
 import input_stage  # noqa: E402
+
+SCHEMATIC = ROOT / "circuit" / "input_stage.spice"
 
 
 def rows_by_name():
@@ -58,6 +64,85 @@ class Pairs(unittest.TestCase):
         lone = input_stage.fet(pair, ["sa", "outn", "sa"], ["inp"] * 2, 0.1, "vss", 0.32)
         with self.assertRaises(SystemExit):
             input_stage.pair_row("lone", [lone, lone], 1, "inp", "inn")
+
+
+class Dummies(unittest.TestCase):
+    def test_default_dummy_is_shorted_and_outer_goes_to_the_rail(self):
+        for outer, ends in ((None, ("d", "s")), ("vss", ("vss", "vss"))):
+            row = devices.Row("one")
+            devices.island(row, "n", 1.0, 0.15, ["d", "g1", "s"], ["a", "b"], dummy="vss", outer=outer)
+            first, last = row.fingers[0], row.fingers[-1]
+            self.assertEqual((first[0], first[1], first[2]), ("vss", ends[0], "d"), msg=outer)
+            self.assertEqual((last[0], last[1], last[2]), ("vss", "s", ends[1]), msg=outer)
+
+    def test_matched_islands_end_in_off_dummies(self):
+        rows = rows_by_name()
+        for name in ("pair", "auxiliary"):
+            dummies = [f for f in rows[name].fingers if f[0] == "vss"]
+            self.assertTrue(dummies, msg=name)
+            for gate, left, right, *_ in dummies:
+                self.assertEqual(sorted((left == "vss", right == "vss")), [False, True], msg=f"{name} {left} {right}")
+
+    def test_schematic_carries_the_drawn_dummies(self):
+        rows = rows_by_name()
+        drawn = Counter()
+        for name in ("pair", "auxiliary"):
+            for gate, left, right, *_ in rows[name].fingers:
+                if gate == "vss":
+                    drawn[left if right == "vss" else right] += 1
+        wanted = Counter()
+        for line in SCHEMATIC.read_text().splitlines():
+            match = re.match(r"XD[PX]\d+ (\S+) (\S+) (\S+) (\S+) ", line)
+            if match:
+                drain, gate, source, bulk = match.groups()
+                self.assertEqual((gate, source, bulk), ("vss", "vss", "vss"), msg=line)
+                wanted[drain] += 1
+        self.assertEqual(drawn, wanted)
+
+
+class Sources(unittest.TestCase):
+    def test_sources_take_the_tracks_next_to_the_row(self):
+        nets = {"outn", "outp", "sa", "sb", "xa", "xb", "vss"}
+        self.assertEqual(input_stage.order(nets, "up")[:2], ["sa", "sb"])
+        self.assertEqual(input_stage.order(nets, "down")[-2:], ["sa", "sb"])
+        self.assertEqual(input_stage.order({"outn", "outp", "vss"}, "up"), ["outn", "vss", "outp"])
+
+    def test_source_tracks_in_every_channel(self):
+        rows = input_stage.build()
+        channels, _ = input_stage.assemble(rows)
+        for index, tracks in enumerate(channels):
+            for zone in ("up", "down"):
+                nets = [t.net for t in tracks if t.zone in (zone, "shield")]
+                signal = [t.net for t in tracks if t.zone == zone]
+                if "sa" not in signal:
+                    continue
+                near = nets[:3] if zone == "up" else nets[-3:]
+                self.assertEqual(near, ["sa", "vss", "sb"], msg=f"channel {index} {zone}: {nets}")
+
+
+class OutputCapacitors(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cell = input_stage.drawn()
+        layout = cell.layout
+        cls.capm = [s.bbox() for s in cell.top.shapes(layout.layer(89, 44)).each()]
+        cls.via2 = [s.bbox() for s in cell.top.shapes(layout.layer(69, 44)).each()]
+
+    def test_two_mirrored_capacitors_of_the_schematic_size(self):
+        sizes = re.findall(r"^XCP[AB] \S+ \S+ sky130_fd_pr__cap_mim_m3_1 w=(\S+) l=(\S+)", SCHEMATIC.read_text(), re.M)
+        self.assertEqual(len(sizes), 2)
+        self.assertEqual(len(self.capm), 2)
+        left, right = sorted(self.capm, key=lambda b: b.left)
+        self.assertEqual((left.left, left.right), (-right.right, -right.left))
+        self.assertEqual((left.bottom, left.top), (right.bottom, right.top))
+        for (w, l), box in zip(sizes, (left, right)):
+            self.assertAlmostEqual(box.width() / 1000, float(w), places=3)
+            self.assertAlmostEqual(box.height() / 1000, float(l), places=3)
+
+    def test_no_via2_near_a_capacitor(self):
+        for cap in self.capm:
+            keep = cap.enlarged(100, 100)
+            self.assertFalse([v for v in self.via2 if v.overlaps(keep)], msg=str(cap))
 
 
 class Currents(unittest.TestCase):
