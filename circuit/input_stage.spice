@@ -39,10 +39,12 @@ XRLB4 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 * Switch k shorts the ladder at rung k, so the outermost closed switch sets the degeneration and
 * each opened switch takes about 4.3 dB. No DC current flows in the ladder, so switching moves no
 * bias point. The rung lengths were trimmed on the chain at tt for steps of 4.28, 4.29, 4.25,
-* 4.54 and 3.45 dB; three and two parallel units in the first rungs keep their length above the
-* kit's minimum. Switch widths fall with the rung's resistance so each on-resistance stays under
-* a tenth of its rung. Keep the switches small: their junctions, with the tails', bypass the ladder above a
-* few hundred MHz and lift the low codes' peaking.
+* 4.54 and 3.45 dB with SM0 at W=80; three and two parallel units in the first rungs keep their
+* length above the kit's minimum. Switch widths fall with the rung's resistance. Keep the switches
+* small: their junctions and strips, with the tails', bypass the ladder above a few hundred MHz and
+* lift the low codes' peaking. For that reason SM0 is only as wide as SM1. Its on-resistance
+* (24 ohm at tt) is then a third of rung 1 (78 ohm across both sides), and the step at code 24
+* is about 0.5 dB smaller than it was trimmed for.
 XRM1A0 sa Ma1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
 XRM1B0 sb Mb1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
 XRM1A1 sa Ma1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
