@@ -39,12 +39,12 @@ XRLB4 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 * Switch k shorts the ladder at rung k, so the outermost closed switch sets the degeneration and
 * each opened switch takes about 4.3 dB. No DC current flows in the ladder, so switching moves no
 * bias point. The rung lengths were trimmed on the chain at tt for steps of 4.28, 4.29, 4.25,
-* 4.54 and 3.45 dB with SM0 at W=80; three and two parallel units in the first rungs keep their
-* length above the kit's minimum. Switch widths fall with the rung's resistance. Keep the switches
-* small: their junctions and strips, with the tails', bypass the ladder above a few hundred MHz and
-* lift the low codes' peaking. For that reason SM0 is only as wide as SM1. Its on-resistance
-* (24 ohm at tt) is then a third of rung 1 (78 ohm across both sides), and the step at code 24
-* is about 0.5 dB smaller than it was trimmed for.
+* 4.54 and 3.45 dB; three and two parallel units in the first rungs keep their length above the
+* kit's minimum. Switch widths fall with the rung's resistance (SM0 at 12 ohm is a sixth of rung 1,
+* 78 ohm across both sides, at tt). Keep the switches small: their junctions and strips, with the
+* tails', bypass the ladder above a few hundred MHz and lift the low codes' peaking. SM0 was tried
+* at half its width, which cut that peaking but took 0.5 dB off the step at code 24 and let the
+* step fall below zero under mismatch.
 XRM1A0 sa Ma1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
 XRM1B0 sb Mb1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
 XRM1A1 sa Ma1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
@@ -61,7 +61,7 @@ XRM4A0 Ma3 Ma4 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
 XRM4B0 Mb3 Mb4 vss sky130_fd_pr__res_high_po w=5.73 l=2.95
 XRM5A0 Ma4 Mc vss sky130_fd_pr__res_high_po w=5.73 l=5.43
 XRM5B0 Mb4 Mc vss sky130_fd_pr__res_high_po w=5.73 l=5.43
-XSM0 sa sw0 sb vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
+XSM0 sa sw0 sb vss sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 XSM1 Ma1 sw1 Mb1 vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
 XSM2 Ma2 sw2 Mb2 vss sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XSM3 Ma3 sw3 Mb3 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -92,8 +92,8 @@ XSX4 Xa4 sw4 Xb4 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29
 * codes, and the pole that the capacitors add at the outputs cancels most of it. The switch
 * sits between the bottom plates, so an open switch leaves only the plates' own capacitance in
 * series on outn and outp.
-XCPA outn cpa sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCPB outp cpb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCPA outn cpa sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCPB outp cpb sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XSP cpa sw4n cpb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * switch decode

@@ -177,7 +177,7 @@ def switch_row():
     for element in left:
         draw_element(row, element)
     middle = row.cursor
-    draw_element(row, fet(("nlvt", 8.0, 0.15), ["sa", "sb"] * 3, ["sw0"] * 5))
+    draw_element(row, fet(("nlvt", 8.0, 0.15), ["sa", "sb"] * 5 + ["sa"], ["sw0"] * 10))
     row.axis = (middle + row.cursor - 0.7) / 2
     for element in right:
         draw_element(row, element)
@@ -617,7 +617,7 @@ def draw(cell, rows, channels, height):
     return spines
 
 
-CAPACITOR = 10.0  # side of each output capacitor (um)
+CAPACITOR = 11.0  # side of each output capacitor (um)
 CAPACITOR_X = 14.0  # inner edge of each capacitor from the axis
 
 
