@@ -5,11 +5,13 @@
 * split tails, 64x the reference per side
 * Each load carries 1.6 mA whatever the code or the correction, 1.2 mA from the input half and
 * 0.4 mA from the auxiliary half, so cell 1's input common mode does not move.
-XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTA sa ib vss vss sky130_fd_pr__nfet_01v8 W=192 L=0.5 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54 ; 1.2 mA
-XMTB sb ib vss vss sky130_fd_pr__nfet_01v8 W=192 L=0.5 nf=24 ad=27.84 as=30.16 pd=198.96 ps=215.54
-XMTXA xa ib vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 ; 0.4 mA
-XMTXB xb ib vss vss sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* The tails are short (L=0.25 at the same W/L) because their drains sit on sa and sb, where
+* every femtofarad bypasses the degeneration and lifts the low codes' gain above a few hundred MHz.
+XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTA sa ib vss vss sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54 ; 1.2 mA
+XMTB sb ib vss vss sky130_fd_pr__nfet_01v8 W=96 L=0.25 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+XMTXA xa ib vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 0.4 mA
+XMTXB xb ib vss vss sky130_fd_pr__nfet_01v8 W=32 L=0.25 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * input pair
 * W=90 at 1.2 mA keeps gm near 15 mS at ss_hot for the noise row (4.7 nV/rtHz there); lvt leaves
@@ -38,9 +40,11 @@ XRLB4 vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=3.2
 * each opened switch takes about 4.3 dB. No DC current flows in the ladder, so switching moves no
 * bias point. The rung lengths were trimmed on the chain at tt for steps of 4.28, 4.29, 4.25,
 * 4.54 and 3.45 dB; three and two parallel units in the first rungs keep their length above the
-* kit's minimum. Switch widths fall with the rung's resistance so each on-resistance stays under
-* a tenth of its rung. Keep the switches small: their junctions, with the tails', bypass the ladder above a
-* few hundred MHz and lift the low codes' peaking.
+* kit's minimum. Switch widths fall with the rung's resistance (SM0 at 12 ohm is a sixth of rung 1,
+* 78 ohm across both sides, at tt). Keep the switches small: their junctions and strips, with the
+* tails', bypass the ladder above a few hundred MHz and lift the low codes' peaking. SM0 was tried
+* at half its width, which cut that peaking but took 0.5 dB off the step at code 24 and let the
+* step fall below zero under mismatch.
 XRM1A0 sa Ma1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
 XRM1B0 sb Mb1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
 XRM1A1 sa Ma1 vss sky130_fd_pr__res_high_po w=5.73 l=0.78
@@ -82,6 +86,16 @@ XSX2 Xa2 sw2 Xb2 vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58
 XSX3 Xa3 sw3 Xb3 vss sky130_fd_pr__nfet_01v8_lvt W=1.33 L=0.15 nf=1 ad=0.386 as=0.386 pd=3.24 ps=3.24
 XSX4 Xa4 sw4 Xb4 vss sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* output pole of the low codes
+* Below code 8 (sw4 open) the switch joins two MIM capacitors across the outputs. The drawn
+* capacitance on sa, sb and the ladder's nodes makes a zero with the ladder near 1 GHz at these
+* codes, and the pole that the capacitors add at the outputs cancels most of it. The switch
+* sits between the bottom plates, so an open switch leaves only the plates' own capacitance in
+* series on outn and outp.
+XCPA outn cpa sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XCPB outp cpb sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+XSP cpa sw4n cpb vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * switch decode
 * sw0 closed from code 24, sw1 from 20, sw2 from 16, sw3 from 12, sw4 from 8
 XI4N b4n b4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -118,31 +132,31 @@ XD4N sw4 sw4n vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XD4P sw4 sw4n vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 
-* dummy fingers ending the matched islands, drain and source on the end strip's net
-XDP0 sa vss sa vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP1 sa vss sa vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP2 sa vss sa vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP3 sa vss sa vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP4 sa vss sa vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP5 outn vss outn vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP6 sb vss sb vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP7 sb vss sb vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP8 sb vss sb vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP9 sb vss sb vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP10 sb vss sb vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDP11 outp vss outp vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDX0 xa vss xa vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDX1 xa vss xa vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDX2 xa vss xa vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDX3 outn vss outn vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDX4 xb vss xb vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDX5 xb vss xb vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDX6 xb vss xb vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDX7 outp vss outp vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XDT0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDT1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDT2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDT3 vss vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDB0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDB1 ib vss ib vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dummy fingers ending the matched islands, off devices with the drain on the end strip's net
+XDP0 sa vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP1 sa vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP2 sa vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP3 sa vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP4 sa vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP5 outn vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP6 sb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP7 sb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP8 sb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP9 sb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP10 sb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDP11 outp vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDX0 xa vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDX1 xa vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDX2 xa vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDX3 outn vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDX4 xb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDX5 xb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDX6 xb vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDX7 outp vss vss vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XDT0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDT1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDT2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDT3 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDB0 vss vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDB1 ib vss vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends input_stage

@@ -23,13 +23,14 @@ BRANCHES = {
     "supply (vdd, vss)": 3.225,
 }
 
-PARTNER = {"outn": "outp", "sa": "sb", "xa": "xb", "inp": "inn", "auxp": "auxn", "Xfa": "Xfb"}
+PARTNER = {"outn": "outp", "sa": "sb", "xa": "xb", "inp": "inn", "auxp": "auxn", "Xfa": "Xfb", "cpa": "cpb"}
 PARTNER.update({f"Ma{k}": f"Mb{k}" for k in range(1, 5)})
 PARTNER.update({f"Xa{k}": f"Xb{k}" for k in range(1, 5)})
 PARTNER.update({"Xa4_1": "Xb4_1", "Xa5_1": "Xb5_1", "Xa5_2": "Xb5_2"})
 PARTNER.update({b: a for a, b in list(PARTNER.items())})
-SIDE_A = {"outn", "sa", "xa", "inp", "auxp", "Xfa"} | {n for n in PARTNER if n.startswith(("Ma", "Xa"))}
+SIDE_A = {"outn", "sa", "xa", "inp", "auxp", "Xfa", "cpa"} | {n for n in PARTNER if n.startswith(("Ma", "Xa"))}
 POWER = ("vss", "vdd")
+SOURCES = ("sa", "sb")
 PORTS = ["inp", "inn", "outp", "outn", "b2", "b3", "b4", "auxp", "auxn", "ib", "vdd", "vss"]
 
 
@@ -46,10 +47,10 @@ def amps(row, start, per_finger, strips):
         row.current[start + index] = beside * per_finger
 
 
-def fingers(row, kind, width, length, strips, gates, per_finger=0.0, dummy=None, strip=0.23):
+def fingers(row, kind, width, length, strips, gates, per_finger=0.0, dummy=None, strip=0.23, outer=None):
     start = len(row.terminals)
     x0 = row.cursor
-    island(row, kind, width, length, strips, gates, dummy=dummy, strap=strip)
+    island(row, kind, width, length, strips, gates, dummy=dummy, strap=strip, outer=outer)
     offset = 1 if dummy is not None else 0
     amps(row, start + offset, per_finger, strips)
     pitch = length + 0.17 + 0.16
@@ -101,12 +102,12 @@ def draw_element(row, element):
         row.current[len(row.terminals) - 1] = values.get("current", 0.0)
     else:
         fingers(row, *values["device"], values["strips"], values["gates"], values.get("per_finger", 0.0),
-                values.get("dummy"), values.get("strip", 0.23))
+                values.get("dummy"), values.get("strip", 0.23), values.get("outer"))
 
 
-def fet(device, strips, gates, per_finger=0.0, dummy=None, strip=0.23):
+def fet(device, strips, gates, per_finger=0.0, dummy=None, strip=0.23, outer=None):
     return "fet", {"device": device, "strips": strips, "gates": gates, "per_finger": per_finger,
-                   "dummy": dummy, "strip": strip}
+                   "dummy": dummy, "strip": strip, "outer": outer}
 
 
 def res(bottom, top, length, width=5.73, current=0.0):
@@ -214,21 +215,30 @@ def ladder_rows():
 
 
 def tail_row():
-    """Tails in units of two 8 um fingers on a shared vss strip, A B B A and XA XB XB XA in each
+    """Tails in units of two 4 um fingers on a shared vss strip, A B B A and XA XB XB XA in each
     half, the halves mirrored about the reference diode."""
-    tail = ("n", 8, 0.5)
+    tail = ("n", 4, 0.25)
     finger = 1.2 * SCALE / 24
     sides = {"A": ("sa", "ib"), "B": ("sb", "ib"), "C": ("xa", "ib"), "D": ("xb", "ib")}
     row = new_row("tails")
     strips, gates = units("ABBA" * 3 + "CDDC", "vss", sides)
     left = fet(tail, strips, gates, finger, dummy="vss")
     draw_element(row, left)
-    draw_element(row, fet(("n", 4, 0.5), ["vss", "ib"], ["ib"], 0.025 * SCALE, dummy="vss"))
+    draw_element(row, fet(("n", 2, 0.25), ["vss", "ib"], ["ib"], 0.025 * SCALE, dummy="vss", outer="vss"))
     row.axis = None
     draw_element(row, flip(left))
     diffs = [s for s in row.shapes if s[0] == "diff"]
     middle = diffs[1]
     row.axis = (middle[1] + middle[3]) / 2
+    tap_stripes(row, "p", "vss")
+    return row
+
+
+def output_switch_row():
+    """The switch between the bottom plates of the output capacitors, on the axis."""
+    row = new_row("output_switch")
+    draw_element(row, fet(("nlvt", 2.0, 0.15), ["cpa", "cpb"], ["sw4n"]))
+    row.axis = (row.cursor - 0.7) / 2
     tap_stripes(row, "p", "vss")
     return row
 
@@ -284,10 +294,10 @@ def load_row():
 def build():
     pair = ("nlvt", 6, 0.15)
     finger = 1.2 * SCALE / 15
-    four = fet(pair, ["sa", "outn", "sa", "outn", "sa"], ["inp"] * 4, finger, "vss", 0.32)
-    seven_b = fet(pair, ["sb", "outp"] * 4, ["inn"] * 7, finger, "vss", 0.32)
-    two = fet(pair, ["xa", "outn", "xa"], ["auxp"] * 2, finger, "vss", 0.32)
-    three_b = fet(pair, ["xb", "outp", "xb", "outp"], ["auxn"] * 3, finger, "vss", 0.32)
+    four = fet(pair, ["sa", "outn", "sa", "outn", "sa"], ["inp"] * 4, finger, "vss", 0.285, "vss")
+    seven_b = fet(pair, ["sb", "outp"] * 4, ["inn"] * 7, finger, "vss", 0.285, "vss")
+    two = fet(pair, ["xa", "outn", "xa"], ["auxp"] * 2, finger, "vss", 0.285, "vss")
+    three_b = fet(pair, ["xb", "outp", "xb", "outp"], ["auxn"] * 3, finger, "vss", 0.285, "vss")
     # the main ladder's rows on both sides of the switches, the tails and the pair above them
     # so that sa and sb stay short; the auxiliary ladder carries only the slow correction
     short, long, narrow = ladder_rows()
@@ -295,6 +305,7 @@ def build():
     rows.append(pair_row("pair", [four, seven_b, four], 2, "inp", "inn"))
     rows.append(pair_row("auxiliary", [two, three_b], None, "auxp", "auxn"))
     rows.append(load_row())
+    rows.append(output_switch_row())
     return rows
 
 
@@ -315,9 +326,14 @@ def via1_rows(current, width):
     return math.ceil(cuts_needed(current, "via1") / columns)
 
 
-def order(nets):
+def order(nets, direction="up"):
     """A side first, common nets in the middle, B side last in the same order as A, so that
-    the stubs of each side cross the same kinds of track."""
+    the stubs of each side cross the same kinds of track. The sources sa and sb take the two
+    tracks next to the row, because every femtofarad on them bypasses the degeneration."""
+    near = [n for n in SOURCES if n in nets]
+    if near:
+        rest = order(set(nets) - set(near), direction) if set(nets) - set(near) else []
+        return near + rest if direction == "up" else rest + near
     names = sorted({n if n in SIDE_A else mirror(n) for n in nets if n in PARTNER})
     first = [n for n in names if n in nets]
     last = [mirror(n) for n in names if mirror(n) in nets]
@@ -352,7 +368,7 @@ def channel(below, above, sizes):
             if way == direction:
                 nets.setdefault(net, []).append((x, y, width, row.current.get(index, 0.0), row))
         placed = set()
-        for net in order(set(nets)):
+        for net in order(set(nets), direction):
             stubs = nets.get(net, []) if net not in placed else []
             placed.add(net)
             current = sum(s[3] for s in stubs)
@@ -589,6 +605,8 @@ def draw(cell, rows, channels, height):
     if shortfall:
         raise SystemExit("current limits not met: " + ", ".join(shortfall))
 
+    output_capacitors(cell, channels[-1], spine_of)
+
     # port labels on their spines, the supplies on the left ones
     for net in PORTS:
         spine = min(spine_of[net], key=lambda s: s.x)
@@ -597,6 +615,47 @@ def draw(cell, rows, channels, height):
         cell.text("met3_label", net, spine.x, y)
         cell.text("met3_pin", net, spine.x, y)
     return spines
+
+
+CAPACITOR = 11.0  # side of each output capacitor (um)
+CAPACITOR_X = 14.0  # inner edge of each capacitor from the axis
+
+
+def output_capacitors(cell, tracks, spine_of):
+    """The two MIM capacitors of the low codes' output pole, in the switch row's channel and
+    mirrored about the axis. Each bottom plate has a tab on the end of its switch track, which
+    is carried out to it; each top plate runs on met4 to its output's spine."""
+    level = {t.net: t for t in tracks}
+    for side, bottom_net, top_net in ((-1, "cpa", "outn"), (1, "cpb", "outp")):
+        track = level[bottom_net]
+        inner = side * CAPACITOR_X
+        outer = side * (CAPACITOR_X + CAPACITOR)
+        x0, x1 = sorted((inner, outer))
+        y0 = min(level[n].y - level[n].width / 2 for n in ("cpa", "cpb")) - 0.6
+        y1 = y0 + CAPACITOR
+        cell.box("capm", x0, y0, x1, y1)
+        cell.box("met3", x0 - 0.14, y0 - 0.14, x1 + 0.14, y1 + 0.14)
+        for x in contacts(x0, x1, 0.2, 0.4, 0.34):
+            for y in contacts(y0, y1, 0.2, 0.4, 0.34):
+                cell.box("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        cell.box("met4", x0 + 0.195, y0 + 0.195, x1 - 0.195, y1 - 0.195)
+
+        # bottom plate on the track's end, by a tab clear of the capacitor, since no via2 may
+        # sit under it
+        reach = track.x1 if side < 0 else track.x2
+        tab = inner - side * 1.6
+        cell.box("met3", inner, track.y - 0.3, tab, track.y + 0.3)
+        cell.box("met2", reach, track.y - track.width / 2, inner - side * 0.2, track.y + track.width / 2)
+        left, right = sorted((inner - side * 0.4, tab + side * 0.3))
+        via_array(cell, "via2", left, track.y - track.width / 2, right, track.y + track.width / 2, 0.2, 0.4, 0.065)
+
+        # top plate to the output's spine, near its upper end
+        spine = min(spine_of[top_net], key=lambda q: abs(q.x))
+        middle = (y0 + y1) / 2
+        cell.box("met4", spine.x - 0.4, middle - 0.25, inner + side * 0.7, middle + 0.25)
+        landing = spine.top - 0.6
+        cell.box("met4", spine.x - 0.4, landing - 0.4, spine.x + 0.4, middle + 0.25)
+        via_array(cell, "via3", spine.x - 0.4, landing - 0.4, spine.x + 0.4, landing + 0.4, 0.2, 0.4, 0.1)
 
 
 def drawn():
