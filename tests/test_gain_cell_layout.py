@@ -56,9 +56,10 @@ class DiffusionEnds(unittest.TestCase):
                 islands[(finger[5], finger[6])].append(finger)
             for fingers in islands.values():
                 fingers.sort(key=lambda finger: finger[3])
-                for end in (fingers[0], fingers[-1]):
-                    self.assertEqual(end[1], end[2], f"{row.name}: an island ends in a working finger")
-                    self.assertIn(end[0], ("vss", "vdd"), f"{row.name}: an end dummy's gate is off the rail")
+                # an end dummy is off: its gate and its outer strip on the rail
+                for end, outer in ((fingers[0], fingers[0][1]), (fingers[-1], fingers[-1][2])):
+                    self.assertIn(end[0], ("vss", "vdd"), f"{row.name}: an island ends in a working finger")
+                    self.assertEqual(outer, end[0], f"{row.name}: an end dummy's outer strip is off the rail")
 
     def test_a_moved_finger_is_seen(self):
         rows = gain_cell.build()
