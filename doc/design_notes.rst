@@ -681,6 +681,68 @@ Degeneration bypassed in the drawn input stage
    shorts the degeneration, and the chain's peaking rose from 0.91 to 4.75 dB at
    tt (codes 0 to 7). See "Input stage on its extraction" for the fix.
 
+Input stage on its extraction
+-----------------------------
+
+With the first drawing of the input stage in the chain, the peaking of codes 0 to 7
+rose to 4.1 to 4.7 dB (``ac`` at tt, 4.75 dB worst). Every node of the ladder
+carries capacitance that bypasses the ladder beyond it, and the drawn sources carried
+about 150 fF. The ``front`` bench gives the stage's top-code band and, at code 0, its
+gain at 1 GHz over its gain at 100 MHz (the rise; 3.30 dB on the schematic). The
+chain runs below used the redrawn gain cell of the time and the schematics of the
+other blocks.
+
+.. list-table:: Attempts on the drawn input stage (tt)
+   :header-rows: 1
+
+   * - Change
+     - Stage band (MHz)
+     - Rise at code 0 (dB)
+     - Chain peaking (dB)
+   * - first drawing
+     - 2481
+     - 7.43
+     - 4.75
+   * - dummies off on the rail
+     - 2759
+     - 6.17
+     - 3.26
+   * - ``sa``, ``sb`` tracks next to their rows, pair strips at the width their
+       current needs
+     - 2781
+     - 5.86
+     - 3.00
+   * - tails at L=0.25 and half the width (same W/L)
+     - 2795
+     - 4.17
+     - 1.71
+   * - widest switch at half its width
+     - 2794
+     - 3.59
+     - 1.33 (1.51 at ss_cold)
+   * - with a pole switched across the outputs below code 8
+     - 2660
+     - 2.11
+     - 0.70
+   * - widest switch back at W=80, the pole's MIMs at 11 um (kept)
+     - 2659
+     - 2.32
+     - 0.85
+
+The half-width switch was undone because ``front_step_mismatch`` failed with it: the
+step at code 24 fell to -0.02 dB at tt and -0.46 dB at ss_cold in 3 of 60 samples. The
+pole is two 11 um MIMs joined across the outputs by an lvt switch (W=2) that the
+decode's ``sw4n`` closes below code 8, where every degeneration switch is open. With
+the switch open about 7 fF stays on each output, which costs about 5% of the stage's
+band. The shorter tails have a lower output resistance and a 4% lower mirror current,
+and the range fell by about 0.8 dB at tt (32.92 to 32.09 dB). Their saturation margin
+is 0.27 V at tt, 0.19 V at ss_hot and 0.11 V at ss_hot_rlow.
+
+The stage's own band stays under the budget's 3 GHz at five corners (2155 MHz at
+ss_hot, ``front_band``). The outputs carry about 86 fF of wiring, and removing it on a
+copy of the tt netlist gave 3788 MHz, so the fix is a floorplan that takes the loads'
+channel away, for example the auxiliary pair in the pair's row.
+
 Aims that no row judges
 -----------------------
 

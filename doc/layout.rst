@@ -139,4 +139,17 @@ Input stage
 .. image:: input_stage_layout.png
    :width: 200px
 
-See "Input stage on its extraction" in the design notes for what its drawing cost.
+The stage is 77.0 um by 200.4 um. The input pair and the auxiliary pair are
+common-centroid with a dummy at each island's end, the loads are interdigitated, the
+two ladders' halves are mirrored with their switches on the axis, and the sources
+``sa`` and ``sb`` take the tracks next to their rows with a ``vss`` shield between
+them. A top row holds the switch of the low codes' pole with its two MIMs mirrored
+beside it.
+
+The drawn sources first carried about 150 fF against the schematic's 4 fF, which
+bypassed the degeneration and peaked the low codes by up to 4.75 dB in the chain.
+Shorter tails, dummies on the rail and a pole switched across the outputs below code
+8 brought the chain back to 0.85 dB at tt. The stage's own band on the extraction is
+2155 to 3365 MHz over the corners, against the budget's 3 GHz (``front_band``, on the
+pending list), and 4274 MHz at tt on the first schematic. The design notes, "Input
+stage on its extraction", give each attempt.
