@@ -2,7 +2,7 @@
 
 .subckt input_stage inp inn outp outn b2 b3 b4 auxp auxn ib vdd vss
 
-* split tails, 64x the reference per side
+* split tails, 48x the reference per side
 * Each load carries 1.6 mA whatever the code or the correction, 1.2 mA from the input half and
 * 0.4 mA from the auxiliary half, so cell 1's input common mode does not move.
 * The tails are short (L=0.25 at the same W/L) because their drains sit on sa and sb, where
