@@ -16,8 +16,9 @@ from measure import Unusable, column, fundamental, interpolate, read_table  # no
 CORNERS = ["tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot", "ss_hot_rlow", "ff_cold_rhigh"]
 
 # Benches that run the chain on the cell's schematic; every other chain bench runs the
-# drawn cell's extracted netlist in all three places.
-SCHEMATIC_BENCHES = {"ac_cc", "pulse_cc", "neutral", "stability"}
+# extracted netlists of the drawn blocks (the three cells, the input stage and the buffer).
+SCHEMATIC_BENCHES = {"ac_cc", "pulse_cc", "neutral", "neutral_band", "stability"}
+EXTRACTED = "extracted blocks"
 LOGIC_BENCHES = {"logic": "RTL, Icarus", "flow": "stock flow, sky130hd"}
 
 
@@ -25,10 +26,10 @@ def netlist_of(bench):
     if bench in LOGIC_BENCHES:
         return LOGIC_BENCHES[bench]
     if bench == "model":
-        return "model against extracted cell"
+        return f"model against {EXTRACTED}"
     if bench in SCHEMATIC_BENCHES:
         return "schematic"
-    return "extracted cell"
+    return EXTRACTED
 
 
 # rows and their limits
@@ -185,7 +186,7 @@ def save(fig, path):
 
 
 def plot_gain_law(plt, law, path):
-    fig, axis = figure(plt, "Gain at 100 MHz per code (ac, extracted cell)")
+    fig, axis = figure(plt, "Gain at 100 MHz per code (ac, extracted blocks)")
     for corner in CORNERS:
         axis.plot(range(32), law[corner], marker=".", linewidth=1, label=corner)
     axis.set_xlabel("code")
@@ -195,7 +196,7 @@ def plot_gain_law(plt, law, path):
 
 
 def plot_response(plt, runs, path, codes=(0, 7, 15, 23, 31)):
-    fig, axis = figure(plt, "Frequency response at tt (ac, extracted cell)")
+    fig, axis = figure(plt, "Frequency response at tt (ac, extracted blocks)")
     for code in codes:
         name = Path(runs) / "ac" / "tt" / f"ac_c{code}"
         table = read_table(name)
@@ -208,7 +209,7 @@ def plot_response(plt, runs, path, codes=(0, 7, 15, 23, 31)):
 
 
 def plot_noise(plt, runs, path, corners=("tt", "ss_hot")):
-    fig, axis = figure(plt, "Input-referred noise, top code (noise, extracted cell)")
+    fig, axis = figure(plt, "Input-referred noise, top code (noise, extracted blocks)")
     for corner in corners:
         name = Path(runs) / "noise" / corner / "noise_density"
         table = read_table(name)
@@ -237,7 +238,7 @@ def compression_curve(name, frequency=100e6, segment=40e-9, count=15, settle=20e
 
 
 def plot_compression(plt, runs, path, corners=("tt", "ss_cold", "ff_cold")):
-    fig, axis = figure(plt, "Output at 100 MHz, top code (p1db, extracted cell)")
+    fig, axis = figure(plt, "Output at 100 MHz, top code (p1db, extracted blocks)")
     for corner in corners:
         points = compression_curve(Path(runs) / "p1db" / corner / "p1db_c31")
         axis.loglog([2e3 * a for a, _ in points], [2 * b for _, b in points], marker=".", label=corner)
@@ -253,7 +254,7 @@ def plot_compression(plt, runs, path, corners=("tt", "ss_cold", "ff_cold")):
 
 
 def plot_pulse(plt, runs, path, corners=("tt", "ss_hot_rlow", "ff_cold_rhigh")):
-    fig, axis = figure(plt, "1 mV, 2 ns pulse, top code (pulse, extracted cell)")
+    fig, axis = figure(plt, "1 mV, 2 ns pulse, top code (pulse, extracted blocks)")
     for corner in corners:
         name = Path(runs) / "pulse" / corner / "pulse"
         table = read_table(name)
