@@ -33,7 +33,11 @@ The input capacitance of each cell is cancelled by a cross-coupled MIM capacitor
 is driven from the cell's in-phase output through a source follower. Because the
 capacitor works against the whole cell gain rather than the small gain to the input
 device's drain, it need not equal the gate-drain capacitance it cancels, and layout
-parasitics and process spread move it little. A differential-difference amplifier holds
+parasitics and process spread move it little. As built, Cc is 39.6 fF at tt against 10.7
+fF of gate-drain capacitance of a Gm1 device (3.7 times), sized to cancel most of the
+cell's input capacitance at the top code, where it widens the chain's band by 19 to 23%
+over Cc removed. An NMOS switch driven by the code's top bit takes it out below code 16,
+where the cells' gain is too low for the follower to cancel anything. A differential-difference amplifier holds
 each cell's output common mode at that of its own X nodes, so the Rf PMOS carries no DC
 current and a code change moves no bias point.
 
@@ -44,10 +48,10 @@ switched with the main pair's, so the stored correction scales with the front's 
 the loads' current stays fixed. The loop makes the chain a high-pass below about 1 MHz.
 The output buffer is an NMOS follower pair with current sinks, each follower the
 amplifier of a unity-gain Sallen-Key low-pass (pole pair near 1 GHz) that limits the noise
-the chain passes above its band. One gain cell is drawn
-(``layout/gain_cell.py``), and every chain figure below except the rows that scale Cc,
-the neutralization comparison and the loop margins is taken with its extracted netlist in
-all three places.
+the chain passes above its band. The gain cell, the input stage and the output buffer
+are drawn (``layout/``), and every chain figure below except the rows that scale Cc, the
+neutralization benches and the schematic's loop margins is taken with their extracted
+netlists, the cell's in all three places.
 
 .. image:: gain_cell_layout.png
    :width: 40%

@@ -15,8 +15,10 @@ PMOS feedback resistors, driven by a resistor-string DAC that steps back up at e
 front switch. Each gain cell is a Cherry-Hooper stage whose input capacitance is
 cancelled by a cross-coupled capacitor Cc driven from the cell's in-phase output through
 a source follower. The capacitor works against the cell gain rather than the small gain
-to the input device's drain, so it need not equal the gate-drain capacitance it cancels,
-and it is a MIM that layout parasitics disturb little. An offset loop senses the third
+to the input device's drain, so it need not equal the gate-drain capacitance it cancels:
+it is 3.7 times that capacitance, sized to cancel most of the cell's input capacitance at
+the top code, and a MIM that layout parasitics disturb little. The code's top bit switches
+it out below code 16, where the cells' gain is too low for it to cancel anything. An offset loop senses the third
 cell and corrects through an auxiliary pair in the input stage, switched with the front,
 so the correction scales with the front's gain.
 
