@@ -236,3 +236,22 @@ def transistor_row(name, tap, rail, islands):
         island(row, kind, width, length, strips, gates)
     tap_stripes(row, tap, rail)
     return row
+
+
+def pair_strips(pattern, shared, sides):
+    """Strips and gates of two-finger units on one shared strip; sides maps each letter of the
+    pattern to the unit's own strip (drain or source) and gate."""
+    strips, gates = [shared], []
+    for side in pattern:
+        own, gate = sides[side]
+        strips += [own, shared]
+        gates += [gate, gate]
+    return strips, gates
+
+
+def write(cell, out):
+    """Writes the cell's GDS and prints its size."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    cell.layout.write(str(out))
+    box = cell.top.bbox()
+    print(f"{out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")

@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from devices import Cell, Row, capacitor, island, resistor, resistor_markers, tap_stripes
+from devices import Cell, Row, capacitor, island, pair_strips, resistor, resistor_markers, tap_stripes, write
 
 # Every row is drawn as its A half from the left edge, its common islands on the axis and the
 # B half as the mirror image of the A half with each net swapped for its partner.
@@ -52,16 +52,6 @@ def halves(units):
     no stack of tracks then treats the two alike."""
     return "A" * (units // 2) + "B" * (units // 2)
 
-
-def pair_strips(pattern, shared, sides):
-    """Strips and gates of two-finger units on one shared strip; sides maps A and B to the
-    unit's drain and gate."""
-    strips, gates = [shared], []
-    for side in pattern:
-        drain, gate = sides[side]
-        strips += [drain, shared]
-        gates += [gate, gate]
-    return strips, gates
 
 
 def draw_row(name, rail, tap, half, centre, flip=False):
@@ -518,10 +508,7 @@ def main(arguments):
     capacitors = place_capacitors(width, axis, nets)
     wanted = place_spines(width, axis, nets, capacitors, len(rows))
     assemble(cell, rows, width, axis, nets, wanted, capacitors)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    cell.layout.write(str(out))
-    box = cell.top.bbox()
-    print(f"{out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    write(cell, out)
 
 
 if __name__ == "__main__":

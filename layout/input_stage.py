@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from devices import Cell, Row, contacts, grid, island, resistor, resistor_markers, tap_stripes
+from devices import Cell, Row, contacts, grid, island, pair_strips, resistor, resistor_markers, tap_stripes, write
 
 # Current limits at Tj = 90 C from the kit's technology LEF of the standard cells (mA per cut,
 # mA per um of width), derated to 0.37 of those for Tj = 125 C.
@@ -118,16 +118,6 @@ def gap(width):
     return "gap", {"width": width}
 
 
-def units(pattern, shared, sides):
-    """Strips and gates of two-finger units on one shared strip; sides maps a letter to the
-    unit's drain and gate."""
-    strips, gates = [shared], []
-    for side in pattern:
-        drain, gate = sides[side]
-        strips += [drain, shared]
-        gates += [gate, gate]
-    return strips, gates
-
 
 # Rows, bottom up
 
@@ -221,7 +211,7 @@ def tail_row():
     finger = 1.2 * SCALE / 24
     sides = {"A": ("sa", "ib"), "B": ("sb", "ib"), "C": ("xa", "ib"), "D": ("xb", "ib")}
     row = new_row("tails")
-    strips, gates = units("ABBA" * 3 + "CDDC", "vss", sides)
+    strips, gates = pair_strips("ABBA" * 3 + "CDDC", "vss", sides)
     left = fet(tail, strips, gates, finger, dummy="vss")
     draw_element(row, left)
     draw_element(row, fet(("n", 2, 0.25), ["vss", "ib"], ["ib"], 0.025 * SCALE, dummy="vss", outer="vss"))
@@ -684,10 +674,7 @@ def drawn():
 def main(arguments):
     out = Path(arguments[0] if arguments else "build/gds/input_stage.gds")
     cell = drawn()
-    out.parent.mkdir(parents=True, exist_ok=True)
-    cell.layout.write(str(out))
-    box = cell.top.bbox()
-    print(f"{out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    write(cell, out)
 
 
 if __name__ == "__main__":

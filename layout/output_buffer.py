@@ -4,7 +4,7 @@ import math
 import sys
 from pathlib import Path
 
-from devices import Cell, Row, capacitor, grid, island, resistor, resistor_markers, tap_stripes
+from devices import Cell, Row, capacitor, grid, island, pair_strips, resistor, resistor_markers, tap_stripes, write
 
 # current limits at 125 C: the kit's figures at Tj = 90 C (technology LEF of the standard
 # cells) taken at 0.37 times
@@ -65,15 +65,6 @@ def mirrored(half):
     return half + "".join(swap[side] for side in reversed(half))
 
 
-def units(pattern, shared, sides):
-    """Strips and gates of two-finger units about their own drain or source on a shared strip."""
-    strips, gates = [shared], []
-    for side in pattern:
-        own, gate = sides[side]
-        strips += [own, shared]
-        gates += [gate, gate]
-    return strips, gates
-
 
 def island_width(fingers, length):
     return 0.29 + (fingers + 2) * (length + 0.33)
@@ -120,22 +111,22 @@ def build(currents):
     short = mirrored("ABBAB")
     diode = island_width(1, 0.5)
     row.cursor = -(2 * island_width(20, 0.5) + diode + 1.4) / 2
-    matched_island(row, currents, *sink, *units(short, "vss", sink_sides), "sink", sink_signs)
+    matched_island(row, currents, *sink, *pair_strips(short, "vss", sink_sides), "sink", sink_signs)
     matched_island(row, currents, "n", 4, 0.5, ["vss", "ib"], ["ib"], "diode", {"vss": 1, "ib": -1})
-    matched_island(row, currents, *sink, *units(short, "vss", sink_sides), "sink", sink_signs)
+    matched_island(row, currents, *sink, *pair_strips(short, "vss", sink_sides), "sink", sink_signs)
     rows = [row]
 
     # second sink row: twenty units in one island
     long = mirrored("ABBAABBAAB")
     row = Row("sinks2")
     row.cursor = -island_width(40, 0.5) / 2
-    matched_island(row, currents, *sink, *units(long, "vss", sink_sides), "sink", sink_signs)
+    matched_island(row, currents, *sink, *pair_strips(long, "vss", sink_sides), "sink", sink_signs)
     rows.append(row)
 
     # followers: twenty units on shared drains
     row = Row("followers")
     row.cursor = -island_width(40, 0.25) / 2
-    matched_island(row, currents, "nlvt", 6, 0.25, *units(long, "vdd", {"A": ("outp", "gatea"), "B": ("outn", "gateb")}),
+    matched_island(row, currents, "nlvt", 6, 0.25, *pair_strips(long, "vdd", {"A": ("outp", "gatea"), "B": ("outn", "gateb")}),
                    "follower", {"vdd": -1, "outp": 1, "outn": 1})
     rows.append(row)
 
@@ -355,10 +346,7 @@ def main(arguments):
     rows = build(currents)
     tracks, stubs = assemble(cell, rows, currents)
     draw(cell, rows, tracks, stubs)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    cell.layout.write(str(out))
-    box = cell.top.bbox()
-    print(f"{out}: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    write(cell, out)
 
 
 if __name__ == "__main__":
