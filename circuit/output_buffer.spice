@@ -11,13 +11,14 @@ XMTB outn ib vss vss sky130_fd_pr__nfet_01v8 W=240 L=0.5 nf=40 ad=34.8 as=36.54 
 * Each follower is the amplifier of a unity-gain Sallen-Key low-pass, with its own gate
 * capacitance as the grounded capacitor. It cuts the noise that the chain passes above
 * 1 GHz at the fast, hot crossings while it costs the band at ss_hot only about 16 MHz.
-* The resistors are l=2.2 rather than the 3.2 unit, because the drawn gate's own wiring
+* The resistors are l=2.8 rather than the 3.2 unit, because the drawn gate's own wiring
 * (about 17 fF) adds to that capacitor and took the buffer's edge at ss_hot from 959 to 798 MHz.
-XR1A inp mida vss sky130_fd_pr__res_high_po w=1.41 l=2.2
-XR2A mida gatea vss sky130_fd_pr__res_high_po w=1.41 l=2.2
+* At l=2.2 the chain's output noise reached 122.6 uV at ff_hot and 1.62 V, and 2.5 gave 121.0.
+XR1A inp mida vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+XR2A mida gatea vss sky130_fd_pr__res_high_po w=1.41 l=2.8
 XC1A mida outp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 90 fF puts the pole pair near 1 GHz with Q 0.7 to 0.9, and 0.12 pF peaked the chain at ss_cold by 1.37 dB
-XR1B inn midb vss sky130_fd_pr__res_high_po w=1.41 l=2.2
-XR2B midb gateb vss sky130_fd_pr__res_high_po w=1.41 l=2.2
+XR1B inn midb vss sky130_fd_pr__res_high_po w=1.41 l=2.8
+XR2B midb gateb vss sky130_fd_pr__res_high_po w=1.41 l=2.8
 XC1B midb outn sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * followers

@@ -34,7 +34,7 @@ SPINES = {
     "gatea": [-2.0], "gateb": [2.0], "mida": [-3.1], "midb": [3.1],
 }
 PORTS = ["inp", "inn", "outp", "outn", "ib", "vdd", "vss"]
-FILTER_LENGTH = 2.2
+FILTER_LENGTH = 2.8
 
 # tracks of each channel, bottom up; a row's terminals take the nearest level holding their net,
 # and a level that no terminal takes is a shield across the channel. The rows on either side of
