@@ -185,8 +185,9 @@ make test    # the scripts' tests, the layout, then signoff run on every configu
 
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner while designing, and
 `make crossings` runs each block's own bench at the crossings of the ranges. `make layout`
-draws the gain cell into `build/gds/gain_cell.gds` and writes its extracted netlists, and
-`make layout-picture` renders `doc/gain_cell_layout.png`. `make sequencer CORNER=tt`, `make logic`
+draws the gain cell, the input stage and the output buffer into `build/gds/` and writes
+their extracted netlists, `make current-density` holds their straps and via arrays to the
+kit's current limits at 125 C, and `make layout-picture` renders their pictures in `doc/`. `make sequencer CORNER=tt`, `make logic`
 and `make flow` run the sequencer's benches by hand, `make model-params` remakes the model's
 parameter file at tt, and `make datasheet` remakes the datasheet's and the model's tables and plots from the
 last `signoff run` of the chain.
@@ -200,7 +201,7 @@ last `signoff run` of the chain.
 | `rtl/` | the time-gain sequencer |
 | `model/` | the real-number model, its fit from block runs and its bench |
 | `flow/` | the sequencer's stock-flow configuration, constraints and report reader |
-| `layout/` | the gain cell's klayout.db script, the finger merge of its extracted netlist and the picture script |
-| `signoff/` | the configurations of the chain and of the drawn cell, the locked limits (an unchanged copy) and the pending list |
+| `layout/` | a klayout.db script per drawn block over the shared device functions (`devices.py`), the finger merge of their extracted netlists, the current-density check with each block's table of branch currents (`currents/`) and the picture script |
+| `signoff/` | the configurations of the chain and of each drawn block, the locked limits (an unchanged copy) and the pending list |
 | `tests/` | tests of the measurement, fit and report scripts, their own inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet and the model's results tables with their generators, the plots, design review findings, design notes, the layout, the crossings, the model, the sequencer and its co-simulation |
