@@ -39,8 +39,9 @@ Every drawing follows five rules, each held by a figure or a test.
      - Straps and via arrays are sized for each branch at 1.8 times its tt
        current (the chain's supply current at ff_hot over tt) and the kit's limits
        at 90 C taken to 125 C.
-     - ``make current-density`` (``layout/current_density.py`` with a table of
-       branch currents per block); the scripts' own tests
+     - ``make current-density`` on the gain cell (``layout/current_density.py``
+       with its table of branch currents); the input stage's and the buffer's
+       scripts size their straps from their own tables and stop on a shortfall
    * - Diffusion ends
      - Every matched island ends in a dummy finger on its own diffusion, an off
        device whose drain is the end strip and whose gate and outer strip are on

@@ -186,8 +186,9 @@ make test    # the scripts' tests, the layout, then signoff run on every configu
 `make sim BENCH=noise CORNER=ss_hot` runs one bench at one corner while designing, and
 `make crossings` runs each block's own bench at the crossings of the ranges. `make layout`
 draws the gain cell, the input stage and the output buffer into `build/gds/` and writes
-their extracted netlists, `make current-density` holds their straps and via arrays to the
-kit's current limits at 125 C, and `make layout-picture` renders their pictures in `doc/`. `make sequencer CORNER=tt`, `make logic`
+their extracted netlists, `make current-density` holds the gain cell's straps and via
+arrays to the kit's current limits at 125 C (the other two scripts size theirs and stop on a
+shortfall), and `make layout-picture` renders their pictures in `doc/`. `make sequencer CORNER=tt`, `make logic`
 and `make flow` run the sequencer's benches by hand, `make model-params` remakes the model's
 parameter file at tt, and `make datasheet` remakes the datasheet's and the model's tables and plots from the
 last `signoff run` of the chain.
