@@ -130,9 +130,10 @@ wiring of the outputs is 123.3 and 127.0 fF (3.0% apart), of the follower gates
 17.4 and 17.5 fF.
 
 The follower's gate is the filter's grounded capacitor, so the gates' wiring moved
-the filter: the buffer's own band at ss_hot fell from 959 to 798 MHz, and the filter
-resistors went from l=3.2 to l=2.2, which gives 966.6 MHz on the extraction
-(``buffer_band``, at least 800 MHz at every corner).
+the filter: the buffer's own band at ss_hot fell from 959 to 798 MHz. The filter
+resistors went from l=3.2 to l=2.2 (966.6 MHz on the extraction), and then back to
+l=2.8 (about 857 MHz), because the chain's output noise at ff_hot and 1.62 V needed
+the lower filter pole (``buffer_band``, at least 800 MHz at every corner).
 
 Input stage
 -----------
