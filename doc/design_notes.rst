@@ -677,7 +677,7 @@ Drawn gates in the buffer's filter
 Output noise on the drawn chain
    Cause: with the wider band of the redrawn cell and the larger Cc, and the filter
    at l=2.2, the chain's integrated output noise at ff_hot and 1.62 V reached
-   122.6 uV against the row's 120 (``noise``, commit dfedafa). Fix: the filter
+   122.6 uV against the row's 120 (``noise``, commit f0606f7). Fix: the filter
    resistors at l=2.8, 119.3 uV (121.0 at l=2.5). It costs the band at ss_hot 609.4
    and 596.3 MHz at l=2.2 and 2.5 against 583.9 MHz at 2.8, so the 600 MHz stretch
    edge is missed there again.
