@@ -42,22 +42,28 @@ so the correction scales with the front's gain.
 
 ## Results
 
-The whole chain on transistors, its model and its sequencer, from the CI run of
-`signoff run signoff/gain_cell.toml` and `signoff run signoff/vga.toml` on a clean clone of
-commit 9669127 with an empty HOME (`.ci/run` on 8 cores, 28 minutes 35 seconds in all), at
-the five corners of the specification (`tt`, `ss_hot`, `ff_cold`, `ss_cold`, `ff_hot`) and
-at the two crossings of our own (`ss_hot_rlow`: ss, 1.62 V, 125 C, low passives;
-`ff_cold_rhigh`: ff, 1.98 V, -40 C, high passives). Each figure is the worst over the
-corners named. The gain cell is drawn: where the last column says "extracted cell", all
-three cells are its extracted netlist (Magic, capacitance only, fingers merged) and the
-other blocks are schematics with junction areas and estimated wire loads. signoff's report
-calls those rows "on the schematic", because the other blocks are undrawn (see
-`signoff/pending`). Rows marked "own" are the project's, the others the specification's.
+The gain cell, the input stage and the output buffer are now drawn, and the chain's
+benches run their extracted netlists. The closing run of `.ci/run` on a clean clone of
+commit 0947151 (empty HOME, 8 cores) gave, from the benches it had finished when this was
+written:
 
-The drawn cell's configuration ended `SIGNOFF PASS`. The chain's ended `SIGNOFF OPEN`:
-every row of the specification passed at every corner, all five planted faults were
-caught, and the rows of our own that fail are on the pending list, with their reasons,
-below the table.
+| figure | limit | result | bench, corner, netlist |
+| --- | --- | --- | --- |
+| drawn gain cell: DRC (KLayout and Magic), LVS (netgen), its three rows, three planted faults | clean, met, caught | SIGNOFF PASS, 8157 um^2 | `signoff/gain_cell.toml` |
+| drawn output buffer: DRC, LVS and its two rows | clean, met | SIGNOFF PASS, 3082 um^2 | `signoff/output_buffer.toml` |
+| drawn input stage: DRC, LVS and its rows | clean, met | SIGNOFF OPEN (its own band 2140 MHz at ss_hot against 3000, pending), 15437 um^2 | `signoff/input_stage.toml` |
+| pulse gain of the whole chain at the top code | at least 28 dB | 32.3 | `pulse`, ss_hot_rlow (worst of 7), extracted blocks |
+| upper -3 dB edge at the top code | at least 400 MHz | 584 | `ac`, ss_hot (worst of 7), extracted blocks |
+| upper -3 dB edge at the top code | at least 600 MHz (stretch) | 584, missed | `ac`, ss_hot (worst of 7), extracted blocks |
+| worst gain peaking over every code | at most 1.5 dB | 0.637 | `ac`, ss_cold (worst of 7), extracted blocks |
+| top-code gain less bottom-code gain at 100 MHz | at least 30 dB | 30.4 | `ac`, ss_hot_rlow (worst of 7), extracted blocks |
+| output swing at 1 dB gain compression, 100 MHz, top code | at least 0.5 Vppd | 0.836 | `p1db`, ss_cold (worst of 7), extracted blocks |
+| largest output excursion 20 to 60 ns after the pulse, as a share of the pulse peak | at most 5 % | 1.55 | `pulse`, ff_cold (worst of 7), extracted blocks |
+
+The table below is the last complete one, from the CI run of commit 9669127, before the
+blocks were drawn and the neutralization resized; the design notes ("Neutralization sized
+for band", "Failures met in the redrawn blocks", "Input stage on its extraction") give
+the runs since.
 
 | figure | limit | result | bench, corner, netlist |
 | --- | --- | --- | --- |
@@ -146,22 +152,18 @@ below the table.
 | drawn cell: own band in the chain's second place | at least 800 MHz | 954 MHz | `cell`, ss_hot (worst of 7), extracted cell |
 
 Open in `signoff/pending`, each with its best figure and the attempts made: the 600 MHz
-stretch edge (580.8 MHz at ss_hot, 596.6 MHz before the output buffer's noise filter); the
-output 1 dB point at code 0 at ss_cold (0.38 Vppd, where cells 1 and 2 compress at their
-code-0 taps); the range under mismatch at ss_cold (29.4 dB in the worst of 30 samples,
-from the common mode that the Rf devices see against the DAC's copy of `vcm`); the
-saturation margin of the cells' tails at the slow, hot, low-supply crossing and at ff_hot
-with 1.62 V, where the saturated bias core now gives its full constant-gm current to cells
-that were sized on less; the model's 1 dB point at code 0; a tool row on signoff's label of
-the chain rows; and the review findings on the drawn cell and the second channel that wait
-for the blocks to be drawn and the channel to be added. The chain's sign-off took 19.6
-minutes for its rows and 7.7 minutes for its planted faults in that run, and the whole CI
-run 28 min 35 s; a second run on the next commit (documents only) took 30 min 57 s, so
-the 30-minute aim is met only narrowly and stands on the pending list too. The longest
-bench is the real-number model's (about 6 minutes of CPU time a corner, its decks run side
-by side), and its planted fault reruns it at every corner.
+stretch edge at ss_hot (583.9 MHz on the drawn blocks, where the buffer's filter is set for
+the output-noise row); the drawn input stage's own band; the band that the neutralization
+buys at two corners (18.7 and 19.0% on the schematic against the 20% aim); the output 1 dB
+point at code 0 at ss_cold; the range under mismatch at ss_cold; the saturation margin of
+the cells' tails at the slow, hot, low-supply crossing and at ff_hot with 1.62 V; the
+model's 1 dB point at code 0; two tool rows (signoff's label of the chain rows, and its
+extraction of shorted dummies, which the drawn blocks avoid); a limit of our own
+current-density check; the second channel; and the CI run time, since the drawn blocks
+made the chain's sign-off longer than the 30-minute aim.
 
-The datasheet (`doc/datasheet.rst`) gives every row at every corner from that run, the
+The datasheet (`doc/datasheet.rst`) gives every row at every corner from the run of
+9669127, the
 operating ranges (input and output common mode, input offset, bias current and power at
 ff_hot), the gain law per code and the main curves. The layout is described in
 `doc/layout.rst`, the crossings outside CI in `doc/crossings.rst` (`make crossings`, not
