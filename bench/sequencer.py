@@ -303,13 +303,22 @@ def figures(folder, supply):
     result["gain_error_db"] = abs(measure.worst([row[3] for row in rows]))
 
     # Early pulses are printed only: they show how far the DAC has settled, which no row bounds.
+    # A step whose early pulse rides on the code step's own settling cannot be read as a pulse,
+    # and is said so in the log instead of printing a figure.
     early = early_pulse_starts()
-    rows = measure.pulse_gains(time, source, output, steps, early, PULSE_WIDTH, gains, settle=EARLY_SETTLE,
-                               next_pulses=pulses)
-    for number, ((start, _), pulse, row) in enumerate(zip(steps, early, rows)):
-        result[f"early_delay_step{number}_ns"] = 1e9 * (pulse - start)
+    errors = []
+    for number, (step, pulse, later) in enumerate(zip(steps, early, pulses)):
+        result[f"early_delay_step{number}_ns"] = 1e9 * (pulse - step[0])
+        try:
+            row = measure.pulse_gains(time, source, output, [step], [pulse], PULSE_WIDTH, gains,
+                                      settle=EARLY_SETTLE, next_pulses=[later])[0]
+        except Unusable as error:
+            print(f"sequencer: early pulse of step {number} (code {step[1]}) not read: {error}", file=sys.stderr)
+            continue
         result[f"early_gain_error_step{number}_db"] = row[3]
-    result["early_gain_error_db"] = abs(measure.worst([row[3] for row in rows]))
+        errors.append(row[3])
+    if errors:
+        result["early_gain_error_db"] = abs(measure.worst(errors))
 
     time, source, output, changes = transient_table(folder, "sequencer_offset", supply)
     steps = ramp_steps(changes, "sequencer_offset")

@@ -1635,6 +1635,20 @@ Benches that could not measure in the CI run
 Run time of the sign-off
 ------------------------
 
+Since the input stage and the buffer are drawn, the chain's benches run three extracted
+blocks, and in the closing clean-clone run on commit 0947151 they ran about twice as long
+as before. That run did not end within this work: after 57 minutes the chain's rows were
+still running, one deck of the model bench at tt and at ss_cold had passed the bench's own
+600 s limit, and the sequencer's run at tt had used its 15 minutes. signoff's ``patience``
+is therefore 2 in ``signoff/vga.toml``, which doubles every tool's time-out, and the model
+bench allows a deck 1800 s. Neither moves a limit of any row. The same run showed that two
+of the sequencer's early pulses (2 to 10 ns after a step, printed only) cannot be read as
+pulses at ss_hot. The pulse after the steps to codes 3 and 11 rides on the settling of
+the input stage's switched output pole, which those steps switch in and out. The bench now
+says so in its log for such a step and prints the other steps' early figures. None of these
+changes has been through a whole run yet.
+
+
 The CI run of the built front end took 94 minutes and failed, because the
 planted fault ``buffer_on_second_cell`` had not finished after 60 minutes. A
 fault run reruns its row's bench at every corner of that row, one corner after

@@ -20,7 +20,9 @@ from measure import (Unusable, column, fundamental, p1db_figures, printed_value,
 from netlist import pick, subcircuits  # noqa: E402
 import fit_model  # noqa: E402
 
-SPICE_TIMEOUT = 600
+# The blocks' decks carry the extracted input stage, cells and buffer, and under the CI's
+# load of seven corners side by side one took over 600 s.
+SPICE_TIMEOUT = 1800
 
 # The block and chain decks of one stage are independent, so they run side by side, each
 # ngspice on one thread, the longest first; the codes of blocks_ac are split over several
