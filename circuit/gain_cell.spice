@@ -100,7 +100,8 @@ XMPB outp cmi vdd vdd sky130_fd_pr__pfet_01v8_lvt W=96 L=0.5 nf=8 ad=13.92 as=17
 * Every matched island ends in a dummy finger on its own diffusion, so that its outer fingers
 * see the same diffusion beyond them as its inner ones. Each dummy is an off device on that
 * diffusion, its drain on the end strip's net and its gate and outer strip on the rail, and is
-* listed here so that LVS matches the layout. Dummies with both strips on the end net were
+* listed here so that LVS matches the layout; each takes its island's finger width and length.
+* Dummies with both strips on the end net were
 * dropped: the extraction gave each such dummy its node's whole diffusion on top of the other
 * devices' shares (22 um2 more on outn).
 XDT1 ib vss vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.29 ps=8.29

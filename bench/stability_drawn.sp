@@ -1,4 +1,4 @@
-* stability_extracted: loop gain of each drawn cell's CMFB over the codes and of the offset loop at the top code, on the extracted netlist
+* stability_drawn: loop gain of each drawn cell's CMFB over the codes and of the offset loop at the top code, on the extracted netlist
 
 .include ../circuit/vga.spice
 .include drive.inc
