@@ -15,6 +15,8 @@ def subcircuits(text):
     for line in lines:
         words = line.split()
         if words and words[0].lower() == ".subckt":
+            if current:
+                raise Unusable(f"subcircuit {current} has no .ends before {words[1]} begins")
             current = words[1]
             blocks[current] = [line]
         elif current:

@@ -99,9 +99,9 @@ def offset_chain(blocks, offset):
 
 def write_netlists(folder):
     chain = subcircuits((ROOT / "circuit/vga.spice").read_text())
-    text = pick(chain, ["vga", "vga_core"], "circuit/vga.spice")
+    text = pick(chain, ["vga", "vga_core", "vga_control"], "circuit/vga.spice")
     text += offset_chain(chain, OFFSET)
-    (folder / "sequencer_chain.spice").write_text("* vga and vga_core from circuit/vga.spice, and vga_offset\n" + text)
+    (folder / "sequencer_chain.spice").write_text("* vga, vga_core and vga_control from circuit/vga.spice, and vga_offset\n" + text)
     if not CELLS.is_file():
         raise BenchError(f"{CELLS}: no such file")
     cells = subcircuits(CELLS.read_text())

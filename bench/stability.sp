@@ -36,20 +36,20 @@ op
 * saturation margin |vds| - |vdsat| of every amplifier device, tail, sink and current source
 * of the chain; the DAC's own devices follow below as dac_sat_margin_mv
 let sat_margin_mv = 1e9
-foreach device xdut.xc1.xcell.xmda1 xdut.xc1.xcell.xmda2 xdut.xc1.xcell.xmdb1 xdut.xc1.xcell.xmdb2 xdut.xc1.xcell.xmtda xdut.xc1.xcell.xmtdb xdut.xc1.xcell.xmt1 xdut.xc1.xcell.xmt2 xdut.xc1.xcell.xmtfa xdut.xc1.xcell.xmtfb xdut.xc2.xcell.xmda1 xdut.xc2.xcell.xmda2 xdut.xc2.xcell.xmdb1 xdut.xc2.xcell.xmdb2 xdut.xc2.xcell.xmtda xdut.xc2.xcell.xmtdb xdut.xc2.xcell.xmt1 xdut.xc2.xcell.xmt2 xdut.xc2.xcell.xmtfa xdut.xc2.xcell.xmtfb xdut.xc3.xcell.xmda1 xdut.xc3.xcell.xmda2 xdut.xc3.xcell.xmdb1 xdut.xc3.xcell.xmdb2 xdut.xc3.xcell.xmtda xdut.xc3.xcell.xmtdb xdut.xc3.xcell.xmt1 xdut.xc3.xcell.xmt2 xdut.xc3.xcell.xmtfa xdut.xc3.xcell.xmtfb xdut.xcore.xin.xmta xdut.xcore.xin.xmtb xdut.xcore.xin.xmtxa xdut.xcore.xin.xmtxb xdut.xcore.xout.xmta xdut.xcore.xout.xmtb xdut.xcore.xbias.xmvs xdut.xcore.xoc.xm1 xdut.xcore.xoc.xm2 xdut.xcore.xoc.xmit xdut.xcore.xoc.xmir xdut.xcore.xbias.xmn1a xdut.xcore.xbias.xmn1b xdut.xcore.xbias.xmn2a xdut.xcore.xbias.xmn2b xdut.xcore.xbias.xmn2c xdut.xcore.xbias.xmn2d xdut.xcore.xbias.xmn2e xdut.xcore.xbias.xmn2f xdut.xcore.xbias.xmn2g xdut.xcore.xbias.xmn2h xdut.xcore.xbias.xmn2i xdut.xcore.xbias.xmn2j xdut.xcore.xbias.xmn2k xdut.xcore.xbias.xmn2l xdut.xcore.xbias.xmn2m xdut.xcore.xbias.xmn2n xdut.xcore.xbias.xmn2o xdut.xcore.xbias.xmn2p
+foreach device xdut.xc1.xcell.xmda1 xdut.xc1.xcell.xmda2 xdut.xc1.xcell.xmdb1 xdut.xc1.xcell.xmdb2 xdut.xc1.xcell.xmtda xdut.xc1.xcell.xmtdb xdut.xc1.xcell.xmt1 xdut.xc1.xcell.xmt2 xdut.xc1.xcell.xmtfa xdut.xc1.xcell.xmtfb xdut.xc2.xcell.xmda1 xdut.xc2.xcell.xmda2 xdut.xc2.xcell.xmdb1 xdut.xc2.xcell.xmdb2 xdut.xc2.xcell.xmtda xdut.xc2.xcell.xmtdb xdut.xc2.xcell.xmt1 xdut.xc2.xcell.xmt2 xdut.xc2.xcell.xmtfa xdut.xc2.xcell.xmtfb xdut.xc3.xcell.xmda1 xdut.xc3.xcell.xmda2 xdut.xc3.xcell.xmdb1 xdut.xc3.xcell.xmdb2 xdut.xc3.xcell.xmtda xdut.xc3.xcell.xmtdb xdut.xc3.xcell.xmt1 xdut.xc3.xcell.xmt2 xdut.xc3.xcell.xmtfa xdut.xc3.xcell.xmtfb xdut.xcore.xin.xcell.xmta xdut.xcore.xin.xcell.xmtb xdut.xcore.xin.xcell.xmtxa xdut.xcore.xin.xcell.xmtxb xdut.xcore.xout.xcell.xmta xdut.xcore.xout.xcell.xmtb xdut.xcore.xctl.xbias.xmvs xdut.xcore.xctl.xoc.xm1 xdut.xcore.xctl.xoc.xm2 xdut.xcore.xctl.xoc.xmit xdut.xcore.xctl.xoc.xmir xdut.xcore.xctl.xbias.xmn1a xdut.xcore.xctl.xbias.xmn1b xdut.xcore.xctl.xbias.xmn2a xdut.xcore.xctl.xbias.xmn2b xdut.xcore.xctl.xbias.xmn2c xdut.xcore.xctl.xbias.xmn2d xdut.xcore.xctl.xbias.xmn2e xdut.xcore.xctl.xbias.xmn2f xdut.xcore.xctl.xbias.xmn2g xdut.xcore.xctl.xbias.xmn2h xdut.xcore.xctl.xbias.xmn2i xdut.xcore.xctl.xbias.xmn2j xdut.xcore.xctl.xbias.xmn2k xdut.xcore.xctl.xbias.xmn2l xdut.xcore.xctl.xbias.xmn2m xdut.xcore.xctl.xbias.xmn2n xdut.xcore.xctl.xbias.xmn2o xdut.xcore.xctl.xbias.xmn2p
   let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
   end
 end
-foreach device xdut.xc1.xcell.xmdl1 xdut.xc1.xcell.xmdl2 xdut.xc1.xcell.xmpa xdut.xc1.xcell.xmpb xdut.xc2.xcell.xmdl1 xdut.xc2.xcell.xmdl2 xdut.xc2.xcell.xmpa xdut.xc2.xcell.xmpb xdut.xc3.xcell.xmdl1 xdut.xc3.xcell.xmdl2 xdut.xc3.xcell.xmpa xdut.xc3.xcell.xmpb xdut.xcore.xoc.xmp1 xdut.xcore.xoc.xmp2 xdut.xcore.xbias.xmo1 xdut.xcore.xbias.xmo2 xdut.xcore.xbias.xmo3 xdut.xcore.xbias.xmo4 xdut.xcore.xbias.xmo5 xdut.xcore.xbias.xmo6 xdut.xcore.xbias.xmo7 xdut.xcore.xbias.xmo8 xdut.xcore.xbias.xmpi xdut.xcore.xbias.xmp1 xdut.xcore.xbias.xmp2 xdut.xcore.xbias.xmpc
+foreach device xdut.xc1.xcell.xmdl1 xdut.xc1.xcell.xmdl2 xdut.xc1.xcell.xmpa xdut.xc1.xcell.xmpb xdut.xc2.xcell.xmdl1 xdut.xc2.xcell.xmdl2 xdut.xc2.xcell.xmpa xdut.xc2.xcell.xmpb xdut.xc3.xcell.xmdl1 xdut.xc3.xcell.xmdl2 xdut.xc3.xcell.xmpa xdut.xc3.xcell.xmpb xdut.xcore.xctl.xoc.xmp1 xdut.xcore.xctl.xoc.xmp2 xdut.xcore.xctl.xbias.xmo1 xdut.xcore.xctl.xbias.xmo2 xdut.xcore.xctl.xbias.xmo3 xdut.xcore.xctl.xbias.xmo4 xdut.xcore.xctl.xbias.xmo5 xdut.xcore.xctl.xbias.xmo6 xdut.xcore.xctl.xbias.xmo7 xdut.xcore.xctl.xbias.xmo8 xdut.xcore.xctl.xbias.xmpi xdut.xcore.xctl.xbias.xmp1 xdut.xcore.xctl.xbias.xmp2 xdut.xcore.xctl.xbias.xmpc
   let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
   end
 end
 * input and auxiliary pairs, core cascodes
-foreach device xdut.xcore.xin.xm1a xdut.xcore.xin.xm1b xdut.xcore.xin.xmxa xdut.xcore.xin.xmxb xdut.xcore.xbias.xmc2a xdut.xcore.xbias.xmc2b xdut.xcore.xbias.xmc2c xdut.xcore.xbias.xmc2d xdut.xcore.xbias.xmcd
+foreach device xdut.xcore.xin.xcell.xm1a xdut.xcore.xin.xcell.xm1b xdut.xcore.xin.xcell.xmxa xdut.xcore.xin.xcell.xmxb xdut.xcore.xctl.xbias.xmc2a xdut.xcore.xctl.xbias.xmc2b xdut.xcore.xctl.xbias.xmc2c xdut.xcore.xctl.xbias.xmc2d xdut.xcore.xctl.xbias.xmcd
   let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
   if margin < sat_margin_mv
     let sat_margin_mv = margin
@@ -59,7 +59,7 @@ print sat_margin_mv
 
 * bias core's M2, held to 100 mV
 let bias_m2_margin_mv = 1e9
-foreach device xdut.xcore.xbias.xmn2a xdut.xcore.xbias.xmn2b xdut.xcore.xbias.xmn2c xdut.xcore.xbias.xmn2d xdut.xcore.xbias.xmn2e xdut.xcore.xbias.xmn2f xdut.xcore.xbias.xmn2g xdut.xcore.xbias.xmn2h xdut.xcore.xbias.xmn2i xdut.xcore.xbias.xmn2j xdut.xcore.xbias.xmn2k xdut.xcore.xbias.xmn2l xdut.xcore.xbias.xmn2m xdut.xcore.xbias.xmn2n xdut.xcore.xbias.xmn2o xdut.xcore.xbias.xmn2p
+foreach device xdut.xcore.xctl.xbias.xmn2a xdut.xcore.xctl.xbias.xmn2b xdut.xcore.xctl.xbias.xmn2c xdut.xcore.xctl.xbias.xmn2d xdut.xcore.xctl.xbias.xmn2e xdut.xcore.xctl.xbias.xmn2f xdut.xcore.xctl.xbias.xmn2g xdut.xcore.xctl.xbias.xmn2h xdut.xcore.xctl.xbias.xmn2i xdut.xcore.xctl.xbias.xmn2j xdut.xcore.xctl.xbias.xmn2k xdut.xcore.xctl.xbias.xmn2l xdut.xcore.xctl.xbias.xmn2m xdut.xcore.xctl.xbias.xmn2n xdut.xcore.xctl.xbias.xmn2o xdut.xcore.xctl.xbias.xmn2p
   let margin = 1000 * (abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
   if margin < bias_m2_margin_mv
     let bias_m2_margin_mv = margin
@@ -134,32 +134,32 @@ alter ibsn ac = 0
 * DAC headroom, vlow above vss and the servo's compared drop, at the top code
 setplot const
 op
-let vlow_margin_mv = 1000 * v(xdut.xcore.xdac.vlow)
-let dac_buffer_offset_mv = 1000 * (v(vcmb) - v(xdut.xcore.vcm))
-let servo_drop_mv = 1000 * (v(vcmb) - v(xdut.xcore.xdac.na))
+let vlow_margin_mv = 1000 * v(xdut.xcore.xctl.xdac.vlow)
+let dac_buffer_offset_mv = 1000 * (v(vcmb) - v(xdut.xcore.xctl.vcm))
+let servo_drop_mv = 1000 * (v(vcmb) - v(xdut.xcore.xctl.xdac.na))
 let overdrive = 0
 foreach device xms1 xms2
-  let overdrive = overdrive + (abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth])) / 2
+  let overdrive = overdrive + (abs(@m.xdut.xcore.xctl.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vgs]) - abs(@m.xdut.xcore.xctl.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vth])) / 2
 end
 let servo_overdrive_ratio = overdrive / (servo_drop_mv / 1000)
 let dac_sat_margin_mv = 1e9
 foreach device xm1 xm2 xmt xma1 xma2 xmts xmth xmsa xmsb xmk xmtp xmtc
-  let margin = 1000 * (abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
+  let margin = 1000 * (abs(@m.xdut.xcore.xctl.xdac.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xcore.xctl.xdac.{$device}.msky130_fd_pr__nfet_01v8[vdsat]))
   if margin < dac_sat_margin_mv
     let dac_sat_margin_mv = margin
   end
 end
 foreach device xml1 xml2 xmo xmla1 xmla2 xmh xmc
-  let margin = 1000 * (abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+  let margin = 1000 * (abs(@m.xdut.xcore.xctl.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xctl.xdac.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
   if margin < dac_sat_margin_mv
     let dac_sat_margin_mv = margin
   end
 end
-let margin = 1000 * (abs(@m.xdut.xcore.xdac.xmip.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xdac.xmip.msky130_fd_pr__pfet_01v8[vdsat]))
+let margin = 1000 * (abs(@m.xdut.xcore.xctl.xdac.xmip.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xcore.xctl.xdac.xmip.msky130_fd_pr__pfet_01v8[vdsat]))
 if margin < dac_sat_margin_mv
   let dac_sat_margin_mv = margin
 end
-let margin = 1000 * (abs(@m.xdut.xcore.xdac.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xdac.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin = 1000 * (abs(@m.xdut.xcore.xctl.xdac.xmf.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xctl.xdac.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 if margin < dac_sat_margin_mv
   let dac_sat_margin_mv = margin
 end

@@ -2,7 +2,8 @@
 
 * Three loops are brought out open and closed by wiring in vga: vcmb to feedback (vcm buffer),
 * hold to follow (code-0 servo) and mirror to sink (vlow driver).
-.subckt gain_dac b0 b1 b2 b3 b4 vcm vctrl ib vcmb feedback hold follow mirror sink vdd vss
+* ccen: the top bit, buffered for the gain cells' Cc switches
+.subckt gain_dac b0 b1 b2 b3 b4 vcm vctrl ccen ib vcmb feedback hold follow mirror sink vdd vss
 
 * bias mirror, 25 uA reference
 XMB ib ib vss vss sky130_fd_pr__nfet_01v8 W=48 L=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; long, so the servo's two sinks match
@@ -154,6 +155,15 @@ XIN4N b4n b4 vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=
 XIN4P b4n b4 vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIT4N b4t b4n vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XIT4P b4t b4n vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* the cells' Cc switches on a buffer of their own
+* Their six gates and wiring, on b4 itself, made the pin carry 142 fF at ss_hot, through which
+* the sequencer bench's kit buffer took over 1 ns to cross at ss_cold; with this buffer the
+* pin carries 36 fF at ss_cold.
+XCE1N ccn b4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, the pin's load
+XCE1P ccn b4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCE2N ccen ccn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sized as the bits' true buffers, for the switches' 100 fF or so
+XCE2P ccen ccn vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * code 31 decode
 * Codes 30 and 31 share the vrep leaf, and code 31 pulls vctrl to vdd instead.

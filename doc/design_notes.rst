@@ -6,7 +6,9 @@ while the chain was built and its corners closed, with its cause and fix.
 Figures are from runs at the corner named, with ``signoff sim`` while the design
 moved and from the last ``signoff run`` for the values it ended at. Until the gain
 cell was drawn they are the schematic's; since then every chain bench except the
-scaled-Cc rows, ``neutral`` and ``stability`` runs the extracted cell.
+scaled-Cc rows, ``neutral``, ``neutral_band`` and ``stability`` runs the extracted
+cells, and since the input stage and the buffer are drawn those benches run every
+block on its schematic.
 
 Schematic conventions
 ---------------------
@@ -1631,6 +1633,50 @@ Benches that could not measure in the CI run
    15 fell by only 0.57 to 0.92 dB there, since the retapered string holds code
    15 on a high tap and the front is degenerated. The sweep now runs two
    segments further, to 779 mV.
+
+Failures met in the first whole run on the drawn blocks
+-------------------------------------------------------
+
+The CI run of the drawn cell, input stage and buffer (commit 2e0533f) ended after
+105 minutes with the chain's sign-off failed. Each failure below is taken from
+what that run printed; the fixes were checked by ``signoff sim`` at the corner
+named.
+
+Saturation margins read by schematic names on extracted blocks
+   Cause: ``stability`` reads the saturation margin of each device by its
+   schematic name, and ran the input stage and the buffer extracted, whose
+   devices Magic names by number; every row of the bench gave no value at every
+   corner. Fix: the input stage and the buffer have schematic wrappers under their
+   own names, as the gain cell had, and ``vga_schematic_open`` runs every block on
+   its schematic through ``vga_core_schematic``. The offset loop, the DAC and the
+   bias moved into ``vga_control``, which both cores share. ``stability`` is
+   therefore a schematic bench, and ``stability_drawn`` reads the loop margins on
+   the extraction. The rows that scale Cc, ``neutral`` and ``neutral_band`` now run
+   the schematic input stage and buffer too.
+
+The top bit too slow at ss_cold
+   Cause: the cells' Cc switches (see "Neutralization sized for band") put six gates on
+   the b4 pin, 142 fF at ss_hot in all, through which the sequencer bench's kit
+   buffer took over 1 ns between a fifth and four fifths of the supply at ss_cold,
+   which the bench reads as no logic level. Fix: the DAC drives ``ccen`` from its
+   own two-inverter buffer; the pin carries 36 fF at ss_cold, and the sequencer at
+   ss_cold meets its three rows (0.176 dB, 8 steps, 0.58 mV).
+
+The ladder fault on a drawn stage
+   Cause: the fault that draws the third rung at the unit's length patched the
+   schematic only, and signoff refused the stage's extraction as not of that
+   schematic. Fix: the patch changes the layout script's rung too, and the fault's
+   build draws and extracts the blocks again.
+
+The model bench killed at ff_cold
+   Cause: with eight decks at once at each of seven corners, 56 ngspice runs of
+   up to 0.5 GB each were alive at once, and one was killed (exit -9). Fix: three
+   decks at once. The bench also keeps each deck's log and tables in
+   ``build/model_cache`` under the hash of the deck's text with every included
+   file's text in place, and takes a deck whose hash it has already run from
+   there. A planted fault in the chain's top level changes the chain's decks and
+   not the blocks', so its rerun takes the block decks (about three quarters of
+   the bench's 1293 s of processor time at tt) from the clean run.
 
 Run time of the sign-off
 ------------------------

@@ -21,7 +21,8 @@ vb1 b1 0 dc {vdd*bit1} pwl(0 {vdd} 5n {vdd} 5.1n 0)
 vb2 b2 0 dc {vdd*bit2} pwl(0 {vdd} 5n {vdd} 5.1n 0)
 vb3 b3 0 dc {vdd*bit3} pwl(0 {vdd} 5n {vdd} 5.1n 0)
 vb4 b4 0 dc {vdd*bit4} pwl(0 {vdd} 5n {vdd} 5.1n 0)
-xdac b0 b1 b2 b3 b4 f_vcm vctrl f_ib_dac vcmb vcmb hold hold mirror mirror vdd 0 gain_dac
+* The DAC's Cc switch gate f_ccen is left open: the cells here take the ideal b4 source.
+xdac b0 b1 b2 b3 b4 f_vcm vctrl f_ccen f_ib_dac vcmb vcmb hold hold mirror mirror vdd 0 gain_dac
 cwctl vctrl 0 40f
 cwf_vcm f_vcm 0 10f
 

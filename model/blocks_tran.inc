@@ -32,7 +32,8 @@ vb1 b1 0 dc {vdd*bit1}
 vb2 b2 0 dc {vdd*bit2}
 vb3 b3 0 dc {vdd*bit3}
 vb4 b4 0 dc {vdd*bit4}
-xdac b0 b1 b2 b3 b4 p_vcm vctrl p_ib_dac vcmb vcmb hold hold mirror mirror vdd 0 gain_dac
+* The DAC's Cc switch gate p_ccen is left open: the cells here take the ideal b4 source.
+xdac b0 b1 b2 b3 b4 p_vcm vctrl p_ccen p_ib_dac vcmb vcmb hold hold mirror mirror vdd 0 gain_dac
 xdf_dac f_ib_dac f_ib_dac 0 0 sky130_fd_pr__nfet_01v8 W=48 L=6 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; the DAC's own diode
 cwctl vctrl 0 40f
 

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Command bench 'model': block runs, the model's parameter file, and the model against the chain."""
 
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -26,9 +28,14 @@ SPICE_TIMEOUT = 1800
 
 # The block and chain decks of one stage are independent, so they run side by side, each
 # ngspice on one thread, the longest first; the codes of blocks_ac are split over several
-# decks for that.
-WORKERS = 8
+# decks for that. An ngspice of the block decks holds up to 0.5 GB, and signoff runs the
+# seven corners at once, so three run at a time: eight made 56 at once, and the CI's machine
+# killed one.
+WORKERS = 3
 AC_DECKS = 8
+
+# the runs of decks already simulated in this build, by the hash of their expanded text
+CACHE = ROOT / "build" / "model_cache"
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -75,18 +82,66 @@ def environment(name):
 
 
 def vga_subcircuits():
-    """vga and vga_core from circuit/vga.spice, without its .include lines."""
+    """vga, vga_core and vga_control from circuit/vga.spice, without its .include lines."""
     path = ROOT / "circuit" / "vga.spice"
-    return pick(subcircuits(path.read_text()), ["vga", "vga_core"], path)
+    return pick(subcircuits(path.read_text()), ["vga", "vga_core", "vga_control"], path)
+
+
+def expanded(path, seen=None):
+    """The text of a deck file with every .include and .lib file's text in its place, read
+    recursively, so that two decks that simulate the same thing give the same text wherever
+    their run folders lie. A file that can't be read stays as its line."""
+    seen = set() if seen is None else seen
+    path = Path(path)
+    if path in seen:
+        return f"* again {path}\n"
+    seen.add(path)
+    parts = []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() in (".include", ".inc", ".lib"):
+            target = Path(words[1].strip("'\""))
+            target = target if target.is_absolute() else path.parent / target
+            if target.is_file():
+                parts.append(f"* {' '.join(words[2:])}\n" + expanded(target, seen))
+                continue
+        parts.append(line + "\n")
+    return "".join(parts)
+
+
+def deck_key(text):
+    """The cache key of a deck's expanded text, with the run's ngspice settings."""
+    return hashlib.sha256((SPICEINIT + text).encode()).hexdigest()
+
+
+def written_tables(text):
+    """The files that the wrdata lines of a deck's expanded text write."""
+    return sorted({line.split()[1] for line in text.splitlines()
+                   if line.split()[:1] == ["wrdata"] and len(line.split()) > 1})
 
 
 def ngspice(folder, name, includes, body):
-    """Write and run one deck; its log, or Unusable for any error."""
+    """Write and run one deck; its log, or Unusable for any error.
+
+    A deck whose expanded text was run before in this build is not run again: its log and its
+    tables are copied from build/model_cache, where every clean run leaves them. A planted
+    fault in the chain's top level leaves the block decks as they were, so their runs are taken
+    from the clean run's cache, and the log says so."""
     deck = folder / f"{name}.sp"
     lines = [f"* {name}: model bench, written by model/model_bench.py"]
     lines += [f".include {path}" for path in includes]
     lines += [body, ".end", ""]
     deck.write_text("\n".join(lines))
+    text = expanded(deck)
+    tables = written_tables(text)
+    cache = CACHE / deck_key(text)
+    if (cache / "log").is_file() and all((cache / table).is_file() for table in tables):
+        for table in tables:
+            shutil.copyfile(cache / table, folder / table)
+        log = (cache / "log").read_text()
+        (folder / f"{name}.log").write_text(log)
+        print(f"{name}: the run of an identical deck taken from {cache.relative_to(ROOT)}", file=sys.stderr)
+        return log
     environment_copy = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment_copy,
@@ -101,6 +156,18 @@ def ngspice(folder, name, includes, body):
            if re.search(r"\berror\b|aborted|too small|singular|no convergence|not found", line, re.IGNORECASE)]
     if bad:
         raise Unusable(f"{name}: {bad[0].strip()}")
+    missing = [table for table in tables if not (folder / table).is_file()]
+    if missing:
+        raise Unusable(f"{name}: ngspice wrote no {missing[0]}")
+    store = cache.with_name(cache.name + f".{os.getpid()}.{name}")
+    store.mkdir(parents=True, exist_ok=True)
+    for table in tables:
+        shutil.copyfile(folder / table, store / table)
+    (store / "log").write_text(log)
+    try:
+        store.rename(cache)
+    except OSError:
+        shutil.rmtree(store, ignore_errors=True)
     return log
 
 
