@@ -7,12 +7,12 @@
 .param code=31 cc_scale=1
 .param cc_used={cc_scale}
 
-* mended chain on the cell's schematic, driven by drive.inc
+* mended chain on the blocks' schematics, driven by drive.inc
 xmended inp inn outp outn b0 b1 b2 b3 b4 ibias vdd 0 vga_schematic
 
 * plain chain, wired as in neutral.sp
-xplain pinp pinn poutp poutn b0 b1 b2 b3 b4 pibias ps0p ps0n ps3p ps3n ps3n ps3p pvctrl pib1 pib2 pib3
-+ pvcmb pvcmb phold phold pmirror pmirror vdd 0 vga_core
+xplain pinp pinn poutp poutn b0 b1 b2 b3 b4 pibias ps0p ps0n ps3p ps3n ps3n ps3p pvctrl pccen pib1 pib2 pib3
++ pvcmb pvcmb phold phold pmirror pmirror vdd 0 vga_core_schematic
 xplain1 ps0p ps0n ps1p ps1n pvctrl pcm1 pcm1 pib1 vdd 0 gain_cell_plain
 xplain2 ps1p ps1n ps2p ps2n pvctrl pcm2 pcm2 pib2 vdd 0 gain_cell_plain
 xplain3 ps2p ps2n ps3p ps3n vdd pcm3 pcm3 pib3 vdd 0 gain_cell_plain

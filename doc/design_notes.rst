@@ -1675,8 +1675,11 @@ The model bench killed at ff_cold
    ``build/model_cache`` under the hash of the deck's text with every included
    file's text in place, and takes a deck whose hash it has already run from
    there. A planted fault in the chain's top level changes the chain's decks and
-   not the blocks', so its rerun takes the block decks (about three quarters of
-   the bench's 1293 s of processor time at tt) from the clean run.
+   not the blocks', so its rerun takes the fifteen block decks from the clean run
+   and runs the chain's four again (the bench took 1293 s of processor time at tt
+   with eight decks at once and 1452 s with three, of which the chain's decks are
+   about 150 s). A second run of the bench at tt on one build took all its decks
+   from the cache and printed the same figures.
 
 Run time of the sign-off
 ------------------------

@@ -18,9 +18,10 @@ a source follower. The capacitor works against the cell gain rather than the sma
 to the input device's drain, so it need not equal the gate-drain capacitance it cancels:
 it is 3.7 times that capacitance, sized to cancel most of the cell's input capacitance at
 the top code, and a MIM that layout parasitics disturb little. The code's top bit switches
-it out below code 16, where the cells' gain is too low for it to cancel anything. An offset loop senses the third
-cell and corrects through an auxiliary pair in the input stage, switched with the front,
-so the correction scales with the front's gain.
+it out below code 16, where the cells' gain is too low for it to cancel anything; the DAC
+buffers that bit to the cells' switches (`ccen`), so that their gates do not load the code
+pin. An offset loop senses the third cell and corrects through an auxiliary pair in the
+input stage, switched with the front, so the correction scales with the front's gain.
 
 ```
                  b4..b2
