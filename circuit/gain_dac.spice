@@ -161,9 +161,9 @@ XIT4P b4t b4n vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd
 * the sequencer bench's kit buffer took over 1 ns to cross at ss_cold; with this buffer the
 * pin carries 36 fF at ss_cold.
 XCE1N ccn b4 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small, the pin's load
-XCE1P ccn b4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCE2N ccen ccn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sized as the bits' true buffers, for the switches' 100 fF or so
-XCE2P ccen ccn vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XCE1P ccn b4 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the NMOS, for like edges, as in every bit inverter here
+XCE2N ccen ccn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as the bits' true buffers, which drive the string's switches
+XCE2P ccen ccn vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the NMOS, for like edges
 
 * code 31 decode
 * Codes 30 and 31 share the vrep leaf, and code 31 pulls vctrl to vdd instead.

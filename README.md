@@ -44,7 +44,9 @@ input stage, switched with the front, so the correction scales with the front's 
 ## Results
 
 The gain cell, the input stage and the output buffer are now drawn, and the chain's
-benches run their extracted netlists. The closing run of `.ci/run` on a clean clone of
+benches run their extracted netlists. A clean-clone run of `.ci/run` on commit 597aa41 had not ended
+after 120 minutes: the sequencer bench at tt and the logic bench ran past their time-outs
+while the model bench's corners ran side by side (`ci_run_time` in `signoff/pending`). The closing run of `.ci/run` on a clean clone of
 commit 0947151 (empty HOME, 8 cores) gave, from the benches it had finished when this was
 written:
 
