@@ -98,9 +98,10 @@ run named in "Results".
      - Range
      - Held by
    * - input common mode
-     - 1.0 to 1.3 V: the top gain moves by at most 0.49 dB against 1.1 V
-       (ss_hot_rlow); below about 1.0 V the input stage's tails leave saturation at the
-       slow, hot corners
+     - 1.0 to 1.3 V: the top gain moves by at most 0.49 dB against 1.1 V at the
+       corners below (ss_hot_rlow). At fast transistors with 1.62 V and 125 C it moves
+       by more than 0.5 dB. Below about 1.0 V the input stage's tails leave saturation
+       at the slow, hot corners
      - own row ``input_common_mode`` (at most 0.5 dB), bench ``common_mode``
    * - output common mode
      - 0.27 V (ss_hot_rlow) to 0.86 V (ff_cold_rhigh),
@@ -173,10 +174,13 @@ Results
 -------
 
 Every figure below comes from one run of ``signoff run signoff/vga.toml`` in CI, on a
-clean clone of commit 9669127 (2026-12-23) with an empty HOME, whose circuits and benches
-this datasheet describes. The run ended ``SIGNOFF OPEN``: every specification row passed
-at every corner, the 600 MHz stretch edge is missed at ss_hot, every planted fault was
-caught, and the rows of our own that miss stand on the pending list ("Open items").
+clean clone of commit 9669127 (2026-12-23) with an empty HOME. The run predates the
+drawing of the input stage and the output buffer and the resizing of Cc. On the shipped
+circuit the smallest steps across the front switches are smaller than this table's, and
+the mended chain's peaking spread over Cc is several times this table's. The run ended
+``SIGNOFF OPEN``: every specification row passed at every corner, the 600 MHz stretch edge
+is missed at ss_hot, every planted fault was caught, and the rows of our own that miss
+stand on the pending list ("Open items").
 Each cell holds the worst value at that corner (over the 30 mismatch samples where the
 row has them). ``make datasheet`` remakes the tables and plots from the last run's folder
 with ``doc/datasheet.py``. The logic and flow rows have no corner, and the table files
@@ -195,9 +199,11 @@ blocks are undrawn (see "Open items").
 Gain law
 --------
 
-The gain at 100 MHz rises with the code at every corner, in steps of 0.6 to 1.3 dB. The
-table holds the ``ac`` bench's gain of each code at tt and the least and greatest over the
-seven corners.
+The gain at 100 MHz rises with the code at every corner, in steps of at most 2 dB. The
+steps across the front switches are the smallest, and least at ss_hot_rlow. Under
+mismatch at ss_hot_rlow the step across a front switch falls below zero on some samples,
+so there the gain is not monotonic on every die. The table holds the ``ac`` bench's gain
+of each code at tt and the least and greatest over the seven corners.
 
 .. image:: plots/gain_law.png
 
@@ -359,8 +365,7 @@ The rows of our own that miss are:
 
 signoff's report calls the chain rows "on the schematic" while the blocks other than the
 gain cell are undrawn, although those rows run the extracted cell; that item is a tool
-row. Only the gain cell is drawn. The input stage, DAC, offset loop, buffer and bias are
-schematics with estimated wire loads. The review findings on the drawn cell (its loops,
-current density, diffusion ends, balance and the neutralization's size) and on the second
-channel's standby are listed as pending too, for the work that draws the blocks and adds
-the channel.
+row. The DAC, offset loop and bias are schematics with estimated wire loads. The review
+findings on the drawn cell (its loops, current density, diffusion ends, balance and the
+neutralization's size) and on the second channel's standby are listed as pending too, for
+the work that draws the blocks and adds the channel.
