@@ -1694,8 +1694,10 @@ bench allows a deck 1800 s. Neither moves a limit of any row. The same run showe
 of the sequencer's early pulses (2 to 10 ns after a step, printed only) cannot be read as
 pulses at ss_hot. The pulse after the steps to codes 3 and 11 rides on the settling of
 the input stage's switched output pole, which those steps switch in and out. The bench now
-says so in its log for such a step and prints the other steps' early figures. None of these
-changes has been through a whole run yet.
+says so in its log for such a step and prints the other steps' early figures. The
+clean-clone run of ``.ci/run`` on commit 6dab68c (empty HOME, 8 cores) passed with
+these changes in 40 minutes, against the 30-minute aim (``ci_run_time``): the chain's rows
+took 1877 s and its planted faults 403 s.
 
 
 The CI run of the built front end took 94 minutes and failed, because the

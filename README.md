@@ -44,16 +44,15 @@ input stage, switched with the front, so the correction scales with the front's 
 ## Results
 
 The gain cell, the input stage and the output buffer are now drawn, and the chain's
-benches run their extracted netlists. A clean-clone run of `.ci/run` on commit 597aa41 had not ended
-after 120 minutes: the sequencer bench at tt and the logic bench ran past their time-outs
-while the model bench's corners ran side by side (`ci_run_time` in `signoff/pending`). The closing run of `.ci/run` on a clean clone of
-commit 0947151 (empty HOME, 8 cores) gave, from the benches it had finished when this was
-written:
+benches run their extracted netlists. The run of `.ci/run` on a clean clone of commit
+6dab68c (empty HOME, 8 cores) passed in 40 minutes, against the 30-minute aim
+(`ci_run_time` in `signoff/pending`). Its chain sign-off ended `SIGNOFF OPEN` with 73 of
+78 rows met and every planted fault caught, and it gave:
 
 | figure | limit | result | bench, corner, netlist |
 | --- | --- | --- | --- |
 | drawn gain cell: DRC (KLayout and Magic), LVS (netgen), its three rows, three planted faults | clean, met, caught | SIGNOFF PASS, 8157 um^2 | `signoff/gain_cell.toml` |
-| drawn output buffer: DRC, LVS and its two rows | clean, met | SIGNOFF PASS, 3082 um^2 | `signoff/output_buffer.toml` |
+| drawn output buffer: DRC, LVS and its two rows | clean, met | SIGNOFF PASS, 3109 um^2 | `signoff/output_buffer.toml` |
 | drawn input stage: DRC, LVS and its rows | clean, met | SIGNOFF OPEN (its own band 2140 MHz at ss_hot against 3000, pending), 15437 um^2 | `signoff/input_stage.toml` |
 | pulse gain of the whole chain at the top code | at least 28 dB | 32.3 | `pulse`, ss_hot_rlow (worst of 7), extracted blocks |
 | upper -3 dB edge at the top code | at least 400 MHz | 584 | `ac`, ss_hot (worst of 7), extracted blocks |
@@ -157,13 +156,14 @@ the runs since.
 Open in `signoff/pending`, each with its best figure and the attempts made: the 600 MHz
 stretch edge at ss_hot (583.9 MHz on the drawn blocks, where the buffer's filter is set for
 the output-noise row); the drawn input stage's own band; the band that the neutralization
-buys at two corners (18.7 and 19.0% on the schematic against the 20% aim); the output 1 dB
-point at code 0 at ss_cold; the range under mismatch at ss_cold; the saturation margin of
-the cells' tails at the slow, hot, low-supply crossing and at ff_hot with 1.62 V; the
-model's 1 dB point at code 0; two tool rows (signoff's label of the chain rows, and its
-extraction of shorted dummies, which the drawn blocks avoid); a limit of our own
-current-density check; the second channel; and the CI run time, since the drawn blocks
-made the chain's sign-off longer than the 30-minute aim.
+buys at three corners (18.1, 18.8 and 19.9% on the schematic against the 20% aim); the
+output 1 dB point at code 0 at ss_cold; the range under mismatch at ss_cold; the saturation
+margin of the cells' tails at the slow, hot, low-supply crossing and at ff_hot with 1.62 V;
+the power at ff_hot (55.6 mW against the stretch row's 40 mW); the model's 1 dB point at
+code 0; two tool rows (signoff's label of the chain rows, and its extraction of shorted
+dummies, which the drawn blocks avoid); a limit of our own current-density check; the
+second channel; and the CI run time, since the drawn blocks made the chain's sign-off
+longer than the 30-minute aim.
 
 The datasheet (`doc/datasheet.rst`) gives every row at every corner from the run of
 9669127, the
